@@ -9,9 +9,9 @@ corner_tt := TT 0.7 25 1.0
 corner_ss := SS 0.665 125 1.2
 corner_ff := FF 0.735 -40 0.8
 
-.PHONY: all tables clean measures test-measures
+.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic cosim-smoke test signoff loop
 
-all: tables
+all: measures rtl
 
 # corner headers for runs made outside signoff, in the form signoff writes
 build/corners/%.spice:
@@ -49,3 +49,47 @@ build/bin/measure-%: model/measure/%.cpp model/measure/table.hpp
 
 test-measures: $(MEASURES)
 	tests/measure_cases.sh
+
+# logic
+RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/registers.sv rtl/goujon_logic.sv
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+LOGIC_BENCHES := tb_loop_filter tb_registers tb_goujon_logic
+
+rtl: build/rtl/goujon_cosim.vvp
+
+build/rtl/goujon_cosim.vvp: rtl/goujon_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s goujon_cosim -o $@ $^
+
+build/rtl/tb_%.vvp: tb/tb_%.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s tb_$* -o $@ $^
+
+test-logic: $(LOGIC_BENCHES:%=build/rtl/%.vvp)
+	for bench in $(LOGIC_BENCHES); do vvp -n build/rtl/$$bench.vvp || exit 1; done
+
+lint-logic:
+	verilator --lint-only -Wall --top-module goujon_cosim rtl/goujon_cosim.sv $(RTL)
+	for bench in $(LOGIC_BENCHES); do \
+	  verilator --lint-only -Wall --timing --top-module $$bench tb/$$bench.sv $(RTL) || exit 1; \
+	done
+
+synth-logic:
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top goujon_logic; \
+	  synth -top goujon_logic -flatten; select -assert-none t:\$$_DLATCH* t:\$$dlatch*; \
+	  tee -o build/rtl/synth_stat.txt stat"
+
+# the smoke deck names the .vvp relative to the project's root, and a missing
+# .vvp hangs ngspice, so the file is a prerequisite
+cosim-smoke: build/rtl/goujon_cosim.vvp build/spiceinit
+	ngspice -b tb/cosim_smoke.sp > build/rtl/cosim_smoke.log 2>&1 || { tail -n 30 build/rtl/cosim_smoke.log; exit 1; }
+	grep -q '^cosim_failures = 0' build/rtl/cosim_smoke.log
+
+# the main job: the transistor loop at the typical corner
+loop: all
+	signoff sim signoff/goujon.toml loop --corner tt
+
+# every test, then the whole sign-off
+test: all test-measures test-logic lint-logic cosim-smoke
+	signoff run signoff/goujon.toml
