@@ -98,7 +98,8 @@ module goujon_logic (
     end
   end
 
-  // dco_en and div_rst change on the same edge
+  // the counters' reset acts on their own clock, so the DCO runs for one
+  // reference cycle before the divider is released
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
@@ -107,7 +108,7 @@ module goujon_logic (
     end else begin
       state <= state_next;
       dco_en <= state_next != IDLE;
-      div_rst <= state_next == IDLE;
+      div_rst <= state_next == IDLE || !dco_en;
     end
   end
 
@@ -125,7 +126,7 @@ module goujon_logic (
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
       edges <= '0;
-    else if (state != TRACK)
+    else if (state != TRACK || div_rst)
       edges <= '0;
     else if (!error_valid)
       edges <= edges + EDGE_BITS'(1);

@@ -61,7 +61,7 @@ meas tran fine_loaded find fine at=24n
 meas tran dco_en_idle find v(dco_en) at=24n
 meas tran div_rst_idle find v(div_rst) at=24n
 meas tran dco_en_track find v(dco_en) at=28n
-meas tran div_rst_track find v(div_rst) at=28n
+meas tran div_rst_track find v(div_rst) at=32n
 meas tran fine_tracking find fine at=40n
 meas tran fine_after_step find fine at=43n
 meas tran ratio_code find ratio at=50n
@@ -79,7 +79,7 @@ meas tran div_rst_at_reset when v(div_rst)=0.35 rise=1
 let wrong = (band_before ne 16) + (band_loaded ne 20) + (fine_before ne 32) + (fine_loaded ne 40)
 let wrong = wrong + (dco_en_idle gt 0.35) + (div_rst_idle lt 0.35) + (dco_en_track lt 0.35) + (div_rst_track gt 0.35)
 let wrong = wrong + (fine_tracking ne 40) + (fine_after_step ne 39) + (ratio_code ne 2) + (locked_level gt 0.35)
-let wrong = wrong + (abs(release_time - div_release_time) gt 1p)
+let wrong = wrong + (abs(div_release_time - release_time - 4n) gt 1p)
 echo cosim_failures = $&wrong
 if wrong > 0
   quit 1

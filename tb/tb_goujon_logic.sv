@@ -101,31 +101,37 @@ module tb_goujon_logic;
     read(5); check(data[7:5] == 3'd0, "enable alone leaves IDLE");
   endtask
 
-  // the release edge, then codes ignored until the second edge after it
+  // the DCO starts, the divider follows one edge later, and codes are ignored
+  // until the second edge after the divider's release
   task automatic test_warm_start;
-    int release_edge, edge_count;
+    int start_edge, release_edge, edge_count;
     write(2, 20);
     write(3, 40);
     write(4, 32);
     tdc_q = 16'h0000;
     write(0, 8'h09);
+    start_edge = -1;
     release_edge = -1;
-    for (edge_count = 0; edge_count < 6; edge_count++) begin
+    for (edge_count = 0; edge_count < 7; edge_count++) begin
       @(posedge clk);
       #1;
-      if (release_edge < 0 && dco_en) begin
-        release_edge = edge_count;
-        check(!div_rst, "dco_en and div_rst change on different edges");
-        check(band == 5'd20 && fine == 6'd40, "codes at release");
-      end else if (release_edge < 0) begin
+      if (start_edge < 0 && dco_en) begin
+        start_edge = edge_count;
+        check(div_rst, "divider released on the DCO's first edge");
+        check(band == 5'd20 && fine == 6'd40, "codes at the DCO's start");
+      end else if (start_edge < 0) begin
         check(div_rst, "divider released before the DCO");
+      end else if (release_edge < 0) begin
+        release_edge = edge_count;
+        check(!div_rst, "divider still held one edge after the DCO's start");
+        check(fine == 6'd40, "a code used before the divider ran");
       end else if (edge_count == release_edge + 1) begin
         check(fine == 6'd40, "a code before the divider's first edge was used");
       end else if (edge_count == release_edge + 2) begin
         check(fine == 6'd42, $sformatf("first real code gives fine %0d, not 42 (acquisition gear, e = -8)", fine));
       end
     end
-    check(release_edge == 0, $sformatf("release %0d edges after the CTRL write", release_edge));
+    check(start_edge == 0, $sformatf("DCO started %0d edges after the CTRL write", start_edge));
     read(5); check(data[7:5] == 3'd5, "state during warm start");
     write(2, 7);
     read(2); check(data == 8'd20 && band == 5'd20, "BAND write reaches the DCO while tracking");
@@ -186,7 +192,7 @@ module tb_goujon_logic;
   endtask
 
   // phase model around a warm start: the TDC sees the divider's first edge on
-  // the first ref edge after release and garbage before it
+  // the first ref edge after the divider's release and garbage before it
   task automatic run_warm_loop(input real scale, input logic [7:0] gain_value, input real start,
                                input int offset, output int settled);
     int  trace[0:299];
@@ -202,7 +208,7 @@ module tb_goujon_logic;
     phase = start;
     while (traced < 300) begin
       @(posedge clk);
-      if (dco_en) begin
+      if (!div_rst) begin
         running++;
         if (running >= 2) begin
           trace[traced] = $countones(tdc_q) - 8;
