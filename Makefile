@@ -9,7 +9,7 @@ corner_tt := TT 0.7 25 1.0
 corner_ss := SS 0.665 125 1.2
 corner_ff := FF 0.735 -40 0.8
 
-.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic cosim-smoke test signoff loop
+.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic cosim-smoke test loop loop-fine-held
 
 all: measures rtl
 
@@ -93,3 +93,13 @@ loop: all
 # every test, then the whole sign-off
 test: all test-measures test-logic lint-logic cosim-smoke
 	signoff run signoff/goujon.toml
+
+# the loop at tt with the fine output held, in a patched copy (design review R7);
+# the run is recorded in doc/notes.rst and is expected to miss lock_typical
+loop-fine-held:
+	rm -rf build/faults/fine_held
+	mkdir -p build/faults/fine_held
+	git ls-files -z | xargs -0 cp --parents -t build/faults/fine_held
+	cd build/faults/fine_held && patch -p1 < $(CURDIR)/tests/faults/fine_held.patch
+	$(MAKE) -C build/faults/fine_held all
+	cd build/faults/fine_held && signoff sim signoff/goujon.toml loop --corner tt

@@ -11,9 +11,9 @@ Ncn out b vss vss nmos_lvt l=40n nfin=320 $ 9.8 mA (gmid_nn40 tt)
 
 * enable buffer: the stack gate is about 60 fF and couples to xa, so a stiff driver holds it
 Nebp enableb en vdd vdd pmos_lvt l=20n nfin=4 $ tpd 4.6 ps into 1 fF (inverter_delay tt, 20n, nfin 4)
-Nebn enableb en vss vss nmos_lvt l=20n nfin=4
+Nebn enableb en vss vss nmos_lvt l=20n nfin=4 $ pairs Nebp
 Nenp enable enableb vdd vdd pmos_lvt l=20n nfin=32 $ 60 fF of stack gate; tpd 17.7 ps into 20 fF at nfin 16 (inverter_delay tt, 20n)
-Nenn enable enableb vss vss nmos_lvt l=20n nfin=32
+Nenn enable enableb vss vss nmos_lvt l=20n nfin=32 $ pairs Nenp
 
 * fixed load, which with the switches off sets the fastest band
 Cfa a vss {60f*passive_scale}
@@ -71,17 +71,17 @@ Nfin b a xn vss nmos_lvt l=40n nfin=768 $ 23.5 mA (gmid_nn40 tt)
 
 * pmos enables, each driven in proportion to its gate so that no bit sags more than another
 Nip0 fineb0 fine0 vdd vdd pmos_lvt l=20n nfin=1 $ 0.12 fF of gate (gmid_np20 tt, 59.4 aF a fin)
-Nin0 fineb0 fine0 vss vss nmos_lvt l=20n nfin=1
+Nin0 fineb0 fine0 vss vss nmos_lvt l=20n nfin=1 $ pairs Nip0
 Nip1 fineb1 fine1 vdd vdd pmos_lvt l=20n nfin=1 $ 0.24 fF of gate (gmid_np20 tt, 59.4 aF a fin)
-Nin1 fineb1 fine1 vss vss nmos_lvt l=20n nfin=1
+Nin1 fineb1 fine1 vss vss nmos_lvt l=20n nfin=1 $ pairs Nip1
 Nip2 fineb2 fine2 vdd vdd pmos_lvt l=20n nfin=2 $ 0.48 fF of gate (gmid_np20 tt, 59.4 aF a fin)
-Nin2 fineb2 fine2 vss vss nmos_lvt l=20n nfin=2
+Nin2 fineb2 fine2 vss vss nmos_lvt l=20n nfin=2 $ pairs Nip2
 Nip3 fineb3 fine3 vdd vdd pmos_lvt l=20n nfin=4 $ 0.95 fF of gate (gmid_np20 tt, 59.4 aF a fin)
-Nin3 fineb3 fine3 vss vss nmos_lvt l=20n nfin=4
+Nin3 fineb3 fine3 vss vss nmos_lvt l=20n nfin=4 $ pairs Nip3
 Nip4 fineb4 fine4 vdd vdd pmos_lvt l=20n nfin=8 $ 1.90 fF of gate (gmid_np20 tt, 59.4 aF a fin)
-Nin4 fineb4 fine4 vss vss nmos_lvt l=20n nfin=8
+Nin4 fineb4 fine4 vss vss nmos_lvt l=20n nfin=8 $ pairs Nip4
 Nip5 fineb5 fine5 vdd vdd pmos_lvt l=20n nfin=16 $ 3.80 fF of gate (gmid_np20 tt, 59.4 aF a fin)
-Nin5 fineb5 fine5 vss vss nmos_lvt l=20n nfin=16
+Nin5 fineb5 fine5 vss vss nmos_lvt l=20n nfin=16 $ pairs Nip5
 
 * wire load
 Cwa a vss {0.15f*passive_scale*wire_scale}

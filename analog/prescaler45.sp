@@ -6,7 +6,7 @@ Xf2 vdd vss clk a2 q2 q2b prescaler45_flop
 Xf3 vdd vss clk a3 q3 q3b prescaler45_flop
 
 * q1 <= nor(q2, q3)
-Nd1a a1 q2 vss vss nmos_lvt l=20n nfin=2 $ 75 uA against the 30 uA precharge, a1 under 0.1 V (gmid_nn20 tt, 37.7 uA a fin)
+Nd1a a1 q2 vss vss nmos_lvt l=20n nfin=2 $ 75 uA against the 30 uA precharge, a1 at 0.11 V (gmid_nn20 tt, 37.7 uA a fin)
 Nd1b a1 q3 vss vss nmos_lvt l=20n nfin=2 $ as Nd1a
 
 * q2 <= q1
@@ -18,7 +18,7 @@ Nd3b a3 mcb vss vss nmos_lvt l=20n nfin=2 $ as Nd1a
 
 * modulus control
 Nmcp mcb mc vdd vdd pmos_lvt l=20n nfin=1 $ mc settles in three input cycles, tpd 6.3 ps into 0.5 fF (inverter_delay tt, 20n, nfin 1)
-Nmcn mcb mc vss vss nmos_lvt l=20n nfin=1
+Nmcn mcb mc vss vss nmos_lvt l=20n nfin=1 $ pairs Nmcp
 
 * output buffer
 Noutp out q1b vdd vdd pmos_lvt l=20n nfin=2 $ counters' clock, tplh 6.9 ps into 1 fF (inverter_delay tt, 20n, nfin 2)
@@ -42,7 +42,7 @@ Cwout out vss {0.15f*passive_scale*wire_scale}
 * is low, which removes the clocked stack from the input stage.
 .subckt prescaler45_flop vdd vss clk a q qb
 * ratioed input stage
-Npa a clk vdd vdd pmos_lvt l=20n nfin=1 $ 30 uA, a third of the pull-down (gmid_np20 tt, 30.2 uA a fin)
+Npa a clk vdd vdd pmos_lvt l=20n nfin=1 $ 30 uA, two fifths of a 2-fin pull-down (gmid_np20 tt, 30.2 uA a fin)
 
 * precharged stage
 Npc c clk vdd vdd pmos_lvt l=20n nfin=1 $ tplh 6.7 ps into 0.5 fF (inverter_delay tt, 20n, nfin 1)
@@ -55,7 +55,7 @@ Nnq1 q clk k vss nmos_lvt l=20n nfin=1 $ tphl 6.0 ps into 0.5 fF (inverter_delay
 Nnq2 k c vss vss nmos_lvt l=20n nfin=1 $ as Nnq1
 
 Npi qb q vdd vdd pmos_lvt l=20n nfin=1 $ tpd 6.3 ps into 0.5 fF (inverter_delay tt, 20n, nfin 1)
-Nni qb q vss vss nmos_lvt l=20n nfin=1
+Nni qb q vss vss nmos_lvt l=20n nfin=1 $ pairs Npi
 
 * Keepers. Each node floats for half an input period, 385 ps in the slowest band
 * at ss. Every keeper is enabled only by a signal that is already settled when
@@ -63,7 +63,7 @@ Nni qb q vss vss nmos_lvt l=20n nfin=1
 * inverter, c high only while a is low, c low through k (high only after c has
 * fallen), and q through qb during the precharge.
 Nia ab a vdd vdd pmos_lvt l=20n nfin=1 $ tpd 6.3 ps into 0.5 fF (inverter_delay tt, 20n, nfin 1)
-Nib ab a vss vss nmos_lvt l=20n nfin=1
+Nib ab a vss vss nmos_lvt l=20n nfin=1 $ pairs Nia
 Nka a ab m vss nmos_lvt l=40n nfin=1 $ 22 uA held against 3.4 nA of leakage (gmid_nn40 ss, 21.8 uA at 0.7 V, 3.4 nA at 0.05 V)
 Nkc1 c q kc vdd pmos_lvt l=40n nfin=1 $ 14 uA against 9 nA (gmid_np40 ss)
 Nkc2 kc a vdd vdd pmos_lvt l=40n nfin=1 $ as Nkc1

@@ -8,23 +8,23 @@ Cwout out vss {0.15f*passive_scale*wire_scale}
 * input stage, open while clk is low
 * clkb falls with clk rising, so a rising tap is cut off at the same instant as a falling one
 Np1 a d vdd vdd pmos_lvt l=20n nfin=1 $ gate load matched by the replica's trim capacitors
-Np2 x clk a vdd pmos_lvt l=20n nfin=1
-Nn1c x clkb e vss nmos_lvt l=20n nfin=1
-Nn1 e d vss vss nmos_lvt l=20n nfin=1
+Np2 x clk a vdd pmos_lvt l=20n nfin=1 $ minimum, in series with Np1
+Nn1c x clkb e vss nmos_lvt l=20n nfin=1 $ minimum, in series with Nn1
+Nn1 e d vss vss nmos_lvt l=20n nfin=1 $ as Np1, 60 aF on the tap (gmid_nn20 tt)
 
 * precharged stage
-Np3 y clk vdd vdd pmos_lvt l=20n nfin=1
+Np3 y clk vdd vdd pmos_lvt l=20n nfin=1 $ precharge has the whole 2 ns low phase, tplh 9.6 ps into 0.5 fF at ss (inverter_delay ss, 20n, nfin 1)
 Nn2 y x b vss nmos_lvt l=20n nfin=2 $ stack of two at nfin 2 outruns the 40n keeper about 2 to 1 (gmid nn20, np40 ss)
-Nn3 b clk vss vss nmos_lvt l=20n nfin=2
+Nn3 b clk vss vss nmos_lvt l=20n nfin=2 $ as Nn2
 
 * output stage
 Np4 qb y vdd vdd pmos_lvt l=20n nfin=2 $ tplh 17 ps into 2 fF at ss, the latch and the logic's flop (inverter_delay ss, 20n, nfin 2)
-Nn4 qb clk c vss nmos_lvt l=20n nfin=2
-Nn5 c y vss vss nmos_lvt l=20n nfin=2
+Nn4 qb clk c vss nmos_lvt l=20n nfin=2 $ stack of two at nfin 2 is one fin, tphl 26 ps into 2 fF at ss (inverter_delay ss, 20n, nfin 1)
+Nn5 c y vss vss nmos_lvt l=20n nfin=2 $ as Nn4
 
 * keepers
 * en rises only after y has settled, so Nk3 never races the evaluation
-Nk1 y qb vdd vdd pmos_lvt l=40n nfin=1
+Nk1 y qb vdd vdd pmos_lvt l=40n nfin=1 $ weak keeper, 12.9 uA at 0.665 V, half the Nn2 stack (gmid_np40 ss)
 Nk2 x y vdd vdd pmos_lvt l=20n nfin=1 $ full strength, since nothing fights it once clk is high and it ends metastability fast
 Nk3 x en c vss nmos_lvt l=20n nfin=1 $ holds a low x at c, which Nn5 grounds while y is high
 
@@ -39,17 +39,17 @@ Cwqb qb vss {0.15f*passive_scale*wire_scale}
 
 .subckt tdc_retime vdd vss d ref refb w wb hold out
 * transmission gate, open while ref is low
-Ntn hold refb d vss nmos_lvt l=20n nfin=1
-Ntp hold ref d vdd pmos_lvt l=20n nfin=1
+Ntn hold refb d vss nmos_lvt l=20n nfin=1 $ minimum, writes hold well inside the write window, 25.7 uA a fin (gmid_nn20 ss)
+Ntp hold ref d vdd pmos_lvt l=20n nfin=1 $ pairs Ntn
 
 Np out hold vdd vdd pmos_lvt l=20n nfin=1 $ tpd 11 ps into 1 fF, the logic's flop (inverter_delay tt, 20n, nfin 1)
-Nn out hold vss vss nmos_lvt l=20n nfin=1
+Nn out hold vss vss nmos_lvt l=20n nfin=1 $ pairs Np
 
 * feedback, off while the sampler writes
 Nkp kp out vdd vdd pmos_lvt l=40n nfin=1 $ weakest size, it only holds against leakage
-Nkpw hold w kp vdd pmos_lvt l=20n nfin=1
-Nkn kn out vss vss nmos_lvt l=40n nfin=1
-Nknw hold wb kn vss nmos_lvt l=20n nfin=1
+Nkpw hold w kp vdd pmos_lvt l=20n nfin=1 $ minimum switch, Nkp sets the strength
+Nkn kn out vss vss nmos_lvt l=40n nfin=1 $ as Nkp
+Nknw hold wb kn vss nmos_lvt l=20n nfin=1 $ as Nkpw
 
 Cwhold hold vss {0.15f*passive_scale*wire_scale}
 Cwout out vss {0.15f*passive_scale*wire_scale}
@@ -96,37 +96,37 @@ Ct4 r4 vss {0.1f*passive_scale}
 Ct5 r5 vss {0.1f*passive_scale}
 Ct6 r6 vss {0.1f*passive_scale}
 Ct7 r7 vss {0.1f*passive_scale}
-Nb1p clkn r8 vdd vdd pmos_lvt l=20n nfin=2
-Nb1n clkn r8 vss vss nmos_lvt l=20n nfin=2
+Nb1p clkn r8 vdd vdd pmos_lvt l=20n nfin=2 $ fanout 3 into Nb2, tpd 6.6 ps into 1 fF (inverter_delay tt, 20n, nfin 2)
+Nb1n clkn r8 vss vss nmos_lvt l=20n nfin=2 $ pairs Nb1p
 Nb2p clk clkn vdd vdd pmos_lvt l=20n nfin=6 $ tpd 9.3 ps into 5 fF at nfin 8 (inverter_delay tt, 20n)
-Nb2n clk clkn vss vss nmos_lvt l=20n nfin=6
+Nb2n clk clkn vss vss nmos_lvt l=20n nfin=6 $ pairs Nb2p
 Nclkb_p clkb r8 vdd vdd pmos_lvt l=20n nfin=1 $ clkb falls 5 to 9 ps before clk rises, which balances rising and falling taps
-Nclkb_n clkb r8 vss vss nmos_lvt l=20n nfin=1
+Nclkb_n clkb r8 vss vss nmos_lvt l=20n nfin=1 $ pairs Nclkb_p
 Cwclkn clkn vss {0.15f*passive_scale*wire_scale}
 Cwclk clk vss {0.15f*passive_scale*wire_scale}
 Cwclkb clkb vss {0.15f*passive_scale*wire_scale}
 
 * x-low keeper enable, 40 to 100 ps after clk
 Nd1p end clk vdd vdd pmos_lvt l=40n nfin=1 $ tpd 41 ps into 2 fF at ss (inverter_delay ss, 40n, nfin 1)
-Nd1n end clk vss vss nmos_lvt l=40n nfin=1
-Nd2p en end vdd vdd pmos_lvt l=20n nfin=1
-Nd2n en end vss vss nmos_lvt l=20n nfin=1
+Nd1n end clk vss vss nmos_lvt l=40n nfin=1 $ pairs Nd1p
+Nd2p en end vdd vdd pmos_lvt l=20n nfin=1 $ tpd 11 ps into 1 fF, the 16 Nk3 gates (inverter_delay tt, 20n, nfin 1)
+Nd2n en end vss vss nmos_lvt l=20n nfin=1 $ pairs Nd2p
 Cwend end vss {0.15f*passive_scale*wire_scale}
 Cend end vss {3f*passive_scale} $ sets the delay
 Cwen en vss {0.15f*passive_scale*wire_scale}
 
 * retiming clock
 Nrefb_p refb ref vdd vdd pmos_lvt l=20n nfin=2 $ tpd 11 ps into 2 fF, the 16 gates (inverter_delay tt, 20n, nfin 2)
-Nrefb_n refb ref vss vss nmos_lvt l=20n nfin=2
+Nrefb_n refb ref vss vss nmos_lvt l=20n nfin=2 $ pairs Nrefb_p
 Cwrefb refb vss {0.15f*passive_scale*wire_scale}
 
 * write window, ref low and clk high
 Nwp1 wp ref vdd vdd pmos_lvt l=20n nfin=2 $ stack of two turns the keepers off 10 to 21 ps after ref falls
-Nwp2 w clkn wp vdd pmos_lvt l=20n nfin=2
-Nwn1 w ref vss vss nmos_lvt l=20n nfin=1
-Nwn2 w clkn vss vss nmos_lvt l=20n nfin=1
-Nwbp wb w vdd vdd pmos_lvt l=20n nfin=1
-Nwbn wb w vss vss nmos_lvt l=20n nfin=1
+Nwp2 w clkn wp vdd pmos_lvt l=20n nfin=2 $ as Nwp1
+Nwn1 w ref vss vss nmos_lvt l=20n nfin=1 $ parallel pull-down, tphl 10 ps into 1 fF, the 16 Nkpw gates (inverter_delay tt, 20n, nfin 1)
+Nwn2 w clkn vss vss nmos_lvt l=20n nfin=1 $ as Nwn1
+Nwbp wb w vdd vdd pmos_lvt l=20n nfin=1 $ tpd 11 ps into 1 fF, the 16 Nknw gates (inverter_delay tt, 20n, nfin 1)
+Nwbn wb w vss vss nmos_lvt l=20n nfin=1 $ pairs Nwbp
 Cwwp wp vss {0.15f*passive_scale*wire_scale}
 Cww w vss {0.15f*passive_scale*wire_scale}
 Cwwb wb vss {0.15f*passive_scale*wire_scale}

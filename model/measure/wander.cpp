@@ -23,15 +23,17 @@ static std::vector<double> rising_edges(const std::vector<measure::Row>& rows, s
 }
 
 int main(int argc, char** argv) {
-    if (argc != 4) {
-        std::cerr << "usage: measure-wander TABLE THRESHOLD_V LAST_CYCLES\n"
-                     "  TABLE holds time, reference and divider voltages, one row a time point\n";
+    if (argc != 4 && argc != 5) {
+        std::cerr << "usage: measure-wander TABLE THRESHOLD_V LAST_CYCLES [FROM_S]\n"
+                     "  TABLE holds time, reference and divider voltages, one row a time point;\n"
+                     "  divider edges before FROM_S are left out\n";
         return 2;
     }
     try {
         double threshold = std::stod(argv[2]);
         int last = std::stoi(argv[3]);
-        if (last < 2) throw std::runtime_error("LAST_CYCLES must be at least 2");
+        double from = argc == 5 ? std::stod(argv[4]) : -1e300;
+        if (last < 1) throw std::runtime_error("LAST_CYCLES must be at least 1");
         auto rows = measure::read_table(argv[1], 3);
         for (std::size_t i = 1; i < rows.size(); ++i)
             if (rows[i][0] <= rows[i - 1][0])
@@ -39,6 +41,7 @@ int main(int argc, char** argv) {
 
         auto reference = rising_edges(rows, 1, threshold);
         auto divider = rising_edges(rows, 2, threshold);
+        divider.erase(divider.begin(), std::lower_bound(divider.begin(), divider.end(), from));
         if (reference.empty()) throw std::runtime_error("no reference edge");
 
         // offset of each divider edge from its nearest reference edge; positive is late
@@ -57,6 +60,7 @@ int main(int argc, char** argv) {
         std::vector<double> tail(offsets.end() - last, offsets.end());
         auto [low, high] = std::minmax_element(tail.begin(), tail.end());
         std::printf("lock_wander_ps = %.2f\n", (*high - *low) * 1e12);
+        std::printf("first_edge_ns = %.4f\n", divider.front() * 1e9);
         std::printf("first_offset_ps = %.2f\n", offsets.front() * 1e12);
         std::printf("final_offset_ps = %.2f\n", tail.back() * 1e12);
         std::printf("divider_edges = %zu\n", offsets.size());
