@@ -224,6 +224,14 @@ simulate moduli
 # falls 1.5 input cycles into its division, after the edge and before mc is sampled.
 # The slow band starts 0.65 cycle after the input edge that ends the last fast division.
 read -r fast slow < <(awk -v top="$top" -v low="$low" 'BEGIN { printf "%.6e %.6e\n", 1.25e9 * top, 1e9 * low }')
+# the ratios in the order the stand-ins give them, as an ngspice vector
+ratio_vector="let ratios = vector(7)"
+k=0
+for r in 12 13 14 15 16 15 16; do
+    ratio_vector+=$'\n'"let ratios[$k] = $r"
+    k=$((k + 1))
+done
+
 cat > ratios.sp <<EOF
 prescaler bench, counters at every ratio
 $(common)
@@ -274,14 +282,7 @@ meas tran start_phase find v(phase) at=\$&start
 rusage totiter traniter tranpoints trantime
 
 * division boundaries in input cycles
-let ratios = vector(7)
-let ratios[0] = 12
-let ratios[1] = 13
-let ratios[2] = 14
-let ratios[3] = 15
-let ratios[4] = 16
-let ratios[5] = 15
-let ratios[6] = 16
+$ratio_vector
 let bounds = vector(8)
 let bounds[0] = floor(start_phase - 0.25)
 let k = 0
@@ -323,14 +324,7 @@ tran 2p \$&stop 0 $step
 * vectors belong to the plot of their run, so these are made again
 let fast = $fast
 let slow = $slow
-let ratios = vector(7)
-let ratios[0] = 12
-let ratios[1] = 13
-let ratios[2] = 14
-let ratios[3] = 15
-let ratios[4] = 16
-let ratios[5] = 15
-let ratios[6] = 16
+$ratio_vector
 let half = v(vdd)[0] / 2
 let up = v(prescaled) gt half
 let points = length(up)
