@@ -27,11 +27,14 @@ last_cycles=$(( cycles > 32 ? 32 : cycles - 2 ))
 first_edge=1e-9
 threshold=$(awk -v v="${SIGNOFF_VDD:?}" 'BEGIN { print v / 2 }')
 
-# TDC step of each corner, from the tdc bench; the start is five steps early
+# TDC step of each corner, from the tdc bench; the start is five steps early.
+# The maximum step is 5 ps, and 4 ps at ff: there the TDC's stages take
+# 3.75 ps, a 5 ps step strides over the line's edges, and the run stops with
+# a time step too small at 96 ps (design notes, "Closed loop").
 case $corner in
-    tt) tdc_step=8e-12 ;;
-    ss) tdc_step=10e-12 ;;
-    ff) tdc_step=6.5e-12 ;;
+    tt) tdc_step=5.14e-12; max_step=5p ;;
+    ss) tdc_step=8.25e-12; max_step=5p ;;
+    ff) tdc_step=3.75e-12; max_step=4p ;;
     *) echo "loop: unknown corner $corner" >&2; exit 1 ;;
 esac
 phase_error=$(awk -v s="$tdc_step" 'BEGIN { printf "%.4e", -5 * s }')
@@ -182,7 +185,7 @@ stimulus() {
 
 # start-up with no step: where the first compared divider edge falls
 stimulus 0 1000 13
-simulate start "$root/benches/loop/closed.sp" -e "s|@TSTOP@|$(edge_time 10)|" -e "s|@POWER_FROM@|$(edge_time 9)|"
+simulate start "$root/benches/loop/closed.sp" -e "s|@TSTOP@|$(edge_time 10)|" -e "s|@MAXSTEP@|$max_step|" -e "s|@POWER_FROM@|$(edge_time 9)|"
 release=$(awk '$1 == "release_s" { print $2 }' release.txt)
 compared_from=$(awk -v r="$release" -v p=$period 'BEGIN { printf "%.4e", r + p / 2 }')
 "$measure" wave.txt "$threshold" 1 "$compared_from" > start.txt
@@ -196,7 +199,7 @@ echo "loop: release at $release s, first compared divider edge $start_offset s f
 stop=$(awk -v r="$release" -v n=$cycles -v p=$period 'BEGIN { printf "%.4e", r + n * p + p / 4 }')
 power_from=$(awk -v s="$stop" -v n=$last_cycles -v p=$period 'BEGIN { printf "%.4e", s - n * p }')
 stimulus "$delta" "$step_edge" $((step_edge + cycles + 2))
-simulate closed "$root/benches/loop/closed.sp" -e "s|@TSTOP@|$stop|" -e "s|@POWER_FROM@|$power_from|"
+simulate closed "$root/benches/loop/closed.sp" -e "s|@TSTOP@|$stop|" -e "s|@MAXSTEP@|$max_step|" -e "s|@POWER_FROM@|$power_from|"
 echo "loop: closed run $(acct closed)"
 
 "$measure" wave.txt "$threshold" $last_cycles "$compared_from" > wander.txt

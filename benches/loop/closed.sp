@@ -48,7 +48,7 @@ Aout [d_band0 d_band1 d_band2 d_band3 d_band4 d_fine0 d_fine1 d_fine2 d_fine3 d_
 
 .options method=trap rshunt=1e10 acct
 .control
-tran 1p @TSTOP@ 0 5p
+tran 1p @TSTOP@ 0 @MAXSTEP@
 rusage all
 let half = v(vdd)[0] / 2
 set wr_singlescale

@@ -16,7 +16,7 @@ Cdiv div_clk 0 {1f*passive_scale}
 
 .options method=trap chgtol=1e-17 rshunt=1e10
 .control
-tran 1p 3n 0 2p
+tran 1p 5n 0 2p
 rusage all
 let half = v(vdd)[0] / 2
 meas tran first when v(clk_out)=$&half rise=3
