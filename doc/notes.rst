@@ -407,9 +407,10 @@ points and 124222 iterations with chgtol = 1e-16 (the start run 205 s and
 15624 points against 131 s and 9466). Ten cycles with chgtol = 1e-16 took
 440 s, 30421 points and 92720 iterations at ss, and 821 s, 49634 points and
 158083 iterations at ff. Forty cycles with the default tolerance take 16 to
-26 minutes a corner (below), under the 30 minutes at which the two-run form
-would be needed, so the bench runs the 40-cycle form on the whole transistor
-deck at every corner.
+30 minutes a corner (below), not over the 30 minutes past which the two-run
+form would be needed, so the bench runs the 40-cycle form on the whole
+transistor deck at every corner. ff is at that threshold: if its run grows,
+ff moves to the two-run form. The bench's time-out is 40 minutes.
 
 The 40-cycle runs on the whole transistor deck, with the settings the bench
 keeps (``signoff sim ... loop --corner C``, schematic, default charge
@@ -457,6 +458,11 @@ simulations sharing the machine:
      - 1109, 72167, 259820
      - 25.5
 
+The CI run on a clean clone (.ci/run, 32.6 minutes in all) gave the same
+figures at every corner; there the bench took 22.6, 16.4 and 30.0 minutes
+of wall time at tt, ss and ff, and the closed runs 999, 680 and 1375 s of
+CPU, the machine being slower than in the runs above.
+
 Every corner locks within the 50 ps of lock_typical and lock_corners. Each
 run starts with the fine code one LSB low (29, 24 and 26) and its first
 compared edge five TDC steps early.
@@ -484,7 +490,8 @@ the 5 ps maximum step, so the line's edges were stepped over and Newton
 failed. chgtol = 1e-15 stopped at 130 ps; 1e-16 ran but cost 2.3 times the
 points. Fix: at ff the maximum step is 4 ps. 3 ps and 4 ps both ran the start
 deck to 1.5 ns and the whole 40 cycles; 3 ps took 30.9 minutes of wall time,
-over the bench's 30, and 4 ps 25.5. tt (5.14 ps a stage) and ss keep 5 ps.
+over the 30 minutes a corner past which the bench would need the two-run
+form, and 4 ps 25.5. tt (5.14 ps a stage) and ss keep 5 ps.
 
 At ss the band search failed with "measure last when(WHEN): out of interval"
 at band 15. Cause: the frequency deck ran 3 ns, too short for seven rising
