@@ -88,29 +88,29 @@ nearer() { awk -v a="$1" -v b="$2" -v t="$3" 'BEGIN { exit !((a - t) ^ 2 <= (b -
 edge_time() { awk -v k="$1" -v t0=$first_edge -v p=$period 'BEGIN { printf "%.4e", t0 + k * p }'; }
 target=$(awk -v n=$ratio -v p=$period 'BEGIN { printf "%.6e", n / p }')
 
-# band: the highest whose middle code is not above the target, or the next if nearer
-low=0
-high=31
-while (( high - low > 1 )); do
-    middle=$(( (low + high) / 2 ))
-    f=$(frequency $middle 32)
-    if above "$f" "$target"; then high=$middle; else low=$middle; fi
-done
-f_low=$(frequency $low 32)
-f_high=$(frequency $high 32)
-if nearer "$f_low" "$f_high" "$target"; then band=$low; else band=$high; fi
+# the code from 0 to TOP whose frequency, given by COMMAND CODE, is nearest the
+# target: a binary search for the highest code not above it, then the nearer
+# of that code and the next; f_low and f_high are left for the log
+nearest_code() {
+    local low=0 high=$1 middle f
+    shift
+    while (( high - low > 1 )); do
+        middle=$(( (low + high) / 2 ))
+        f=$("$@" $middle)
+        if above "$f" "$target"; then high=$middle; else low=$middle; fi
+    done
+    f_low=$("$@" $low)
+    f_high=$("$@" $high)
+    if nearer "$f_low" "$f_high" "$target"; then code=$low; else code=$high; fi
+}
+band_frequency() { frequency "$1" 32; }
+fine_frequency() { frequency "$band" "$1"; }
 
-# fine: the code nearest the target in that band
-low=0
-high=63
-while (( high - low > 1 )); do
-    middle=$(( (low + high) / 2 ))
-    f=$(frequency $band $middle)
-    if above "$f" "$target"; then high=$middle; else low=$middle; fi
-done
-f_low=$(frequency $band $low)
-f_high=$(frequency $band $high)
-if nearer "$f_low" "$f_high" "$target"; then fine=$low; else fine=$high; fi
+# band: judged at the middle fine code; fine: the nearest code in that band
+nearest_code 31 band_frequency
+band=$code
+nearest_code 63 fine_frequency
+fine=$code
 fine_start=$(( fine > 0 ? fine - 1 : 1 ))
 echo "loop: $corner, N = $ratio, band $band, fine $fine between $f_low and $f_high Hz; warm start at fine $fine_start"
 
