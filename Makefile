@@ -43,7 +43,7 @@ clean:
 MEASURES := $(patsubst model/measure/%.cpp,build/bin/measure-%,$(wildcard model/measure/*.cpp))
 measures: $(MEASURES)
 
-build/bin/measure-%: model/measure/%.cpp model/measure/table.hpp
+build/bin/measure-%: model/measure/%.cpp $(wildcard model/measure/*.hpp)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
