@@ -47,7 +47,12 @@ build/bin/measure-%: model/measure/%.cpp $(wildcard model/measure/*.hpp)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test-measures: $(MEASURES)
+# synthetic edge streams for the cases, written at test time
+build/tests/generate-edges: tests/cases/generate_edges.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+test-measures: $(MEASURES) build/tests/generate-edges
 	tests/measure_cases.sh
 
 # logic
