@@ -509,3 +509,176 @@ fine code one LSB low the DCO drifts 471 ps late over the run. measure-wander
 run by hand on that run's waveform gave a lock_wander of 416.5 ps, so the
 row would fail on either count. That run used the plan's 8 ps TDC step for
 the start offset.
+
+Edge-stream measurements
+------------------------
+
+The jitter, spur and transfer measurements are header-only C++ in
+model/measure/ (edges.hpp, jitter.hpp, spur.hpp and transfer.hpp, namespace
+measure), written to be linked into the model, and three programs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Program
+     - Arguments
+     - Prints
+   * - measure-jitter
+     - EDGES FROM_HZ TO_HZ
+     - rj_ps
+   * - measure-spur
+     - EDGES OFFSET_HZ
+     - spur_dbc
+   * - measure-transfer
+     - REF_EDGES OUT_EDGES FREQ_HZ
+     - gain_db
+
+An edge stream holds one rising-edge time in seconds a line, and lines that
+start with # are comments. A file that can't be opened, a line that is not
+exactly one finite number and an edge no later than the one before are errors
+that name the file and line. A record too short for what was asked names the
+file. The program then prints no figure and exits with status 1, or 2 for a
+wrong argument count.
+
+The time error x_k of edge k is its time less the least-squares line a + kT
+through every edge of the record, which removes the best-fit frequency 1/T and
+phase. Every measurement works on x, so a stream need not run at its nominal
+frequency.
+
+Integrated jitter is the rms of x from FROM_HZ to TO_HZ, one-sided. x is
+weighted by a Hann window w, zero-padded to a power of two M and transformed by
+a radix-2 FFT, and the variance in band is the sum of 2 abs(X_m)^2 / (M sum w^2)
+over the bins m / (MT) between the two frequencies (the bin at 1/(2T) counts
+once). With this normalisation white time error of rms sigma gives
+sigma^2 (f2 - f1) 2T, and a tone of amplitude A gives A^2 / 2 once its main lobe,
+two record bins either side, lies in band. The record must span 1/FROM_HZ, and
+TO_HZ may not exceed 1/(2T). A rectangular window was tried first and leaks: on
+the tones_out_of_band case it read 0.7188 ps against 0.7071 ps, and on ten
+seeds of the random_walk stream measured from 2 MHz it averaged 0.570 ps with
+a 14 % spread, against 0.496 ps and 3.4 % with the Hann window and 0.498 ps
+expected. Over 40 further seeds the Hann window's mean square from 5 MHz was
+0.09628 ps^2 (0.00061 standard error) against 0.09626 ps^2 expected.
+
+The spur and the transfer fit x_k = a + b u_k + c cos(2 pi f kT) + d sin(2 pi f kT)
+by least squares, with u_k the edge index centred and scaled to -1..1, so the
+line's frequency and phase are refitted together with the tone. The tone need
+not fall on an FFT bin and the record need not hold a whole number of its
+cycles, so 32 reference cycles suffice. The record must span one period of f,
+and f must lie below 1/(2T). The tone's amplitude sqrt(c^2 + d^2) phase-modulates
+the stream's own carrier by beta = 2 pi sqrt(c^2 + d^2) / T, and spur_dbc is
+20 log10(beta / 2). gain_db is 20 log10 of the output's amplitude over the
+reference's, each stream fitted on its own time axis, so the output may run at
+N times the reference's rate. Another tone at a distance df leaks into the fit
+by about 1 / (2 pi df) of its amplitude over the record's span, which is about
+the 0.03 dB by which ten seeds of the stop_band case below averaged under its
+expected figure.
+
+Tests. ``make test-measures`` builds tests/cases/generate_edges.cpp, which
+writes each case's streams into build/tests/cases/ from the parameters and
+seed in its ``streams`` file, and runs every case under
+tests/cases/measure/. A case's ``why`` gives its answer and the reason, and
+``tolerance`` the allowed error, set at four or more standard deviations of
+the figure over ten to forty seeds where the stream is random. Results of
+``make test-measures`` on this branch, from synthetic streams, not from a
+simulation:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stream
+     - Expected
+     - Tolerance
+     - Result
+   * - jitter/tone_in_band
+     - 2 ps at 1 MHz, 100 ppm low, 160 000 edges; band 0.1 to 100 MHz
+     - 1.4142 ps
+     - 0.01
+     - 1.4142
+   * - jitter/tones_out_of_band
+     - 4 ps at 20 kHz and 400 MHz, 1 ps at 5 MHz, 400 000 edges; band 0.2 to 100 MHz
+     - 0.7071 ps
+     - 0.01
+     - 0.7071
+   * - jitter/tone_in_band_largest
+     - the same with the amplitudes swapped
+     - 2.8284 ps
+     - 0.02
+     - 2.8284
+   * - jitter/white
+     - 1 ps rms white at 4 GHz; band 1 to 100 MHz
+     - 0.2225 ps
+     - 0.01
+     - 0.2203
+   * - jitter/white_full_band
+     - the same; band 1 MHz to 1.999 GHz
+     - 0.9995 ps
+     - 0.02
+     - 0.9970
+   * - jitter/random_walk
+     - 0.05 ps steps at 4 GHz, 400 000 edges; band 5 to 100 MHz
+     - 0.3103 ps
+     - 0.025
+     - 0.3012
+   * - jitter/specification_band
+     - 2 ps white, 1 ps at 50 kHz, 3 ps at 500 MHz, 1.6 million edges at 4 GHz;
+       band 10 kHz to 100 MHz
+     - 0.8366 ps
+     - 0.01
+     - 0.8373
+   * - spur/offset_carrier
+     - 448 edges 0.3 % above 3.5 GHz, -40 dBc at 250 MHz, 0.1 ps white
+     - -40.000 dBc
+     - 0.3
+     - -40.017
+   * - spur/larger_at_offset
+     - -35 dBc at 250 MHz, -45 dBc at 500 MHz
+     - -35.000 dBc
+     - 0.3
+     - -34.993
+   * - spur/smaller_at_offset
+     - -45 dBc at 250 MHz, -35 dBc at 500 MHz
+     - -45.000 dBc
+     - 0.3
+     - -45.029
+   * - spur/carrier_scale
+     - 384 edges 0.2 % below 3.0 GHz, -50 dBc at 250 MHz
+     - -50.000 dBc
+     - 0.3
+     - -49.997
+   * - transfer/peak
+     - reference at 250 MHz, output at 3.5 GHz, second-order loop of 4 MHz and
+       damping 0.5 applied to tones at 4 and 60 MHz; at 4 MHz
+     - +3.010 dB
+     - 0.05
+     - 3.019
+   * - transfer/stop_band
+     - the same with both streams 100 ppm fast; at 60 MHz
+     - -23.483 dB
+     - 0.15
+     - -23.561
+   * - transfer/reversed
+     - the peak streams given the other way round
+     - -3.010 dB
+     - 0.05
+     - -3.006
+
+The bad-input cases give each program a missing file, a garbled line, swapped
+and repeated edges, a line of two numbers or a file of comments only (jitter),
+a record too short for the band, offset or frequency asked, a frequency above
+the stream's Nyquist frequency, a malformed or reversed frequency argument and
+a wrong argument count, and check the status and that the error names the file
+and line. All 82 cases passed (39 of them new), with no listed miss. Copies of
+the code with the one-sided factor dropped, the window normalised by sum w
+instead of sum w^2, a rectangular window, the line fit left out, beta not
+halved, the cosine term alone taken as the tone, a fixed 3.5 GHz carrier, the
+transfer inverted, equal edges accepted or the tone's time axis 0.3 % off each
+failed at least one case. The rectangular window failed only
+tones_out_of_band, the fixed carrier only carrier_scale and the shifted time
+axis only stop_band.
+
+measure-jitter took 1.5 to 1.6 s of wall time and of CPU, and 78 MB of memory,
+on the 1.6-million-edge stream of jitter/specification_band (400 us at 4 GHz,
+a 36.6 MB file), about two thirds of it in reading the file, with the machine
+at a load average of about 7. ``make test-measures`` took 10.5 s of wall time
+and 9.9 s of CPU.
