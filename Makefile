@@ -51,7 +51,8 @@ test-measures: $(MEASURES)
 	tests/measure_cases.sh
 
 # logic
-RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/registers.sv rtl/goujon_logic.sv
+RTL := rtl/tdc_decode.sv rtl/divider_counter.sv rtl/band_search.sv rtl/loop_filter.sv \
+  rtl/gain_cal.sv rtl/lock_detect.sv rtl/sequencer.sv rtl/registers.sv rtl/goujon_logic.sv
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 LOGIC_BENCHES := tb_loop_filter tb_registers tb_goujon_logic
 

@@ -2,6 +2,7 @@ module goujon_logic (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic [15:0] tdc_q,
+  input  logic        div_clk,
 
   input  logic        bus_write,
   input  logic [2:0]  bus_address,
@@ -17,37 +18,37 @@ module goujon_logic (
   output logic        locked
 );
 
-  // the divider's first edge comes one period after the release, is sampled
-  // on the next ref edge and retimed on its falling edge, so the first real
-  // code reaches the logic on the second edge after the release
-  localparam int FIRST_ERROR_EDGE = 2;
-  localparam int EDGE_BITS = $clog2(FIRST_ERROR_EDGE + 1);
-
-  // a warm start runs the acquisition gear for this many codes before it
-  // shifts to tracking: the tracking gear alone needs about 80 codes to take
-  // up one LSB of stale fine code, the acquisition gear about 12
-  localparam int WARM_ACQUIRE_CODES = 16;
-  localparam int ACQUIRE_BITS = $clog2(WARM_ACQUIRE_CODES + 1);
-
-  localparam logic [2:0] IDLE = 3'd0;
+  localparam logic [2:0] SETTLE = 3'd1;
+  localparam logic [2:0] SEARCH = 3'd2;
+  localparam logic [2:0] ACQUIRE = 3'd3;
+  localparam logic [2:0] CALIBRATE = 3'd4;
   localparam logic [2:0] TRACK = 3'd5;
   localparam logic [2:0] OVERRIDE = 3'd6;
 
-  logic       enable, override, restart, warm_start;
+  logic       enable, override, restart, warm_start, ratio_written;
   logic [4:0] band_code;
   logic [5:0] fine_code;
   logic [7:0] gain_code, gain;
-  logic [2:0] state, state_next;
-  logic [EDGE_BITS-1:0] edges;
-  logic [ACQUIRE_BITS-1:0] acquired;
-  logic tracking;
-  logic       error_valid;
+  logic [2:0] state;
+  logic       start_cold, start_warm, start_override, start_search;
+  logic       error_valid, tracking;
 
   logic signed [4:0] error;
   logic              saturated;
+  logic [2:0]        cycle_edges;
+  logic              late_edge;
 
-  // lock detection, search and calibration are not in this version
-  assign locked = 1'b0;
+  logic [4:0] search_band;
+  logic [5:0] search_fine, band_step;
+  logic       search_done, search_fail;
+
+  logic              run, step_up, step_down, rail_stuck, recovering, acquired, clipped;
+  logic signed [3:0] offset;
+  logic [9:0]        centre;
+  logic              cal_done, cal_fail_now;
+  logic [7:0]        cal_gain;
+  logic              lost, stepping;
+  logic              band_fail, cal_fail;
 
   registers registers (
     .clk(ref_clk),
@@ -65,85 +66,41 @@ module goujon_logic (
     .band_code,
     .fine_code,
     .gain(gain_code),
+    .ratio_written,
     .band_in_use(band),
     .fine_in_use(fine),
+    .gain_in_use(gain),
     .locked,
-    .lock_lost(1'b0),
-    .band_fail(1'b0),
-    .cal_fail(1'b0),
+    .lock_lost(lost),
+    .band_fail,
+    .cal_fail,
     .state
   );
 
-  // mode changes pass through IDLE, so every start begins from reset
-  always_comb begin
-    state_next = state;
-    if (!enable || restart)
-      state_next = IDLE;
-    else begin
-      case (state)
-        IDLE:
-          if (override)
-            state_next = OVERRIDE;
-          else if (warm_start)
-            state_next = TRACK;
-        TRACK:
-          if (override || !warm_start)
-            state_next = IDLE;
-        OVERRIDE:
-          if (!override)
-            state_next = IDLE;
-        default:
-          state_next = IDLE;
-      endcase
-    end
-  end
-
-  // the counters' reset acts on their own clock, so the DCO runs for one
-  // reference cycle before the divider is released
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state <= IDLE;
-      dco_en <= 1'b0;
-      div_rst <= 1'b1;
-    end else begin
-      state <= state_next;
-      dco_en <= state_next != IDLE;
-      div_rst <= state_next == IDLE || !dco_en;
-    end
-  end
-
-  // band and gain follow the registers until the loop starts
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      band <= 5'd16;
-      gain <= 8'd32;
-    end else if (state != TRACK) begin
-      band <= band_code;
-      gain <= gain_code;
-    end
-  end
-
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
-      edges <= '0;
-    else if (state != TRACK || div_rst)
-      edges <= '0;
-    else if (!error_valid)
-      edges <= edges + EDGE_BITS'(1);
-  end
-
-  assign error_valid = state == TRACK && edges == EDGE_BITS'(FIRST_ERROR_EDGE - 1);
-
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
-      acquired <= '0;
-    else if (state != TRACK)
-      acquired <= '0;
-    else if (error_valid && !tracking)
-      acquired <= acquired + ACQUIRE_BITS'(1);
-  end
-
-  assign tracking = acquired == ACQUIRE_BITS'(WARM_ACQUIRE_CODES);
+  sequencer sequencer (
+    .clk(ref_clk),
+    .rst_n,
+    .enable,
+    .override,
+    .warm_start,
+    .restart,
+    .ratio_written,
+    .lost,
+    .search_done,
+    .search_fail,
+    .acquired,
+    .cal_done,
+    .saturated,
+    .state,
+    .start_cold,
+    .start_warm,
+    .start_override,
+    .start_search,
+    .dco_en,
+    .div_rst,
+    .error_valid,
+    .tracking
+  );
 
   // tdc_q reaches the filter without a register, so the fine code leaves on
   // the edge that takes the code and the loop latency stays at one cycle
@@ -153,17 +110,136 @@ module goujon_logic (
     .saturated
   );
 
+  divider_counter divider_counter (
+    .div_clk,
+    .ref_clk,
+    .rst_n,
+    .cycle_edges,
+    .late_edge
+  );
+
+  band_search band_search (
+    .clk(ref_clk),
+    .rst_n,
+    .start(start_search),
+    .cycle_edges,
+    .band(search_band),
+    .fine(search_fine),
+    .done(search_done),
+    .fail(search_fail),
+    .band_step
+  );
+
+  assign run = state == ACQUIRE || state == CALIBRATE || state == TRACK;
+
   loop_filter loop_filter (
     .clk(ref_clk),
     .rst_n,
-    .load(state != TRACK),
-    .load_code(fine_code),
+    .run,
+    .load(start_cold || start_warm || start_override || state == OVERRIDE ||
+          state == SETTLE || state == SEARCH),
+    .load_code(start_warm || start_override || state == OVERRIDE ? fine_code :
+               state == SEARCH ? search_fine : 6'd32),
+    .acquire(state == ACQUIRE),
+    .gentle(state == TRACK),
     .tracking,
+    .hold_saturated(state == TRACK && tracking),
     .gain,
     .error_valid,
     .error,
     .saturated,
-    .fine
+    .cycle_edges,
+    .late_edge,
+    .offset,
+    .dither(state == CALIBRATE),
+    .step_allowed((state == ACQUIRE || (state == TRACK && tracking)) && !stepping),
+    .band_bottom(band == 5'd0),
+    .band_top(band == 5'd31),
+    .band_step,
+    .fine,
+    .centre,
+    .step_up,
+    .step_down,
+    .rail_stuck,
+    .recovering,
+    .acquired,
+    .clipped
   );
+
+  gain_cal gain_cal (
+    .clk(ref_clk),
+    .rst_n,
+    .run(state == CALIBRATE),
+    .error(error_valid ? error : 5'sd0),
+    .saturated(!error_valid || saturated),
+    .clipped,
+    .fine,
+    .centre,
+    .offset,
+    .done(cal_done),
+    .fail(cal_fail_now),
+    .gain(cal_gain)
+  );
+
+  lock_detect lock_detect (
+    .clk(ref_clk),
+    .rst_n,
+    .armed(state == TRACK && tracking),
+    .error_valid,
+    .error,
+    .saturated,
+    .recovering,
+    .stepped(step_up || step_down),
+    .rail_stuck,
+    .fine,
+    .locked,
+    .lost,
+    .stepping
+  );
+
+  // codes and gain in use; they hold while powered down, and a cold start
+  // runs at the nominal gain until calibration replaces it
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band <= 5'd16;
+      gain <= 8'd32;
+    end else begin
+      if (start_cold)
+        band <= 5'd16;
+      else if (start_warm || start_override || state == OVERRIDE)
+        band <= band_code;
+      else if (state == SEARCH)
+        band <= search_band;
+      else if (step_up)
+        band <= band + 5'd1;
+      else if (step_down)
+        band <= band - 5'd1;
+
+      if (start_cold)
+        gain <= 8'd32;
+      else if (start_warm || start_override)
+        gain <= gain_code;
+      else if (state == CALIBRATE && cal_done)
+        gain <= cal_gain;
+    end
+  end
+
+  // status flags last until the next start
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band_fail <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      if (start_cold || start_warm)
+        band_fail <= 1'b0;
+      else if (state == SEARCH && search_done && search_fail)
+        band_fail <= 1'b1;
+
+      if (start_cold)
+        cal_fail <= 1'b0;
+      else if (state == CALIBRATE && cal_done && cal_fail_now)
+        cal_fail <= 1'b1;
+    end
+  end
 
 endmodule

@@ -16,9 +16,11 @@ module registers (
   output logic [4:0] band_code,
   output logic [5:0] fine_code,
   output logic [7:0] gain,
+  output logic       ratio_written,
 
   input  logic [4:0] band_in_use,
   input  logic [5:0] fine_in_use,
+  input  logic [7:0] gain_in_use,
   input  logic       locked,
   input  logic       lock_lost,
   input  logic       band_fail,
@@ -41,12 +43,13 @@ module registers (
   assign ratio_refused = bus_data < 8'd12 || bus_data > 8'd16;
   assign gain_refused = bus_data < 8'd12 || bus_data > 8'd80;
 
-  // restart is a one-cycle pulse and reads back as zero
+  // restart and ratio_written are one-cycle pulses; restart reads back as zero
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable <= 1'b0;
       override <= 1'b0;
       restart <= 1'b0;
+      ratio_written <= 1'b0;
       warm_start <= 1'b0;
       ratio <= 5'd14;
       band_code <= 5'd16;
@@ -54,6 +57,7 @@ module registers (
       gain <= 8'd32;
     end else begin
       restart <= bus_write && bus_address == CTRL && bus_data[2];
+      ratio_written <= bus_write && bus_address == RATIO && !ratio_refused;
       if (bus_write) begin
         case (bus_address)
           CTRL: begin
@@ -99,7 +103,7 @@ module registers (
       RATIO: read_data = {3'b0, ratio};
       BAND: read_data = {3'b0, band_in_use};
       FINE: read_data = {2'b0, fine_in_use};
-      GAIN: read_data = gain;
+      GAIN: read_data = gain_in_use;
       STATUS: read_data = {state, write_error, cal_fail, band_fail, lock_lost_seen, locked};
       default: read_data = 8'b0;
     endcase

@@ -5,6 +5,7 @@ module tdc_decode (
 );
 
   logic [4:0] ones;
+  logic       trailing;
 
   // count ones so that a bubble costs one code, never a wrap
   always_comb begin
@@ -13,7 +14,11 @@ module tdc_decode (
       ones = ones + {4'b0, q[i]};
   end
 
-  assign error = $signed(ones - 5'd8);
-  assign saturated = (ones == 5'd0) || (ones == 5'd16);
+  // ones at the late taps only are the divider pulse's falling edge, which
+  // reads near code 8 with its slope reversed; it is taken as late and saturated
+  assign trailing = !q[0] && q[15];
+
+  assign error = trailing ? -5'sd8 : $signed(ones - 5'd8);
+  assign saturated = ones == 5'd0 || ones == 5'd16 || trailing;
 
 endmodule
