@@ -9,7 +9,7 @@ corner_tt := TT 0.7 25 1.0
 corner_ss := SS 0.665 125 1.2
 corner_ff := FF 0.735 -40 0.8
 
-.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic cosim-smoke test loop loop-fine-held
+.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic reset-test cosim-smoke test loop loop-fine-held
 
 all: measures rtl
 
@@ -54,7 +54,8 @@ test-measures: $(MEASURES)
 RTL := rtl/tdc_decode.sv rtl/divider_counter.sv rtl/band_search.sv rtl/loop_filter.sv \
   rtl/gain_cal.sv rtl/lock_detect.sv rtl/sequencer.sv rtl/registers.sv rtl/goujon_logic.sv
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
-LOGIC_BENCHES := tb_loop_filter tb_registers tb_goujon_logic
+LOGIC_BENCHES := tb_loop_filter tb_registers tb_divider_counter tb_band_search tb_gain_cal \
+  tb_lock_detect tb_sequencer tb_goujon_logic
 
 rtl: build/rtl/goujon_cosim.vvp
 
@@ -74,6 +75,11 @@ lint-logic:
 	for bench in $(LOGIC_BENCHES); do \
 	  verilator --lint-only -Wall --timing --top-module $$bench tb/$$bench.sv $(RTL) || exit 1; \
 	done
+
+# prints reset_unknowns = N whatever N is, and fails only when the line is missing
+reset-test: build/rtl/tb_reset.vvp
+	vvp -n $< > build/rtl/reset_test.log 2>&1 || { cat build/rtl/reset_test.log; exit 1; }
+	grep '^reset_unknowns = [0-9][0-9]*$$' build/rtl/reset_test.log
 
 synth-logic:
 	@mkdir -p build/rtl

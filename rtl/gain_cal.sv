@@ -43,7 +43,7 @@ module gain_cal #(
   logic signed [15:0] applied;
   logic [6:0]         pulses;
   logic               clip_seen;
-  logic [18:0]        remainder;
+  logic [20:0]        remainder;
   logic [12:0]        divisor;
   logic [7:0]         quotient;
   logic [3:0]         bit_index;
@@ -165,7 +165,7 @@ module gain_cal #(
         end
 
         SCALING: begin
-          remainder <= {2'b0, numerator};
+          remainder <= {4'b0, numerator};
           divisor <= 13'(sum);
           quotient <= '0;
           bit_index <= 4'd8;

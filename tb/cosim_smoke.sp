@@ -54,10 +54,10 @@ let band = (v(band0) gt 0.35) + 2*(v(band1) gt 0.35) + 4*(v(band2) gt 0.35) + 8*
 let fine = (v(fine0) gt 0.35) + 2*(v(fine1) gt 0.35) + 4*(v(fine2) gt 0.35) + 8*(v(fine3) gt 0.35) + 16*(v(fine4) gt 0.35) + 32*(v(fine5) gt 0.35)
 let ratio = (v(ratio_s0) gt 0.35) + 2*(v(ratio_s1) gt 0.35) + 4*(v(ratio_p) gt 0.35)
 
-meas tran band_before find band at=12n
-meas tran band_loaded find band at=24n
-meas tran fine_before find fine at=16n
-meas tran fine_loaded find fine at=24n
+meas tran band_before find band at=24n
+meas tran band_loaded find band at=28n
+meas tran fine_before find fine at=24n
+meas tran fine_loaded find fine at=28n
 meas tran dco_en_idle find v(dco_en) at=24n
 meas tran div_rst_idle find v(div_rst) at=24n
 meas tran dco_en_track find v(dco_en) at=28n
@@ -71,7 +71,7 @@ meas tran div_release_time when v(div_rst)=0.35 fall=1
 meas tran release_delay trig v(ref_clk) val=0.35 rise=7 targ v(dco_en) val=0.35 rise=1
 meas tran div_rst_delay trig v(ref_clk) val=0.35 rise=7 targ v(div_rst) val=0.35 fall=1
 meas tran fine_delay trig v(ref_clk) val=0.35 rise=11 targ v(fine0) val=0.35 rise=1
-meas tran band_delay trig v(ref_clk) val=0.35 rise=4 targ v(band2) val=0.35 rise=1
+meas tran band_delay trig v(ref_clk) val=0.35 rise=7 targ v(band2) val=0.35 rise=1
 meas tran fine_mean avg fine from=41.025n to=57.025n
 meas tran div_rst_at_reset when v(div_rst)=0.35 rise=1
 

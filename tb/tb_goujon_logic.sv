@@ -1,5 +1,7 @@
 `timescale 1ps / 1fs
 
+// the benches play divider edges at computed times
+/* verilator lint_off ZERODLY */
 module tb_goujon_logic;
 
   localparam int PERIOD = 4000;
@@ -149,9 +151,12 @@ module tb_goujon_logic;
 
   logic [15:0] code_next;
 
-  always @(negedge clk)
-    if (plant_on)
-      tdc_q = code_next;
+  initial
+    forever begin
+      @(negedge clk);
+      if (plant_on)
+        tdc_q = code_next;
+    end
 
   // prescaler cycles 0 and 1 divide by 4 or 5 as the swallow count allows
   function automatic int pulse_cycles(input int n);
@@ -246,7 +251,7 @@ module tb_goujon_logic;
   endtask
 
   // peak-to-peak phase error over a number of codes, read from tdc_q
-  task automatic wander(input int codes, output int low, output int high, output int saturations);
+  task automatic code_spread(input int codes, output int low, output int high, output int saturations);
     int e;
     low = 99;
     high = -99;
@@ -434,11 +439,11 @@ module tb_goujon_logic;
   endtask
 
   // cold start with the loop closed: lock time from the CTRL write
-  task automatic cold_start(input int ratio, input real phase, output int cycles);
+  task automatic cold_start(input logic [7:0] ratio, input real phase, output int cycles);
     reset_dut;
     start_cycles = phase;
     plant_on = 1'b1;
-    write(1, 8'(ratio));
+    write(1, ratio);
     write(0, 8'h01);
     wait_lock(3 * LOCK_LIMIT, cycles);
     if (cycles > 0)
@@ -462,7 +467,7 @@ module tb_goujon_logic;
       for (int ratio = 12; ratio <= 16; ratio++)
         for (int p = 0; p < 3; p++) begin
           dco_corner(steps[c], gains[c]);
-          cold_start(ratio, 0.3 * p + 0.1 * ratio, cycles);
+          cold_start(8'(ratio), 0.3 * p + 0.1 * ratio, cycles);
           read(4);
           $display("cold start %s N = %0d phase %0d: locked after %0d cycles, band %0d fine %0d, GAIN %0d",
                    corners[c], ratio, p, cycles, band, fine, data);
@@ -565,7 +570,7 @@ module tb_goujon_logic;
     write(5, 8'h02);
     read(5);
     check(!data[1], "lock_lost clears");
-    wander(64, low, high, saturations);
+    code_spread(64, low, high, saturations);
     check(saturations == 0 && high - low <= 6, "relocked loop holds");
 
     // a ratio change while locked restarts cold at the new ratio
@@ -607,8 +612,8 @@ module tb_goujon_logic;
                             output bit acquired);
     write(0, 8'h00);
     start_cycles = phase;
-    write(2, band_value);
-    write(3, fine_value);
+    write(2, {3'b0, band_value});
+    write(3, {2'b0, fine_value});
     write(4, gain_value);
     write(0, 8'h09);
     acquired = 1'b0;
@@ -682,7 +687,7 @@ module tb_goujon_logic;
     plant_on = 1'b1;
     write(1, 14);
     warm_start(5'd15, 6'd6, 8'd32, 0.0, cycles, acquired);
-    check(cycles > 0 && band == 5'd15, "warm lock in band 15 before the drift");
+    check(cycles > 0 && band == 5'd15, $sformatf("warm lock in band 15 before the drift, ACQUIRE %0d", acquired));
     write(5, 8'h02);
     drift_until(0.004, 5'd14, 4000, cycles);
     read(5);
@@ -702,6 +707,7 @@ module tb_goujon_logic;
     int gains[4] = '{0, 11, 81, 255};
     dco_corner(5.14, 1.3);
     cold_start(14, 0.0, cycles);
+    check(cycles > 0, "lock before refused writes");
     foreach (ratios[i]) begin
       write(1, 8'(ratios[i]));
       read(5);

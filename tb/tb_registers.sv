@@ -15,12 +15,28 @@ module tb_registers;
   logic [4:0] band_code;
   logic [5:0] fine_code;
   logic [7:0] gain;
+  logic [7:0] gain_in_use;
+  bit         gain_loop = 1'b1;
+  logic       ratio_written;
+  int         ratio_writes;
   logic       locked = 1'b0;
   logic       lock_lost = 1'b0;
   logic       band_fail = 1'b0;
   logic       cal_fail = 1'b0;
   logic [2:0] state = '0;
   int         failures = 0;
+  int         checks = 0;
+
+  assign gain_in_use = gain_loop ? gain : 8'd55;
+
+  initial begin
+    ratio_writes = 0;
+    forever begin
+      @(posedge clk);
+      if (ratio_written)
+        ratio_writes++;
+    end
+  end
 
   initial begin
     clk = 1'b0;
@@ -32,11 +48,13 @@ module tb_registers;
   registers dut (
     .clk, .rst_n, .bus_write, .bus_address, .bus_data, .read_data,
     .enable, .override, .restart, .warm_start, .ratio_p, .ratio_s, .band_code, .fine_code,
-    .gain, .band_in_use(band_code), .fine_in_use(fine_code), .locked, .lock_lost, .band_fail,
+    .gain, .ratio_written, .band_in_use(band_code), .fine_in_use(fine_code), .gain_in_use, .locked,
+    .lock_lost, .band_fail,
     .cal_fail, .state
   );
 
   task automatic check(input bit condition, input string what);
+    checks++;
     if (!condition) begin
       failures++;
       $display("FAIL %s", what);
@@ -93,7 +111,13 @@ module tb_registers;
       read(5);
     check(data == 8'h00, "accepted RATIO sets write_error");
     end
+    @(posedge clk);
+    #1;
+    check(ratio_writes == 5, $sformatf("%0d restarts from five accepted RATIO writes", ratio_writes));
     write(1, 13);
+    @(posedge clk);
+    #1;
+    ratio_writes = 0;
     foreach (refused[i]) begin
       write(1, 8'(refused[i]));
       expect_read(1, 13, $sformatf("RATIO after refused %0d", refused[i]));
@@ -102,6 +126,7 @@ module tb_registers;
     check(data == 8'h10, $sformatf("RATIO %0d leaves write_error clear", refused[i]));
       clear_write_error;
     end
+    check(ratio_writes == 0, "a refused RATIO restarts the loop");
   endtask
 
   task automatic test_gain;
@@ -156,6 +181,15 @@ module tb_registers;
     state = 3'd0;
   endtask
 
+  // GAIN reads the gain in use, not the value written
+  task automatic test_gain_in_use;
+    write(4, 8'd40);
+    gain_loop = 1'b0;
+    expect_read(4, 8'd55, "GAIN in use");
+    check(gain == 8'd40, "GAIN written for a warm start");
+    gain_loop = 1'b1;
+  endtask
+
   task automatic test_fields;
     write(2, 8'hff);
     expect_read(2, 31, "BAND ignores bits above its field");
@@ -191,8 +225,9 @@ module tb_registers;
     test_ratio;
     test_gain;
     test_sticky;
+    test_gain_in_use;
     test_fields;
-    $display("failures = %0d", failures);
+    $display("checks = %0d, failures = %0d", checks, failures);
     if (failures > 0)
       $fatal(1, "register bench failed");
     $finish;
