@@ -20,11 +20,18 @@ comments in analog/ cite these tables as (table, corner, length, fins).
 Loop filter logic
 -----------------
 
-Gains. The loop latency is one reference cycle: the TDC samples on edge k, the
-logic takes tdc_q on edge k+1 without an input register, and the fine code
-leaves on that edge. The sampled loop is
-L(z) = G z^-1 (alpha + rho z/(z-1))/(z-1) with G = 0.7 code per LSB at
-nominal. Gains are in 2^-10 LSB per TDC code at GAIN = 32:
+Gains. The loop latency is one reference cycle: the TDC samples on edge k,
+the logic takes tdc_q on edge k+1 without an input register, and the fine
+code leaves on that edge. The sampled loop is
+L(z) = G z^-1 (alpha + rho z/(z-1))/(z-1), with G = 1.3 code per LSB at
+nominal (a 0.167 % fine step and the 5.14 ps TDC step at tt). Gains are in
+2^-14 LSB per TDC code at GAIN = 32, so that rho keeps about 2.5 % resolution
+at GAIN = 13. The bandwidth (-3 dB of L/(1+L)) and the peaking below were
+computed by test_gain_design in tb/tb_loop_filter.sv (``make test-logic``),
+which evaluates L on 25000 frequencies up to 125 MHz with the filter's own
+coefficients and checks stability from the decay of the loop's impulse
+response. They come from the sampled-loop equation, not from a simulation
+of circuits.
 
 .. list-table::
    :header-rows: 1
@@ -36,47 +43,94 @@ nominal. Gains are in 2^-10 LSB per TDC code at GAIN = 32:
      - 1.0 G
      - 2.5 G
    * - tracking
-     - 140
-     - 3
-     - 2.44 MHz, 2.40 dB
-     - 5.50 MHz, 1.26 dB
-     - 18.2 MHz, 0.66 dB
+     - 1224
+     - 24
+     - 2.40 MHz, 2.22 dB
+     - 5.50 MHz, 1.16 dB
+     - 18.5 MHz, 0.60 dB
    * - acquisition
-     - 280
-     - 16
-     - 5.70 MHz, 3.17 dB
-     - 14.6 MHz, 1.84 dB
-     - 48.8 MHz, 3.78 dB
+     - 2448
+     - 120
+     - 5.50 MHz, 2.80 dB
+     - 14.5 MHz, 1.59 dB
+     - 49.2 MHz, 3.76 dB
 
-These come from a script of the sampled loop, not from a simulation of
-circuits. rho = 4/1024 would already peak 1.79 dB, so rho = 3/1024 is the
-largest step that stays under the 1.5 dB target. After a GAIN correction the
-tracking gear holds 5.4 to 5.6 MHz and 1.06 to 1.33 dB at 0.4, 1 and 2.5 times
-nominal G.
+After calibration the tracking gear runs at 5.50 MHz and 1.16 dB at 0.4 G
+(GAIN 80) and 5.59 MHz and 1.15 dB at 2.5 G (GAIN 13). The acquisition gear
+is stable up to 3 times nominal G and unstable at 5 times. rho = 6/4096
+was chosen over 7/4096 (1.36 dB) to keep the peaking margin; alpha then sets
+5.5 MHz.
 
-Warm start in the tracking gear settles too slowly. Symptom: in
-tb/tb_goujon_logic.sv a warm start five codes off with the fine code one LSB
-off reached abs(e) <= 1 only after 74 to 84 codes at nominal G, 115 at 0.4 G
-and 216 at 2.5 G; a discrete model of the 40-cycle transistor run gave 5.1
-codes of peak-to-peak wander over its last 32 cycles, about 41 ps at an 8 ps
-step, against the 50 ps row. Cause: with rho = 3/1024 the integral path takes
-about 50 cycles to absorb one LSB of frequency error, and the proportional
-path alone needs 7 codes of phase to hold it. Fix: a warm start runs the
-acquisition gear for its first 16 codes and then shifts to tracking, the
-integrator absorbing the proportional step (WARM_ACQUIRE_CODES in
-rtl/goujon_logic.sv). The same model then gives 3.9 codes, and the testbench
-settles in 12 codes at nominal G.
+Acquisition. After search the error is extended by whole slipped cycles:
+a Gray counter on div_clk is sampled on both edges of ref_clk through
+two-flop synchronisers, a window runs from one falling reference edge to the
+next, and each window with more or fewer than one divider edge adds or
+takes 512 codes. A saturated code says only in which half of the cycle the
+divider edge lies (from the two samples), so it is given a weight of 8 to
+256 codes with that sign. The weight halves at every crossing of the half
+boundary and doubles after 16 saturated codes on one side; it starts at 256
+after search and at 8 from a warm start. ACQUIRE ends after 16 codes within
+3 of zero with no slip. A Python sketch of this loop (not kept) was used to
+choose the rule: with a constant weight of 8 the integrator wound up while
+the phase crossed the 4 ns, and many starts never locked; with halving alone
+the weight fell to 8 while the frequency was still off and some starts took
+over 400 cycles.
 
-Acquisition at 2.5 G keeps abs(e) = 2. Symptom: the loop filter testbench's
-30-cycle closed-loop check missed abs(e) <= 1 at 2.5 times nominal G in the
-acquisition gear. Cause: one fine LSB then moves the phase by 1.75 codes a
-cycle, so the delta-sigma's own steps reach two codes. Fix: none in the
-filter; that case is bounded at 2 in the testbench, with the reason beside it.
+Results of tb/tb_goujon_logic.sv (behavioural loop: ideal DCO linear in
+band and fine, divider pulse of 8 to 10 DCO cycles, 100 ps divider delay,
+TDC on the real pulse; no noise). Cold start from the CTRL write to locked,
+every ratio at three phases: at most 650 cycles with the tt, ss and ff steps
+and gains (5.14, 8.25, 3.75 ps; G = 1.3, 0.8, 1.8), against the
+specification's 1250. The transistor-run replica (warm start, fine code one
+LSB low, first compared edge five TDC steps early, 40 cycles) gives at most
+37.3, 19.9 and 35.0 ps of peak-to-peak lead over the last 32 cycles against
+the 50 ps of lock_typical, over five fractional target codes.
 
-The tracking gear can stay at saturation. A frequency error larger than the
-proportional path's reach at full scale (8 alpha = 1.09 LSB at GAIN = 32)
-leaves e at -8 with the integrator held. This is the behaviour that
-lock_detect must catch, and it is listed with it in signoff/pending.
+Calibration. Each of 64 pulses of 4 LSB is read as a first difference
+across the middle of the TDC: a half step of 2 LSB first, then +4s, and the
+two half steps of neighbouring pulses back to back. G is the correlated sum
+of differences over the correlated code step actually applied (the fine
+output against the integrator at the start), so that the delta-sigma's and
+the loop's own code changes do not count as pulse. A difference with a
+saturated end is left out, and after the first saturated code the pulses
+drop to 2 LSB. The LFSR seed gives 32 positive signs of 64.
+
+Calibration read about 8 % low at nominal G. Symptom: GAIN 34 to 35 at
+1.0 G in the behavioural loop. Cause: with a constant delta-sigma pattern
+the phase sat at the same fractions of a TDC step, so whole-code readings
+were biased. Fix: during CALIBRATE the delta-sigma gets a zero-mean dither
+of half an LSB; GAIN is now 33 at 1.0 G. What remains, about 3 %, is the
+divider delay: the part of a pulse after the divider edge shows in the next
+reading. At 3 G the reading is still about 9 % low (2.72 G), so cal_fail is
+set below GAIN 13 (G above about 2.55 nominal) and above GAIN 91 (below
+0.35); GAIN 80 is used between 0.35 and 0.4. tb_goujon_logic sees 0.3 and
+3 G fail and 0.4 and 2.5 G calibrate (GAIN 80 and 13).
+
+Warm start. A warm start that reads four saturated codes among its first 16
+runs ACQUIRE from the stored codes; one or two do not. Symptom: with the
+target code 0.4 LSB above the nearest code (1.4 LSB from the start) the
+transistor-run replica touched code 0 once, entered ACQUIRE, and the weight
+of 256 swung the phase by 600 ps (956 ps of wander). Fix: four saturated
+codes, and a warm acquisition that starts at the lowest weight.
+
+Band steps. A fine code at a rail for 16 cycles in TRACK (in ACQUIRE, the
+integrator at its clamp) steps the band and moves the integrator by the
+step learned in search, 9.375 codes per count of difference between the
+chosen band and its neighbour, each count known to one. Until eight codes
+lie within 3 of zero the filter then uses the count-extended error in the
+acquisition gear, and loss on saturation is held off. A DCO drifting by
+0.004 LSB a cycle steps the band both ways without a loss in the bench.
+
+``make reset-test`` runs tb/tb_reset.sv in Icarus with every input unknown
+before reset and prints reset_unknowns = 0. ``make synth-logic`` gives 7830
+Yosys cells (generic gates, before mapping to the kit's cells), with no latch.
+
+Known limits. A target within one count (about 9 codes) beyond the rail of
+an end band passes search; ACQUIRE then sits at the rail until its limit of
+2048 cycles and restarts without band_fail. A cold start runs at GAIN 32
+until calibration. The C++ model's TDC must put the divider pulse's falling
+edge on the late taps (ones at the high end of tdc_q), as the transistor TDC
+does; a code counted onto the low taps reads as an unsaturated code near 8.
 
 Divider reset with the DCO stopped. Symptom: the counters' first output came
 at an arbitrary phase after a warm start (the 10-cycle transistor run needed
@@ -84,10 +138,15 @@ a reference step of 1.5 ns to put the first compared edge five TDC steps
 early). Cause: the counters' reset is synchronous to their own clock, and the
 logic released div_rst on the same edge that started the DCO, so the reset
 never saw a clock. Fix: dco_en rises one reference cycle before div_rst falls
-(rtl/goujon_logic.sv, tb/tb_goujon_logic.sv and tb/cosim_smoke.sp check it).
+(rtl/sequencer.sv; tb/tb_sequencer.sv, tb/tb_goujon_logic.sv and
+tb/cosim_smoke.sp check it).
 
-Logic tool notes. A missing .vvp makes ngspice's d_cosim hang rather than
-fail, so the make rule of the smoke test depends on the .vvp. d_cosim's outputs
+Logic tool notes. Icarus 13 shares an automatic task's frame between the
+forks it starts in one time step, so two divider pulses forked in one cycle
+both took the second's time and an edge was lost; the bench plays its edges
+from queues in one process. ``small`` is a Verilog keyword. A missing .vvp
+makes ngspice's d_cosim hang rather than fail, so the make rule of the
+smoke test depends on the .vvp. d_cosim's outputs
 read zero until about 61 ps after t = 0. Icarus 13's $isunknown returned 1 on
 a fully known concatenation; the testbench uses a reduction XOR compared with
 x instead.
