@@ -12,9 +12,7 @@ module goujon_cosim (
   wire [15:0] tdc_q;
   wire [7:0]  read_data;
 
-  // in[1] carries div_clk for the cycle counter of search and acquisition
   /* verilator lint_off UNUSEDSIGNAL */
-  wire        div_clk = in[1];
   wire [7:0]  unused_read = read_data;
   /* verilator lint_on UNUSEDSIGNAL */
 
@@ -27,6 +25,7 @@ module goujon_cosim (
     .ref_clk(in[0]),
     .rst_n(in[18]),
     .tdc_q,
+    .div_clk(in[1]),
     .bus_write(in[19]),
     .bus_address({in[22], in[21], in[20]}),
     .bus_data({in[30], in[29], in[28], in[27], in[26], in[25], in[24], in[23]}),

@@ -2,6 +2,9 @@ module goujon_logic (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic [15:0] tdc_q,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic        div_clk,
+  /* verilator lint_on UNUSEDSIGNAL */
 
   input  logic        bus_write,
   input  logic [2:0]  bus_address,

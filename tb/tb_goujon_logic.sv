@@ -30,7 +30,7 @@ module tb_goujon_logic;
   always #(PERIOD / 2) clk = ~clk;
 
   goujon_logic dut (
-    .ref_clk(clk), .rst_n, .tdc_q, .bus_write, .bus_address, .bus_data, .read_data,
+    .ref_clk(clk), .rst_n, .tdc_q, .div_clk(1'b0), .bus_write, .bus_address, .bus_data, .read_data,
     .band, .fine, .dco_en, .div_rst, .ratio_p, .ratio_s, .locked
   );
 
