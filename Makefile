@@ -9,9 +9,9 @@ corner_tt := TT 0.7 25 1.0
 corner_ss := SS 0.665 125 1.2
 corner_ff := FF 0.735 -40 0.8
 
-.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic cosim-smoke test loop loop-fine-held
+.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic cosim-smoke test loop loop-fine-held model test-model
 
-all: measures rtl
+all: measures rtl model
 
 # corner headers for runs made outside signoff, in the form signoff writes
 build/corners/%.spice:
@@ -80,6 +80,43 @@ synth-logic:
 	  synth -top goujon_logic -flatten; select -assert-none t:\$$_DLATCH* t:\$$dlatch*; \
 	  tee -o build/rtl/synth_stat.txt stat"
 
+# loop model: the Verilated logic and the event-driven simulator around it
+VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+VERILATED_FLAGS := -std=c++17 -O2 -I . -I $(VERILATOR_ROOT)/include -I $(VERILATOR_ROOT)/include/vltstd
+MODEL_SOURCES := $(filter-out model/tests.cpp,$(wildcard model/*.cpp))
+MODEL_HEADERS := $(wildcard model/*.hpp) $(wildcard model/measure/*.hpp)
+MODEL_LIBRARY := $(filter-out model/main.cpp,$(MODEL_SOURCES))
+
+model: build/bin/goujon-model
+
+# unknown bits take seeded values (randReset 2 in the model), so a missing
+# reset shows up, the same way every run
+build/verilated/Vgoujon_logic.h: $(RTL)
+	rm -rf build/verilated
+	verilator --cc --Mdir build/verilated --top-module goujon_logic \
+	  --x-assign unique --x-initial unique $(RTL)
+
+build/verilated/logic.a: build/verilated/Vgoujon_logic.h
+	cd build/verilated && rm -f *.o && \
+	  for source in Vgoujon_logic*.cpp $(VERILATOR_ROOT)/include/verilated.cpp \
+	      $(VERILATOR_ROOT)/include/verilated_threads.cpp; do \
+	    $(CXX) $(VERILATED_FLAGS) -c $$source || exit 1; \
+	  done && ar rcs logic.a *.o
+
+build/bin/goujon-model: $(MODEL_SOURCES) $(MODEL_HEADERS) build/verilated/logic.a
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -isystem build/verilated -isystem $(VERILATOR_ROOT)/include -o $@ \
+	  $(MODEL_SOURCES) build/verilated/logic.a -pthread
+
+build/bin/model-tests: model/tests.cpp $(MODEL_LIBRARY) $(MODEL_HEADERS) build/verilated/logic.a
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -isystem build/verilated -isystem $(VERILATOR_ROOT)/include -o $@ \
+	  model/tests.cpp $(MODEL_LIBRARY) build/verilated/logic.a -pthread
+
+test-model: build/bin/model-tests build/bin/goujon-model
+	build/bin/model-tests tests/cases/model/tables
+	tests/model_cases.sh
+
 # the smoke deck names the .vvp relative to the project's root, and a missing
 # .vvp hangs ngspice, so the file is a prerequisite
 cosim-smoke: build/rtl/goujon_cosim.vvp build/spiceinit
@@ -91,7 +128,7 @@ loop: all
 	signoff sim signoff/goujon.toml loop --corner tt
 
 # every test, then the whole sign-off
-test: all test-measures test-logic lint-logic cosim-smoke
+test: all test-measures test-model test-logic lint-logic cosim-smoke
 	signoff run signoff/goujon.toml
 
 # the loop at tt with the fine output held, in a patched copy (design review R7);

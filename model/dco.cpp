@@ -1,0 +1,103 @@
+#include "dco.hpp"
+
+#include <cmath>
+
+namespace goujon {
+
+namespace {
+
+// flicker FM as a sum of first-order processes, two corners a decade from
+// 100 Hz to 1 GHz; equal variances give S_y = variance / (f ln r) between them
+constexpr double lowest_corner = 100;
+constexpr double corner_ratio = 3.1622776601683795;
+constexpr int corner_count = 15;
+
+}  // namespace
+
+Dco::Dco(const DcoTable& table, const DcoOptions& options)
+    : table_(table), options_(options), white_(1, options.seed), flicker_(1, options.seed + 1) {
+    if (options_.flicker_fm > 0) {
+        pole_sigma_ = std::sqrt(options_.flicker_fm * std::log(corner_ratio));
+        double corner = lowest_corner;
+        for (int i = 0; i < corner_count; ++i, corner *= corner_ratio)
+            poles_.push_back({corner, pole_sigma_ * flicker_(), 0, 0});
+    }
+}
+
+double Dco::frequency(int band, int fine) const {
+    double f0 = table_.low[band];
+    double f63 = table_.high[band];
+    return f0 + (f63 - f0) * table_.shape(band, fine);
+}
+
+void Dco::advance(double time) {
+    if (running_) phase_ += cycle_frequency_ * (time - mark_);
+    mark_ = time;
+}
+
+double Dco::deviation() {
+    double drift = drift_level_ + drift_rate_ * (mark_ - drift_from_);
+    return (1 + drift) * (1 + noise_);
+}
+
+void Dco::set_code(double time, int band, int fine) {
+    advance(time);
+    band_ = band;
+    fine_ = fine;
+    if (!running_) return;
+    cycle_frequency_ = frequency(band_, fine_) * deviation();
+    next_edge_ = mark_ + (1 - phase_) / cycle_frequency_;
+}
+
+void Dco::start(double time) {
+    if (running_) return;
+    running_ = true;
+    mark_ = time;
+    phase_ = 0;
+    draw();
+}
+
+void Dco::stop(double time) {
+    advance(time);
+    running_ = false;
+    next_edge_ = std::numeric_limits<double>::infinity();
+}
+
+// the drift reached so far is kept, and the new rate acts from the next cycle
+void Dco::drift(double time, double rate) {
+    drift_level_ += drift_rate_ * (time - drift_from_);
+    drift_rate_ = rate;
+    drift_from_ = time;
+}
+
+double Dco::edge() {
+    double time = next_edge_;
+    mark_ = time;
+    phase_ = 0;
+    draw();
+    return time;
+}
+
+// white FM averaged over one cycle has variance h0 f / 2; each pole is
+// stepped by one cycle of the nominal frequency
+void Dco::draw() {
+    double nominal = frequency(band_, fine_);
+    double y = 0;
+    if (options_.white_fm > 0) y += white_() * std::sqrt(options_.white_fm * nominal / 2);
+    if (!poles_.empty() && nominal != stepped_at_) {
+        stepped_at_ = nominal;
+        for (auto& pole : poles_) {
+            pole.decay = std::exp(-2 * M_PI * pole.corner / nominal);
+            pole.innovation = pole_sigma_ * std::sqrt(1 - pole.decay * pole.decay);
+        }
+    }
+    for (auto& pole : poles_) {
+        pole.state = pole.decay * pole.state + pole.innovation * flicker_();
+        y += pole.state;
+    }
+    noise_ = y;
+    cycle_frequency_ = nominal * deviation();
+    next_edge_ = mark_ + (1 - phase_) / cycle_frequency_;
+}
+
+}  // namespace goujon

@@ -1,0 +1,74 @@
+#pragma once
+
+#include "noise.hpp"
+#include "tables.hpp"
+
+#include <cstdint>
+#include <limits>
+#include <vector>
+
+namespace goujon {
+
+struct DcoOptions {
+    double code_delay = 100e-12;  // from the ref_clk edge to the new frequency, s
+    double start_delay = 100e-12; // from the ref_clk edge that raises dco_en to phase zero, s
+    double white_fm = 0;          // h0 of S_y(f) = h0 + h_-1/f, 1/Hz
+    double flicker_fm = 0;        // h_-1, dimensionless
+    std::uint64_t seed = 2;
+};
+
+// Phase, in cycles, advances by the integral of the frequency; a rising edge
+// falls at every whole cycle. Frequency noise and drift are drawn once a
+// cycle, as a fractional deviation held for that cycle.
+class Dco {
+public:
+    Dco(const DcoTable& table, const DcoOptions& options);
+
+    double frequency(int band, int fine) const;
+
+    void set_code(double time, int band, int fine);
+    void start(double time);
+    void stop(double time);
+    void drift(double time, double rate);  // relative frequency change per second, from `time`
+
+    bool running() const { return running_; }
+    double next_edge() const { return next_edge_; }
+    double period() const { return 1 / cycle_frequency_; }
+    double nominal_frequency() const { return frequency(band_, fine_); }
+
+    // steps past the next edge and returns its time
+    double edge();
+
+private:
+    void advance(double time);
+    void draw();
+    double deviation();
+
+    const DcoTable& table_;
+    DcoOptions options_;
+    int band_ = 16;
+    int fine_ = 32;
+    bool running_ = false;
+    double mark_ = 0;              // time at which phase_ holds
+    double phase_ = 0;             // cycles since the last edge
+    double cycle_frequency_ = 1;   // frequency for the cycle in progress, with noise and drift
+    double next_edge_ = std::numeric_limits<double>::infinity();
+    double drift_level_ = 0;
+    double drift_rate_ = 0;
+    double drift_from_ = 0;
+    double noise_ = 0;
+
+    Gaussian white_;
+    struct Pole {
+        double corner;
+        double state;
+        double decay;
+        double innovation;
+    };
+    std::vector<Pole> poles_;
+    double stepped_at_ = 0;
+    Gaussian flicker_;
+    double pole_sigma_ = 0;
+};
+
+}  // namespace goujon

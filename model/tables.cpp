@@ -1,0 +1,177 @@
+#include "tables.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+namespace goujon {
+
+namespace {
+
+struct Row {
+    int line;
+    std::vector<double> values;
+};
+
+std::string place(const std::string& path, int line) {
+    return path + ":" + std::to_string(line) + ": ";
+}
+
+// blank lines and lines starting with # are skipped; every other line must
+// hold exactly `columns` finite numbers
+std::vector<Row> read_rows(const std::string& path, std::size_t columns) {
+    std::ifstream in(path);
+    if (!in) throw TableError(path + ": cannot open");
+
+    std::vector<Row> rows;
+    std::string text;
+    int line = 0;
+    while (std::getline(in, text)) {
+        ++line;
+        std::size_t first = text.find_first_not_of(" \t\r");
+        if (first == std::string::npos || text[first] == '#') continue;
+
+        std::istringstream fields(text);
+        Row row{line, {}};
+        std::string field;
+        while (fields >> field) {
+            char* end = nullptr;
+            double value = std::strtod(field.c_str(), &end);
+            if (end == field.c_str() || *end != '\0' || !std::isfinite(value))
+                throw TableError(place(path, line) + "not a number: " + field);
+            row.values.push_back(value);
+        }
+        if (row.values.size() != columns)
+            throw TableError(place(path, line) + "expected " + std::to_string(columns) +
+                             " columns, found " + std::to_string(row.values.size()));
+        rows.push_back(row);
+    }
+    if (in.bad()) throw TableError(path + ": read error");
+    if (rows.empty()) throw TableError(path + ": no data");
+    return rows;
+}
+
+int whole(const std::string& path, int line, double value, int low, int high, const char* what) {
+    if (std::round(value) != value || value < low || value > high)
+        throw TableError(place(path, line) + what + " " + std::to_string(value) + " is not a whole number from " +
+                         std::to_string(low) + " to " + std::to_string(high));
+    return static_cast<int>(value);
+}
+
+}  // namespace
+
+double DcoTable::shape(int band, int fine) const {
+    auto above = swept.lower_bound(band);
+    if (above != swept.end() && above->first == band) return above->second[fine];
+    if (above == swept.begin()) return above->second[fine];
+    auto below = std::prev(above);
+    if (above == swept.end()) return below->second[fine];
+
+    double weight = double(band - below->first) / double(above->first - below->first);
+    return below->second[fine] + (above->second[fine] - below->second[fine]) * weight;
+}
+
+const DividerRow& DividerTable::nearest(int ratio) const {
+    const DividerRow* best = &rows.front();
+    for (const auto& row : rows)
+        if (std::abs(row.ratio - ratio) < std::abs(best->ratio - ratio)) best = &row;
+    return *best;
+}
+
+DcoTable read_dco_table(const std::string& path) {
+    std::map<std::pair<int, int>, std::pair<double, int>> runs;
+    for (const auto& row : read_rows(path, 3)) {
+        int band = whole(path, row.line, row.values[0], 0, band_count - 1, "band");
+        int fine = whole(path, row.line, row.values[1], 0, top_fine, "fine code");
+        double frequency = row.values[2];
+        if (frequency <= 0) throw TableError(place(path, row.line) + "frequency is not positive");
+        auto added = runs.emplace(std::make_pair(band, fine), std::make_pair(frequency, row.line));
+        if (!added.second)
+            throw TableError(place(path, row.line) + "band " + std::to_string(band) + " fine " +
+                             std::to_string(fine) + " already given on line " +
+                             std::to_string(added.first->second.second));
+    }
+
+    DcoTable table;
+    for (int band = 0; band < band_count; ++band) {
+        for (int fine : {0, top_fine}) {
+            auto found = runs.find({band, fine});
+            if (found == runs.end())
+                throw TableError(path + ": no row for band " + std::to_string(band) + " fine " +
+                                 std::to_string(fine));
+            (fine == 0 ? table.low : table.high)[band] = found->second.first;
+        }
+        if (table.high[band] <= table.low[band])
+            throw TableError(place(path, runs[{band, top_fine}].second) + "band " + std::to_string(band) +
+                             " is not faster at fine 63 than at fine 0");
+    }
+
+    // shape of each band run at codes other than the ends
+    std::map<int, std::vector<std::pair<int, double>>> sweeps;
+    for (const auto& [code, run] : runs)
+        if (code.second != 0 && code.second != top_fine) sweeps[code.first];
+    for (const auto& [code, run] : runs)
+        if (sweeps.count(code.first)) sweeps[code.first].emplace_back(code.second, run.first);
+
+    for (auto& [band, points] : sweeps) {
+        double low = table.low[band];
+        double range = table.high[band] - low;
+        std::array<double, fine_count> shape{};
+        for (std::size_t i = 0; i + 1 < points.size(); ++i) {
+            auto [c0, f0] = points[i];
+            auto [c1, f1] = points[i + 1];
+            for (int c = c0; c <= c1; ++c) {
+                double f = f0 + (f1 - f0) * double(c - c0) / double(c1 - c0);
+                shape[c] = (f - low) / range;
+            }
+        }
+        table.swept[band] = shape;
+    }
+    if (table.swept.size() < 3 || !table.swept.count(0) || !table.swept.count(band_count - 1))
+        throw TableError(path + ": the fine code must be swept in at least three bands, 0 and 31 among them");
+    return table;
+}
+
+TdcTable read_tdc_table(const std::string& path) {
+    auto rows = read_rows(path, 2);
+    std::array<int, tap_count> lines{};
+    TdcTable table;
+    for (const auto& row : rows) {
+        int tap = whole(path, row.line, row.values[0], 1, tap_count, "tap");
+        if (lines[tap - 1])
+            throw TableError(place(path, row.line) + "tap " + std::to_string(tap) + " already given on line " +
+                             std::to_string(lines[tap - 1]));
+        lines[tap - 1] = row.line;
+        table.lead[tap - 1] = row.values[1];
+    }
+    for (int tap = 1; tap <= tap_count; ++tap) {
+        if (!lines[tap - 1]) throw TableError(path + ": no row for tap " + std::to_string(tap));
+        if (tap > 1 && table.lead[tap - 1] <= table.lead[tap - 2])
+            throw TableError(place(path, lines[tap - 1]) + "tap " + std::to_string(tap) +
+                             " does not lead tap " + std::to_string(tap - 1));
+    }
+    return table;
+}
+
+DividerTable read_divider_table(const std::string& path) {
+    DividerTable table;
+    for (const auto& row : read_rows(path, 3)) {
+        int ratio = whole(path, row.line, row.values[0], 12, 16, "ratio");
+        for (const auto& other : table.rows)
+            if (other.ratio == ratio)
+                throw TableError(place(path, row.line) + "ratio " + std::to_string(ratio) + " given twice");
+        if (row.values[1] < 0) throw TableError(place(path, row.line) + "delay is negative");
+        if (row.values[2] <= 0) throw TableError(place(path, row.line) + "pulse is not positive");
+        table.rows.push_back({ratio, row.values[1], row.values[2]});
+    }
+    return table;
+}
+
+Tables read_tables(const std::string& folder) {
+    return {read_dco_table(folder + "/dco_table.txt"), read_tdc_table(folder + "/tdc_table.txt"),
+            read_divider_table(folder + "/divider_table.txt")};
+}
+
+}  // namespace goujon
