@@ -1,6 +1,8 @@
 #include "scenarios.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <ctime>
 
 namespace goujon {
 
@@ -46,6 +48,46 @@ void restart_warm(Session& session, const Codes& codes, long off, long cycles) {
     session.write(GAIN, codes.gain);
     session.write(CTRL, ctrl_warm_start);
     session.run_until_locked(cycles);
+}
+
+void change_ratio(Session& session, int ratio, long cycles) {
+    session.restart_record();
+    session.write(RATIO, ratio);
+    session.run_until_locked(cycles);
+}
+
+void drift(Session& session, double rate, long cycles) {
+    session.loop.dco().drift(session.loop.time(), rate);
+    session.run(cycles);
+    session.loop.dco().drift(session.loop.time(), 0);
+}
+
+LongRun long_run(Session& session, double length, const std::string& out, const std::string& comment) {
+    Loop& loop = session.loop;
+    long cycles = long(std::ceil(length / loop.reference().period()));
+    loop.reference_edges.start();
+    loop.divider_edges.start();
+    loop.output_edges.start();
+    std::clock_t started = std::clock();
+    session.run(cycles);
+    double cpu = double(std::clock() - started) / CLOCKS_PER_SEC;
+    loop.reference_edges.stop();
+    loop.divider_edges.stop();
+    loop.output_edges.stop();
+
+    loop.reference_edges.write(out + "/reference.txt", "reference rising edges, " + comment);
+    loop.divider_edges.write(out + "/divider.txt", "div_clk rising edges, " + comment);
+    loop.output_edges.write(out + "/output.txt", "clk_out rising edges, " + comment);
+    for (EdgeStream* stream : {&loop.reference_edges, &loop.divider_edges, &loop.output_edges}) {
+        stream->times.clear();
+        stream->times.shrink_to_fit();
+    }
+    return {cpu, cycles};
+}
+
+double band_step(const Dco& dco, int band, int direction) {
+    int next = std::min(std::max(band + direction, 0), band_count - 1);
+    return std::abs(dco.frequency(next, 32) / dco.frequency(band, 32) - 1);
 }
 
 }  // namespace goujon

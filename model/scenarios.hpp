@@ -2,6 +2,8 @@
 
 #include "session.hpp"
 
+#include <string>
+
 namespace goujon {
 
 struct Codes {
@@ -27,5 +29,23 @@ Codes stored_codes(Session& session);
 
 // CTRL = 0 for `off` cycles, the codes written back, then a warm start
 void restart_warm(Session& session, const Codes& codes, long off, long cycles);
+
+// RATIO written while running; the record restarts at the write
+void change_ratio(Session& session, int ratio, long cycles);
+
+// the DCO drifts at `rate` (relative, per second) for `cycles`, then holds
+void drift(Session& session, double rate, long cycles);
+
+struct LongRun {
+    double cpu_seconds;  // the run alone, not the writing of its streams
+    long cycles;
+};
+
+// records the reference, divider and output edges for `length` seconds and
+// writes them to reference.txt, divider.txt and output.txt under `out`
+LongRun long_run(Session& session, double length, const std::string& out, const std::string& comment);
+
+// the relative step from the band in use to its neighbour, at the middle code
+double band_step(const Dco& dco, int band, int direction);
 
 }  // namespace goujon

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -54,9 +55,12 @@ std::vector<Row> read_rows(const std::string& path, std::size_t columns) {
 }
 
 int whole(const std::string& path, int line, double value, int low, int high, const char* what) {
-    if (std::round(value) != value || value < low || value > high)
-        throw TableError(place(path, line) + what + " " + std::to_string(value) + " is not a whole number from " +
+    if (std::round(value) != value || value < low || value > high) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%g", value);
+        throw TableError(place(path, line) + what + " " + text + " is not a whole number from " +
                          std::to_string(low) + " to " + std::to_string(high));
+    }
     return static_cast<int>(value);
 }
 
