@@ -43,11 +43,16 @@ clean:
 MEASURES := $(patsubst model/measure/%.cpp,build/bin/measure-%,$(wildcard model/measure/*.cpp))
 measures: $(MEASURES)
 
-build/bin/measure-%: model/measure/%.cpp model/measure/table.hpp
+build/bin/measure-%: model/measure/%.cpp $(wildcard model/measure/*.hpp)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test-measures: $(MEASURES)
+# synthetic edge streams for the cases, written at test time
+build/tests/generate-edges: tests/cases/generate_edges.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+test-measures: $(MEASURES) build/tests/generate-edges
 	tests/measure_cases.sh
 
 # logic
