@@ -1,11 +1,234 @@
 #include "figures.hpp"
 
+#include "measure/edges.hpp"
+#include "measure/jitter.hpp"
+#include "modulation.hpp"
+#include "scenarios.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <filesystem>
+#include <random>
 #include <stdexcept>
+#include <string>
+#include <vector>
 
 namespace goujon {
 
-int figures(const Tables&, const std::string&) {
-    throw std::runtime_error("figures: not ready");
+namespace {
+
+constexpr int first_ratio = 12;
+constexpr int last_ratio = 16;
+constexpr int phase_count = 32;
+constexpr int random_phase_count = 8;
+constexpr long lock_limit = 25000;       // 100 us
+constexpr long off_cycles = 16;          // power-down before a warm start
+constexpr double long_run_length = 400e-6;
+constexpr int long_run_ratio = 14;
+constexpr double drift_length = 40e-6;   // across 1.5 band steps
+
+struct Figure {
+    std::string name;
+    double value;
+};
+
+class Figures {
+public:
+    void add(const std::string& name, double value) { list_.push_back({name, value}); }
+    void print() const {
+        for (const auto& figure : list_) std::printf("%s = %.6g\n", figure.name.c_str(), figure.value);
+    }
+
+private:
+    std::vector<Figure> list_;
+};
+
+std::string at(int ratio) { return "_n" + std::to_string(ratio); }
+
+double cpu_seconds() { return double(std::clock()) / CLOCKS_PER_SEC; }
+
+LoopOptions with_phase(LoopOptions options, double phase) {
+    options.divider.release_delay = phase;
+    return options;
+}
+
+// a run that must lock; the error names the run and what the logic did
+void require_lock(const Session& session, const std::string& run) {
+    if (!session.record.locked())
+        throw std::runtime_error(run + ": no lock within " + std::to_string(lock_limit) +
+                                 " reference cycles; states " + session.record.path());
+}
+
+void require_held(const Session& session, const std::string& run) {
+    if (session.record.lost_after_lock || session.record.lock_lost || !session.loop.outputs().locked)
+        throw std::runtime_error(run + ": lock was lost; states " + session.record.path());
+}
+
+struct Start {
+    double time = -1;
+    int ratio = 0;
+    int phase = 0;
+    Record record;
+};
+
+}  // namespace
+
+int figures(const Tables& tables, const std::string& out) {
+    double begin = cpu_seconds();
+    std::filesystem::create_directories(out);
+
+    const LoopOptions options;
+    const double period = options.reference.period;
+    const double tdc_step = (tables.tdc.lead[tap_count - 1] - tables.tdc.lead[0]) / (tap_count - 1);
+    SweepOptions sweep;
+    sweep.amplitude = 3 * tdc_step;
+
+    Figures figures;
+    Figures extra;
+
+    // cold start at every ratio from phases across the whole reference period
+    Start worst;
+    std::vector<Codes> stored(last_ratio + 1);
+    for (int ratio = first_ratio; ratio <= last_ratio; ++ratio) {
+        double ratio_worst = 0;
+        for (int phase = 0; phase < phase_count; ++phase) {
+            Session session(tables, with_phase(options, phase * period / phase_count));
+            cold_start(session, ratio, lock_limit);
+            require_lock(session, "cold start at N = " + std::to_string(ratio) + ", phase " + std::to_string(phase));
+            double time = session.record.lock_time();
+            ratio_worst = std::max(ratio_worst, time);
+            if (time > worst.time) worst = {time, ratio, phase, session.record};
+            if (phase == 0) stored[ratio] = stored_codes(session);
+        }
+        extra.add("lock_time" + at(ratio) + "_us", ratio_worst * 1e6);
+    }
+    figures.add("lock_time_us", worst.time * 1e6);
+    extra.add("lock_time_worst_ratio", worst.ratio);
+    extra.add("lock_time_worst_phase_ns", worst.phase * period / phase_count * 1e9);
+    for (int state : {SETTLE, SEARCH, ACQUIRE, CALIBRATE, TRACK})
+        extra.add(std::string("lock_time_worst_") + state_name(state) + "_us", worst.record.time_in(state) * 1e6);
+
+    // modulation sweeps after a cold start and after a warm start from the
+    // codes and gain read back
+    double bw_min = INFINITY, bw_max = 0, peaking = -INFINITY;
+    auto take = [&](const Response& response, const std::string& name) {
+        bw_min = std::min(bw_min, response.bandwidth);
+        bw_max = std::max(bw_max, response.bandwidth);
+        peaking = std::max(peaking, response.peaking_db);
+        extra.add("bw" + name + "_mhz", response.bandwidth / 1e6);
+        extra.add("peaking" + name + "_db", response.peaking_db);
+    };
+    for (int ratio = first_ratio; ratio <= last_ratio; ++ratio) {
+        std::string run = "modulation at N = " + std::to_string(ratio);
+        Session session(tables, options);
+        cold_start(session, ratio, lock_limit);
+        require_lock(session, run + " after a cold start");
+        Response cold = modulation_sweep(session, sweep);
+        require_held(session, run + " after a cold start");
+        take(cold, at(ratio) + "_cold");
+
+        Codes codes = stored_codes(session);
+        extra.add("gain_code" + at(ratio), codes.gain);
+        restart_warm(session, codes, off_cycles, lock_limit);
+        require_lock(session, run + ", warm start from the stored codes");
+        extra.add("stored_lock_time" + at(ratio) + "_us", session.record.lock_time() * 1e6);
+        Response warm = modulation_sweep(session, sweep);
+        require_held(session, run + ", warm start from the stored codes");
+        take(warm, at(ratio) + "_warm");
+    }
+    figures.add("bw_min_mhz", bw_min / 1e6);
+    figures.add("bw_max_mhz", bw_max / 1e6);
+    figures.add("peaking_db", peaking);
+
+    // warm starts from random phases and from stale codes
+    std::mt19937_64 random(1);
+    std::uniform_real_distribution<double> uniform(0, period);
+    double warm_worst = 0, stale_worst = 0;
+    for (int ratio = first_ratio; ratio <= last_ratio; ++ratio) {
+        for (int i = 0; i < random_phase_count; ++i) {
+            double phase = uniform(random);
+            Session session(tables, with_phase(options, phase));
+            warm_start(session, ratio, stored[ratio], lock_limit);
+            require_lock(session, "warm start at N = " + std::to_string(ratio) + ", phase " + std::to_string(phase));
+            warm_worst = std::max(warm_worst, session.record.lock_time());
+        }
+        const Codes& codes = stored[ratio];
+        const Codes stale[] = {{codes.band, std::max(codes.fine - 8, 0), codes.gain},
+                               {codes.band, std::min(codes.fine + 8, top_fine), codes.gain},
+                               {std::max(codes.band - 1, 0), codes.fine, codes.gain},
+                               {std::min(codes.band + 1, band_count - 1), codes.fine, codes.gain}};
+        for (const auto& start : stale) {
+            Session session(tables, with_phase(options, uniform(random)));
+            warm_start(session, ratio, start, lock_limit);
+            require_lock(session, "warm start from stale codes at N = " + std::to_string(ratio) + ", band " +
+                                      std::to_string(start.band) + " fine " + std::to_string(start.fine));
+            stale_worst = std::max(stale_worst, session.record.lock_time());
+        }
+    }
+    extra.add("warm_lock_time_us", warm_worst * 1e6);
+    extra.add("stale_lock_time_us", stale_worst * 1e6);
+
+    // ratio changes while locked
+    double change_worst = 0;
+    const std::pair<int, int> changes[] = {{12, 16}, {16, 12}, {14, 15}, {15, 13}};
+    for (const auto& [from, to] : changes) {
+        Session session(tables, options);
+        cold_start(session, from, lock_limit);
+        require_lock(session, "cold start at N = " + std::to_string(from));
+        change_ratio(session, to, lock_limit);
+        require_lock(session, "ratio change from " + std::to_string(from) + " to " + std::to_string(to));
+        change_worst = std::max(change_worst, session.record.lock_time());
+    }
+    extra.add("ratio_change_lock_time_us", change_worst * 1e6);
+
+    // drift across one and a half band steps while locked, both ways
+    int drift_losses = 0;
+    for (int direction : {1, -1}) {
+        Session session(tables, options);
+        cold_start(session, long_run_ratio, lock_limit);
+        require_lock(session, "cold start before the drift");
+        session.restart_record();
+        double step = band_step(session.loop.dco(), session.loop.outputs().band, direction);
+        drift(session, direction * 1.5 * step / drift_length, long(drift_length / period));
+        session.run(1000);
+        if (session.record.lost_after_lock || session.record.lock_lost || !session.loop.outputs().locked)
+            ++drift_losses;
+        extra.add(direction > 0 ? "drift_up_band_changes" : "drift_down_band_changes", session.record.band_changes);
+    }
+    extra.add("drift_lock_losses", drift_losses);
+
+    // the long locked run, noiseless: its jitter is quantisation only
+    {
+        Session session(tables, options);
+        cold_start(session, long_run_ratio, lock_limit);
+        require_lock(session, "cold start before the long run");
+        session.run(256);
+        session.restart_record();
+
+        std::string comment = "model, N = " + std::to_string(long_run_ratio) + ", noiseless locked run of " +
+                              std::to_string(int(long_run_length * 1e6)) + " us after a cold start";
+        LongRun run = long_run(session, long_run_length, out, comment);
+        require_held(session, "long run");
+
+        std::vector<double> edges = measure::read_edges(out + "/output.txt");
+        figures.add("quantisation_jitter_ps", measure::integrated_jitter(edges, 1e4, 1e8) * 1e12);
+        extra.add("long_run_us", long_run_length * 1e6);
+        extra.add("long_run_cpu_s", run.cpu_seconds);
+    }
+
+    // the divider's pulse as counted against the table's
+    for (const auto& row : tables.divider.rows) {
+        int ratio_s = row.ratio == 16 ? 0 : row.ratio - 12;
+        double counted = Divider::high_cycles(ratio_s) * period / row.ratio;
+        extra.add("divider_pulse_difference" + at(row.ratio) + "_ps", (counted - row.pulse) * 1e12);
+    }
+
+    extra.add("figures_cpu_s", cpu_seconds() - begin);
+    figures.print();
+    extra.print();
+    return 0;
 }
 
 }  // namespace goujon

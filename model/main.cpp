@@ -1,9 +1,15 @@
 #include "arguments.hpp"
 #include "figures.hpp"
+#include "measure/edges.hpp"
+#include "measure/jitter.hpp"
+#include "modulation.hpp"
 #include "scenarios.hpp"
 #include "tables.hpp"
 
 #include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <vector>
 #include <iostream>
 #include <memory>
 #include <string>
@@ -23,11 +29,13 @@ const char* usage =
     "  stored-start --ratio N                 cold start, then power-down and a warm start\n"
     "                                         from the codes and gain read back\n"
     "  ratio-change --ratio N --to M          cold start at N, then RATIO = M while locked\n"
-    "  drift --ratio N --rate R               cold start, then the DCO drifts by R a second\n"
-    "                                         (relative) for --length S seconds\n"
-    "  modulation --ratio N [--start cold|warm] [--amplitude S] [--frequencies F,F,..]\n"
-    "                                         reference phase modulation sweep\n"
-    "  long-run --ratio N [--length S] [--out DIR]\n"
+    "  drift --ratio N --rate R [--length S]  cold start, then the DCO drifts by R a second\n"
+    "                                         (relative) for S seconds (default 40e-6)\n"
+    "  modulation --ratio N [--start cold|warm|stored] [--amplitude S] [--frequencies F,F,..]\n"
+    "             [--settle-cycles C] [--measure-cycles C] [--measure-periods P] [--out DIR]\n"
+    "                                         reference phase modulation sweep; with --out,\n"
+    "                                         each tone's edge streams\n"
+    "  long-run --ratio N --out DIR [--start cold|warm|stored] [--length S]\n"
     "                                         a locked run, its edge streams and its jitter\n"
     "  frequency --band B --fine F            the DCO's frequency from the tables\n"
     "  tdc --lead S --width S                 the TDC's code for one divider pulse\n"
@@ -64,6 +72,39 @@ int ratio_of(const Arguments& arguments, const char* name = "ratio") {
     long ratio = arguments.whole(name);
     if (ratio < 12 || ratio > 16) throw UsageError(std::string("--") + name + " must be 12 to 16");
     return int(ratio);
+}
+
+// cold: reset and search; warm: the table's nearest codes; stored: a cold
+// start, power-down and a warm start from the codes read back
+void begin(Session& session, const std::string& start, int ratio, const LoopOptions& options, long cycles) {
+    if (start == "warm") {
+        warm_start(session, ratio, nearest_codes(session.loop.dco(), ratio / options.reference.period), cycles);
+    } else if (start == "cold" || start == "stored") {
+        cold_start(session, ratio, cycles);
+        if (start == "stored") restart_warm(session, stored_codes(session), 16, cycles);
+    } else {
+        throw UsageError("--start must be cold, warm or stored");
+    }
+}
+
+double tdc_step(const TdcTable& table) {
+    return (table.lead[tap_count - 1] - table.lead[0]) / (tap_count - 1);
+}
+
+std::vector<double> number_list(const std::string& text) {
+    std::vector<double> values;
+    std::size_t from = 0;
+    while (from <= text.size()) {
+        std::size_t comma = text.find(',', from);
+        std::string word = text.substr(from, comma == std::string::npos ? std::string::npos : comma - from);
+        char* end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (word.empty() || *end != '\0' || !(value > 0)) throw UsageError("not a positive number: " + word);
+        values.push_back(value);
+        if (comma == std::string::npos) break;
+        from = comma + 1;
+    }
+    return values;
 }
 
 void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
@@ -146,6 +187,92 @@ int run(const std::string& command, const Arguments& arguments) {
         session.trace_to(trace_file.get());
         warm_start(session, ratio, codes, cycles);
         print(session.record, session);
+        return 0;
+    }
+    if (command == "stored-start") {
+        arguments.check_all_used();
+        Session session(tables, options);
+        session.trace_to(trace_file.get());
+        begin(session, "stored", ratio, options, cycles);
+        print(session.record, session);
+        return 0;
+    }
+    if (command == "ratio-change") {
+        int to = ratio_of(arguments, "to");
+        arguments.check_all_used();
+        Session session(tables, options);
+        session.trace_to(trace_file.get());
+        cold_start(session, ratio, cycles);
+        print("first_locked", int(session.record.locked()));
+        change_ratio(session, to, cycles);
+        print(session.record, session);
+        return 0;
+    }
+    if (command == "drift") {
+        double rate = arguments.number("rate");
+        double length = arguments.number("length", 40e-6);
+        arguments.check_all_used();
+        Session session(tables, options);
+        session.trace_to(trace_file.get());
+        cold_start(session, ratio, cycles);
+        print("first_locked", int(session.record.locked()));
+        session.restart_record();
+        drift(session, rate, long(length / options.reference.period));
+        session.run(1000);
+        print(session.record, session);
+        print("locked_after_drift", int(session.loop.outputs().locked));
+        return 0;
+    }
+    if (command == "long-run") {
+        std::string start = arguments.text("start", "cold");
+        double length = arguments.number("length", 400e-6);
+        std::string out = arguments.text("out");
+        arguments.check_all_used();
+        std::filesystem::create_directories(out);
+
+        Session session(tables, options);
+        session.trace_to(trace_file.get());
+        begin(session, start, ratio, options, cycles);
+        print(session.record, session);
+        session.run(256);
+        session.restart_record();
+        LongRun run = long_run(session, length, out, "model, N = " + std::to_string(ratio) + ", " + start + " start");
+        print("long_run_cycles", double(run.cycles));
+        print("long_run_cpu_s", run.cpu_seconds);
+        print("locked_after_run", int(session.loop.outputs().locked));
+        print("lost_after_lock", int(session.record.lost_after_lock));
+        // with every noise input at zero the figure is quantisation alone
+        std::vector<double> edges = measure::read_edges(out + "/output.txt");
+        bool noiseless = options.reference.noise == 0 && options.tdc.noise == 0 && options.dco.white_fm == 0 &&
+                         options.dco.flicker_fm == 0;
+        print(noiseless ? "quantisation_jitter_ps" : "jitter_estimate_ps",
+              measure::integrated_jitter(edges, 1e4, 1e8) * 1e12);
+        return 0;
+    }
+    if (command == "modulation") {
+        std::string start = arguments.text("start", "cold");
+        SweepOptions sweep;
+        sweep.amplitude = arguments.number("amplitude", 3 * tdc_step(tables.tdc));
+        if (arguments.has("frequencies")) sweep.frequencies = number_list(arguments.text("frequencies"));
+        sweep.settle_cycles = arguments.whole("settle-cycles", sweep.settle_cycles);
+        sweep.measure_cycles = arguments.whole("measure-cycles", sweep.measure_cycles);
+        sweep.measure_periods = arguments.number("measure-periods", sweep.measure_periods);
+        sweep.out = arguments.text("out", "");
+        arguments.check_all_used();
+        if (!sweep.out.empty()) std::filesystem::create_directories(sweep.out);
+
+        Session session(tables, options);
+        session.trace_to(trace_file.get());
+        begin(session, start, ratio, options, cycles);
+        print(session.record, session);
+        Response response = modulation_sweep(session, sweep);
+        for (const auto& point : response.points)
+            std::printf("gain_db_%.0fkhz = %.4f\n", point.frequency / 1e3, point.gain_db);
+        print("bandwidth_mhz", response.bandwidth / 1e6);
+        print("peaking_db", response.peaking_db);
+        print("peak_frequency_mhz", response.peak_frequency / 1e6);
+        print("locked_after_sweep", int(session.loop.outputs().locked));
+        print("lost_after_lock", int(session.record.lost_after_lock));
         return 0;
     }
     throw UsageError("unknown command " + command);
