@@ -6,6 +6,7 @@
 #include "scenarios.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -27,7 +28,7 @@ constexpr long lock_limit = 25000;       // 100 us
 constexpr long off_cycles = 16;          // power-down before a warm start
 constexpr double long_run_length = 400e-6;
 constexpr int long_run_ratio = 14;
-constexpr double drift_length = 40e-6;   // across 1.5 band steps
+constexpr double drift_length = 40e-6;
 
 struct Figure {
     std::string name;
@@ -47,12 +48,12 @@ private:
 
 std::string at(int ratio) { return "_n" + std::to_string(ratio); }
 
-double cpu_seconds() { return double(std::clock()) / CLOCKS_PER_SEC; }
-
-LoopOptions with_phase(LoopOptions options, double phase) {
-    options.divider.release_delay = phase;
-    return options;
+std::string lower(std::string text) {
+    for (char& c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
+    return text;
 }
+
+double cpu_seconds() { return double(std::clock()) / CLOCKS_PER_SEC; }
 
 // a run that must lock; the error names the run and what the logic did
 void require_lock(const Session& session, const std::string& run) {
@@ -94,7 +95,7 @@ int figures(const Tables& tables, const std::string& out) {
     for (int ratio = first_ratio; ratio <= last_ratio; ++ratio) {
         double ratio_worst = 0;
         for (int phase = 0; phase < phase_count; ++phase) {
-            Session session(tables, with_phase(options, phase * period / phase_count));
+            Session session(tables, at_phase(options, phase * period / phase_count));
             cold_start(session, ratio, lock_limit);
             require_lock(session, "cold start at N = " + std::to_string(ratio) + ", phase " + std::to_string(phase));
             double time = session.record.lock_time();
@@ -108,7 +109,7 @@ int figures(const Tables& tables, const std::string& out) {
     extra.add("lock_time_worst_ratio", worst.ratio);
     extra.add("lock_time_worst_phase_ns", worst.phase * period / phase_count * 1e9);
     for (int state : {SETTLE, SEARCH, ACQUIRE, CALIBRATE, TRACK})
-        extra.add(std::string("lock_time_worst_") + state_name(state) + "_us", worst.record.time_in(state) * 1e6);
+        extra.add("lock_time_worst_" + lower(state_name(state)) + "_us", worst.record.time_in(state) * 1e6);
 
     // modulation sweeps after a cold start and after a warm start from the
     // codes and gain read back
@@ -149,7 +150,7 @@ int figures(const Tables& tables, const std::string& out) {
     for (int ratio = first_ratio; ratio <= last_ratio; ++ratio) {
         for (int i = 0; i < random_phase_count; ++i) {
             double phase = uniform(random);
-            Session session(tables, with_phase(options, phase));
+            Session session(tables, at_phase(options, phase));
             warm_start(session, ratio, stored[ratio], lock_limit);
             require_lock(session, "warm start at N = " + std::to_string(ratio) + ", phase " + std::to_string(phase));
             warm_worst = std::max(warm_worst, session.record.lock_time());
@@ -160,7 +161,7 @@ int figures(const Tables& tables, const std::string& out) {
                                {std::max(codes.band - 1, 0), codes.fine, codes.gain},
                                {std::min(codes.band + 1, band_count - 1), codes.fine, codes.gain}};
         for (const auto& start : stale) {
-            Session session(tables, with_phase(options, uniform(random)));
+            Session session(tables, at_phase(options, uniform(random)));
             warm_start(session, ratio, start, lock_limit);
             require_lock(session, "warm start from stale codes at N = " + std::to_string(ratio) + ", band " +
                                       std::to_string(start.band) + " fine " + std::to_string(start.fine));
@@ -183,15 +184,16 @@ int figures(const Tables& tables, const std::string& out) {
     }
     extra.add("ratio_change_lock_time_us", change_worst * 1e6);
 
-    // drift across one and a half band steps while locked, both ways
+    // drift by the fine range of the band in use while locked, both ways, so
+    // that the fine code reaches a rail and the band steps
     int drift_losses = 0;
     for (int direction : {1, -1}) {
         Session session(tables, options);
         cold_start(session, long_run_ratio, lock_limit);
         require_lock(session, "cold start before the drift");
         session.restart_record();
-        double step = band_step(session.loop.dco(), session.loop.outputs().band, direction);
-        drift(session, direction * 1.5 * step / drift_length, long(drift_length / period));
+        double range = fine_range(session.loop.dco(), session.loop.outputs().band);
+        drift(session, direction * range / drift_length, long(drift_length / period));
         session.run(1000);
         if (session.record.lost_after_lock || session.record.lock_lost || !session.loop.outputs().locked)
             ++drift_losses;

@@ -94,7 +94,10 @@ void Loop::process(const Event& event) {
             if (event.first != generation_) break;
             bool level = event.kind == Kind::divider_rise;
             waveform_.add(event.time, level);
-            if (level) divider_edges.add(event.time);
+            if (level) {
+                divider_edges.add(event.time);
+                last_divider_rise_ = event.time;
+            }
             logic_.set_divider(level);
             break;
         }

@@ -36,6 +36,7 @@ public:
 
     double time() const { return time_; }
     double last_rise() const { return last_rise_; }
+    double last_divider_rise() const { return last_divider_rise_; }
     long count() const { return cycle_; }
     int error() const { return ones(word_) - 8; }
     std::uint16_t word() const { return word_; }
@@ -83,6 +84,7 @@ private:
     double time_ = 0;
     double last_rise_ = 0;
     double rise_ = 0;
+    double last_divider_rise_ = -1;
     Outputs outputs_{};
     int generation_ = 0;
     double tdc_noise_ = 0;

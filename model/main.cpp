@@ -40,21 +40,22 @@ const char* usage =
     "  frequency --band B --fine F            the DCO's frequency from the tables\n"
     "  tdc --lead S --width S                 the TDC's code for one divider pulse\n"
     "options of every run:\n"
-    "  --phase S            divider release delay, 0 to 4e-9, sets the starting phase\n"
+    "  --phase S            starting phase, 0 to 4e-9: the DCO's start and the divider's\n"
+    "                       release both wait S longer\n"
     "  --cycles C           longest wait for lock, in reference cycles (default 25000)\n"
     "  --code-delay S       ref_clk edge to new DCO frequency (default 100e-12)\n"
     "  --start-delay S      ref_clk edge to the DCO's phase zero (default 100e-12)\n"
     "  --reference-noise S, --tdc-noise S  white time noise, s rms (default 0)\n"
     "  --white-fm H0, --flicker-fm H1      DCO frequency noise S_y = H0 + H1/f (default 0)\n"
     "  --seed K             seed of every noise source (default 1)\n"
-    "  --trace FILE         one line a cycle: cycle, time, state, band, fine, e, tdc_q,\n"
-    "                       dco_en, div_rst, locked\n";
+    "  --trace FILE         one line a cycle: cycle, rising edge (s), state, band, fine, e,\n"
+    "                       tdc_q, dco_en, div_rst, locked, and the latest div_clk rise\n"
+    "                       less that edge (ps)\n";
 
 LoopOptions loop_options(const Arguments& arguments) {
     LoopOptions options;
     options.dco.code_delay = arguments.number("code-delay", options.dco.code_delay);
     options.dco.start_delay = arguments.number("start-delay", options.dco.start_delay);
-    options.divider.release_delay = arguments.number("phase", 0);
     options.reference.noise = arguments.number("reference-noise", 0);
     options.tdc.noise = arguments.number("tdc-noise", 0);
     options.dco.white_fm = arguments.number("white-fm", 0);
@@ -63,9 +64,10 @@ LoopOptions loop_options(const Arguments& arguments) {
     options.reference.seed = seed * 8 + 1;
     options.dco.seed = seed * 8 + 2;
     options.tdc.seed = seed * 8 + 4;
-    if (options.divider.release_delay < 0 || options.divider.release_delay >= options.reference.period)
+    double phase = arguments.number("phase", 0);
+    if (phase < 0 || phase >= options.reference.period)
         throw UsageError("--phase must lie from 0 to under one reference period");
-    return options;
+    return at_phase(options, phase);
 }
 
 int ratio_of(const Arguments& arguments, const char* name = "ratio") {

@@ -6,6 +6,12 @@
 
 namespace goujon {
 
+LoopOptions at_phase(LoopOptions options, double phase) {
+    options.dco.start_delay += phase;
+    options.divider.release_delay += phase;
+    return options;
+}
+
 // the band judged at the middle fine code, then the nearest code in it
 Codes nearest_codes(const Dco& dco, double target) {
     Codes best{0, 0, 32};
@@ -50,6 +56,7 @@ void restart_warm(Session& session, const Codes& codes, long off, long cycles) {
     session.run_until_locked(cycles);
 }
 
+// the new lock is the first after STATUS.locked has fallen
 void change_ratio(Session& session, int ratio, long cycles) {
     session.restart_record();
     session.write(RATIO, ratio);
@@ -85,9 +92,8 @@ LongRun long_run(Session& session, double length, const std::string& out, const 
     return {cpu, cycles};
 }
 
-double band_step(const Dco& dco, int band, int direction) {
-    int next = std::min(std::max(band + direction, 0), band_count - 1);
-    return std::abs(dco.frequency(next, 32) / dco.frequency(band, 32) - 1);
+double fine_range(const Dco& dco, int band) {
+    return dco.frequency(band, top_fine) / dco.frequency(band, 0) - 1;
 }
 
 }  // namespace goujon

@@ -15,6 +15,12 @@ struct Codes {
 constexpr int ctrl_enable = 1;
 constexpr int ctrl_warm_start = 9;
 
+// The DCO's start and the divider's release both wait `phase` longer, which
+// moves the whole DCO side against the reference by that much. A start delay
+// alone would move the divider only within one DCO period, because the
+// divider counts from the first DCO edge after its release.
+LoopOptions at_phase(LoopOptions options, double phase);
+
 // the band and fine code nearest ratio times the reference, from the table
 Codes nearest_codes(const Dco& dco, double target);
 
@@ -45,7 +51,7 @@ struct LongRun {
 // writes them to reference.txt, divider.txt and output.txt under `out`
 LongRun long_run(Session& session, double length, const std::string& out, const std::string& comment);
 
-// the relative step from the band in use to its neighbour, at the middle code
-double band_step(const Dco& dco, int band, int direction);
+// f(b, 63) / f(b, 0) - 1
+double fine_range(const Dco& dco, int band);
 
 }  // namespace goujon

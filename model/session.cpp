@@ -43,7 +43,8 @@ void Session::observe() {
     last_state_ = state;
 
     bool locked = status & 1;
-    if (locked && record.locked_cycle < 0) {
+    if (!locked) record.unlocked_seen = true;
+    if (locked && record.unlocked_seen && record.locked_cycle < 0) {
         record.locked_cycle = cycle;
         record.locked_at = rise;
     }
@@ -61,9 +62,10 @@ void Session::observe() {
 
     if (trace_) {
         Outputs outputs = loop.outputs();
-        std::fprintf(trace_, "%ld %.12e %s %d %d %d %04x %d %d %d\n", cycle, rise, state_name(state), outputs.band,
-                     outputs.fine, loop.error(), loop.word(), int(outputs.dco_en), int(outputs.div_rst),
-                     int(locked));
+        double lag = loop.last_divider_rise() < 0 ? 0 : loop.last_divider_rise() - rise;
+        std::fprintf(trace_, "%ld %.12e %s %d %d %d %04x %d %d %d %.2f\n", cycle, rise, state_name(state),
+                     outputs.band, outputs.fine, loop.error(), loop.word(), int(outputs.dco_en),
+                     int(outputs.div_rst), int(locked), lag * 1e12);
     }
 
     if (std::abs(loop.error()) > 2)

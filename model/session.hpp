@@ -25,6 +25,7 @@ struct Record {
     bool cal_fail = false;
     bool write_error = false;
     bool lost_after_lock = false;  // STATUS.locked fell after it had risen
+    bool unlocked_seen = false;    // a lock counts only after STATUS.locked has read 0
     int band_changes = 0;
     long quiet_from = -1;          // first cycle of the latest run of |e| <= 2
     double quiet_at = -1;
@@ -58,7 +59,8 @@ public:
     // runs until |e| <= 2 has held for `span` cycles, at most `cycles`
     bool run_until_quiet(long span, long cycles);
 
-    // one line a cycle: cycle, rising edge (s), state, band, fine, e, word
+    // one line a cycle: cycle, rising edge (s), state, band, fine, e, word,
+    // dco_en, div_rst, locked, latest div_clk rise less that edge (ps)
     void trace_to(std::FILE* file) { trace_ = file; }
 
     Loop loop;
