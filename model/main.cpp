@@ -113,6 +113,8 @@ void print(const char* name, double value) { std::printf("%s = %.6g\n", name, va
 void print(const char* name, int value) { std::printf("%s = %d\n", name, value); }
 void print(const char* name, const std::string& value) { std::printf("%s = %s\n", name, value.c_str()); }
 
+// `locked` says whether a lock came in the record, which starts at the reset,
+// the warm restart or the ratio write; a record begun while locked shows none
 void print(const Record& record, Session& session) {
     print("states", record.path());
     print("locked", int(record.locked()));
@@ -221,7 +223,11 @@ int run(const std::string& command, const Arguments& arguments) {
         session.restart_record();
         drift(session, rate, long(length / options.reference.period));
         session.run(1000);
-        print(session.record, session);
+        print("lock_lost", int(session.record.lock_lost));
+        print("lost_after_lock", int(session.record.lost_after_lock));
+        print("band_changes", session.record.band_changes);
+        print("band", session.loop.outputs().band);
+        print("fine", session.loop.outputs().fine);
         print("locked_after_drift", int(session.loop.outputs().locked));
         return 0;
     }
