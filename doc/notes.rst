@@ -741,3 +741,264 @@ on the 1.6-million-edge stream of jitter/specification_band (400 us at 4 GHz,
 a 36.6 MB file), about two thirds of it in reading the file, with the machine
 at a load average of about 7. ``make test-measures`` took 10.5 s of wall time
 and 9.9 s of CPU.
+
+Loop model
+----------
+
+build/bin/goujon-model simulates the whole loop event by event around the
+Verilated goujon_logic. ``make model``, part of ``make all``, verilates the
+logic into build/verilated/ and compiles it and model/*.cpp with
+``g++ -std=c++17 -O2``. Unknown bits in the logic start from a fixed seed
+(Verilator's random reset with seed 1), so a missing reset would show and
+every run begins alike. The model reads the three characterisation tables of
+one corner and takes its jitter, spur and transfer figures from the
+edge-stream measurements above, linked in from model/measure/.
+
+Blocks. Each is a small class in its own file in model/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Behaviour
+   * - reference
+     - Rising edge k at (k + 1) T + A sin(2 pi f_m (kT - t_0)) + n_k with
+       T = 4 ns, where A and f_m are the phase modulation as time and n_k the
+       reference noise. The falling edge comes T/2 after the rising edge.
+   * - dco
+     - f(b, c) = f(b, 0) + (f(b, 63) - f(b, 0)) s(b, c). The shape s of a
+       fine-swept band is linear in code between the codes run; another band
+       takes it linearly in band from the nearest swept bands on either side
+       (the nearest one outside them). The phase, in cycles, advances by the
+       integral of f, and every whole cycle is a rising edge of clk_out. Each
+       cycle runs at f(b, c) (1 + d)(1 + y), with the drift d and the noise y
+       drawn at its start. A new band or fine code acts 100 ps (the code
+       delay) after the ref_clk edge that sets it. dco_en low stops the ring
+       after the code delay; dco_en high restarts it at phase zero after the
+       start delay (100 ps), with the first edge one period later.
+   * - divider
+     - N = 4P + S, P = 4 when ratio_p is set and 3 otherwise. div_rst high
+       holds it, and a div_clk then high falls delay_s later. After the
+       release, counting starts on the first DCO edge. div_clk rises delay_s
+       after the edge that completes N and falls delay_s after the edge that
+       ends prescaler cycle 1, (4 + [S > 0]) + (4 + [S > 1]) edges later.
+       delay_s comes from the table's nearest ratio, and the ratio is loaded
+       at the release and at every reload.
+   * - tdc
+     - Tap k reads div_clk as it was at t_ref + n - lead_k, n being the TDC
+       noise. For one pulse that rose lead before the reference and lasted
+       width, the code is the number of taps with
+       lead_k <= lead < lead_k + width, so a divider edge that came more than
+       the pulse width early reads late, with its zeros on the low taps. The
+       word is taken once tap 1 has sampled and reaches tdc_q after the next
+       falling edge of ref_clk.
+   * - logic
+     - Evaluated at every edge of ref_clk and of div_clk. Its outputs are read
+       after every rising edge. The bus is driven after a falling edge and
+       STATUS is read through read_data after every cycle.
+
+Event order. Events run in time order. At equal times a div_clk fall comes
+first, then a div_clk rise, the TDC sample, the DCO's stop, start and code
+change, the reference's falling and then rising edge, and last a DCO edge. At a
+rising edge the model draws the TDC noise and schedules the sample and the
+falling edge, evaluates the logic, and then applies what changed: a new code
+or dco_en to the DCO after its delay, div_rst to the divider at once, and the
+ratio at the divider's next load. Control returns to the scenario after every
+falling edge.
+
+Tables. The model reads dco_table.txt, tdc_table.txt and divider_table.txt
+from one folder, in the formats of the characterisation. Every band must have
+rows at fine 0 and 63 with f(b, 63) above f(b, 0), the fine code must be swept
+in at least three bands with 0 and 31 among them, the 16 taps must each lead
+the one before, and the ratios must be 12 to 16, each once. Any other line
+than a comment or exactly its columns of numbers is an error, and every
+error names the file and, where there is one, the line. The command then
+prints no figure and exits non-zero.
+
+Noise inputs. All are seeded from ``--seed`` and are zero by default. Until
+the phase-noise work sets them from the impulse sensitivity function and
+.noise, every run here is noiseless, and its jitter is quantisation alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Option
+     - Form
+   * - reference
+     - --reference-noise S
+     - white time error on every rising edge, s rms
+   * - TDC
+     - --tdc-noise S
+     - white time error on every sampled lead, s rms
+   * - DCO white FM
+     - --white-fm H0
+     - S_y(f) = h0, drawn a cycle at a time with variance h0 f / 2
+   * - DCO flicker FM
+     - --flicker-fm H1
+     - S_y(f) = h_-1 / f, the sum of 15 first-order processes with corners
+       two a decade from 100 Hz to 1 GHz
+   * - DCO drift
+     - (scenarios)
+     - relative frequency change per second
+
+Starting phase. ``--phase`` delays both the DCO's start and the divider's
+release, so the whole DCO side moves against the reference by that much.
+Either delay alone spreads too little, because the divider counts from the
+first DCO edge after its release. Cold starts at N = 14 on the synthetic
+tables, with the divider's phase at the entry to ACQUIRE read from
+``--trace``: start delays from 0.1 to 3.6 ns alone left that phase between
+437 and 695 ps, within one DCO period; release delays alone moved the first
+counted edge by whole DCO periods, so pairs of the 32 phases gave identical
+runs. With both delayed, the 32 phases reach ACQUIRE with the divider edge
+from 2.07 ns before to 1.85 ns after the reference, except from 1.65 ns
+before to 0.01 ns after it, which none of them reaches: the search's counts
+change with the phase and move the later trajectory.
+
+Commands. Every run command takes ``--tables DIR``, the noise inputs,
+``--phase``, ``--cycles`` (the longest wait for lock, 25000 cycles by
+default) and ``--trace FILE`` (one line a cycle), and prints ``name = value``
+lines: the states STATUS showed, whether and when it locked, the flags seen
+and the codes read back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Run
+   * - cold-start --ratio N
+     - reset, RATIO, CTRL = 1, until locked
+   * - warm-start --ratio N [--band --fine --gain]
+     - reset, the codes (by default the table's nearest), CTRL = 9
+   * - stored-start --ratio N
+     - cold start, then BAND, FINE and GAIN read back, CTRL = 0 for 16
+       cycles, the codes written back and CTRL = 9
+   * - ratio-change --ratio N --to M
+     - cold start, then RATIO = M; the lock after STATUS.locked fell
+   * - drift --ratio N --rate R [--length S]
+     - cold start, then the DCO drifts by R a second for S (40 us)
+   * - modulation --ratio N [--start cold|warm|stored]
+     - a start, then the reference phase modulation sweep
+   * - long-run --ratio N --out DIR [--length S]
+     - a start, then S (400 us) of reference, divider and output edges
+   * - frequency --band B --fine F, tdc --lead S --width S
+     - the DCO equation and the TDC code alone
+
+The scenario functions (model/scenarios.hpp) return a record of the run, so a
+self-checking case can state what it expects of the states, flags, lock time
+and codes.
+
+Figures. ``goujon-model figures --tables DIR --out DIR`` runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - lock_time_us
+     - cold start at N = 12 to 16 from 32 phases k T/32, the worst time from
+       the release of rst_n to the rising edge where STATUS.locked first reads
+       1; extra figures give the worst of each ratio and the time the worst
+       run spent in each state
+   * - bw_min_mhz, bw_max_mhz, peaking_db
+     - at every ratio, a sweep after a cold start and another after the
+       stored start; the lowest and highest bandwidth and the largest peaking
+       of the ten; extra figures give each sweep's
+   * - quantisation_jitter_ps
+     - a 400 us locked run at every ratio after a cold start, noiseless;
+       measure::integrated_jitter from 10 kHz to 100 MHz on the clk_out
+       edges, the worst ratio, whose streams go to --out and whose figure is
+       read back from output.txt
+
+Extra figures also cover warm starts from eight seeded random phases a ratio
+with the stored codes, warm starts from stale codes (fine 8 codes either way,
+band one either way), four ratio changes while locked, a drift by the fine
+range of the band in use both ways, the counted divider pulse less the
+table's pulse_s at each ratio, and the CPU time. Any run that does not lock,
+or that loses lock during a sweep or the long run, is an error.
+
+Modulation sweep. The reference's phase is modulated by three TDC steps
+(the table's mean step) at each of 17 tones from 0.5 to 50 MHz, and then at
+two tones beside the largest gain and two bisections of the -3 dB crossing.
+Each tone settles for at least 500 cycles and three of its periods and is
+recorded for at least 2000 cycles and 16 periods, and measure::transfer_db
+gives the output's time error over the reference's. The bandwidth is where
+the gain last falls through -3 dB, read linearly in dB against log f between
+its neighbours, and the peaking is the largest gain. The amplitude keeps the
+error within about four codes of the TDC's eight at the peak of 1 - H, so the
+TDC never saturates and the lock holds. At fixed calibration the figure
+repeats to about 1 %: at N = 14 on the synthetic tables, the eight phases
+0 to 3.5 ns that calibrated to GAIN 34 gave 6.02 to 6.16 MHz and 1.09 to
+1.11 dB, and 6.02 to 6.08 MHz with 4000 cycles recorded. The amplitude moves
+the figure more, because the TDC's effective gain depends on it: two steps
+gave 6.19 to 6.34 MHz and four steps 5.97 to 6.01 MHz. The calibration itself
+can differ with the phase (GAIN 36 at 3 ns), which is part of what the
+figure measures.
+
+Results on the synthetic tables of tests/cases/model/tables (an ideal DCO
+linear in its fine code, 32 bands from 1.95 GHz with a fine range of 11 %,
+an ideal 16-tap TDC with a 5 ps step, a 150 ps divider delay), model,
+``build/bin/goujon-model figures --tables tests/cases/model/tables --out
+build/model/synthetic``. These are not a corner's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - lock_time_us (worst N = 14, phase 2.75 ns)
+     - 2.974
+   * - of which SETTLE, SEARCH, ACQUIRE, CALIBRATE, TRACK (us)
+     - 0.064, 1.448, 0.752, 0.572, 0.128
+   * - worst lock time at N = 12, 13, 14, 15, 16 (us)
+     - 2.954, 2.574, 2.974, 2.682, 2.806
+   * - bw_min_mhz, bw_max_mhz
+     - 6.05, 6.19
+   * - peaking_db
+     - 1.10
+   * - GAIN after calibration at N = 12 to 16
+     - 34, 35, 34, 34, 35
+   * - quantisation_jitter_ps (worst N = 15)
+     - 1.96
+   * - quantisation jitter at N = 12, 13, 14, 15, 16 (ps)
+     - 1.60, 1.04, 1.64, 1.96, 1.40
+   * - stored start, random-phase warm start, stale-code warm start (us)
+     - at most 0.30, 0.64, 0.93
+   * - ratio change, worst of four (us)
+     - 2.56
+   * - drift up and down by one fine range
+     - two band steps each way, no loss of lock
+   * - counted divider pulse less pulse_s
+     - under 0.001 ps (the table was written from the same count)
+   * - CPU time of the whole command
+     - 10.2 s
+
+The 400 us benchmark. One 400 us locked run (100000 reference cycles and
+about 1.5 million DCO edges, every edge recorded) takes 0.29 to 0.34 s of CPU
+on one core on the development machine, against the 30 s allowed. Writing its
+three streams (39 MB) and reading the output stream back for the jitter take
+about 2 s more. This is a benchmark recorded here, not a timed test.
+
+Tests. ``make test-model`` runs build/bin/model-tests and
+tests/model_cases.sh. model-tests checks each block against known answers:
+the DCO equation on the linear table and on a table with closed-form shapes
+between swept bands, the phase across a code change, a stop and a restart,
+the drift, the white-FM period spread and the flicker-FM Allan variance
+(2 ln 2 h_-1), the TDC code against lead including a pulse that ended under
+some or all taps, the sampled word against the code, the divider's count,
+pulse, reset, release delay and ratio reload at every ratio, the reference's
+modulation and noise, and, through the logic in override, the divider period
+N/f and the code delay. The cases in tests/cases/model/ run the command: the
+DCO and TDC probes, garbled, short, missing and repeated table rows, and
+scenarios on the merged logic (cold start at every ratio, a late phase, the
+stored start, a ratio change, drift both ways, band_fail with the DCO at half
+its frequency, and calibration at 0.3, 0.4, 2.5 and 3 times nominal gain).
+All 118 checks and 40 cases pass on this branch.
+
+Calibration near 3 times nominal gain, seen through the model. With the
+synthetic DCO and a TDC step giving 2.8 times the nominal 1.3 code per LSB at
+N = 14, calibration returned GAIN 13 and no cal_fail; cal_fail came at 2.9
+times (``cold-start --ratio 14`` on copies of the synthetic tables with TDC
+steps of 1.83 and 1.77 ps). The reading there is about 14 % low, against the
+9 % the logic's own bench gives at 3 times. The loop stays within the
+specification's bandwidth, at 6.49 MHz and 1.09 dB after that calibration.

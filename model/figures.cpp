@@ -27,7 +27,7 @@ constexpr int random_phase_count = 8;
 constexpr long lock_limit = 25000;       // 100 us
 constexpr long off_cycles = 16;          // power-down before a warm start
 constexpr double long_run_length = 400e-6;
-constexpr int long_run_ratio = 14;
+constexpr int drift_ratio = 14;
 constexpr double drift_length = 40e-6;
 
 struct Figure {
@@ -189,7 +189,7 @@ int figures(const Tables& tables, const std::string& out) {
     int drift_losses = 0;
     for (int direction : {1, -1}) {
         Session session(tables, options);
-        cold_start(session, long_run_ratio, lock_limit);
+        cold_start(session, drift_ratio, lock_limit);
         require_lock(session, "cold start before the drift");
         session.restart_record();
         double range = fine_range(session.loop.dco(), session.loop.outputs().band);
@@ -201,24 +201,37 @@ int figures(const Tables& tables, const std::string& out) {
     }
     extra.add("drift_lock_losses", drift_losses);
 
-    // the long locked run, noiseless: its jitter is quantisation only
-    {
+    // the long locked runs, noiseless, so their jitter is quantisation
+    // alone; the worst ratio's streams are written and its figure is taken
+    // from the file
+    LongRun worst_run;
+    double worst_jitter = -1, longest_cpu = 0;
+    int worst_run_ratio = 0;
+    for (int ratio = first_ratio; ratio <= last_ratio; ++ratio) {
         Session session(tables, options);
-        cold_start(session, long_run_ratio, lock_limit);
-        require_lock(session, "cold start before the long run");
+        cold_start(session, ratio, lock_limit);
+        require_lock(session, "cold start before the long run at N = " + std::to_string(ratio));
         session.run(256);
         session.restart_record();
+        LongRun run = long_run(session, long_run_length);
+        require_held(session, "long run at N = " + std::to_string(ratio));
 
-        std::string comment = "model, N = " + std::to_string(long_run_ratio) + ", noiseless locked run of " +
-                              std::to_string(int(long_run_length * 1e6)) + " us after a cold start";
-        LongRun run = long_run(session, long_run_length, out, comment);
-        require_held(session, "long run");
-
-        std::vector<double> edges = measure::read_edges(out + "/output.txt");
-        figures.add("quantisation_jitter_ps", measure::integrated_jitter(edges, 1e4, 1e8) * 1e12);
-        extra.add("long_run_us", long_run_length * 1e6);
-        extra.add("long_run_cpu_s", run.cpu_seconds);
+        double jitter = measure::integrated_jitter(run.output.times, 1e4, 1e8);
+        extra.add("quantisation_jitter" + at(ratio) + "_ps", jitter * 1e12);
+        longest_cpu = std::max(longest_cpu, run.cpu_seconds);
+        if (jitter > worst_jitter) {
+            worst_jitter = jitter;
+            worst_run_ratio = ratio;
+            worst_run = std::move(run);
+        }
     }
+    worst_run.write(out, "model, N = " + std::to_string(worst_run_ratio) + ", noiseless locked run of " +
+                             std::to_string(int(long_run_length * 1e6)) + " us after a cold start");
+    std::vector<double> edges = measure::read_edges(out + "/output.txt");
+    figures.add("quantisation_jitter_ps", measure::integrated_jitter(edges, 1e4, 1e8) * 1e12);
+    extra.add("quantisation_jitter_worst_ratio", worst_run_ratio);
+    extra.add("long_run_us", long_run_length * 1e6);
+    extra.add("long_run_cpu_s", longest_cpu);
 
     // the divider's pulse as counted against the table's
     for (const auto& row : tables.divider.rows) {

@@ -244,7 +244,8 @@ int run(const std::string& command, const Arguments& arguments) {
         print(session.record, session);
         session.run(256);
         session.restart_record();
-        LongRun run = long_run(session, length, out, "model, N = " + std::to_string(ratio) + ", " + start + " start");
+        LongRun run = long_run(session, length);
+        run.write(out, "model, N = " + std::to_string(ratio) + ", " + start + " start");
         print("long_run_cycles", double(run.cycles));
         print("long_run_cpu_s", run.cpu_seconds);
         print("locked_after_run", int(session.loop.outputs().locked));

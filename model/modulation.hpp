@@ -13,7 +13,8 @@ struct SweepOptions {
     double settle_periods = 3;
     long measure_cycles = 2000; // recorded, and at least measure_periods
     double measure_periods = 16;
-    std::vector<double> frequencies{0.5e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 10e6, 12e6, 16e6, 20e6, 25e6};
+    std::vector<double> frequencies{0.5e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6,
+                                    10e6, 12e6, 16e6, 20e6, 25e6, 32e6, 40e6, 50e6};
     std::string out;  // when set, each tone's streams go to reference_FkHz.txt and output_FkHz.txt there
 };
 

@@ -69,7 +69,7 @@ void drift(Session& session, double rate, long cycles) {
     session.loop.dco().drift(session.loop.time(), 0);
 }
 
-LongRun long_run(Session& session, double length, const std::string& out, const std::string& comment) {
+LongRun long_run(Session& session, double length) {
     Loop& loop = session.loop;
     long cycles = long(std::ceil(length / loop.reference().period()));
     loop.reference_edges.start();
@@ -78,18 +78,21 @@ LongRun long_run(Session& session, double length, const std::string& out, const 
     std::clock_t started = std::clock();
     session.run(cycles);
     double cpu = double(std::clock() - started) / CLOCKS_PER_SEC;
-    loop.reference_edges.stop();
-    loop.divider_edges.stop();
-    loop.output_edges.stop();
 
-    loop.reference_edges.write(out + "/reference.txt", "reference rising edges, " + comment);
-    loop.divider_edges.write(out + "/divider.txt", "div_clk rising edges, " + comment);
-    loop.output_edges.write(out + "/output.txt", "clk_out rising edges, " + comment);
-    for (EdgeStream* stream : {&loop.reference_edges, &loop.divider_edges, &loop.output_edges}) {
-        stream->times.clear();
-        stream->times.shrink_to_fit();
-    }
-    return {cpu, cycles};
+    LongRun run{cpu, cycles, {}, {}, {}};
+    std::swap(run.reference, loop.reference_edges);
+    std::swap(run.divider, loop.divider_edges);
+    std::swap(run.output, loop.output_edges);
+    run.reference.stop();
+    run.divider.stop();
+    run.output.stop();
+    return run;
+}
+
+void LongRun::write(const std::string& out, const std::string& comment) const {
+    reference.write(out + "/reference.txt", "reference rising edges, " + comment);
+    divider.write(out + "/divider.txt", "div_clk rising edges, " + comment);
+    output.write(out + "/output.txt", "clk_out rising edges, " + comment);
 }
 
 double fine_range(const Dco& dco, int band) {

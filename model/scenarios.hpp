@@ -43,13 +43,18 @@ void change_ratio(Session& session, int ratio, long cycles);
 void drift(Session& session, double rate, long cycles);
 
 struct LongRun {
-    double cpu_seconds;  // the run alone, not the writing of its streams
+    double cpu_seconds;  // the run alone
     long cycles;
+    EdgeStream reference;
+    EdgeStream divider;
+    EdgeStream output;
+
+    // reference.txt, divider.txt and output.txt under `out`
+    void write(const std::string& out, const std::string& comment) const;
 };
 
-// records the reference, divider and output edges for `length` seconds and
-// writes them to reference.txt, divider.txt and output.txt under `out`
-LongRun long_run(Session& session, double length, const std::string& out, const std::string& comment);
+// the reference, divider and output edges of `length` seconds
+LongRun long_run(Session& session, double length);
 
 // f(b, 63) / f(b, 0) - 1
 double fine_range(const Dco& dco, int band);
