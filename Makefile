@@ -105,6 +105,7 @@ model: build/bin/goujon-model
 # reset shows up, the same way every run
 build/verilated/Vgoujon_logic.h: $(RTL)
 	rm -rf build/verilated
+	mkdir -p build/verilated
 	verilator --cc --Mdir build/verilated --top-module goujon_logic \
 	  --x-assign unique --x-initial unique $(RTL)
 
