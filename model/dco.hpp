@@ -31,10 +31,7 @@ public:
     void stop(double time);
     void drift(double time, double rate);  // relative frequency change per second, from `time`
 
-    bool running() const { return running_; }
     double next_edge() const { return next_edge_; }
-    double period() const { return 1 / cycle_frequency_; }
-    double nominal_frequency() const { return frequency(band_, fine_); }
 
     // steps past the next edge and returns its time
     double edge();

@@ -23,7 +23,6 @@ public:
     void release(double time);
     Action clock(double time);
 
-    bool held() const { return held_; }
     int ratio() const { return 4 * p_ + s_; }
     double delay() const { return table_.nearest(ratio()).delay; }
 

@@ -11,8 +11,7 @@ bool Loop::Event::operator>(const Event& other) const {
 }
 
 Loop::Loop(const Tables& tables, const LoopOptions& options)
-    : tables_(tables),
-      options_(options),
+    : options_(options),
       reference_(options.reference),
       dco_(tables.dco, options.dco),
       divider_(tables.divider, options.divider),

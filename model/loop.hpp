@@ -68,7 +68,6 @@ private:
     void reference_rise(double time);
     void dco_edge();
 
-    const Tables& tables_;
     LoopOptions options_;
     Logic logic_;
     Reference reference_;

@@ -11,7 +11,6 @@ public:
     Gaussian(double sigma, std::uint64_t seed) : sigma_(sigma), engine_(seed) {}
 
     double operator()() { return sigma_ == 0 ? 0.0 : sigma_ * normal_(engine_); }
-    double sigma() const { return sigma_; }
 
 private:
     double sigma_;
