@@ -15,7 +15,8 @@ namespace {
 constexpr double low_end_cap_ghz = 2.7;
 
 // A sweep that stops short of an end by more than this share of it is not a check of that end.
-// Both moduli must span the whole range, and every ratio must reach its top.
+// Every ratio must span the whole range and both moduli must reach its top. The ratios 12 and 16
+// divide by 4 alone and 15 by 5 alone, so they also hold the moduli at its low end.
 constexpr double coverage_tolerance = 0.02;
 
 const int configs[] = {4, 5, 12, 13, 14, 15, 16};
@@ -70,6 +71,8 @@ int main(int argc, char** argv) {
         int checked = 0;
         double reach = std::numeric_limits<double>::infinity();
         double modulus_reach = reach;
+        double ratio_low = 0;
+        double ratio_high = reach;
         for (int config : configs) {
             auto found = runs.find(config);
             if (found == runs.end())
@@ -78,7 +81,7 @@ int main(int argc, char** argv) {
             std::sort(divisions.begin(), divisions.end(),
                       [](const Division& a, const Division& b) { return a.freq_ghz < b.freq_ghz; });
             bool modulus = config < 12;
-            if (modulus && divisions.front().freq_ghz > from * (1 + coverage_tolerance))
+            if (!modulus && divisions.front().freq_ghz > from * (1 + coverage_tolerance))
                 throw std::runtime_error("divisions by " + std::to_string(config) + " start at " +
                                          std::to_string(divisions.front().freq_ghz) + " GHz, above " +
                                          std::to_string(from) + " GHz");
@@ -101,7 +104,12 @@ int main(int argc, char** argv) {
                 if (!failed) good = division.freq_ghz;
             }
             reach = std::min(reach, good);
-            if (modulus) modulus_reach = std::min(modulus_reach, good);
+            if (modulus) {
+                modulus_reach = std::min(modulus_reach, good);
+            } else {
+                ratio_low = std::max(ratio_low, divisions.front().freq_ghz);
+                ratio_high = std::min(ratio_high, divisions.back().freq_ghz);
+            }
         }
 
         std::printf("miscounts = %d\n", miscounts);
@@ -109,6 +117,8 @@ int main(int argc, char** argv) {
         std::printf("reach_ghz = %.3f\n", reach);
         std::printf("modulus_reach_ghz = %.3f\n", modulus_reach);
         std::printf("divisions = %d\n", checked);
+        std::printf("ratio_low_ghz = %.3f\n", ratio_low);
+        std::printf("ratio_high_ghz = %.3f\n", ratio_high);
     } catch (const std::exception& error) {
         std::cerr << "measure-prescaler: " << error.what() << "\n";
         return 1;
