@@ -10,15 +10,16 @@ root=$(pwd)
 measure=$root/build/bin/measure-prescaler
 [ -x "$measure" ] || { echo "prescaler.sh: $measure is missing, run make measures" >&2; exit 1; }
 cd "$dir"
-rm -f counts.txt range.txt figures.txt
+rm -f counts.txt range.txt delay.txt figures.txt
+started=$(date +%s.%N)
 
-# With a larger step or the default reltol the BSIM-CMG transients here stop on
-# "timestep too small". The 100 pS shunt on every node gives floating stack nodes
-# a path at -40 C, where the operating point is singular without it.
+# The 100 pS shunt on every node gives floating stack nodes a path at -40 C,
+# where the operating point is singular without it.
 options="method=trap reltol=1e-4 rshunt=1e10"
-step=3p
 
+# each deck's CPU, from the shell's count of its children
 simulate() {
+    times > "$1.times"
     if ! ngspice -b "$1.sp" > "$1.log" 2>&1; then
         echo "prescaler.sh: ngspice failed on $1, see $dir/$1.log" >&2
         exit 1
@@ -28,6 +29,10 @@ simulate() {
         echo "prescaler.sh: $1 did not finish, see $dir/$1.log" >&2
         exit 1
     fi
+    times >> "$1.times"
+    awk -v deck="$1" 'NR % 2 == 0 { split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+        cpu[NR / 2] = 60 * user[1] + user[2] + 60 * kernel[1] + kernel[2] }
+        END { printf "cpu_%s_s = %.1f\n", deck, cpu[2] - cpu[1] }' "$1.times" >> figures.txt
 }
 
 # The stimulus has edges of about 15 % of its period, like a ring node. It rises
@@ -65,7 +70,42 @@ phase_expression() {
     }'
 }
 
-# DCO range: band 0 at fine 0 and band 31 at fine 63, loaded by dco_buffer and the prescaler
+# Pacing. BSIM-CMG through OSDI adds nothing to ngspice's truncation error, and
+# a step that spans one of the prescaler's picosecond edges can leave Newton
+# unable to converge at any smaller step ("timestep too small"; a single 1-fin
+# gate on the buffer's div output stops so at ff and -40 C with a uniform 4 ps
+# step). The counting decks step at h, half the fall time of the prescaler's
+# clock, and the slow run, whose edges come far apart, is paced: six bench-only
+# capacitors driven in six phases with a period of 7 h carry charge that the
+# truncation check does see, in windows from d before each input crossing to
+# 5 d after a rising and 3 d after a falling one (d is the prescaler's delay),
+# and hold the step near h there. Between windows the step may grow to 3 h,
+# which still samples the pacing when a window opens. Where the windows overlap
+# each is flat where the other wraps, so a fast segment is paced throughout.
+# pacing = 0 turns it off.
+pace() {
+    awk -v d="$1" -v h="$2" 'BEGIN {
+        for (k = 0; k < 2; k++) {
+            crossing = k ? 0.75 : 0.25
+            span = d + (k ? 3 : 5) * d
+            x = sprintf("(v(phase)-%.2f+%.4fe-3*v(rate))", crossing, d)
+            s = sprintf("(%s-floor(%s))*1e3/v(rate)", x, x)
+            opening = sprintf("min(%s/%.3f,1)", s, 3 * h)
+            closing = sprintf("max(min((%.3f-%s)/%.3f,1),0)", span, s, 3 * h)
+            window[k] = sprintf("pow(%s,2)*(3-2*%s)*pow(%s,2)*(3-2*%s)", opening, opening, closing, closing)
+        }
+        printf "benvelope envelope 0 v = {pacing}*max(%s,\n+ %s)\n", window[0], window[1]
+        for (k = 0; k < 6; k++)
+            printf "bpace%d pace%d 0 v = 10+v(envelope)*sin(%.6e*time+%.6f)\ncpace%d pace%d 0 1p\n",
+                k, k, 0.89e12 / h, 1.047198 * k, k, k
+    }'
+}
+
+# DCO range: band 0 at fine 0 and band 31 at fine 63, loaded by dco_buffer and
+# the prescaler, with the dco bench's tolerance and step. The ring's period
+# settles within its first cycle, so the runs stop after a few periods. The
+# prescaler's delay and the fall time of its clock at band 0 set the pacing of
+# the decks that follow.
 cat > range.sp <<EOF
 prescaler bench, dco range
 .include $header
@@ -81,15 +121,15 @@ xbuffer vdd 0 ring clk div dco_buffer
 cload clk 0 {10f*passive_scale}
 xprescaler vdd 0 div 0 prescaled prescaler45
 cprescaled prescaled 0 {1.2f*passive_scale}
-.options $options
+.options method=trap rshunt=1e10
 .control
 foreach code 0 1
   let volts = \$code * @vsupply[dc]
   alter vcode dc = \$&volts
   if \$code = 0
-    tran 2p 8n 0 $step
+    tran 2p 4.5n 0 3p
   else
-    tran 2p 3n 0 $step
+    tran 2p 0.9n 0 3p
   end
   let half = v(vdd)[0] / 2
   let up = v(clk) gt half
@@ -97,13 +137,28 @@ foreach code 0 1
   let rise = up[1,points-1] * (1 - up[0,points-2])
   let edges = floor(mean(rise) * length(rise) + 0.5)
   let frequency = 0
-  if edges > 4
-    meas tran first when v(clk)=\$&half rise=3
+  if edges > 2
+    meas tran first when v(clk)=\$&half rise=2
     meas tran final when v(clk)=\$&half rise=\$&edges
-    let frequency = (edges - 3) / (final - first) / 1e9
+    let frequency = (edges - 2) / (final - first) / 1e9
   end
   if \$code = 0
     set slowest = "\$&frequency"
+    let delay = 0
+    let fall = 0
+    if edges > 2
+      meas tran clock when v(clk)=\$&half rise=1
+      meas tran output when v(prescaled)=\$&half rise=1 td=\$&clock
+      let window = output - 0.9 / (frequency * 1e9)
+      meas tran input when v(div)=\$&half rise=1 td=\$&window
+      let delay = (output - input) * 1e12
+      let high = 0.8 * v(vdd)[0]
+      let low = 0.2 * v(vdd)[0]
+      meas tran fall_start when v(div)=\$&high fall=2
+      meas tran fall_end when v(div)=\$&low fall=2
+      let fall = (fall_end - fall_start) * 1e12
+    end
+    set delay = "\$&delay \$&fall"
   end
   rusage totiter traniter tranpoints trantime
   if \$code = 0
@@ -112,24 +167,30 @@ foreach code 0 1
 end
 echo "f_low_ghz f_high_ghz" > range.txt
 echo "\$slowest \$&frequency" >> range.txt
+echo "\$delay" > delay.txt
 .endc
 .end
 EOF
 simulate range
 read -r f_low f_high < <(tail -n 1 range.txt)
+read -r delay fall < delay.txt
 echo "dco_low_ghz = $f_low" >> figures.txt
 echo "dco_high_ghz = $f_high" >> figures.txt
 read -r low top < <(awk -v low="$f_low" -v top="$f_high" 'BEGIN {
     if (low > 2.7) low = 2.7
     printf "%.6f %.6f\n", low, top }')
+read -r step quiet_step < <(awk -v d="$delay" -v f="$fall" 'BEGIN {
+    if (d > 5 && d < 500 && f > 1 && f < 100) printf "%.3fp %.3fp\n", f / 2, 3 * f / 2 }')
+[ -n "$step" ] || { echo "prescaler.sh: prescaler delay $delay ps and fall $fall ps at band 0, see $dir/range.log" >&2; exit 1; }
 
-# prescaler alone, mc held low and high, from the slowest band up to 2.5 times the top;
-# the first segment only lets both prescalers settle and is not counted
+# Prescaler alone, mc held low and high, from 4 GHz or 0.8 times the top up to
+# 2.5 times the top. The slowest band is left to the counters below, whose
+# ratios 12 and 16 divide by 4 alone and 15 by 5 alone. The first segment only
+# lets both prescalers settle and is not counted.
 {
-    awk -v top="$top" 'BEGIN { printf "%.6f 8\n", 0.8 * top }'
+    awk -v top="$top" 'BEGIN { printf "%.6f 4\n", 0.8 * top }'
     {
-        echo "$low 10"
-        echo "4.0 12"
+        echo "4.0 8"
         awk -v top="$top" 'BEGIN { split("0.8 1 1.25 1.6 2 2.5", scale, " ")
             for (k = 1; k <= 6; k++) printf "%.6f 5\n", top * scale[k] }'
     } | sort -g
@@ -196,13 +257,13 @@ while k < edges
   let k = k + 1
 end
 let window_start = $at_4ghz + 2 * period
-let window_end = window_start + 2 * $modulus * period
+let window_end = window_start + $modulus * period
 meas tran current avg i(vsupply$modulus) from=\$&window_start to=\$&window_end
 let power = -current * v(vdd)[0] * 1e6
 echo "power${modulus}_uw = \$&power" >> figures.txt
 CONTROL
 done)
-let window_start = $at_4ghz + 6 * period
+let window_start = $at_4ghz + 2 * period
 meas tran output when v(prescaled5)=\$&half rise=1 td=\$&window_start
 let window_start = output - 0.9 * period
 meas tran clock when v(div5)=\$&half rise=1 td=\$&window_start
@@ -219,111 +280,37 @@ EOF
 simulate moduli
 
 # Counters at every ratio, the ratio changing each division as the register block
-# would change it, 12 to 16 at 1.25 times the top and then 15 and 16 at the slowest
-# band. A first pass finds the prescaler edge that starts the count, so that each change
-# falls 1.5 input cycles into its division, after the edge and before mc is sampled.
-# The slow band starts 0.65 cycle after the input edge that ends the last fast division.
+# would change it, 12 to 16 at 1.25 times the top and then again at the slowest
+# band, in two runs. A first pass with the counters held in reset finds the
+# prescaler's first edge, after which its edges come every 4 input cycles at
+# N = 12: each run releases the counters one cycle after that edge, so the count
+# starts at the next, and each change falls 1.5 input cycles into its division,
+# after the edge and before mc is sampled. The slow run goes to the slowest band
+# just after the first edge, so that every division it counts is at that band
+# alone, and is released at the same phase, so the pass serves both runs.
 read -r fast slow < <(awk -v top="$top" -v low="$low" 'BEGIN { printf "%.6e %.6e\n", 1.25e9 * top, 1e9 * low }')
-# the ratios in the order the stand-ins give them, as an ngspice vector
-ratio_vector="let ratios = vector(7)"
+ratios="12 13 14 15 16"
+ratio_vector="let ratios = vector(5)"
 k=0
-for r in 12 13 14 15 16 15 16; do
+for r in $ratios; do
     ratio_vector+=$'\n'"let ratios[$k] = $r"
     k=$((k + 1))
 done
 
-cat > ratios.sp <<EOF
-prescaler bench, counters at every ratio
-$(common)
-.param fast=$fast slow=$slow release={8.75/fast}
-.param switch_phase=1e6 switch_time=1 c2=1 c3=2 c4=3 c5=4 c6=5 c7=6
-bphase phase 0 v = (time<{switch_time})?({fast}*time):({switch_phase}+{slow}*(time-{switch_time}))
-* ring node stand-in, the ring's drive and wiring
-rring source ring {1k*passive_scale}
-cring ring 0 {2f*passive_scale}
-xbuffer vdd 0 ring clk div dco_buffer
-cload clk 0 {10f*passive_scale}
-xprescaler vdd 0 div mc prescaled prescaler45
-xcounters vdd 0 prescaled rst p s0 s1 mc out counters
-
-* register and sequencer stand-ins, giving the ratios 12 13 14 15 16 15 16 in turn
-vrelease release 0 pwl(0 0 {release} 0 {release+50p} {vdd})
-vp pin 0 pwl(0 {vdd} {c5} {vdd} {c5+50p} 0 {c6} 0 {c6+50p} {vdd} {c7} {vdd} {c7+50p} 0)
-vs0 s0in 0 pwl(0 {vdd} {c2} {vdd} {c2+50p} 0 {c3} 0 {c3+50p} {vdd} {c4} {vdd} {c4+50p} 0 {c5} 0 {c5+50p} {vdd} {c6} {vdd} {c6+50p} 0 {c7} 0 {c7+50p} {vdd})
-vs1 s1in 0 pwl(0 {vdd} {c3} {vdd} {c3+50p} 0 {c5} 0 {c5+50p} {vdd} {c6} {vdd} {c6+50p} 0 {c7} 0 {c7+50p} {vdd})
-Nrstp rst release vdd vdd pmos_lvt l=20n nfin=1
-Nrstn rst release 0 0 nmos_lvt l=20n nfin=1
-Npp p pin vdd vdd pmos_lvt l=20n nfin=1
-Npn p pin 0 0 nmos_lvt l=20n nfin=1
-Ns0p s0 s0in vdd vdd pmos_lvt l=20n nfin=1
-Ns0n s0 s0in 0 0 nmos_lvt l=20n nfin=1
-Ns1p s1 s1in vdd vdd pmos_lvt l=20n nfin=1
-Ns1n s1 s1in 0 0 nmos_lvt l=20n nfin=1
-cwrst rst 0 {0.15f*passive_scale*wire_scale}
-cwp p 0 {0.15f*passive_scale*wire_scale}
-cws0 s0 0 {0.15f*passive_scale*wire_scale}
-cws1 s1 0 {0.15f*passive_scale*wire_scale}
-
-* the tdc's first delay stage and the logic's divider counter
-Ntdcp line out vdd vdd pmos_lvt l=20n nfin=1
-Ntdcn line out 0 0 nmos_lvt l=20n nfin=1
-cwline line 0 {0.15f*passive_scale*wire_scale}
-ccount out 0 {1f*passive_scale}
-.options $options
-.control
-let fast = $fast
-let slow = $slow
-let stop = 16 / fast
-tran 2p \$&stop 0 $step
-let half = v(vdd)[0] / 2
-meas tran released when v(rst)=\$&half fall=1
-meas tran start when v(prescaled)=\$&half rise=1 td=\$&released
-meas tran start_phase find v(phase) at=\$&start
-rusage totiter traniter tranpoints trantime
-
-* division boundaries in input cycles
-$ratio_vector
-let bounds = vector(8)
-let bounds[0] = floor(start_phase - 0.25)
-let k = 0
-while k < 7
-  let bounds[k+1] = bounds[k] + ratios[k]
-  let k = k + 1
-end
-let switch_phase = bounds[5] + 0.9
-let switch_time = switch_phase / fast
-let changes = vector(6)
-let k = 0
-while k < 6
-  let change_phase = bounds[k+1] + 1.75
-  if change_phase < switch_phase
-    let changes[k] = change_phase / fast
-  else
-    let changes[k] = switch_time + (change_phase - switch_phase) / slow
-  end
-  let k = k + 1
-end
-let stop = switch_time + (bounds[7] + 1 - switch_phase) / slow
-alterparam switch_phase = \$&switch_phase
-alterparam switch_time = \$&switch_time
-let c = changes[0]
-alterparam c2 = \$&c
-let c = changes[1]
-alterparam c3 = \$&c
-let c = changes[2]
-alterparam c4 = \$&c
-let c = changes[3]
-alterparam c5 = \$&c
-let c = changes[4]
-alterparam c6 = \$&c
-let c = changes[5]
-alterparam c7 = \$&c
-reset
-tran 2p \$&stop 0 $step
-
-* vectors belong to the plot of their run, so these are made again
-let fast = $fast
-let slow = $slow
+# Counts of one run into counts.txt: each output edge belongs to the last
+# prescaler edge before it, and the count starts at the first prescaler edge
+# after the release. Vectors belong to the plot of their run, so they are made
+# again here.
+count_divisions() {
+    local delay_block=""
+    if [ "${2:-}" = delay ]; then
+        delay_block='  if j = 1
+    let delay = (now - times[i]) * 1e12
+    echo "counter_delay_ps = $&delay" >> figures.txt
+  end'
+    fi
+    cat <<CONTROL
+let run_rate = $1
 $ratio_vector
 let half = v(vdd)[0] / 2
 let up = v(prescaled) gt half
@@ -345,9 +332,6 @@ while k < edges
   let phases[k] = phase_now
   let k = k + 1
 end
-
-* the count starts at the first prescaler edge after the release, and each
-* output edge belongs to the last prescaler edge before it
 let last = 0
 while last < edges
   if times[last] > released
@@ -371,29 +355,131 @@ while j < outputs
   if i > last
     let frequency = (phases[i] - phases[last]) / (times[i] - times[last]) / 1e9
   end
-  if j < 7
+  if j < 5
     let expected = ratios[j]
     echo "\$&frequency \$&expected \$&expected \$&count" >> counts.txt
   end
-  if j = 1
-    let delay = (now - times[i]) * 1e12
-    echo "counter_delay_ps = \$&delay" >> figures.txt
-  end
+$delay_block
   let last = i
   let j = j + 1
 end
 
 * divisions that never ended count as wrong
-while j < 7
+while j < 5
   let expected = ratios[j]
-  let frequency = fast / 1e9
-  if j > 4
-    let frequency = slow / 1e9
-  end
+  let frequency = run_rate / 1e9
   echo "\$&frequency \$&expected \$&expected 0" >> counts.txt
   let j = j + 1
 end
 rusage totiter traniter tranpoints trantime
+CONTROL
+}
+
+cat > ratios.sp <<EOF
+prescaler bench, counters at every ratio
+$(common)
+.param fast=$fast slow=$slow release=1
+.param switch_phase=1e6 switch_time=1 c2=1 c3=2 c4=3 c5=4 pacing=0
+bphase phase 0 v = (time<{switch_time})?({fast}*time):({switch_phase}+{slow}*(time-{switch_time}))
+brate rate 0 v = (time<{switch_time})?({fast*1e-9}):({slow*1e-9})
+$(pace "$delay" "${step%p}")
+* ring node stand-in, the ring's drive and wiring
+rring source ring {1k*passive_scale}
+cring ring 0 {2f*passive_scale}
+xbuffer vdd 0 ring clk div dco_buffer
+cload clk 0 {10f*passive_scale}
+xprescaler vdd 0 div mc prescaled prescaler45
+xcounters vdd 0 prescaled rst p s0 s1 mc out counters
+
+* register and sequencer stand-ins, giving the ratios 12 13 14 15 16 in turn
+vrelease release 0 pwl(0 0 {release} 0 {release+50p} {vdd})
+vp pin 0 pwl(0 {vdd} {c5} {vdd} {c5+50p} 0)
+vs0 s0in 0 pwl(0 {vdd} {c2} {vdd} {c2+50p} 0 {c3} 0 {c3+50p} {vdd} {c4} {vdd} {c4+50p} 0 {c5} 0 {c5+50p} {vdd})
+vs1 s1in 0 pwl(0 {vdd} {c3} {vdd} {c3+50p} 0 {c5} 0 {c5+50p} {vdd})
+Nrstp rst release vdd vdd pmos_lvt l=20n nfin=1
+Nrstn rst release 0 0 nmos_lvt l=20n nfin=1
+Npp p pin vdd vdd pmos_lvt l=20n nfin=1
+Npn p pin 0 0 nmos_lvt l=20n nfin=1
+Ns0p s0 s0in vdd vdd pmos_lvt l=20n nfin=1
+Ns0n s0 s0in 0 0 nmos_lvt l=20n nfin=1
+Ns1p s1 s1in vdd vdd pmos_lvt l=20n nfin=1
+Ns1n s1 s1in 0 0 nmos_lvt l=20n nfin=1
+cwrst rst 0 {0.15f*passive_scale*wire_scale}
+cwp p 0 {0.15f*passive_scale*wire_scale}
+cws0 s0 0 {0.15f*passive_scale*wire_scale}
+cws1 s1 0 {0.15f*passive_scale*wire_scale}
+
+* the tdc's first delay stage and the logic's divider counter
+Ntdcp line out vdd vdd pmos_lvt l=20n nfin=1
+Ntdcn line out 0 0 nmos_lvt l=20n nfin=1
+cwline line 0 {0.15f*passive_scale*wire_scale}
+ccount out 0 {1f*passive_scale}
+.options $options
+.control
+let fast = $fast
+let slow = $slow
+let stop = 7.5 / fast
+tran 2p \$&stop 0 $step
+let half = v(vdd)[0] / 2
+meas tran first when v(prescaled)=\$&half rise=1
+meas tran first_phase find v(phase) at=\$&first
+rusage totiter traniter tranpoints trantime
+
+* division boundaries and ratio changes in input cycles, kept as variables
+* because the vectors go with this plot
+$ratio_vector
+let bounds = vector(6)
+let bounds[0] = floor(first_phase + 3.75)
+let k = 0
+while k < 5
+  let bounds[k+1] = bounds[k] + ratios[k]
+  let k = k + 1
+end
+let release_phase = first_phase + 1
+let switch_phase = floor(first_phase - 0.4) + 1.4
+let switch_time = switch_phase / fast
+let fast_release = release_phase / fast
+let slow_release = switch_time + (release_phase - switch_phase) / slow
+set switch_phase = "\$&switch_phase"
+set switch_time = "\$&switch_time"
+set fast_release = "\$&fast_release"
+set slow_release = "\$&slow_release"
+let changes = bounds[1,4] + 1.75
+let fast_changes = changes / fast
+let slow_changes = switch_time + (changes - switch_phase) / slow
+$(for k in 0 1 2 3; do
+    echo "let change = fast_changes[$k]"
+    echo "set fast_change_$k = \"\$&change\""
+    echo "let change = slow_changes[$k]"
+    echo "set slow_change_$k = \"\$&change\""
+done)
+let fast_stop = (bounds[5] + 1) / fast
+let slow_stop = switch_time + (bounds[5] + 0.6 - switch_phase) / slow
+set fast_stop = "\$&fast_stop"
+set slow_stop = "\$&slow_stop"
+
+* fast run
+alterparam release = \$fast_release
+alterparam c2 = \$fast_change_0
+alterparam c3 = \$fast_change_1
+alterparam c4 = \$fast_change_2
+alterparam c5 = \$fast_change_3
+reset
+tran 2p \$fast_stop 0 $step
+$(count_divisions "$fast" delay)
+
+* slow run
+alterparam pacing = 1
+alterparam switch_phase = \$switch_phase
+alterparam switch_time = \$switch_time
+alterparam release = \$slow_release
+alterparam c2 = \$slow_change_0
+alterparam c3 = \$slow_change_1
+alterparam c4 = \$slow_change_2
+alterparam c5 = \$slow_change_3
+reset
+tran 2p \$slow_stop 0 $quiet_step
+$(count_divisions "$slow")
 .endc
 .end
 EOF
@@ -402,5 +488,6 @@ simulate ratios
 "$measure" counts.txt range.txt
 cat figures.txt
 times > cpu.txt
-awk 'NR == 2 { split($1, user, /[ms]/); split($2, kernel, /[ms]/)
-    printf "cpu_s = %.1f\n", 60 * user[1] + user[2] + 60 * kernel[1] + kernel[2] }' cpu.txt
+awk -v started="$started" -v ended="$(date +%s.%N)" 'NR == 2 { split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+    printf "cpu_s = %.1f\n", 60 * user[1] + user[2] + 60 * kernel[1] + kernel[2]
+    printf "wall_s = %.1f\n", ended - started }' cpu.txt
