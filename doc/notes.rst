@@ -206,13 +206,151 @@ mc is held high through the reload when S = P by an s0 s1 not-p term. rst is
 synchronous to the prescaler's output and must span one of its rising edges.
 prescaler45 has 63 devices and counters 103.
 
-Prescaler bench (``signoff sim signoff/goujon.toml prescaler``, schematic),
-nine runs at -40, 25 and 125 C at each corner: no miscount in any run, and the
-sweep's top, 1.25 times the fastest band, divides correctly at every ratio
-(headroom_pct = 25, the top of the sweep rather than the failure point). The
-prescaler alone divides correctly up to 9.2 GHz at ss and 125 C and 19.2 GHz at
-ff and -40 C. It draws 29 uW at 4 GHz at tt (limit 150 uW). Each run took 55
-to 78 s of CPU. The crossing at ff, 125 C and 0.665 V also counted no error.
+The prescaler bench (benches/prescaler.sh) runs three decks at its corner and
+temperature. The first measures the DCO range through dco_buffer and the
+prescaler (band 0 at fine 0 and band 31 at fine 63, two periods after the
+ring's first edge) and, at band 0, the prescaler's delay and the fall time of
+its clock, which set the time steps of the other two. The second drives two
+prescalers alone, mc held low and high, from 4 GHz or 0.8 times the top of the
+fastest band, whichever is lower, up to 2.5 times that top, and gives the power
+at 4 GHz. The third counts every ratio through dco_buffer, prescaler45 and
+counters, the ratio changing each division as the register block would change
+it: N = 12 to 16 at 1.25 times the top of the fastest band, then N = 12 to 16
+again at the slowest band at fine 0 (2.7 GHz if that band starts higher). The
+slowest band's divisions by 4 and by 5 are those of N = 12 and 16 and of
+N = 15, which use one modulus alone.
+
+headroom_pct is the top of the sweep, 1.25 times the top of the fastest band,
+so its 25 % is a lower bound and not a failure point. modulus_reach_ghz is
+likewise the highest division of the prescaler-alone sweep; it rose by 1.3 to
+2.6 GHz against the former bench because the shorter sweep's last divisions
+fall nearer its top, not because a failure moved. No ratio is counted between
+the slowest band and 1.25 times the top, and nothing below 4 GHz or 0.8 times
+the top except the slowest band itself.
+
+Prescaler bench (``signoff sim signoff/goujon.toml prescaler --corner C -j 2``,
+schematic), each run at one corner and temperature. In every run all five
+ratios were counted at the same two frequencies, to 0.1 MHz, given as low and
+high. CPU is the user and system time of the bench script and its children.
+The former bench was rerun by hand with the same corner headers and cells, two
+runs at a time, for its CPU and wall time; both sets ran beside four to six
+other simulations on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Miscounts
+     - Headroom (%)
+     - Ratios counted, low / high (GHz)
+     - Modulus reach (GHz)
+     - CPU before / after (s)
+     - Wall before / after (s)
+   * - tt
+     - -40
+     - 0
+     - 25.0
+     - 2.252 / 8.683
+     - 16.47
+     - 101.3 / 116.7
+     - 105.0 / 117.3
+   * - tt
+     - 25
+     - 0
+     - 25.0
+     - 1.945 / 7.922
+     - 15.01
+     - 109.1 / 100.1
+     - 113.4 / 100.5
+   * - tt
+     - 125
+     - 0
+     - 25.0
+     - 1.647 / 7.283
+     - 13.80
+     - 123.5 / 103.8
+     - 125.3 / 106.6
+   * - ss
+     - -40
+     - 0
+     - 25.0
+     - 1.847 / 6.539
+     - 12.40
+     - 110.0 / 119.8
+     - 110.0 / 120.2
+   * - ss
+     - 25
+     - 0
+     - 25.0
+     - 1.587 / 5.963
+     - 11.30
+     - 106.4 / 117.1
+     - 106.4 / 117.3
+   * - ss
+     - 125
+     - 0
+     - 25.0
+     - 1.349 / 5.533
+     - 10.48
+     - 135.8 / 104.7
+     - 136.3 / 104.8
+   * - ff
+     - -40
+     - 0
+     - 25.0
+     - 2.634 / 11.302
+     - 21.44
+     - 96.8 / 103.5
+     - 97.2 / 103.7
+   * - ff
+     - 25
+     - 0
+     - 25.0
+     - 2.290 / 10.322
+     - 19.57
+     - 91.6 / 90.2
+     - 91.9 / 90.4
+   * - ff
+     - 125
+     - 0
+     - 25.0
+     - 1.935 / 9.418
+     - 17.84
+     - 98.8 / 96.3
+     - 99.0 / 96.7
+
+The low frequencies are the slowest band at fine 0 of each run, and the high
+ones 1.25 times its fastest band at fine 63, which reached 4.43 GHz at ss and
+125 C and 9.04 GHz at ff and -40 C. The prescaler
+draws 29 uW at 4 GHz at tt (limit 150 uW).
+
+Cost. The three temperatures together took 321, 342 and 290 s of CPU at tt, ss
+and ff, against 334, 352 and 287 s for the former bench: the budget of 3.5
+CPU-minutes a corner was not met in these runs. The former bench's runs were
+recorded earlier at 55 to 78 s each; under the load of these runs it took 92
+to 136 s. Because a run's CPU time moved by up to 15 % between repeats under
+this load, the work is also compared as transistors times Newton iterations,
+summed over the decks (ngspice's rusage): 29.0, 31.8 and 27.4 million a
+corner, against 31.4, 36.3 and 29.0 million for the former bench, 5 to 12 %
+less with the slowest band's counts of N = 12 to 14 added. Of a run, the
+counting at the slowest band takes 48 to 69 s, the counting at 1.25 times the
+top 18 to 27 s, the prescaler alone 10 to 13 s and the range 7 to 11 s. The
+savings:
+
+- range: 4.5 and 0.9 ns runs in place of 8 and 3 ns, since the ring's period
+  settles within its first cycle, with the dco bench's default tolerance;
+  6,600 to 9,100 iterations in place of 12,900 to 19,200. A DCO of three
+  times the devices would bring this deck to about 14 to 21 s a run, an
+  estimate from the device count.
+- prescaler alone: the slowest-band segment left to the counters, 8 cycles at
+  4 GHz in place of 12 with the power averaged over one output period, and 4
+  settling cycles in place of 8; 6,700 to 8,300 iterations in place of 13,800
+  to 20,600.
+- counters: a first pass of 7.5 input cycles in place of 16, the counters
+  released one cycle after the prescaler's first edge in place of 8.75 cycles,
+  steps of half the clock's fall time (3.0 ps at ff and -40 C to 5.4 ps at ss
+  and 125 C) in place of 3 ps, and the slowest band paced.
 
 The prescaler stuck in state 000 at 4 GHz. Cause: a keeper on node a gated by
 c and clk pulled a down before c discharged. Fix: each keeper is gated by a
@@ -226,17 +364,31 @@ not reach out.
 
 out rose at the release of rst for S of 2 or more. Cause: no clock edge fell
 inside a 1 ns reset, so the synchronous reset never loaded. Fix: the bench
-holds rst for ten input cycles, and the logic now starts the DCO one reference
+releases rst one input cycle after the prescaler's first rising edge, so that
+the reset spans that edge, and the logic now starts the DCO one reference
 cycle before it releases the divider.
 
-"Timestep too small" at a maximum step of 5 ps and, in one ff run, at 4 ps.
-Fix: a 3 ps maximum step and reltol 1e-4 in this bench. The DC operating point
-at ff and -40 C was singular because stack nodes had no DC path; rshunt = 1e10
-(100 pS on every node) fixed it.
+"Timestep too small" whenever a step spans one of the prescaler's fast edges.
+A single 1-fin gate on dco_buffer's div output stops at ff and -40 C with a
+uniform step of 4 ps and runs with 3 ps; the counters' deck at the slowest
+band stopped at ff and -40 C with uniform steps of 6 ps and more and ran with
+4 ps, and at ss and -40 C it stopped in its first 64 ps with 5.5 ps (the
+prescaler's delay over 7, an earlier choice of step). Cause: BSIM-CMG through
+OSDI adds nothing to ngspice's truncation error, so nothing shortens a step
+ahead of an edge, and once Newton has failed across one no smaller step
+converges again. Gear, chgtol of 1e-16 and 1e-17, itl4 = 100, gmin = 1e-15 and
+reltol 1e-3 did not keep it. Fix: steps of half the fall time of the
+prescaler's clock at every corner, and at the slowest band bench-only
+capacitors with a fast-varying charge around each input edge, which hold the
+step there and let it grow to three times that in between (runs by hand of the
+decks with uniform steps, and ``signoff sim signoff/goujon.toml prescaler
+--corner ss`` at -40 C with the earlier step). The DC operating point at ff
+and -40 C was singular because stack nodes had no DC path; rshunt = 1e10 (100
+pS on every node) fixed it.
 
-Not covered by the bench: ratios 12, 13 and 14 at the slowest band (15 and 16
-are divided there, and all five at 1.25 times the top band), a mismatch run,
-and the counters' power.
+Not covered by the bench: a mismatch run and the counters' power. The crossing
+at ff, 125 C and 0.665 V counted no error with the former bench and was not
+rerun with this one; the doubled wire loads were not run.
 
 Reference buffer and TDC
 ------------------------
