@@ -70,6 +70,11 @@ void Dco::drift(double time, double rate) {
     drift_from_ = time;
 }
 
+void Dco::step(double time, double relative) {
+    drift(time, drift_rate_);
+    drift_level_ += relative;
+}
+
 double Dco::edge() {
     double time = next_edge_;
     mark_ = time;

@@ -30,6 +30,7 @@ public:
     void start(double time);
     void stop(double time);
     void drift(double time, double rate);  // relative frequency change per second, from `time`
+    void step(double time, double relative);  // a lasting frequency change, from the next cycle
 
     double next_edge() const { return next_edge_; }
 

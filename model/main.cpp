@@ -6,12 +6,14 @@
 #include "scenarios.hpp"
 #include "tables.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <vector>
 #include <iostream>
 #include <memory>
+#include <random>
 #include <string>
 
 using namespace goujon;
@@ -23,14 +25,30 @@ const char* usage =
     "commands:\n"
     "  figures --out DIR                      the model bench's figures\n"
     "  cold-start --ratio N                   reset, RATIO, CTRL = enable, until locked\n"
-    "  warm-start --ratio N [--band B --fine F --gain G]\n"
+    "  warm-start --ratio N [--band B --fine F --gain G] [--band-offset B --fine-offset F]\n"
     "                                         reset, codes, CTRL = warm start, until locked;\n"
-    "                                         the codes default to the table's nearest\n"
+    "                                         the codes default to the table's nearest, and\n"
+    "                                         the offsets are added to them\n"
+    "  starts --ratio N --count K [--start cold|warm] [--seed S] [--band-offset B --fine-offset F]\n"
+    "                                         K starts from seeded random phases; warm starts\n"
+    "                                         take the codes of a cold start at --phase, plus\n"
+    "                                         the offsets\n"
     "  stored-start --ratio N                 cold start, then power-down and a warm start\n"
     "                                         from the codes and gain read back\n"
     "  ratio-change --ratio N --to M          cold start at N, then RATIO = M while locked\n"
     "  drift --ratio N --rate R [--length S]  cold start, then the DCO drifts by R a second\n"
     "                                         (relative) for S seconds (default 40e-6)\n"
+    "  step --ratio N --size R                cold start, then the DCO's frequency moves by R\n"
+    "                                         (relative) at once; until locked again\n"
+    "  power-down --ratio N [--off C]         cold start, CTRL = 0 for C cycles (default 64),\n"
+    "                                         then a warm start from the codes read back\n"
+    "  refused-writes --ratio N               cold start, refused RATIO and GAIN values,\n"
+    "                                         STATUS writes, then a warm start\n"
+    "  phase-step --ratio N [--lead S] [--fine-offset F] [--length C]\n"
+    "                                         warm start from the nearest codes plus F (default\n"
+    "                                         -1) with the first compared divider edge S early\n"
+    "                                         (default five mean TDC steps), C cycles (default\n"
+    "                                         40); the lead's spread over the last 32\n"
     "  modulation --ratio N [--start cold|warm|stored] [--amplitude S] [--frequencies F,F,..]\n"
     "             [--settle-cycles C] [--measure-cycles C] [--measure-periods P] [--out DIR]\n"
     "                                         reference phase modulation sweep; with --out,\n"
@@ -126,11 +144,165 @@ void print(const Record& record, Session& session) {
     print("cal_fail", int(record.cal_fail));
     print("write_error", int(record.write_error));
     print("band_changes", record.band_changes);
+    print("restarts", record.restarts);
+    if (record.visited(SEARCH) && record.searched_band >= 0) {
+        Outputs outputs = session.loop.outputs();
+        int ratio = outputs.ratio_p ? 16 : 12 + outputs.ratio_s;
+        double target = ratio / session.loop.reference().period();
+        print("search_band", record.searched_band);
+        print("search_error_pct", 100 * (session.loop.dco().frequency(record.searched_band, 32) / target - 1));
+    }
     Codes codes = stored_codes(session);
     print("band", codes.band);
     print("fine", codes.fine);
     print("gain", codes.gain);
     print("error", session.loop.error());
+}
+
+void check_codes(const Codes& codes) {
+    if (codes.band < 0 || codes.band >= band_count || codes.fine < 0 || codes.fine >= fine_count)
+        throw UsageError("the codes with their offsets must lie in bands 0 to 31 and fine 0 to 63");
+}
+
+int status_bit(Session& session, int bit) { return (session.read(STATUS) >> bit) & 1; }
+
+// many starts from seeded random phases, summed up; a warm start takes the
+// codes and gain of a cold start at the options' own phase
+int starts(const Tables& tables, const LoopOptions& options, const Arguments& arguments, int ratio, long cycles) {
+    std::string start = arguments.text("start", "cold");
+    long count = arguments.whole("count");
+    long seed = arguments.whole("seed", 1);
+    int band_offset = int(arguments.whole("band-offset", 0));
+    int fine_offset = int(arguments.whole("fine-offset", 0));
+    arguments.check_all_used();
+    if (start != "cold" && start != "warm") throw UsageError("--start must be cold or warm");
+    if (count < 1) throw UsageError("--count must be at least 1");
+
+    Codes codes{};
+    if (start == "warm") {
+        Session session(tables, options);
+        cold_start(session, ratio, cycles);
+        if (!session.record.locked()) throw std::runtime_error("the cold start before the warm starts did not lock");
+        codes = stored_codes(session);
+        print("stored_band", codes.band);
+        print("stored_fine", codes.fine);
+        print("stored_gain", codes.gain);
+        codes.band += band_offset;
+        codes.fine += fine_offset;
+        check_codes(codes);
+    }
+
+    std::mt19937_64 random{std::uint64_t(seed)};
+    std::uniform_real_distribution<double> uniform(0, options.reference.period);
+    long locked = 0, acquired = 0, restarts = 0, differing = 0, kept = 0;
+    long lock_lost = 0, band_fail = 0, cal_fail = 0, write_error = 0;
+    double worst = 0, worst_phase = 0, search_error = 0;
+    int gain_min = 255, gain_max = 0;
+    double target = ratio / options.reference.period;
+    std::string path;
+    for (long i = 0; i < count; ++i) {
+        double phase = uniform(random);
+        Session session(tables, at_phase(options, phase));
+        if (start == "cold")
+            cold_start(session, ratio, cycles);
+        else
+            warm_start(session, ratio, codes, cycles);
+        const Record& record = session.record;
+        if (i == 0) path = record.path();
+        differing += record.path() != path;
+        locked += record.locked();
+        acquired += record.visited(ACQUIRE);
+        restarts += record.restarts;
+        lock_lost += record.lock_lost;
+        band_fail += record.band_fail;
+        cal_fail += record.cal_fail;
+        write_error += record.write_error;
+        double time = record.locked() ? record.lock_time() : INFINITY;
+        if (time > worst) {
+            worst = time;
+            worst_phase = phase;
+        }
+        if (record.searched_band >= 0 && record.visited(SEARCH)) {
+            double error = session.loop.dco().frequency(record.searched_band, 32) / target - 1;
+            if (std::abs(error) > std::abs(search_error)) search_error = error;
+        }
+        int gain = session.read(GAIN);
+        gain_min = std::min(gain_min, gain);
+        gain_max = std::max(gain_max, gain);
+        kept += gain == codes.gain;
+    }
+    print("runs", int(count));
+    print("states", path);
+    print("other_paths", int(differing));
+    print("locked_runs", int(locked));
+    if (locked == count) print("worst_lock_time_us", worst * 1e6);
+    print("worst_phase_ns", worst_phase * 1e9);
+    print("acquire_runs", int(acquired));
+    if (start == "cold") print("largest_search_error_pct", 100 * search_error);
+    print("restarts", int(restarts));
+    print("lock_lost_runs", int(lock_lost));
+    print("band_fail_runs", int(band_fail));
+    print("cal_fail_runs", int(cal_fail));
+    print("write_error_runs", int(write_error));
+    print("gain_min", gain_min);
+    print("gain_max", gain_max);
+    if (start == "warm") print("gain_kept_runs", int(kept));
+    return 0;
+}
+
+// refused values of RATIO and GAIN while locked: each must set write_error,
+// leave the ratio and the lock alone, and only a one in STATUS bit 4 clears it
+int refused_writes(Session& session, int ratio, long cycles) {
+    cold_start(session, ratio, cycles);
+    print("first_locked", int(session.record.locked()));
+    auto divider_ratio = [&session]() {
+        Outputs outputs = session.loop.outputs();
+        return outputs.ratio_p ? 16 : 12 + outputs.ratio_s;
+    };
+
+    for (int value : {12, 80, 40}) {
+        session.write(GAIN, value);
+        print(("gain_" + std::to_string(value) + "_write_error").c_str(), status_bit(session, 4));
+    }
+    for (int value : {0, 11, 17, 28, 31, 44, 255}) {
+        std::string name = "ratio_" + std::to_string(value);
+        session.write(RATIO, value);
+        session.run(2);
+        print((name + "_write_error").c_str(), status_bit(session, 4));
+        print((name + "_read").c_str(), session.read(RATIO));
+        print((name + "_divider").c_str(), divider_ratio());
+        print((name + "_locked").c_str(), status_bit(session, 0));
+        session.write(STATUS, 0x10);
+    }
+    for (int value : {0, 11, 81, 255}) {
+        std::string name = "gain_" + std::to_string(value);
+        session.write(GAIN, value);
+        session.run(2);
+        print((name + "_write_error").c_str(), status_bit(session, 4));
+        print((name + "_locked").c_str(), status_bit(session, 0));
+        session.write(STATUS, 0x10);
+    }
+
+    session.write(GAIN, 11);
+    session.write(STATUS, 0xef);
+    print("write_error_after_other_bits", status_bit(session, 4));
+    session.write(STATUS, 0x10);
+    print("write_error_after_bit_4", status_bit(session, 4));
+
+    // the last accepted GAIN, 40, is the one a warm start takes
+    Codes codes = stored_codes(session);
+    session.write(CTRL, 0);
+    session.run(16);
+    session.restart_record();
+    session.write(BAND, codes.band);
+    session.write(FINE, codes.fine);
+    session.write(CTRL, ctrl_warm_start);
+    session.run_until_locked(cycles);
+    print("warm_locked", int(session.record.locked()));
+    print("warm_gain", session.read(GAIN));
+    print("warm_ratio", session.read(RATIO));
+    print("warm_write_error", int(session.record.write_error));
+    return 0;
 }
 
 int run(const std::string& command, const Arguments& arguments) {
@@ -186,6 +358,9 @@ int run(const std::string& command, const Arguments& arguments) {
         codes.band = int(arguments.whole("band", codes.band));
         codes.fine = int(arguments.whole("fine", codes.fine));
         codes.gain = int(arguments.whole("gain", codes.gain));
+        codes.band += int(arguments.whole("band-offset", 0));
+        codes.fine += int(arguments.whole("fine-offset", 0));
+        check_codes(codes);
         arguments.check_all_used();
         Session session(tables, options);
         session.trace_to(trace_file.get());
@@ -229,6 +404,85 @@ int run(const std::string& command, const Arguments& arguments) {
         print("band", session.loop.outputs().band);
         print("fine", session.loop.outputs().fine);
         print("locked_after_drift", int(session.loop.outputs().locked));
+        return 0;
+    }
+    if (command == "starts") return starts(tables, options, arguments, ratio, cycles);
+    if (command == "step") {
+        double size = arguments.number("size");
+        arguments.check_all_used();
+        Session session(tables, options);
+        session.trace_to(trace_file.get());
+        cold_start(session, ratio, cycles);
+        print("first_locked", int(session.record.locked()));
+        session.run(64);
+        session.restart_record();
+        frequency_step(session, size);
+        session.run_until_locked(cycles);
+        print(session.record, session);
+        session.run(64);
+        print("lock_lost_held", status_bit(session, 1));
+        session.write(STATUS, 0x10);
+        print("lock_lost_after_bit_4", status_bit(session, 1));
+        session.write(STATUS, 0x02);
+        print("lock_lost_after_bit_1", status_bit(session, 1));
+        print("locked_at_end", status_bit(session, 0));
+        return 0;
+    }
+    if (command == "power-down") {
+        long off = arguments.whole("off", 64);
+        arguments.check_all_used();
+        if (off < 1) throw UsageError("--off must be at least 1");
+        Session session(tables, options);
+        session.trace_to(trace_file.get());
+        cold_start(session, ratio, cycles);
+        print("first_locked", int(session.record.locked()));
+        session.run(64);
+        PowerDown down = power_down(session, off);
+        print("stop_cycles", int(down.stop_cycles));
+        print("off_cycles", int(down.cycles));
+        print("off_dco_enabled", int(down.dco_enabled));
+        print("off_divider_released", int(down.divider_released));
+        print("off_code_changes", int(down.code_changes));
+        print("off_locked", int(down.locked));
+        print("off_output_edges", int(down.output_edges));
+        print("off_divider_edges", int(down.divider_edges));
+        print("off_state", state_name(down.state));
+        Codes codes = stored_codes(session);
+        session.restart_record();
+        session.write(BAND, codes.band);
+        session.write(FINE, codes.fine);
+        session.write(GAIN, codes.gain);
+        session.write(CTRL, ctrl_warm_start);
+        session.run_until_locked(cycles);
+        print(session.record, session);
+        print("gain_kept", int(session.read(GAIN) == codes.gain));
+        return 0;
+    }
+    if (command == "refused-writes") {
+        arguments.check_all_used();
+        Session session(tables, options);
+        session.trace_to(trace_file.get());
+        return refused_writes(session, ratio, cycles);
+    }
+    if (command == "phase-step") {
+        double step = tdc_step(tables.tdc);
+        double lead = arguments.number("lead", 5 * step);
+        long length = arguments.whole("length", 40);
+        Dco dco(tables.dco, options.dco);
+        Codes codes = nearest_codes(dco, ratio / options.reference.period);
+        codes.fine += int(arguments.whole("fine-offset", -1));
+        check_codes(codes);
+        arguments.check_all_used();
+        if (length < 34) throw UsageError("--length must be at least 34 cycles");
+        PhaseStep result = phase_step(tables, options, ratio, codes, lead, length, 32, trace_file.get());
+        print("band", codes.band);
+        print("fine", codes.fine);
+        print("states", result.record.path());
+        print("first_lead_ps", result.first_lead * 1e12);
+        print("first_lead_steps", result.first_lead / step);
+        print("compared_edges", int(result.edges));
+        print("wander_ps", result.wander * 1e12);
+        print("lock_lost", int(result.record.lock_lost));
         return 0;
     }
     if (command == "long-run") {

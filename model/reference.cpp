@@ -19,7 +19,8 @@ double Reference::rise(long k) {
     if (options_.modulation_amplitude != 0)
         modulation = options_.modulation_amplitude *
                      std::sin(2 * M_PI * options_.modulation_frequency * (ideal - modulation_start_));
-    return ideal + modulation + jitter_;
+    double step = options_.step_edge >= 0 && k >= options_.step_edge ? options_.step_time : 0;
+    return ideal + modulation + jitter_ + step;
 }
 
 void Reference::modulate(double amplitude, double frequency, double from) {

@@ -11,11 +11,13 @@ struct ReferenceOptions {
     double modulation_amplitude = 0;  // s, peak phase modulation as time
     double modulation_frequency = 0;  // Hz
     double noise = 0;                 // s rms on every edge, white
+    long step_edge = -1;              // every rising edge from this one on moves by step_time
+    double step_time = 0;             // s, positive later
     std::uint64_t seed = 1;
 };
 
-// rising edge k at (k + 1) T plus the modulation and the noise, the falling
-// edge half a period after it
+// rising edge k at (k + 1) T plus the modulation, the noise and any phase
+// step, the falling edge half a period after it
 class Reference {
 public:
     explicit Reference(const ReferenceOptions& options);

@@ -2,7 +2,9 @@
 
 #include "session.hpp"
 
+#include <cstdio>
 #include <string>
+#include <vector>
 
 namespace goujon {
 
@@ -52,6 +54,40 @@ struct LongRun {
     // reference.txt, divider.txt and output.txt under `out`
     void write(const std::string& out, const std::string& comment) const;
 };
+
+// the DCO's frequency moves by `relative` and stays there
+void frequency_step(Session& session, double relative);
+
+// what the outputs did while powered down, from the first cycle with dco_en low
+struct PowerDown {
+    long stop_cycles = -1;       // cycles from the CTRL write to dco_en low
+    long cycles = 0;
+    long dco_enabled = 0;        // cycles with dco_en high
+    long divider_released = 0;   // cycles with div_rst low
+    long code_changes = 0;       // cycles whose band or fine differ from the first
+    long locked = 0;             // cycles with locked high
+    long output_edges = 0;       // DCO edges
+    long divider_edges = 0;      // div_clk rises
+    int state = -1;              // from STATUS at the end
+};
+
+// CTRL = 0, then `cycles` cycles powered down
+PowerDown power_down(Session& session, long cycles);
+
+// The transistor run's start on the model: a warm start with `codes`, the
+// reference edge nearest the first compared divider edge (the first after
+// half a period from the release) and every later one moved so that this
+// divider edge leads by `lead`, then `cycles` cycles from the release.
+struct PhaseStep {
+    double first_lead = 0;      // s, positive when the divider is early
+    double wander = 0;          // peak-to-peak lead of the last `last` edges, s
+    long edges = 0;             // divider edges compared in the run
+    std::vector<double> leads;  // of every compared edge, s
+    Record record;
+};
+
+PhaseStep phase_step(const Tables& tables, const LoopOptions& options, int ratio, const Codes& codes,
+                     double lead, long cycles, int last, std::FILE* trace = nullptr);
 
 // the reference, divider and output edges of `length` seconds
 LongRun long_run(Session& session, double length);

@@ -39,7 +39,11 @@ void Session::observe() {
     long cycle = loop.count();
     double rise = loop.last_rise();
 
-    if (state != last_state_) record.states.push_back({state, cycle, rise});
+    if (state != last_state_) {
+        if (state == IDLE && !record.states.empty()) ++record.restarts;
+        record.states.push_back({state, cycle, rise});
+    }
+    if (state == ACQUIRE && record.searched_band < 0) record.searched_band = loop.outputs().band;
     last_state_ = state;
 
     bool locked = status & 1;

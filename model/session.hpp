@@ -27,6 +27,8 @@ struct Record {
     bool lost_after_lock = false;  // STATUS.locked fell after it had risen
     bool unlocked_seen = false;    // a lock counts only after STATUS.locked has read 0
     int band_changes = 0;
+    int restarts = 0;              // returns to IDLE after the first state seen
+    int searched_band = -1;        // band in use on the first cycle of ACQUIRE
     long quiet_from = -1;          // first cycle of the latest run of |e| <= 2
     double quiet_at = -1;
 

@@ -2,6 +2,7 @@
 #include "divider.hpp"
 #include "loop.hpp"
 #include "reference.hpp"
+#include "scenarios.hpp"
 #include "tables.hpp"
 #include "tdc.hpp"
 
@@ -118,6 +119,19 @@ void test_dco_phase(const Tables& tables) {
     double t = drifting.edge();
     double expected = t + 1 / (f * (1 + 1000 * t));
     check(near(drifting.edge(), expected, 1e-18), "drift scales the next cycle");
+
+    // a step adds to the drift reached so far and holds from the next cycle
+    Dco stepped(tables.dco, DcoOptions{});
+    stepped.set_code(0, 16, 32);
+    stepped.start(0);
+    double first = stepped.edge();
+    stepped.step(first, 0.01);
+    double second = stepped.edge();
+    check(near(second, first + 1 / f, 1e-18), "a step leaves the cycle in progress");
+    check(near(stepped.edge(), second + 1 / (1.01 * f), 1e-18), "a step of 1 % from the next cycle");
+    stepped.step(stepped.next_edge(), -0.02);
+    double third = stepped.edge();
+    check(near(stepped.edge(), third + 1 / (0.99 * f), 1e-18), "steps add up");
 }
 
 void test_dco_noise(const Tables& tables) {
@@ -328,6 +342,15 @@ void test_reference() {
         check(near(modulated.rise(k), expected, 1e-21), "phase modulation at edge " + std::to_string(k));
     }
 
+    ReferenceOptions moved = options;
+    moved.step_edge = 5;
+    moved.step_time = 0.7e-9;
+    Reference stepped(moved);
+    check(near(stepped.rise(4), 20e-9, 1e-21), "edges before the phase step stay");
+    check(near(stepped.rise(5), 24.7e-9, 1e-21), "the edge of the phase step moves");
+    check(near(stepped.fall(5), 26.7e-9, 1e-21), "the falling edge moves with its rising edge");
+    check(near(stepped.rise(8), 36.7e-9, 1e-21), "later edges move too");
+
     options.noise = 1e-12;
     Reference noisy(options), again(options);
     double square = 0;
@@ -391,6 +414,37 @@ void test_loop_override(const Tables& tables) {
     check(near(after[first], change + (1 - phase) / f40, 1e-16), "the change mid-cycle keeps the phase");
 }
 
+// power-down from override: the DCO stops, the divider is held, the codes stay
+
+void test_power_down(const Tables& tables) {
+    Session session(tables, LoopOptions{});
+    session.reset();
+    session.write(BAND, 12);
+    session.write(FINE, 20);
+    session.write(CTRL, 3);
+    session.run(10);
+    PowerDown down = power_down(session, 20);
+    check(down.stop_cycles == 1, "dco_en falls one cycle after the CTRL write");
+    check(down.cycles == 20 && down.dco_enabled == 0 && down.divider_released == 0, "stopped and held");
+    check(down.code_changes == 0 && down.locked == 0, "codes static while powered down");
+    check(down.output_edges == 0 && down.divider_edges == 0, "no edge while powered down");
+    check(down.state == IDLE, "IDLE while powered down");
+}
+
+// the transistor run's start: the first compared edge leads by what was asked
+
+void test_phase_step(const Tables& tables) {
+    LoopOptions options;
+    Dco dco(tables.dco, options.dco);
+    Codes codes = nearest_codes(dco, 14 / options.reference.period);
+    for (double lead : {25e-12, -10e-12, 0.0}) {
+        PhaseStep result = phase_step(tables, options, 14, codes, lead, 40, 32);
+        check(near(result.first_lead, lead, 1e-15), "first compared edge leads by " + text(lead));
+        check(result.edges >= 39 && result.edges <= 41, "one compared edge a cycle");
+        check(result.record.visited(TRACK) && !result.record.visited(SEARCH), "a warm start");
+    }
+}
+
 }  // namespace
 
 int main(int count, char** words) {
@@ -407,6 +461,8 @@ int main(int count, char** words) {
         test_divider(tables);
         test_reference();
         test_loop_override(tables);
+        test_power_down(tables);
+        test_phase_step(tables);
     } catch (const std::exception& error) {
         std::printf("FAIL %s\n", error.what());
         ++failed;
