@@ -125,10 +125,37 @@ acquisition gear, and loss on saturation is held off. A DCO drifting by
 before reset and prints reset_unknowns = 0. ``make synth-logic`` gives 7830
 Yosys cells (generic gates, before mapping to the kit's cells), with no latch.
 
-Known limits. A target within one count (about 9 codes) beyond the rail of
-an end band passes search; ACQUIRE then sits at the rail until its limit of
-2048 cycles and restarts without band_fail. A cold start runs at GAIN 32
-until calibration. The C++ model's TDC must put the divider pulse's falling
+Targets just beyond an end band. Symptom: with the N = 16 target 0.3 %
+above the rail of band 31, search passed from all 16 phases, ACQUIRE sat at
+the rail until its limit of 2048 cycles and restarted cold, 64 times in
+12000 cycles, and band_fail never rose; 1 % beyond the rail, band_fail rose
+in 9 runs of 16 after 28 restarts (logic bench, cases
+band_fail_just_beyond_top_rail and band_fail_beyond_top_rail, model, before
+the fix). Cause: the count with the fine code at the rail is known to one
+divider edge, 1.56 % over a window of 64 cycles, and it passed when it
+equalled the target. Fix: the rail is counted over two windows and passes
+only when its count is above the target (below it at band 0), which places
+the rail beyond the target. A target less than 0.8 % (about 5 codes) inside
+an end band's rail may now be refused, and the search still ends within
+576 cycles. An acquisition that reaches its limit pinned to an end band's
+rail now sets band_fail and holds in SEARCH (STATUS shows SEARCH again), so
+it cannot restart without end. The rail alone is not judged earlier,
+because near a rail the phase needs long at the rail to come back after
+the pull-in: with the target at fine 58 of band 31, a rule of 16 cycles at
+the rail in ACQUIRE set band_fail in 10 starts of 32. Run: the logic
+bench's band_fail cases (eight targets beyond the end bands, and the DCO
+stepped by 4 % during ACQUIRE at either end) set band_fail in every run with
+no restart, and targets at fine 58 of band 31 and fine 5 of band 0 lock
+from 32 phases. tb/tb_band_search.sv and tb/tb_goujon_logic.sv took their
+end-band targets from fine 60 and 3 (0.5 % inside the rail, where either
+answer is now right) to 58 and 5, and added targets 2 codes beyond.
+
+Override in SETTLE and SEARCH. CTRL's override bit was ignored in SETTLE
+and SEARCH, so a search that had failed could be left only by a restart or
+by clearing enable. Both states now pass through IDLE to OVERRIDE
+(tb/tb_sequencer.sv).
+
+Known limits. A cold start runs at GAIN 32 until calibration. The C++ model's TDC must put the divider pulse's falling
 edge on the late taps (ones at the high end of tdc_q), as the transistor TDC
 does; a code counted onto the low taps reads as an unsaturated code near 8.
 

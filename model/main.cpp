@@ -38,8 +38,9 @@ const char* usage =
     "  ratio-change --ratio N --to M          cold start at N, then RATIO = M while locked\n"
     "  drift --ratio N --rate R [--length S]  cold start, then the DCO drifts by R a second\n"
     "                                         (relative) for S seconds (default 40e-6)\n"
-    "  step --ratio N --size R                cold start, then the DCO's frequency moves by R\n"
-    "                                         (relative) at once; until locked again\n"
+    "  step --ratio N --size R [--after C]    cold start, then the DCO's frequency moves by R\n"
+    "                                         (relative) at once; until locked again; with\n"
+    "                                         --after, C cycles after the CTRL write instead\n"
     "  power-down --ratio N [--off C]         cold start, CTRL = 0 for C cycles (default 64),\n"
     "                                         then a warm start from the codes read back\n"
     "  refused-writes --ratio N               cold start, refused RATIO and GAIN values,\n"
@@ -400,6 +401,8 @@ int run(const std::string& command, const Arguments& arguments) {
         session.run(1000);
         print("lock_lost", int(session.record.lock_lost));
         print("lost_after_lock", int(session.record.lost_after_lock));
+        print("band_fail", int(session.record.band_fail));
+        print("restarts", session.record.restarts);
         print("band_changes", session.record.band_changes);
         print("band", session.loop.outputs().band);
         print("fine", session.loop.outputs().fine);
@@ -409,9 +412,21 @@ int run(const std::string& command, const Arguments& arguments) {
     if (command == "starts") return starts(tables, options, arguments, ratio, cycles);
     if (command == "step") {
         double size = arguments.number("size");
+        long after = arguments.whole("after", -1);
         arguments.check_all_used();
         Session session(tables, options);
         session.trace_to(trace_file.get());
+        if (after >= 0) {
+            session.reset();
+            session.write(RATIO, ratio);
+            session.write(CTRL, ctrl_enable);
+            session.run(after);
+            print("state_at_step", state_name((session.read(STATUS) >> 5) & 7));
+            frequency_step(session, size);
+            session.run_until_locked(cycles);
+            print(session.record, session);
+            return 0;
+        }
         cold_start(session, ratio, cycles);
         print("first_locked", int(session.record.locked()));
         session.run(64);

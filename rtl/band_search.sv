@@ -1,11 +1,13 @@
 module band_search #(
   parameter int SETTLE_CYCLES = 8,
   parameter int WINDOW = 64,
+  parameter int RAIL_WINDOWS = 2,
   parameter int DEFAULT_STEP = 32
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       refuse,
   input  logic [2:0] cycle_edges,
   output logic [4:0] band,
   output logic [5:0] fine,
@@ -14,8 +16,10 @@ module band_search #(
   output logic [5:0] band_step
 );
 
-  localparam int TIMER_BITS = $clog2(SETTLE_CYCLES + WINDOW + 1);
-  localparam logic [8:0] TARGET = 9'(WINDOW);
+  localparam int RAIL_WINDOW = RAIL_WINDOWS * WINDOW;
+  localparam int TIMER_BITS = $clog2(SETTLE_CYCLES + RAIL_WINDOW + 1);
+  localparam logic [10:0] TARGET = 11'(WINDOW);
+  localparam logic [10:0] RAIL_TARGET = 11'(RAIL_WINDOW);
 
   typedef enum logic [2:0] {
     WAITING,
@@ -27,27 +31,33 @@ module band_search #(
 
   phase_t                phase;
   logic [TIMER_BITS-1:0] timer;
-  logic [8:0]            count;
+  logic [10:0]           count;
   logic [2:0]            bit_index;
   logic [4:0]            result;
   logic                  low_known, high_known;
   logic [8:0]            low_count, high_count;
 
-  logic                  counted, slow;
-  logic [8:0]            count_final;
+  logic                  counted, slow, rail_reaches;
+  logic [10:0]           count_final;
   logic [4:0]            trial_band;
   logic [8:0]            low_miss, high_miss;
   logic [11:0]           step_scaled;
 
   // a count ends after the settling cycles and the window; the divider
   // counts reach the window two cycles late, inside the settling time
-  assign counted = timer == TIMER_BITS'(SETTLE_CYCLES + WINDOW - 1);
-  assign count_final = timer >= TIMER_BITS'(SETTLE_CYCLES) ? count + {6'b0, cycle_edges} : count;
+  assign counted = timer == TIMER_BITS'(SETTLE_CYCLES + (phase == RAIL ? RAIL_WINDOW : WINDOW) - 1);
+  assign count_final = timer >= TIMER_BITS'(SETTLE_CYCLES) ? count + {8'b0, cycle_edges} : count;
   assign slow = count_final <= TARGET;
+
+  // A count is known to one edge, so a rail that counts exactly the target
+  // may lie on either side of it. The rail passes only when its count over
+  // two windows is beyond the target, which places the rail beyond it; a
+  // target less than 0.8 % inside the rail may be refused with the rest.
+  assign rail_reaches = band == 5'd31 ? count_final > RAIL_TARGET : count_final < RAIL_TARGET;
   assign trial_band = result | (5'd1 << bit_index);
 
-  assign low_miss = TARGET - low_count;
-  assign high_miss = high_count - TARGET;
+  assign low_miss = TARGET[8:0] - low_count;
+  assign high_miss = high_count - TARGET[8:0];
 
   // the count difference of neighbouring bands at mid-scale, in fine codes
   // of 0.167 %: one count of 64 is 1.56 %, 9.375 codes
@@ -93,10 +103,10 @@ module band_search #(
             if (slow) begin
               result <= trial_band;
               low_known <= 1'b1;
-              low_count <= count_final;
+              low_count <= count_final[8:0];
             end else begin
               high_known <= 1'b1;
-              high_count <= count_final;
+              high_count <= count_final[8:0];
             end
             if (bit_index != 3'd0) begin
               bit_index <= bit_index - 3'd1;
@@ -118,7 +128,7 @@ module band_search #(
           LOWEST: begin
             if (slow) begin
               low_known <= 1'b1;
-              low_count <= count_final;
+              low_count <= count_final[8:0];
               phase <= FINISHED;
             end else begin
               phase <= RAIL;
@@ -130,12 +140,14 @@ module band_search #(
           RAIL: begin
             phase <= FINISHED;
             fine <= 6'd32;
-            fail <= band == 5'd31 ? !(count_final >= TARGET) : !slow;
+            fail <= !rail_reaches;
           end
 
           default: ;
         endcase
       end
+    end else if (phase == FINISHED && done && refuse) begin
+      fail <= 1'b1;
     end else if (phase == FINISHED && !done) begin
       done <= 1'b1;
       if (low_known && high_known) begin

@@ -42,7 +42,8 @@ module goujon_logic (
   logic [5:0] search_fine, band_step;
   logic       search_done, search_fail;
 
-  logic              run, step_up, step_down, rail_stuck, recovering, acquired, clipped;
+  logic              run, step_up, step_down, rail_stuck, end_rail, recovering, acquired, clipped;
+  logic              out_of_reach;
   logic signed [3:0] offset;
   logic [9:0]        centre;
   logic              cal_done, cal_fail_now;
@@ -89,9 +90,11 @@ module goujon_logic (
     .search_done,
     .search_fail,
     .acquired,
+    .end_rail,
     .cal_done,
     .saturated,
     .state,
+    .out_of_reach,
     .start_cold,
     .start_warm,
     .start_override,
@@ -122,6 +125,7 @@ module goujon_logic (
     .clk(ref_clk),
     .rst_n,
     .start(start_search),
+    .refuse(out_of_reach),
     .cycle_edges,
     .band(search_band),
     .fine(search_fine),
@@ -161,6 +165,7 @@ module goujon_logic (
     .step_up,
     .step_down,
     .rail_stuck,
+    .end_rail,
     .recovering,
     .acquired,
     .clipped

@@ -35,6 +35,7 @@ module loop_filter #(
   output logic              step_up,
   output logic              step_down,
   output logic              rail_stuck,
+  output logic              end_rail,
   output logic              recovering,
   output logic              acquired,
   output logic              clipped
@@ -160,6 +161,7 @@ module loop_filter #(
   assign step_up = step && high_rail;
   assign step_down = step && !high_rail;
   assign rail_stuck = run && step_allowed && rail_full && (high_rail ? band_top : band_bottom);
+  assign end_rail = run && ((high_rail && band_top) || (low_rail && band_bottom));
   assign band_move = !step ? '0 : $signed({{(WIDTH-FRACTION-6){1'b0}}, band_step, {FRACTION{1'b0}}});
 
   // a positive error (DCO fast) lowers the code; at a change of gear or

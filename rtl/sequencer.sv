@@ -15,9 +15,11 @@ module sequencer #(
   input  logic       search_done,
   input  logic       search_fail,
   input  logic       acquired,
+  input  logic       end_rail,
   input  logic       cal_done,
   input  logic       saturated,
   output logic [2:0] state,
+  output logic       out_of_reach,
   output logic       start_cold,
   output logic       start_warm,
   output logic       start_override,
@@ -58,10 +60,17 @@ module sequencer #(
   assign tracking = state != ACQUIRE && !warm_phase;
   assign timed_out = state == ACQUIRE && timer == TIMER_BITS'(ACQUIRE_LIMIT);
 
+  // An acquisition that runs out of time pinned to an end band's rail has a
+  // target out of reach. It turns the search's verdict into band_fail and
+  // holds in SEARCH like a failed search, where a cold restart would only
+  // repeat it. Near a rail the phase may take a hundred cycles or more to
+  // come back, so only the time limit is a safe judge.
+  assign out_of_reach = timed_out && end_rail;
+
   // every start passes through IDLE, so the divider is always reset first
   always_comb begin
     state_next = state;
-    if (!enable || restart || ratio_written || lost || timed_out)
+    if (!enable || restart || ratio_written || lost || (timed_out && !end_rail))
       state_next = IDLE;
     else begin
       case (state)
@@ -73,14 +82,20 @@ module sequencer #(
           else
             state_next = SETTLE;
         SETTLE:
-          if (timer == TIMER_BITS'(SETTLE_CYCLES - 1))
+          if (override)
+            state_next = IDLE;
+          else if (timer == TIMER_BITS'(SETTLE_CYCLES - 1))
             state_next = SEARCH;
         SEARCH:
-          if (search_done && !search_fail)
+          if (override)
+            state_next = IDLE;
+          else if (search_done && !search_fail)
             state_next = ACQUIRE;
         ACQUIRE:
           if (override)
             state_next = IDLE;
+          else if (out_of_reach)
+            state_next = SEARCH;
           else if (acquired)
             state_next = warm ? TRACK : CALIBRATE;
         CALIBRATE:
@@ -136,7 +151,7 @@ module sequencer #(
         fresh <= 1'b0;
       if (start_cold || start_warm)
         warm <= start_warm;
-      if ((ratio_written && state != IDLE) || lost || timed_out)
+      if ((ratio_written && state != IDLE) || lost || (timed_out && !end_rail))
         cold_pending <= 1'b1;
       else if (start_cold || start_warm)
         cold_pending <= 1'b0;

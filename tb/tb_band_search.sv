@@ -2,18 +2,19 @@
 
 module tb_band_search;
 
-  logic       clk, rst_n, start;
+  logic       clk, rst_n, start, refuse;
   logic [2:0] cycle_edges;
   logic [4:0] band;
   logic [5:0] fine, band_step;
   logic       done, fail;
   int         failures, checks;
 
-  band_search dut (.clk, .rst_n, .start, .cycle_edges, .band, .fine, .done, .fail, .band_step);
+  band_search dut (.clk, .rst_n, .start, .refuse, .cycle_edges, .band, .fine, .done, .fail, .band_step);
 
   initial begin
     clk = 1'b0;
     start = 1'b0;
+    refuse = 1'b0;
     cycle_edges = 3'd0;
     failures = 0;
     checks = 0;
@@ -120,18 +121,42 @@ module tb_band_search;
             $sformatf("learned band step %0d, not about %.1f", band_step, step_lsb));
     end
 
-    // end bands: within the rail's reach, and beyond it
-    search(31.0, 60.0, cycles);
-    check(done && !fail && band == 5'd31, "a target at band 31 fine 60 is found");
+    // end bands: within the rail's reach, and beyond it; the rail is counted
+    // over two windows and must count beyond the target, so a target 0.8 %
+    // or more inside it is always found and one beyond it never is
+    search(31.0, 58.0, cycles);
+    check(done && !fail && band == 5'd31, "a target at band 31 fine 58 is found");
     search(31.0, 90.0, cycles);
     check(done && fail && band == 5'd31, "a target above band 31 fine 63 fails");
+    for (int p = 0; p < 4; p++) begin
+      phase = 0.25 * p;
+      search(31.0, 65.0, cycles);
+      check(done && fail, $sformatf("a target at band 31 fine 65 fails from phase %0d", p));
+      search(0.0, -2.0, cycles);
+      check(done && fail, $sformatf("a target at band 0 fine -2 fails from phase %0d", p));
+      search(31.0, 58.0, cycles);
+      check(done && !fail, $sformatf("a target at band 31 fine 58 is found from phase %0d", p));
+      search(0.0, 5.0, cycles);
+      check(done && !fail, $sformatf("a target at band 0 fine 5 is found from phase %0d", p));
+    end
+    phase = 0.0;
+    search(31.0, 90.0, cycles);
     $display("end band search %0d cycles", cycles);
     check(cycles <= 576, $sformatf("end band search takes %0d cycles", cycles));
-    search(0.0, 3.0, cycles);
-    check(done && !fail && band == 5'd0, "a target at band 0 fine 3 is found");
+    search(0.0, 5.0, cycles);
+    check(done && !fail && band == 5'd0, "a target at band 0 fine 5 is found");
     search(0.0, -30.0, cycles);
     check(done && fail && band == 5'd0, "a target below band 0 fine 0 fails");
     check(cycles <= 576, $sformatf("end band search takes %0d cycles", cycles));
+
+    // a refusal after the search, from an acquisition pinned to the rail
+    search(31.0, 50.0, cycles);
+    check(done && !fail, "a target at band 31 fine 50 is found");
+    @(negedge clk);
+    refuse = 1'b1;
+    @(negedge clk);
+    refuse = 1'b0;
+    check(done && fail, "a refusal turns the result into a failure");
 
     $display("checks = %0d, failures = %0d", checks, failures);
     if (failures > 0)

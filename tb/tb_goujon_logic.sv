@@ -512,14 +512,28 @@ module tb_goujon_logic;
     read(5);
     check(cycles < 0 && data[2] && data[7:5] == 3'd2,
           $sformatf("target below the slowest band: STATUS %h, lock after %0d", data, cycles));
-    set_plant(5.14, 1.3, 16, 0.6, 31, 60.0);
+    set_plant(5.14, 1.3, 16, 0.6, 31, 58.0);
     cold_start(16, 0.0, cycles);
     read(5);
-    check(cycles > 0 && !data[2], $sformatf("target in the fastest band at fine 60: STATUS %h", data));
-    set_plant(5.14, 1.3, 12, 0.6, 0, 3.0);
+    check(cycles > 0 && !data[2], $sformatf("target in the fastest band at fine 58: STATUS %h", data));
+    set_plant(5.14, 1.3, 12, 0.6, 0, 5.0);
     cold_start(12, 0.0, cycles);
     read(5);
-    check(cycles > 0 && !data[2], $sformatf("target in the slowest band at fine 3: STATUS %h", data));
+    check(cycles > 0 && !data[2], $sformatf("target in the slowest band at fine 5: STATUS %h", data));
+
+    // within a count beyond the rails: band_fail from every phase, no restart
+    for (int p = 0; p < 2; p++) begin
+      set_plant(5.14, 1.3, 16, 0.6, 31, 65.0);
+      cold_start(16, 0.7 * p, cycles);
+      read(5);
+      check(cycles < 0 && data[2] && data[7:5] == 3'd2,
+            $sformatf("target two codes above the fastest band: STATUS %h, phase %0d", data, p));
+      set_plant(5.14, 1.3, 12, 0.6, 0, -2.0);
+      cold_start(12, 0.7 * p, cycles);
+      read(5);
+      check(cycles < 0 && data[2] && data[7:5] == 3'd2,
+            $sformatf("target two codes below the slowest band: STATUS %h, phase %0d", data, p));
+    end
   endtask
 
   // calibration outside 0.35 to 2.55 times nominal G keeps GAIN 32

@@ -85,12 +85,12 @@ module tb_loop_filter;
   logic signed [3:0] offset;
   logic [5:0]        fine, fine_reference;
   logic [9:0]        centre;
-  logic              step_up, step_down, rail_stuck, recovering, acquired, clipped;
+  logic              step_up, step_down, rail_stuck, end_rail, recovering, acquired, clipped;
 
   loop_filter dut (
     .clk, .rst_n, .run, .load, .load_code, .acquire, .gentle, .tracking, .hold_saturated, .gain,
     .error_valid, .error, .saturated, .cycle_edges, .late_edge, .offset, .dither, .step_allowed,
-    .band_bottom, .band_top, .band_step, .fine, .centre, .step_up, .step_down, .rail_stuck,
+    .band_bottom, .band_top, .band_step, .fine, .centre, .step_up, .step_down, .rail_stuck, .end_rail,
     .recovering, .acquired, .clipped
   );
 
@@ -99,7 +99,7 @@ module tb_loop_filter;
     .clk, .rst_n, .run, .load, .load_code, .acquire, .gentle, .tracking(tracking_reference),
     .hold_saturated, .gain(gain_reference), .error_valid, .error, .saturated, .cycle_edges,
     .late_edge, .offset, .dither, .step_allowed(1'b0), .band_bottom, .band_top, .band_step,
-    .fine(fine_reference), .centre(), .step_up(), .step_down(), .rail_stuck(), .recovering(),
+    .fine(fine_reference), .centre(), .step_up(), .step_down(), .rail_stuck(), .end_rail(), .recovering(),
     .acquired(), .clipped()
   );
   /* verilator lint_on PINCONNECTEMPTY */
@@ -395,6 +395,8 @@ module tb_loop_filter;
         steps++;
       if (rail_stuck)
         stuck++;
+      if (fine == 6'd63)
+        check(end_rail, "the top band's rail shows as an end rail");
       cycle(-7);
     end
     check(steps == 0 && stuck > 0, "a rail at the top band is stuck, not stepped");
@@ -420,7 +422,7 @@ module tb_loop_filter;
     .gentle(1'b0), .tracking(loop_tracking), .hold_saturated(1'b1), .gain(8'd32), .error_valid(1'b1),
     .error(loop_error), .saturated(loop_saturated), .cycle_edges(3'd1), .late_edge(1'b0),
     .offset(4'sd0), .dither(1'b0), .step_allowed(1'b0), .band_bottom(1'b0), .band_top(1'b0),
-    .band_step(6'd32), .fine(loop_fine), .centre(), .step_up(), .step_down(), .rail_stuck(),
+    .band_step(6'd32), .fine(loop_fine), .centre(), .step_up(), .step_down(), .rail_stuck(), .end_rail(),
     .recovering(), .acquired(), .clipped()
   );
   /* verilator lint_on PINCONNECTEMPTY */

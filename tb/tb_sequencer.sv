@@ -3,15 +3,16 @@
 module tb_sequencer;
 
   logic       clk, rst_n, enable, override, warm_start, restart, ratio_written, lost;
-  logic       search_done, search_fail, acquired, cal_done, saturated;
+  logic       search_done, search_fail, acquired, end_rail, cal_done, saturated;
   logic [2:0] state;
+  logic       out_of_reach;
   logic       start_cold, start_warm, start_override, start_search;
   logic       dco_en, div_rst, error_valid, tracking;
   int         failures, checks;
 
   sequencer #(.ACQUIRE_LIMIT(300)) dut (
     .clk, .rst_n, .enable, .override, .warm_start, .restart, .ratio_written, .lost, .search_done,
-    .search_fail, .acquired, .cal_done, .saturated, .state, .start_cold, .start_warm,
+    .search_fail, .acquired, .end_rail, .cal_done, .saturated, .state, .out_of_reach, .start_cold, .start_warm,
     .start_override, .start_search, .dco_en, .div_rst, .error_valid, .tracking
   );
 
@@ -60,7 +61,7 @@ module tb_sequencer;
     int cycles;
     rst_n = 1'b0;
     {enable, override, warm_start, restart, ratio_written, lost} = '0;
-    {search_done, search_fail, acquired, cal_done, saturated} = '0;
+    {search_done, search_fail, acquired, end_rail, cal_done, saturated} = '0;
     repeat (2) @(posedge clk);
     #1 rst_n = 1'b1;
     check(state == 3'd0 && !dco_en && div_rst && !error_valid, "outputs after reset");
@@ -159,6 +160,27 @@ module tb_sequencer;
     pulse(SEARCH_DONE);
     wait_state(3'd0, 400, cycles);
     check(cycles > 290 && cycles < 310, $sformatf("ACQUIRE times out after %0d cycles", cycles));
+
+    // at its limit pinned to an end band's rail it holds in SEARCH instead
+    wait_state(3'd2, 40, cycles);
+    pulse(SEARCH_DONE);
+    end_rail = 1'b1;
+    cycles = 0;
+    while (!out_of_reach && cycles < 400) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+    end
+    check(out_of_reach && cycles > 290 && cycles < 310,
+          $sformatf("out of reach after %0d cycles on an end band's rail", cycles));
+    @(posedge clk);
+    #1;
+    check(state == 3'd2 && dco_en, "an acquisition out of reach returns to SEARCH");
+    {search_done, search_fail} = 2'b11;
+    repeat (400) @(posedge clk);
+    #1;
+    check(state == 3'd2 && !out_of_reach, "an acquisition out of reach holds in SEARCH");
+    {search_done, search_fail, end_rail} = '0;
 
     // override, and leaving it
     override = 1'b1;
