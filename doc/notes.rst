@@ -86,25 +86,110 @@ LSB low, first compared edge five TDC steps early, 40 cycles) gives at most
 37.3, 19.9 and 35.0 ps of peak-to-peak lead over the last 32 cycles against
 the 50 ps of lock_typical, over five fractional target codes.
 
-Calibration. Each of 64 pulses of 4 LSB is read as a first difference
-across the middle of the TDC: a half step of 2 LSB first, then +4s, and the
-two half steps of neighbouring pulses back to back. G is the correlated sum
-of differences over the correlated code step actually applied (the fine
-output against the integrator at the start), so that the delta-sigma's and
-the loop's own code changes do not count as pulse. A difference with a
-saturated end is left out, and after the first saturated code the pulses
-drop to 2 LSB. The LFSR seed gives 32 positive signs of 64.
+Calibration. 64 pulses with pseudo-random signs s (the LFSR seed gives 32
+positive of 64) are applied on the fine code about lock: a half step of
+a s first, then a pulse of -2a s, and the two half steps of neighbouring
+pulses back to back, so that the phase moves between -aG and +aG codes.
+Every step lasts two cycles. A half step is 2 LSB in both cycles until a
+code saturates, then 2 LSB in the first cycle only, then 1 LSB in the first
+cycle, so that the swing falls from 4G to 2G and G codes; a sign keeps its
+level from the half step before its pulse to the half step after it. Each
+pulse is read with the half step after it, as the change of phase from the
+reading before the pulse to the reading after the half step, correlated
+with its sign. G is the sum of those changes over the correlated code
+change actually applied in the same four cycles (the fine output against
+the integrator at the start), so that the delta-sigma's, the dither's and
+the loop's own code changes count where they act. A change with a
+saturated end is left out. The last cycle of every half step runs without
+the loop's proportional path. During CALIBRATE the delta-sigma gets a
+zero-mean dither of half an LSB, since with a constant pattern the phase
+sat at the same fractions of a TDC step and whole-code readings were
+biased. The scale 32 G_nominal / G is found in quarters. Outside 0.36 to
+2.72 times nominal G, cal_fail is set and GAIN 32 kept; otherwise GAIN is
+the scale rounded and held to 12 to 80. CALIBRATE takes 274 cycles.
 
-Calibration read about 8 % low at nominal G. Symptom: GAIN 34 to 35 at
-1.0 G in the behavioural loop. Cause: with a constant delta-sigma pattern
-the phase sat at the same fractions of a TDC step, so whole-code readings
-were biased. Fix: during CALIBRATE the delta-sigma gets a zero-mean dither
-of half an LSB; GAIN is now 33 at 1.0 G. What remains, about 3 %, is the
-divider delay: the part of a pulse after the divider edge shows in the next
-reading. At 3 G the reading is still about 9 % low (2.72 G), so cal_fail is
-set below GAIN 13 (G above about 2.55 nominal) and above GAIN 91 (below
-0.35); GAIN 80 is used between 0.35 and 0.4. tb_goujon_logic sees 0.3 and
-3 G fail and 0.4 and 2.5 G calibrate (GAIN 80 and 13).
+Calibration bias. Symptom: on the model the estimate of G read 9.5 % low at
+every gain from 0.4 to 3 times nominal (tt description, 150 ps divider
+delay), so cold starts calibrated to GAIN 35 to 36 where 32 was right (58 to
+63 for 53 on the slow description, 24 to 25 for 23 on the fast), 2.8 times
+nominal calibrated to GAIN 13 and only 2.9 times failed. tb_goujon_logic,
+with a 100 ps divider delay and no code delay, read 3 % low at nominal and
+9 % low at 3 times, where the old thresholds (0.35 and 2.55) had been
+fitted. Cause, in three parts. First the divider's delay: the code delay
+and the divider's delay (a share d of a cycle, 6.25 % on the model at tt)
+put the end of each code's cycle after the divider's counting edge, so it
+shows in the next reading, and a first difference across a pulse of 4 with
+half steps of 2 on either side reads 4 - 6d, low by 1.5 d. Second, the
+loop's own correction during a pulse: once the first was removed the
+estimate read 3 to 4 % high at 2.5 and 3 times nominal, because the code
+the proportional path sets in the last cycle of a reading answers the
+pulse and loses d of its effect to the next reading; at those gains the
+loop also cancels about half of each pulse, which doubled the spread.
+Third, saturation: at 3 times nominal a 4 LSB pulse swings the phase by
+up to 7.8 codes, most readings saturate and are left out, and one level of
+2 LSB pulses still saturated after two-cycle steps were introduced. Fix:
+each pulse is read with the half step after it, so the share the pulse
+gains from the half step before equals the share it loses to the one
+after, and d cancels whatever the delay; the last cycle of every half
+step has no proportional path, so the code whose effect leaks carries no
+answer to the pulse; steps last two cycles, which doubles the signal at
+low gain, where the TDC's quantisation sets the spread, for 130 more
+cycles of CALIBRATE; and a third pulse level keeps 3 times nominal in
+range. Slowing the whole loop during calibration instead (a quarter of
+the tracking gear's alpha and a twelfth of its rho) let the phase wander
+into saturation and made the estimate far worse at both ends. Run: a
+scratch build of the model with the logic's internals readable (not
+kept), cold starts at N = 14 from 64 seeded phases on the tt description
+with its TDC step divided by the gain multiple, estimate over true G:
+
+.. list-table::
+   :header-rows: 1
+
+   * - G / G_nominal
+     - mean after the fix
+     - standard deviation
+     - lowest, highest
+     - mean before (16 starts)
+   * - 0.3
+     - 0.992
+     - 3.5 %
+     - 0.925, 1.099
+     - 0.935
+   * - 0.4
+     - 0.999
+     - 2.2 %
+     - 0.951, 1.042
+     - 0.909
+   * - 1.0
+     - 0.997
+     - 1.2 %
+     - 0.969, 1.022
+     - 0.905
+   * - 2.5
+     - 0.998
+     - 1.2 %
+     - 0.976, 1.031
+     - 0.902
+   * - 3.0
+     - 1.005
+     - 1.7 %
+     - 0.967, 1.045
+     - 0.901
+
+With divider delays of 105 and 210 ps the means at 0.4 and 2.5 times
+nominal stay within 0.3 % of these and the deviations under 2.6 % (lowest
+0.929 at 0.4 times). The thresholds, 0.36 and 2.72 times nominal, lie 10 %
+and 9 % beyond the specification's 0.4 and 2.5, four deviations or more.
+On the logic bench (model) cold starts then read GAIN 31 to 33 on the tt
+description (32.0 expected), 52 to 56 on the slow (53.3) and 22 to 24 on
+the fast (22.9) at every ratio from 32 phases; 0.4 and 2.5 times nominal
+calibrate from 64 phases at N = 12, 14 and 16 (GAIN 76 to 80 and 12 to 13)
+to 5.57 and 5.60 MHz at N = 14, and 0.3 and 3 times fail from as many.
+tb/tb_gain_cal.sv sees 0.3 and 3 times fail and 0.4 to 2.5 calibrate, and
+tb/tb_goujon_logic.sv's cold starts now read within 3 % of its expected
+GAIN. The model's own case calibration_0.4_times_gain expected GAIN 80,
+the low reading held at the register's limit; it now accepts 76 to 80, as
+the estimate there reads 79.
 
 Warm start. A warm start that reads four saturated codes among its first 16
 runs ACQUIRE from the stored codes; one or two do not. Symptom: with the
@@ -1024,8 +1109,10 @@ All 118 checks and 40 cases pass on this branch.
 
 Calibration near 3 times nominal gain, seen through the model. With the
 synthetic DCO and a TDC step giving 2.8 times the nominal 1.3 code per LSB at
-N = 14, calibration returned GAIN 13 and no cal_fail; cal_fail came at 2.9
-times (``cold-start --ratio 14`` on copies of the synthetic tables with TDC
-steps of 1.83 and 1.77 ps). The reading there is about 14 % low, against the
-9 % the logic's own bench gives at 3 times. The loop stays within the
-specification's bandwidth, at 6.49 MHz and 1.09 dB after that calibration.
+N = 14, calibration returned GAIN 13 and no cal_fail, and cal_fail came only
+at 2.9 times (``cold-start --ratio 14`` on copies of the synthetic tables
+with TDC steps of 1.83 and 1.77 ps); the loop then ran at 6.49 MHz and
+1.09 dB. After the calibration repair (Loop filter logic, "Calibration
+bias") the same copies set cal_fail in 29 and 31 starts of 32 from seeded
+phases (``starts --ratio 14 --count 32``), and a step of 2.05 ps (2.5 times)
+calibrates in all 32 to GAIN 13 or 14.

@@ -46,7 +46,7 @@ module goujon_logic (
   logic              out_of_reach;
   logic signed [3:0] offset;
   logic [9:0]        centre;
-  logic              cal_done, cal_fail_now;
+  logic              cal_done, cal_fail_now, quiet;
   logic [7:0]        cal_gain;
   logic              lost, stepping;
   logic              band_fail, cal_fail;
@@ -156,6 +156,7 @@ module goujon_logic (
     .late_edge,
     .offset,
     .dither(state == CALIBRATE),
+    .quiet,
     .step_allowed((state == ACQUIRE || (state == TRACK && tracking)) && !stepping),
     .band_bottom(band == 5'd0),
     .band_top(band == 5'd31),
@@ -181,6 +182,7 @@ module goujon_logic (
     .fine,
     .centre,
     .offset,
+    .quiet,
     .done(cal_done),
     .fail(cal_fail_now),
     .gain(cal_gain)

@@ -26,6 +26,7 @@ module loop_filter #(
   input  logic              late_edge,
   input  logic signed [3:0] offset,
   input  logic              dither,
+  input  logic              quiet,
   input  logic              step_allowed,
   input  logic              band_bottom,
   input  logic              band_top,
@@ -144,11 +145,14 @@ module loop_filter #(
   end
 
   // paths of the gear and gain in use and of those requested; in TRACK the
-  // integrator is held on a saturated code
+  // integrator is held on a saturated code. A quiet cycle of calibration
+  // has no proportional path, so that the code of the last cycle of each
+  // pulse's reading, part of which shows only in the next reading, carries
+  // no response to the pulse
   always_comb begin
     hold = hold_saturated && !extended && error_valid && saturated;
-    proportional_old = path_term(gear ? 12'(ALPHA_TRACK) : 12'(ALPHA_ACQUIRE), gain_used, value);
-    proportional_new = path_term(gear_next ? 12'(ALPHA_TRACK) : 12'(ALPHA_ACQUIRE), gain, value);
+    proportional_old = quiet ? '0 : path_term(gear ? 12'(ALPHA_TRACK) : 12'(ALPHA_ACQUIRE), gain_used, value);
+    proportional_new = quiet ? '0 : path_term(gear_next ? 12'(ALPHA_TRACK) : 12'(ALPHA_ACQUIRE), gain, value);
     integral = hold ? '0 : path_term(gear_next ? 12'(RHO_TRACK) : 12'(RHO_ACQUIRE), gain, value);
   end
 

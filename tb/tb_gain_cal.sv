@@ -9,12 +9,12 @@ module tb_gain_cal;
   logic [5:0]        fine;
   logic [9:0]        centre;
   logic signed [3:0] offset;
-  logic              done, fail;
+  logic              quiet, done, fail;
   logic [7:0]        gain;
   int                failures, checks;
 
-  gain_cal dut (.clk, .rst_n, .run, .error, .saturated, .clipped, .fine, .centre, .offset, .done,
-                .fail, .gain);
+  gain_cal dut (.clk, .rst_n, .run, .error, .saturated, .clipped, .fine, .centre, .offset, .quiet,
+                .done, .fail, .gain);
 
   initial begin
     clk = 1'b0;
@@ -41,7 +41,7 @@ module tb_gain_cal;
   int  seed, applied_offset;
 
   task automatic calibrate(input real scale, input real start_phase, output int cycles,
-                           output int pulse_sum, output int wide, output int narrow);
+                           output int pulse_sum, output int wide, output int narrow, output int quiet_cycles);
     int code;
     g = G_NOMINAL * scale;
     phase = start_phase;
@@ -51,6 +51,7 @@ module tb_gain_cal;
     pulse_sum = 0;
     wide = 0;
     narrow = 0;
+    quiet_cycles = 0;
     run = 1'b1;
     cycles = 0;
     while (!done && cycles < 400) begin
@@ -66,6 +67,8 @@ module tb_gain_cal;
         wide++;
       if (offset == 4'sd2 || offset == -4'sd2)
         narrow++;
+      if (quiet)
+        quiet_cycles++;
       @(posedge clk);
       #1;
       fine = 6'(40 + applied_offset);
@@ -76,11 +79,11 @@ module tb_gain_cal;
   endtask
 
   initial begin
-    int cycles, pulse_sum, wide, narrow;
-    real scales[6];
-    bit  fails[6];
-    scales = '{0.3, 0.4, 1.0, 2.0, 2.4, 3.0};
-    fails = '{1, 0, 0, 0, 0, 1};
+    int cycles, pulse_sum, wide, narrow, quiet_cycles;
+    real scales[7];
+    bit  fails[7];
+    scales = '{0.3, 0.4, 1.0, 2.0, 2.4, 2.5, 3.0};
+    fails = '{1, 0, 0, 0, 0, 0, 1};
     seed = 7;
     rst_n = 1'b0;
     error = '0;
@@ -95,10 +98,11 @@ module tb_gain_cal;
       run = 1'b0;
       @(posedge clk);
       #1;
-      calibrate(scales[s], 0.2, cycles, pulse_sum, wide, narrow);
-      $display("G %.1fx nominal: GAIN %0d, fail %0d after %0d cycles, %0d pulses of 4 LSB, %0d half steps of 2",
+      calibrate(scales[s], 0.2, cycles, pulse_sum, wide, narrow, quiet_cycles);
+      $display("G %.1fx nominal: GAIN %0d, fail %0d after %0d cycles, %0d cycles with an offset of 4 LSB, %0d of 2",
                scales[s], gain, fail, cycles, wide, narrow);
-      check(done && cycles <= 145, $sformatf("calibration takes %0d cycles", cycles));
+      check(done && cycles <= 280, $sformatf("calibration takes %0d cycles", cycles));
+      check(quiet_cycles == 65, $sformatf("%0d quiet cycles, one a half step", quiet_cycles));
       check(pulse_sum == 0, $sformatf("pulses sum to %0d", pulse_sum));
       check(fail == fails[s], $sformatf("G %.1fx: fail %0d", scales[s], fail));
       if (fails[s])
@@ -115,7 +119,7 @@ module tb_gain_cal;
     @(posedge clk);
     #1;
     clipped = 1'b1;
-    calibrate(1.0, 0.0, cycles, pulse_sum, wide, narrow);
+    calibrate(1.0, 0.0, cycles, pulse_sum, wide, narrow, quiet_cycles);
     check(fail && gain == 8'd32, "a clipped pulse fails calibration");
     clipped = 1'b0;
     run = 1'b0;

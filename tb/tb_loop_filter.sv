@@ -77,7 +77,7 @@ module tb_loop_filter;
   // two filters side by side, the reference one never changes gear
 
   logic              load, run, acquire, gentle, tracking, tracking_reference, hold_saturated;
-  logic              error_valid, saturated, late_edge, dither, step_allowed, band_bottom, band_top;
+  logic              error_valid, saturated, late_edge, dither, quiet, step_allowed, band_bottom, band_top;
   logic [5:0]        load_code, band_step;
   logic [7:0]        gain, gain_reference;
   logic signed [4:0] error;
@@ -89,7 +89,7 @@ module tb_loop_filter;
 
   loop_filter dut (
     .clk, .rst_n, .run, .load, .load_code, .acquire, .gentle, .tracking, .hold_saturated, .gain,
-    .error_valid, .error, .saturated, .cycle_edges, .late_edge, .offset, .dither, .step_allowed,
+    .error_valid, .error, .saturated, .cycle_edges, .late_edge, .offset, .dither, .quiet, .step_allowed,
     .band_bottom, .band_top, .band_step, .fine, .centre, .step_up, .step_down, .rail_stuck, .end_rail,
     .recovering, .acquired, .clipped
   );
@@ -98,7 +98,7 @@ module tb_loop_filter;
   loop_filter reference (
     .clk, .rst_n, .run, .load, .load_code, .acquire, .gentle, .tracking(tracking_reference),
     .hold_saturated, .gain(gain_reference), .error_valid, .error, .saturated, .cycle_edges,
-    .late_edge, .offset, .dither, .step_allowed(1'b0), .band_bottom, .band_top, .band_step,
+    .late_edge, .offset, .dither, .quiet(1'b0), .step_allowed(1'b0), .band_bottom, .band_top, .band_step,
     .fine(fine_reference), .centre(), .step_up(), .step_down(), .rail_stuck(), .end_rail(), .recovering(),
     .acquired(), .clipped()
   );
@@ -284,6 +284,18 @@ module tb_loop_filter;
         check(fine == 6'(expected_sum / ONE),
               $sformatf("fine %0d, not %0d, at GAIN %0d error %0d", fine, expected_sum / ONE, gains[g], values[v]));
       end
+
+      // a quiet cycle of calibration: the integral path alone
+      quiet = 1'b1;
+      foreach (values[v]) begin
+        expected_integrator -= rounded_term(24, gains[g], values[v]);
+        expected_sum = expected_integrator + int'(dut.residue);
+        cycle(values[v]);
+        check(integrator == expected_integrator, $sformatf("a quiet cycle at GAIN %0d integrates", gains[g]));
+        check(fine == 6'(expected_sum / ONE),
+              $sformatf("a quiet cycle at GAIN %0d has no proportional path: fine %0d", gains[g], fine));
+      end
+      quiet = 1'b0;
     end
   endtask
 
@@ -421,7 +433,7 @@ module tb_loop_filter;
     .clk, .rst_n, .run(1'b1), .load(loop_load), .load_code(loop_code), .acquire(1'b0),
     .gentle(1'b0), .tracking(loop_tracking), .hold_saturated(1'b1), .gain(8'd32), .error_valid(1'b1),
     .error(loop_error), .saturated(loop_saturated), .cycle_edges(3'd1), .late_edge(1'b0),
-    .offset(4'sd0), .dither(1'b0), .step_allowed(1'b0), .band_bottom(1'b0), .band_top(1'b0),
+    .offset(4'sd0), .dither(1'b0), .quiet(1'b0), .step_allowed(1'b0), .band_bottom(1'b0), .band_top(1'b0),
     .band_step(6'd32), .fine(loop_fine), .centre(), .step_up(), .step_down(), .rail_stuck(), .end_rail(),
     .recovering(), .acquired(), .clipped()
   );
@@ -573,6 +585,7 @@ module tb_loop_filter;
     late_edge = 1'b0;
     offset = '0;
     dither = 1'b0;
+    quiet = 1'b0;
     step_allowed = 1'b0;
     band_bottom = 1'b0;
     band_top = 1'b0;
