@@ -240,9 +240,14 @@ and SEARCH, so a search that had failed could be left only by a restart or
 by clearing enable. Both states now pass through IDLE to OVERRIDE
 (tb/tb_sequencer.sv).
 
-Known limits. A cold start runs at GAIN 32 until calibration. The C++ model's TDC must put the divider pulse's falling
-edge on the late taps (ones at the high end of tdc_q), as the transistor TDC
-does; a code counted onto the low taps reads as an unsaturated code near 8.
+Known limits. A cold start runs at GAIN 32 until calibration. The C++
+model's TDC must put the divider pulse's falling edge on the late taps (ones
+at the high end of tdc_q), as the transistor TDC does; a code counted onto
+the low taps reads as an unsaturated code near 8. CALIBRATE now takes 274
+cycles where the plan's lock budget gives 128, so a cold start at ss is
+budgeted at about 1180 cycles against the specification's 1250; on the
+model's descriptions the worst cold start took 3.47 us (868 cycles) and
+one ending in band 0 through the rail count 4.27 us (1068 cycles).
 
 Divider reset with the DCO stopped. Symptom: the counters' first output came
 at an arbitrary phase after a warm start (the 10-cycle transistor run needed
@@ -262,6 +267,168 @@ smoke test depends on the .vvp. d_cosim's outputs
 read zero until about 61 ps after t = 0. Icarus 13's $isunknown returned 1 on
 a fully known concatenation; the testbench uses a reduction XOR compared with
 x instead.
+
+Logic bench
+-----------
+
+``signoff sim signoff/goujon.toml logic`` runs benches/logic.sh, a command
+bench with no corners. It rebuilds the model if its logic or sources
+changed (``make model``), runs every case folder of tests/cases/logic
+through tests/model_cases.sh, the runner of the model's own cases, and
+then the Icarus reset test (``make reset-test``). It prints two figures:
+failures, the cases that failed and are not listed in tests/misses.txt,
+and reset_unknowns from tb/tb_reset.sv. A case lists the command's
+arguments, the lines its output must hold (``contains``) and bounds on
+numbers (``bounds``, ``NAME <= X`` or ``NAME >= X``). A missing model or
+tool, a crash, a runner that ends without its summary or a reset test
+without its line counts every case as failed, or drops reset_unknowns, and
+the script exits non-zero. Listed misses are printed and not counted.
+
+The cases run on synthetic descriptions written by
+tests/cases/logic/generate.sh. Each DCO has 32 bands and a fine step of
+exactly 0.167 % a code, exponential in code, so the loop gain G is the same
+at every code and band. The TDCs are ideal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Description
+     - DCO, band 0 fine 0 to band 31 fine 63
+     - TDC step
+     - Divider delay
+     - G (code per LSB)
+   * - tt
+     - 1.945 to 6.329 GHz
+     - 5.14 ps
+     - 150 ps
+     - 1.30, nominal
+   * - slow
+     - 1.349 to 4.417 GHz
+     - 8.57 ps
+     - 210 ps
+     - 0.78, 0.6 times
+   * - fast
+     - 2.634 to 9.038 GHz
+     - 3.67 ps
+     - 105 ps
+     - 1.82, 1.4 times
+
+Other folders scale the tt DCO so that a ratio's target falls at a chosen
+band and fine position (beyond the rails for band_fail), or scale the tt
+TDC step for 0.3, 0.4, 2.5 and 3 times nominal G. Results on the logic of
+this branch, model, from ``signoff sim signoff/goujon.toml logic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Expectation
+     - Result
+   * - cold_start_{tt,slow,fast}_n12 to n16, 32 seeded phases each
+     - IDLE SETTLE SEARCH ACQUIRE CALIBRATE TRACK, lock within 5 us, no
+       flag or restart, GAIN within 8 % of 32 G_nominal / G
+     - pass; worst lock 3.47 us (slow, N = 16); GAIN 31 to 33, 52 to 56,
+       22 to 24
+   * - largest_residual_{tt,slow,fast}
+     - the N = 14, 16, 12 target 18 codes above the middle of a band, where
+       the search's counts, one high, keep that band; search left at least
+       2.8 %, lock within 5 us
+     - pass; 2.93, 3.04, 2.96 % left, worst lock 3.29 us
+   * - ratio_change_tt_12_to_16, 16_to_12, 14_to_15, 15_to_13,
+       ratio_change_slow_16_to_12
+     - a cold restart and relock within 5 us, no flag
+     - pass; at most 3.18 us
+   * - band_fail_above_top, below_bottom, slow_above_top,
+       fast_below_bottom (5 % beyond), beyond_top_rail,
+       beyond_bottom_rail (1 %), just_beyond_top_rail,
+       just_beyond_bottom_rail (0.3 %), 16 phases over 12000 cycles
+     - band_fail in every run, no lock, no restart
+     - pass, all in SEARCH
+   * - band_fail_top_lost_in_acquire, band_fail_bottom_lost_in_acquire
+     - the DCO moved 4 % away during ACQUIRE at an end band: band_fail, no
+       restart, back in SEARCH
+     - pass
+   * - band_kept_inside_top_rail, inside_bottom_rail (fine 58 of band 31,
+       fine 5 of band 0)
+     - lock without band_fail from 32 phases
+     - pass; worst lock 4.27 us (band 0, through the rail count)
+   * - calibration_fails_at_0.3_times, at_3_times; calibration_at_0.4_times,
+       at_2.5_times; bandwidth_at_0.4_times, at_2.5_times
+     - cal_fail and GAIN 32; no cal_fail, GAIN 76 to 80 and 12 to 14;
+       bandwidth 4 to 8 MHz
+     - pass; GAIN 78 to 80 and 13; 5.57 and 5.60 MHz
+   * - frequency_step_tt_0.03, minus_0.03, 0.002
+     - lock_lost, sticky until a one in STATUS bit 1 (a one in bit 4 leaves
+       it), a cold restart, relock within 5 us
+     - pass; at most 3.13 us
+   * - frequency_step_tt_held_0.001, minus_0.001
+     - no loss of lock
+     - pass
+   * - power_down_{tt,slow,fast}
+     - dco_en low a cycle after CTRL = 0, divider held, codes static, no
+       DCO or divider edge for 64 cycles; warm start relocks within 2 us
+       with the stored GAIN
+     - pass; relock at most 0.35 us
+   * - warm_start_{tt,slow,fast}_n12, n16; warm_start_stale_tt_fine_1,
+       m1, 8, m8, band_1, m1, band_1_fine_4; slow and fast band_1, m1
+     - 16 seeded phases each, stored or stale codes: lock (within 2 us,
+       3 us when stale), GAIN kept, no restart or flag
+     - pass; at most 0.69 us stored, 1.01 us stale
+   * - drift_100us_{up,down}_{tt,slow,fast}, drift_40us_* on tt and slow
+     - a drift by the fine range (11.1 %) while locked: band steps, no loss
+       of lock
+     - pass; two or three band steps
+   * - drift_40us_up_fast, drift_40us_down_fast
+     - as above, in 40 us
+     - miss (listed)
+   * - drift_beyond_top_band, drift_beyond_bottom_band
+     - drifting past the end band: lock lost, one cold restart, band_fail
+     - pass
+   * - refused_writes_tt
+     - RATIO 0, 11, 17, 28, 31, 44, 255 and GAIN 0, 11, 81, 255 refused
+       while locked: write_error, RATIO and the divider unchanged, no
+       restart; write_error kept by a STATUS write without bit 4 and
+       cleared by one with it; a warm start takes the last accepted GAIN
+     - pass
+   * - transistor_start_{tt,slow,fast}, transistor_start_tt_0.6, 1.0, 1.3
+     - the transistor run's start (fine code one LSB below the nearest,
+       first compared edge five TDC steps early, 40 cycles): lead spread
+       under 50 ps over the last 32; IDLE TRACK when the start is 0.6 to
+       1.3 LSB below the target
+     - pass; 37.2, 15.8, 13.7 ps; 21.0, 26.3, 32.4 ps
+
+85 of 87 cases pass and the two misses are listed; failures = 0,
+reset_unknowns = 0. The bench took 17 to 18 s of CPU (user and system,
+12 s user) and 19 to 24 s of wall time on the development machine with the
+model already built; a stale model adds its build, about 70 s of CPU.
+
+Drift in 40 us at the fast description. Symptom: a drift by one fine range
+(11.1 %) in 40 us while locked, the model bench's own drift, loses lock at
+the fast description both ways (drift_40us_up_fast and
+drift_40us_down_fast), while tt, slow and every description over 100 us
+hold. Cause: a frequency ramp leaves the type-2 loop a steady phase error
+of d / rho', where d = 0.0066 LSB a cycle and rho' is the integral gain
+after calibration, 24 / 2^14 times GAIN / 32. At the fast description
+(GAIN 23) that is about 6 codes of the TDC's 8, against 4.5 at tt and 2.7
+at slow, and the wander on top reaches saturation four times in eight
+cycles. In time the error is the same at every description (about 23 ps);
+the fast TDC's range of 8 steps is the shortest. Before the calibration
+repair GAIN read 24 to 25 there and drift_40us_up_fast held. Such a drift
+(2.8 % a microsecond) lies far beyond a supply or temperature drift; the
+cases stay as listed misses and no repair was made.
+
+Frequency steps. The locked loop holds a step of 0.12 % (0.7 LSB) and
+loses lock on one of 0.2 %: the phase moves 8 ps a cycle, and in the loop's
+time constant of about seven cycles it leaves the TDC's range of 41 ps at
+tt. frequency_step_tt_0.002 expects the loss and the cold restart.
+
+The worst residual of search was found on the model by moving the N = 14
+target through band 14 of the tt description in steps of one code, and of
+a fifth of a code near the turning points, with 64 seeded phases at each
+position. The target lay at most 1.85 % below the middle of the band search
+kept, and up to 2.96 % (18 codes) above it, with the target just short of
+fine 50, where one count read high keeps the lower band. Lock times stayed
+under 2.95 us on the logic before the calibration repair.
 
 DCO
 ---
@@ -859,7 +1026,7 @@ Loop model
 
 build/bin/goujon-model simulates the whole loop event by event around the
 Verilated goujon_logic. ``make model``, part of ``make all``, verilates the
-logic into build/verilated/ and compiles it and model/*.cpp with
+logic into build/verilated/ and compiles it and ``model/*.cpp`` with
 ``g++ -std=c++17 -O2``. Unknown bits in the logic start from a fixed seed
 (Verilator's random reset with seed 1), so a missing reset would show and
 every run begins alike. The model reads the three characterisation tables of
@@ -876,7 +1043,8 @@ Blocks. Each is a small class in its own file in model/.
    * - reference
      - Rising edge k at (k + 1) T + A sin(2 pi f_m (kT - t_0)) + n_k with
        T = 4 ns, where A and f_m are the phase modulation as time and n_k the
-       reference noise. The falling edge comes T/2 after the rising edge.
+       reference noise; a phase step moves every edge from a chosen one on.
+       The falling edge comes T/2 after the rising edge.
    * - dco
      - f(b, c) = f(b, 0) + (f(b, 63) - f(b, 0)) s(b, c). The shape s of a
        fine-swept band is linear in code between the codes run; another band
@@ -884,7 +1052,7 @@ Blocks. Each is a small class in its own file in model/.
        (the nearest one outside them). The phase, in cycles, advances by the
        integral of f, and every whole cycle is a rising edge of clk_out. Each
        cycle runs at f(b, c) (1 + d)(1 + y), with the drift d and the noise y
-       drawn at its start. A new band or fine code acts 100 ps (the code
+       drawn at its start; a frequency step adds to d. A new band or fine code acts 100 ps (the code
        delay) after the ref_clk edge that sets it. dco_en low stops the ring
        after the code delay; dco_en high restarts it at phase zero after the
        start delay (100 ps), with the first edge one period later.
@@ -948,7 +1116,7 @@ the phase-noise work sets them from the impulse sensitivity function and
      - S_y(f) = h0, drawn a cycle at a time with variance h0 f / 2
    * - DCO flicker FM
      - --flicker-fm H1
-     - S_y(f) = h_-1 / f, the sum of 15 first-order processes with corners
+     - S_y(f) = ``h_-1 / f``, the sum of 15 first-order processes with corners
        two a decade from 100 Hz to 1 GHz
    * - DCO drift
      - (scenarios)
@@ -980,8 +1148,14 @@ and the codes read back.
      - Run
    * - cold-start --ratio N
      - reset, RATIO, CTRL = 1, until locked
-   * - warm-start --ratio N [--band --fine --gain]
-     - reset, the codes (by default the table's nearest), CTRL = 9
+   * - warm-start --ratio N [--band --fine --gain] [--band-offset --fine-offset]
+     - reset, the codes (by default the table's nearest, plus the offsets),
+       CTRL = 9
+   * - starts --ratio N --count K [--start cold|warm] [--seed] [offsets]
+     - K cold or warm starts from seeded random phases, summed up (worst
+       lock time, runs locked, flags, restarts, GAIN range, the search's
+       largest error at mid-scale); a warm start takes the codes of a cold
+       start at --phase, plus the offsets
    * - stored-start --ratio N
      - cold start, then BAND, FINE and GAIN read back, CTRL = 0 for 16
        cycles, the codes written back and CTRL = 9
@@ -989,6 +1163,21 @@ and the codes read back.
      - cold start, then RATIO = M; the lock after STATUS.locked fell
    * - drift --ratio N --rate R [--length S]
      - cold start, then the DCO drifts by R a second for S (40 us)
+   * - step --ratio N --size R [--after C]
+     - cold start, then the DCO's frequency moves by R at once, until locked
+       again, and STATUS.lock_lost's clearing; with --after, C cycles after
+       the CTRL write instead
+   * - power-down --ratio N [--off C]
+     - cold start, CTRL = 0 for C cycles (64) with the outputs, edges and
+       codes watched, then a warm start from the codes read back
+   * - refused-writes --ratio N
+     - cold start, refused RATIO and GAIN values with write_error and its
+       clearing, then a warm start taking the last accepted GAIN
+   * - phase-step --ratio N [--lead S] [--fine-offset F] [--length C]
+     - the transistor run's start: the nearest codes plus F (-1), the
+       reference edge nearest the first compared divider edge and all later
+       ones moved so that it leads by S (five TDC steps), C cycles (40), and
+       the lead's peak-to-peak over the last 32
    * - modulation --ratio N [--start cold|warm|stored]
      - a start, then the reference phase modulation sweep
    * - long-run --ratio N --out DIR [--length S]
@@ -1051,7 +1240,8 @@ Results on the synthetic tables of tests/cases/model/tables (an ideal DCO
 linear in its fine code, 32 bands from 1.95 GHz with a fine range of 11 %,
 an ideal 16-tap TDC with a 5 ps step, a 150 ps divider delay), model,
 ``build/bin/goujon-model figures --tables tests/cases/model/tables --out
-build/model/synthetic``. These are not a corner's figures.
+build/model/synthetic``, on the logic after the calibration repair (Loop
+filter logic, "Calibration bias"). These are not a corner's figures.
 
 .. list-table::
    :header-rows: 1
@@ -1059,31 +1249,35 @@ build/model/synthetic``. These are not a corner's figures.
    * - Figure
      - Value
    * - lock_time_us (worst N = 14, phase 2.75 ns)
-     - 2.974
+     - 3.502
    * - of which SETTLE, SEARCH, ACQUIRE, CALIBRATE, TRACK (us)
-     - 0.064, 1.448, 0.752, 0.572, 0.128
+     - 0.064, 1.448, 0.752, 1.100, 0.128
    * - worst lock time at N = 12, 13, 14, 15, 16 (us)
-     - 2.954, 2.574, 2.974, 2.682, 2.806
+     - 3.482, 3.102, 3.502, 3.210, 3.334
    * - bw_min_mhz, bw_max_mhz
-     - 6.05, 6.19
+     - 5.48, 5.84
    * - peaking_db
-     - 1.10
+     - 1.17
    * - GAIN after calibration at N = 12 to 16
-     - 34, 35, 34, 34, 35
+     - 32, 31, 32, 31, 32
    * - quantisation_jitter_ps (worst N = 15)
      - 1.96
    * - quantisation jitter at N = 12, 13, 14, 15, 16 (ps)
-     - 1.60, 1.04, 1.64, 1.96, 1.40
+     - 1.60, 1.02, 1.65, 1.96, 1.41
    * - stored start, random-phase warm start, stale-code warm start (us)
-     - at most 0.30, 0.64, 0.93
+     - at most 0.31, 0.69, 0.99
    * - ratio change, worst of four (us)
-     - 2.56
+     - 3.09
    * - drift up and down by one fine range
      - two band steps each way, no loss of lock
    * - counted divider pulse less pulse_s
      - under 0.001 ps (the table was written from the same count)
    * - CPU time of the whole command
-     - 10.2 s
+     - 8.7 s
+
+Before the repair the same command gave a lock time of 2.974 us (CALIBRATE
+0.572 us), 6.05 to 6.19 MHz, 1.10 dB and GAIN 34 to 35: the low reading of
+G had set the bandwidth about 10 % high.
 
 The 400 us benchmark. One 400 us locked run (100000 reference cycles and
 about 1.5 million DCO edges, every edge recorded) takes 0.29 to 0.34 s of CPU
@@ -1096,7 +1290,7 @@ tests/model_cases.sh. model-tests checks each block against known answers:
 the DCO equation on the linear table and on a table with closed-form shapes
 between swept bands, the phase across a code change, a stop and a restart,
 the drift, the white-FM period spread and the flicker-FM Allan variance
-(2 ln 2 h_-1), the TDC code against lead including a pulse that ended under
+(``2 ln 2 h_-1``), the TDC code against lead including a pulse that ended under
 some or all taps, the sampled word against the code, the divider's count,
 pulse, reset, release delay and ratio reload at every ratio, the reference's
 modulation and noise, and, through the logic in override, the divider period
@@ -1104,8 +1298,12 @@ N/f and the code delay. The cases in tests/cases/model/ run the command: the
 DCO and TDC probes, garbled, short, missing and repeated table rows, and
 scenarios on the merged logic (cold start at every ratio, a late phase, the
 stored start, a ratio change, drift both ways, band_fail with the DCO at half
-its frequency, and calibration at 0.3, 0.4, 2.5 and 3 times nominal gain).
-All 118 checks and 40 cases pass on this branch.
+its frequency, calibration at 0.3, 0.4, 2.5 and 3 times nominal gain, a
+power-down and a frequency step) and the new commands' usage errors. The
+reference's phase step, the DCO's frequency step, a power-down from
+override and the phase-step start (first lead within 1 fs of the one asked
+for) are checked in model-tests. All 139 checks and 47 cases pass on this
+branch.
 
 Calibration near 3 times nominal gain, seen through the model. With the
 synthetic DCO and a TDC step giving 2.8 times the nominal 1.3 code per LSB at
