@@ -207,7 +207,7 @@ acquisition gear, and loss on saturation is held off. A DCO drifting by
 0.004 LSB a cycle steps the band both ways without a loss in the bench.
 
 ``make reset-test`` runs tb/tb_reset.sv in Icarus with every input unknown
-before reset and prints reset_unknowns = 0. ``make synth-logic`` gives 7830
+before reset and prints reset_unknowns = 0. ``make synth-logic`` gives 8179
 Yosys cells (generic gates, before mapping to the kit's cells), with no latch.
 
 Targets just beyond an end band. Symptom: with the N = 16 target 0.3 %
@@ -398,9 +398,10 @@ this branch, model, from ``signoff sim signoff/goujon.toml logic``:
      - pass; 37.2, 15.8, 13.7 ps; 21.0, 26.3, 32.4 ps
 
 85 of 87 cases pass and the two misses are listed; failures = 0,
-reset_unknowns = 0. The bench took 17 to 18 s of CPU (user and system,
-12 s user) and 19 to 24 s of wall time on the development machine with the
-model already built; a stale model adds its build, about 70 s of CPU.
+reset_unknowns = 0. The bench took 15 to 18 s of CPU (user and system,
+11 to 13 s user) and 14 to 24 s of wall time on the development machine
+with the model already built; a stale model adds its build, about 70 s of
+CPU.
 
 Drift in 40 us at the fast description. Symptom: a drift by one fine range
 (11.1 %) in 40 us while locked, the model bench's own drift, loses lock at
