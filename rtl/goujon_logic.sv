@@ -42,10 +42,11 @@ module goujon_logic (
   logic [5:0] search_fine, band_step;
   logic       search_done, search_fail;
 
-  logic              run, step_up, step_down, rail_stuck, recovering, acquired, clipped;
+  logic              run, step_up, step_down, rail_stuck, end_rail, recovering, acquired, clipped;
+  logic              out_of_reach;
   logic signed [3:0] offset;
   logic [9:0]        centre;
-  logic              cal_done, cal_fail_now;
+  logic              cal_done, cal_fail_now, quiet;
   logic [7:0]        cal_gain;
   logic              lost, stepping;
   logic              band_fail, cal_fail;
@@ -89,9 +90,11 @@ module goujon_logic (
     .search_done,
     .search_fail,
     .acquired,
+    .end_rail,
     .cal_done,
     .saturated,
     .state,
+    .out_of_reach,
     .start_cold,
     .start_warm,
     .start_override,
@@ -122,6 +125,7 @@ module goujon_logic (
     .clk(ref_clk),
     .rst_n,
     .start(start_search),
+    .refuse(out_of_reach),
     .cycle_edges,
     .band(search_band),
     .fine(search_fine),
@@ -152,6 +156,7 @@ module goujon_logic (
     .late_edge,
     .offset,
     .dither(state == CALIBRATE),
+    .quiet,
     .step_allowed((state == ACQUIRE || (state == TRACK && tracking)) && !stepping),
     .band_bottom(band == 5'd0),
     .band_top(band == 5'd31),
@@ -161,6 +166,7 @@ module goujon_logic (
     .step_up,
     .step_down,
     .rail_stuck,
+    .end_rail,
     .recovering,
     .acquired,
     .clipped
@@ -176,6 +182,7 @@ module goujon_logic (
     .fine,
     .centre,
     .offset,
+    .quiet,
     .done(cal_done),
     .fail(cal_fail_now),
     .gain(cal_gain)
