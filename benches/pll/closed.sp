@@ -46,14 +46,16 @@ Aout [d_band0 d_band1 d_band2 d_band3 d_band4 d_fine0 d_fine1 d_fine2 d_fine3 d_
 .model goujon_logic d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=50p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
 
-.options method=trap rshunt=1e10 acct
+.options @OPTIONS@ acct
 .control
+save v(vdd) v(ref_clk) v(div_clk) v(div_rst) v(dco_en) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) vsupply#branch @SAVE@
 tran 1p @TSTOP@ 0 @MAXSTEP@
 rusage all
 let half = v(vdd)[0] / 2
 set wr_singlescale
 wrdata wave.txt v(ref_clk) v(div_clk)
 wrdata codes.txt v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(dco_en)
+@WRITE@
 meas tran supply_current avg i(vsupply) from=@POWER_FROM@ to=@TSTOP@
 let power_mw = -supply_current * v(vdd)[0] * 1000
 echo "analog_power_mw $&power_mw" > power.txt

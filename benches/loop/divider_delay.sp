@@ -1,29 +1,0 @@
-delay of the divider at N = 14, from the prescaler's input edge to div_clk
-vsupply vdd 0 {vdd}
-ven en 0 pwl(0 0 20p 0 40p {vdd})
-vzero zero 0 0
-vhigh high 0 {vdd}
-.include codes.sp
-
-Xdco vdd 0 en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 ring dco
-Xbuffer vdd 0 ring clk_out prescaler_in dco_buffer
-Xprescaler vdd 0 prescaler_in mc prescaler_out prescaler45
-Xcounters vdd 0 prescaler_out zero zero zero high mc div_clk counters
-Cout clk_out 0 {10f*passive_scale}
-Cdiv div_clk 0 {1f*passive_scale}
-
-.options method=trap chgtol=1e-17 rshunt=1e10
-.control
-tran 1p 9n 0 2p
-rusage all
-let half = v(vdd)[0] / 2
-meas tran first when v(prescaler_in)=$&half rise=3
-meas tran last when v(prescaler_in)=$&half rise=7
-let period = (last - first) / 4
-meas tran divider_edge when v(div_clk)=$&half rise=2
-let search_from = divider_edge - period
-meas tran input_edge when v(prescaler_in)=$&half rise=1 td=$&search_from
-let delay_s = divider_edge - input_edge
-echo "delay_s $&delay_s" > divider_delay.txt
-.endc
-.end
