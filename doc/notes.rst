@@ -340,23 +340,436 @@ falling taps' sampling skew is +3.8 ps at ss, +1.2 ps at tt and -0.6 ps at ff,
 which one clkb timing cannot null at every corner. There is no bubble, but
 the narrow codes leave little margin for mismatch.
 
+Characterisation
+----------------
+
+``benches/pll.sh`` measures the blocks at its bench's corner for the loop
+model and the transistor loop, in the run folder and with the cells that
+signoff passes. The model bench (``benches/pll.sh model``) writes the three
+tables and runs ``goujon-model figures`` on them; the loop bench
+(``benches/pll.sh loop``) repeats only the code search, the gain and divider
+run and the TDC transfer; ``benches/pll.sh characterise`` stops after the
+tables. No result passes between benches or runs.
+
+Every DCO figure is the frequency of clk_out with the dco_buffer, the 10 fF
+output load, prescaler45 and the counters at N = 14 behind it, and div_clk
+loaded by a TDC line stage and the logic's flop (benches/pll/dco.sp). A run
+steps its codes within one transient: an XSPICE state machine, clocked by the
+ring's rising edges through an adc_bridge, holds each code for a whole number
+of ring cycles at any corner and drives the code inputs through dac_bridges.
+The run starts with uic from a supply ramp, gives its first code five cycles,
+and stops on the machine's last state. A code's frequency is the inverse of
+the last ring period it holds; clk_out follows the ring edge for edge, but a
+band change moves the buffer's delay and so the clk_out edge that ends the
+cycle before it. A code change lands just after the ring's rising edge and
+disturbs that cycle by about a tenth of the change, so a code is measured in
+its second cycle, a one-LSB fine step, whose tenth is below the scatter of one
+period, in its first, and a jump of several bands in its third. The runs use
+the loop's solver settings (trap, 5 ps maximum step, 4 ps at ff,
+chgtol = 1e-13), so the codes found are those at which the transistor loop
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it measures
+   * - band and fine search
+     - The nearest code to 3.5 GHz as a binary search finds it (the band
+       judged at fine 32, then the fine code in that band), probed three codes
+       a run around the code that the period, taken as linear in the code,
+       predicts; two to three runs for each code.
+   * - gain and divider
+     - The fine codes below, at and above the found code, four cycles each
+       (the last three measured), while the counters, released at 2 ns, count
+       to the end of their first pulse. The fine step is half the frequency
+       difference of the outer codes. The divider's delay runs from the last
+       clk_out edge before the prescaler's output edge that clocks the
+       counters' output flop to div_clk's rising edge.
+   * - TDC transfer
+     - One cycle at coincidence gives the line's delays and where the code
+       stands, then nine cycles sweep the divider's pulse across the reference
+       in steps of 2.3 line stages (benches/pll/tdc.sp).
+   * - DCO table (model bench only)
+     - Every band at fine 0 and 63, and fine codes 1 to 4, 7, 8, 12, 15, 16,
+       24, 31, 32, 40, 47, 48, 56 and 62 in bands 31, 16 and 0, in one run.
+
+The TDC transfer plays back the divider's own pulse: the div_clk samples of
+the gain run around its rising and falling edges become a PWL source, high
+for the measured pulse width, and the reference comes from a 50 ohm source
+with 50 ps edges through refbuf, with the loop deck's loads on ref_clk and
+tdc_q. A tap reads one when the divider's edge passes it early enough before
+the samplers' clock, and how early is the same for every tap that samples the
+same edge direction. The run records, in every cycle, when each tap and the
+samplers' clock cross mid-rail and what each tap read; the largest margin
+that read zero and the smallest that read one bracket that threshold for each
+direction, and each tap's edge is its mean delay behind div_clk, less the
+clock's behind ref_clk, plus its direction's threshold. A step of 2.3 stages
+is no whole number of stages, so the taps' margins fall all through a stage
+and bracket each threshold to within about 2 ps. Every tap must be swept
+through its edge within 1 ps of that figure, and the edges must rise with the
+tap. The TDC runs keep the tdc bench's settings (chgtol = 1e-17,
+trtol = 3, 50 ps maximum step).
+
+Results (``benches/pll.sh characterise``, schematic; the model bench stops
+at once while goujon-model is missing, so it has no run of its own yet). CPU
+is the user and system time of the ngspice runs on a machine that carried
+four to six other simulations; the first bench's runs were timed 1.5 to 1.8 times faster, so
+device-iterations (iterations times the devices of the deck: 227 in the DCO
+runs, 406 in the TDC runs) are given as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, fine for N = 14
+     - 19, 31
+     - 28, 25
+     - 9, 28
+   * - Frequency there (GHz)
+     - 3.50127
+     - 3.49832
+     - 3.50206
+   * - Fine step there (MHz, %)
+     - 7.206, 0.206
+     - 8.571, 0.245
+     - 7.142, 0.204
+   * - TDC step, offset (ps)
+     - 5.32, -1.15
+     - 7.75, -0.44
+     - 3.89, -1.65
+   * - TDC threshold bracket (ps)
+     - 1.70
+     - 2.42
+     - 1.21
+   * - Loop gain G (code per LSB)
+     - 1.548
+     - 1.265
+     - 2.098
+   * - Divider delay (ps), pulse (ns), N = 14
+     - 58.7, 2.855
+     - 79.8, 2.858
+     - 44.8, 2.856
+   * - Band 0 fine 0, band 31 fine 63 (GHz)
+     - 1.9450, 6.3233
+     - 1.3489, 4.4204
+     - 2.6338, 9.0235
+   * - Least fine range (%), least band overlap (%)
+     - 14.73, 60.5
+     - 15.60, 64.3
+     - 13.68, 51.9
+   * - One-LSB steps in bands 0, 16, 31 (%)
+     - 0.131 to 0.377
+     - 0.125 to 0.460
+     - 0.113 to 0.352
+   * - CPU: search and gain, TDC, DCO table (s)
+     - 34.3, 86.6, 129.6
+     - 38.7, 86.6, 170.8
+     - 54.9, 108.6, 126.2
+   * - Device-iterations (millions)
+     - 3.7, 8.1, 12.2
+     - 4.0, 7.2, 15.9
+     - 5.0, 9.1, 11.7
+   * - Whole characterisation: CPU, wall (s); points, iterations
+     - 250.5, 251.0; 25333, 89980
+     - 296.1, 296.6; 31372, 105226
+     - 289.7, 290.2; 26691, 96128
+   * - Device-iterations in all (millions)
+     - 24.0
+     - 27.1
+     - 25.8
+
+The table's band ends agree with the dco bench's to 0.1 % (0.16 % at ff's
+fastest band, from the 4 ps step), and its least fine ranges and overlaps to
+0.6 points. At the 7 us a device-iteration of an unloaded run the
+characterisation costs about 170 to 190 s a corner, against the aim of 2
+minutes, without the model program, which is not built yet. With the DCO grown
+to about 160 devices its runs grow by about half, to about 220 s at tt and
+255 s at ss, at or over the model bench's 4 minutes. Two changes would bring
+it under: the DCO table at a step that follows the corner's speed (7 ps at ss
+ran, with 23 % fewer iterations and frequencies 0.05 % lower), or fewer fine
+codes between the carries.
+
+The first DCO runs measured each code in the cycle after its change, and the
+table's fine 63 fell below fine 62. Cause: a code change lands just after the
+ring's rising edge and carries about a tenth of the change into that cycle;
+holding each code for eight cycles at tt, the cycle after band 16 went from
+fine 0 to 63 was 1.1 % slower than the next ones. Fix: the second cycle, or
+the first for a one-LSB step. At ff a jump from band 31 to 16 still moved the
+second cycle by 0.6 %, so band jumps of more than one code are measured in the
+third.
+
+The band ends at fine 63 read up to 1.3 % high (band 15) when the periods were
+taken at clk_out. Cause: the next band change moves the buffer's delay, and so
+the clk_out edge that ends the cycle before it. Fix: periods between the
+ring's own rising edges, which the state machine counts.
+
+A stepped run lost its place after band 31 fine 62 to band 16 fine 1. Cause:
+the band lines switched the bank's 2.2 pF of gates with 20 ps edges, which
+kicked the ring's output back through mid-rail, and the state machine took a
+state for the runt. Fix: band lines ramp over 60 ps, and a run fails if the
+ring crosses twice in a state without a clk_out edge.
+
+At ss a probe run failed with state 4 holding the next code. Cause: the ring's
+output stood above mid-rail at the first stored point, which the bridge counts
+as an edge from the 0 V of t = 0. Fix: the period reader counts from 0 V too.
+
+The TDC sweep first missed tap 16, placed from the line's delays alone; the
+samplers' setup moves every edge by about 17 ps. Fix: the calibration cycle's
+code places the sweep. chgtol = 1e-16 cut one sweep's points by 38 %, but
+another sweep with it, and one with trtol = 7, stopped with "timestep too
+small, trouble with node ref_in" at the ninth reference edge; the loop's
+settings (5 ps, chgtol = 1e-13) gave a 4.7 % larger step (5.59 against
+5.34 ps) for 42 % more points. A sweep of twelve cycles at 1.7 stages gave
+5.34 ps, -0.65 ps and a 1.59 ps bracket at tt, nine at 2.3 stages 5.32 ps,
+-1.15 ps and 1.70 ps for 25 % fewer points; the bench keeps nine.
+
 Closed loop
 -----------
 
-``benches/loop.sh`` is a command bench with every leaf block in its cell
-list. At its corner it finds the band and fine code for N = 14 (3.5 GHz) by a
-binary search over short DCO runs under the divider's real load
-(benches/loop/frequency.sp, 5 ns each), warm-starts the logic in d_cosim with
-the fine code one LSB low, and runs 40 reference cycles after the divider's
-release. A start run of ten reference cycles first finds where the first
-compared divider edge falls with no phase step (0.76 ns after the reference
-at tt); the closed run then moves every reference edge from the ninth on, so
-that this edge arrives five TDC steps early (5.14, 8.25 and 3.75 ps a step at
-tt, ss and ff, from the tdc bench). measure-wander takes the peak-to-peak
-reference-to-divider offset over the last 32 cycles. The decks use trap,
-rshunt = 1e10, the default charge tolerance and a 5 ps maximum step (3 ps at
-ff, below); ngspice's ``.options acct`` figures are copied into the bench's
-log.
+The loop bench (``benches/pll.sh loop``) runs the band and fine search, the
+gain and divider run and the TDC transfer of the characterisation above, then
+the closed loop with the logic in d_cosim (benches/pll/closed.sp). GAIN is
+written as round(32 G_nominal / G), with G = K T_ref / (f dt) from the
+measured fine step K at the found code, its frequency f and the TDC step dt,
+and G_nominal = 1.3, the logic's nominal; a value outside GAIN's 12 to 80
+stops the bench. The registers are written on a 1 ns reference while the DCO
+is stopped (RATIO, BAND, FINE with the found code one LSB low, GAIN, then
+CTRL = enable and warm start); from edge 7, where the warm start enables the
+DCO one reference cycle before it releases the divider, the reference runs at
+250 MHz. A start run, identical to the closed run up to the release, ends
+2 ns after edge 9 and gives where the first compared divider edge falls
+(0.70 to 0.81 ns after edge 9). The closed run moves the reference from that
+edge on so that the divider edge arrives five TDC steps early, and runs 40
+reference cycles after the release. measure-wander takes the peak-to-peak
+reference-to-divider offset over the last 32 cycles; the analog power is the
+supply's over the same cycles. The decks use trap, rshunt = 1e10,
+chgtol = 1e-13 and a 5 ps maximum step (4 ps at ff).
+
+At ff the bench takes the two-run form of the plan (below). The settling run
+is the same 40 cycles with the oscillator and the divider behavioural, fitted
+at the corner (d_osc to the fine codes of the band every eight and the five
+around the found code, d_fdiv to the divider's delay and pulse), and refbuf,
+tdc and the logic kept. The lock run is ten reference cycles on the whole
+transistor deck from the found code, two TDC steps early, with the default
+charge tolerance. It must bring a divider edge every reference cycle, its
+first fine-code change must be downward, and it measures the DCO's fine step
+under its real load from the clk_out periods at the two codes it holds, which
+is printed beside the characterisation's step (lock_fine_step_mhz,
+table_fine_step_mhz, fine_step_difference_pct).
+
+Figures of the loop bench (``benches/pll.sh loop``, schematic). tt and ss are
+the whole transistor run; at ff lock_wander and the offsets are the settling
+run's (oscillator and divider behavioural) and the power the lock run's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, fine; warm start at fine
+     - 19, 31; 30
+     - 28, 25; 24
+     - 9, 28; 27 (settling), 28 (lock)
+   * - Loop gain G, GAIN
+     - 1.548, 27
+     - 1.265, 33
+     - 2.098, 20
+   * - lock_wander (ps)
+     - 21.95
+     - 28.48
+     - 17.89 (settling)
+   * - First / final offset (ps)
+     - -26.82 / -4.02
+     - -38.91 / -0.68
+     - -19.31 / 2.92 (settling)
+   * - Analog power (mW)
+     - 3.899
+     - 2.364
+     - 6.447 (lock)
+   * - Lock run: divider edges, first correction
+     -
+     -
+     - 10 in 10 cycles, down
+   * - Lock run: fine step under load against the table's (MHz)
+     -
+     -
+     - 7.185 against 7.258 (-1.01 %)
+   * - CPU (s): characterisation, start, closed
+     - 112, 73, 1061
+     - 113, 74, 1026
+     - 178 (with the fit), settling 68 + 560, lock 186 + 575
+   * - Closed runs: points, iterations
+     - 35311, 137089
+     - 35334, 131448
+     - settling 44233, 101768; lock 19871, 72242
+   * - Bench CPU, wall time (min)
+     - 20.8, 20.9
+     - 20.2, 20.4
+     - 26.1, 27.1
+
+Every corner locks within the 50 ps of lock_typical and lock_corners. The runs
+shared the machine with four to six other simulations. An earlier tt run of
+the same bench (through ``signoff sim``, before the reference fix below) gave
+21.77 ps, -26.92 / -2.22 ps and 3.899 mW, and lock_typical and lock_corners
+met.
+
+GAIN follows the logic's nominal of 1.3 code per LSB. The logic these runs
+used still has its gains set for 0.7 (loop filter notes above), so until its
+nominal is recentred the warm start runs at 1.86 times the gain the filter was
+designed for, which the sampled loop holds stable (18 MHz at 2.5 times nominal
+in the tracking gear).
+
+With the DCO grown by about 120 devices, weighting each run's iterations by
+its devices (630 in the transistor loop, 750 then; 406 in the TDC and
+behavioural runs; the DCO runs half again) at the 7.9 us a device-iteration of
+the first bench's timing gives about 16.6, 16.0 and 17.7 CPU-minutes at tt, ss
+and ff, within the 18 of the CI budget. The bench's time-out is 85 minutes,
+three times the longest wall time above.
+
+Cost of the transistor loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor loop must cost at most about 18 CPU-minutes a corner once the
+DCO has grown by about 120 devices, against 22 (tt) to 30 (ff) minutes of the
+first bench. Each change below was tried at tt on the whole transistor deck,
+against the first bench's tt run repeated on the same machine; the machine
+carried four to six other simulations, which made every run about 1.7 times
+slower than the first bench's timing (974 s for the same closed run), so
+iterations, which do not depend on the load, are given with every CPU time.
+
+Points a nanosecond. The first bench's closed run took 287 points a ns at a
+5 ps maximum step (200 a ns): 46361 accepted and 8237 rejected over 194 ns,
+248 a ns with the DCO running and 205 during the register writes. Cause: with
+any XSPICE instance in the deck, ngspice's charge tolerance (chgtol = 1e-14)
+cut the step at every edge of the ring's three 60 fF capacitors, whose charge
+exceeds it. A 4 ns run of the DCO with its divider took 831 points and 3110
+iterations alone, and 1074 points (136 rejected) and 3870 iterations with one
+adc_bridge on a constant node; chgtol = 1e-13 brought it back to 833 points,
+and itl4 = 20 or trtol = 1000 changed nothing. Breakpoints from the bridges
+and the reference's PWL corners cost about four points each, some 10 a ns.
+Fix: chgtol = 1e-13 in the loop and DCO decks, where the 5 ps maximum step,
+50 steps a DCO cycle, sets the accuracy. It lowers the DCO's frequency by
+0.05 to 0.1 % (0.3 to 0.5 LSB) against 0.04 % at the default, both against a
+2 ps run, and single periods scatter by 0.03 % instead of 0.01 %. At ss the
+first bench's run already took 204 points a ns, so there it saves nothing.
+
+Register writes. The 29 ns before the DCO starts cost 5943 points at 205 a
+ns whatever switched. Fix: edges 0 to 7 come at 1 ns, which moves the
+release from 33.1 to 12.1 ns and shortens both runs by 21 ns; the DCO still
+runs a whole 4 ns reference cycle before the divider is released.
+
+Start run. It only finds where the first compared edge falls, 0.70 to 0.81 ns
+after edge 9, so it now ends 2 ns after edge 9 (18.1 ns against 41 ns).
+
+Frequency search. Eleven 5 ns runs at a 2 ps step (30642 points, 98461
+iterations, 277 s) gave way to the characterisation's search, gain and TDC
+runs at the loop's step, which also give the TDC step and the loop gain.
+
+.. list-table:: tt, the first bench's run repeated against the changes (schematic)
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Points
+     - Iterations
+     - CPU (s)
+     - lock_wander (ps)
+     - First / final offset (ps)
+   * - closed, before
+     - first bench, same stimulus
+     - 54598
+     - 196625
+     - 1710
+     - 32.98
+     - -26.32 / -1.95
+   * - closed
+     - chgtol = 1e-13 alone, same stimulus and codes
+     - 39526
+     - 145509
+     - 1278
+     - 25.62
+     - -22.91 / -0.24
+   * - closed, after
+     - chgtol = 1e-13, 1 ns register writes, GAIN 27, codes at the loop's
+       step
+     - 35311
+     - 137089
+     - 1061
+     - 21.95
+     - -26.82 / -4.02
+   * - start, before
+     - 41 ns
+     - 9466
+     - 26519
+     - 220
+     -
+     -
+   * - start, after
+     - to 2 ns after edge 9, 1 ns writes
+     - 3773
+     - 12791
+     - 73
+     -
+     -
+   * - search, before
+     - eleven frequency runs at 2 ps
+     - 30642
+     - 98461
+     - 277
+     -
+     -
+   * - characterisation, after
+     - search, gain and divider, TDC transfer
+     - 10895
+     - 36331
+     - 112
+     -
+     -
+
+The chgtol run alone moved the first compared edge by 3.4 ps, because the
+start was taken from the first bench's start run, and lock_wander by 7 ps,
+inside the 11 ps by which a tighter tolerance moved it before. In the last
+closed run GAIN = 27 scales the gains to the measured loop gain of 1.55, and
+the search at the loop's own step finds fine 31 where the 2 ps runs found 30.
+Weighting iterations by devices, the bench's tt cost fell by 35 % (163 to
+106 million device-iterations), the closed run's by 30 %.
+
+A quiet start at ff. The first bench needed a 4 ps step at ff because the
+5 ps run stopped at 96 ps, when div_rst's first falling edge ran down the TDC
+line. Reference PWL corners every 4 ps through the first 400 ps let the start
+deck run to 1.5 ns at 5 ps, and ``.nodeset v(div_clk)=0`` did not (80 ps).
+But the DCO with its divider alone stops at ff with a 5 ps step (0.19 ns, and
+1.68 ns when the first 1.5 ns were paced at 4 ps), where the prescaler's
+nodes switch; so ff keeps 4 ps.
+
+The whole transistor run at ff with chgtol = 1e-13 and 4 ps stopped with a
+time step too small at 154.7 ns of its 173 ns (40514 points, 1218 s). With
+the default tolerance it would cost the first bench's 259820 iterations less
+the writes, about 24 CPU-minutes with 750 devices at 7.9 us a
+device-iteration, so ff takes the two-run form.
+
+The reference's edges went into its PWL source with four significant digits,
+as in the first bench, so from 100 ns on the phase step was rounded to 10 ps:
+the reference moved by 1.9 ps at tt and 2.8 ps at ss at 100 ns, inside the 32
+cycles that lock_wander spans. Found by reading the stimulus. Fix: eight
+digits. The loop bench's figures and the last closed run of the cost table
+are after the fix; the first bench's runs and the chgtol run had the rounding.
+
+The first loop bench
+~~~~~~~~~~~~~~~~~~~~
+
+The first bench (benches/loop.sh, which benches/pll.sh replaced) found the
+codes by a binary search over 5 ns DCO runs at a 2 ps step, took the TDC step
+of each corner from the tdc bench (5.14, 8.25 and 3.75 ps), wrote GAIN = 32,
+ran a ten-cycle start run and then the 40 cycles, with the default charge
+tolerance, a 5 ps maximum step (4 ps at ff) and the registers written on the
+250 MHz reference. The runs below are that bench's.
 
 The loop was first closed with behavioural parts and the transistor blocks
 swapped in one at a time. Swap log, tt, 40 reference cycles after release,
