@@ -24,16 +24,18 @@ in signoff/pending.
      - In ACQUIRE the error is extended by whole slipped divider cycles from a
        Gray-coded divider counter; the integrator is held on saturation only
        in TRACK.
-     - Not built yet (sequencer, band_search, model). The logic bench case
-       with the largest residual of search, and lock_time.
+     - logic bench cases largest_residual_tt, _slow and _fast (about 3 % of
+       frequency left by search), and the model bench's lock_time at every
+       corner.
    * - R2
      - Five binary decisions give one outcome per band, so a target above the
        fastest band ends on an ordinary band and band_fail is never set.
      - S
      - Compare the chosen band with its neighbour and keep the nearer; at an
        end band count once more with the fine code at its rail.
-     - Not built yet (band_search, logic_bench). The case of a target above
-       the fastest band.
+     - logic bench cases band_fail_above_top, band_fail_below_bottom and
+       the targets just beyond either end band's rail (band_fail set, no
+       lock, no restart).
    * - R3
      - With 2.1 to 6.1 GHz at tt the slowest band at ff starts near 3.2 GHz,
        and at ss the top bands overlap by about 13 %.
@@ -55,17 +57,20 @@ in signoff/pending.
      - S
      - A TDC step of at most 10 ps at ss, and jitter taken from the model's
        edge stream.
-     - tdc bench (tdc.step_ps at every corner); the jitter row waits for the
-       model.
+     - tdc bench (tdc.step_ps at every corner), and the model's
+       quantisation_jitter_ps from its edge stream; the jitter row waits for
+       the phase-noise estimate.
    * - R6
      - Damping 1 peaks 1.25 dB and two cycles of latency add more; whole-code
        calibration pulses err by 13 % and never trip cal_fail high.
      - S
      - Gains set on the sampled loop with the RTL's latency; calibration by
        64 pseudo-random pulses of 4 LSB, scaled in 32nds.
-     - Gains: the loop filter's closed-loop testbench. Calibration is not
-       built yet (calibration, model rows bandwidth_low, bandwidth_high,
-       peaking).
+     - Gains: the loop filter's testbench (sampled loop at 0.4, 1 and 2.5
+       times nominal). Calibration: logic bench cases
+       calibration_fails_at_0.3_times, calibration_fails_at_3_times,
+       calibration_at_0.4_times and calibration_at_2.5_times, and the model
+       bench's bandwidth_low, bandwidth_high and peaking at every corner.
    * - R7
      - A loop whose fine code never reaches the DCO shows no wander if it
        starts at the right code, and a model compared with runs fitted to the
@@ -102,7 +107,10 @@ in signoff/pending.
      - M
      - A rail goes to the loop filter first; loss of lock only at an end band
        or after 64 cycles without a cleared rail.
-     - Not built yet (lock_detect, band step, logic_bench).
+     - logic bench cases drift_100us_up and drift_100us_down on the tt,
+       slow and fast descriptions (band steps, no loss of lock), and
+       drift_beyond_top_band and drift_beyond_bottom_band (loss of lock at
+       an end band).
    * - R12
      - With N = 15 (S = P) the modulus control can fall to divide-by-4 for an
        instant at the reload, so the loop locks at 14 with LOCKED set.
@@ -114,7 +122,7 @@ in signoff/pending.
      - A warm start with GAIN = 0 never locks and raises nothing.
      - M
      - GAIN outside 12 to 80 is refused and sets write_error.
-     - tb/tb_registers.sv (refused values).
+     - tb/tb_registers.sv and the logic bench case refused_writes_tt.
    * - R14
      - A 30-minute settling run, repeated characterisation and faults that
        rerun loop rows take CI to about 70 minutes.
@@ -154,11 +162,13 @@ it.
      - The counters hold div_clk high for prescaler cycles 0 and 1, about
        2 to 2.9 ns of the 4 ns period, so a divider edge up to that much
        early reads early, and one up to the rest of the period late reads
-       late. In ACQUIRE a saturated
-       code will take its sign from divider counts on both reference edges.
+       late. In ACQUIRE a saturated code takes its sign from divider counts
+       sampled on both reference edges.
      - tdc bench rows tdc_early_code and tdc_late_code (1 ns early reads 16,
-       1 ns late reads 0) at every corner. The ACQUIRE rule and the model's
-       cold starts over the whole 4 ns are not built yet (sequencer, model).
+       1 ns late reads 0) at every corner. The ACQUIRE rule: the model
+       bench's cold starts from 32 phases across the 4 ns at each ratio
+       (lock_time at every corner) and the logic bench's cold starts on the
+       tt, slow and fast descriptions.
    * - C2
      - A band step at a fine rail while locked moves the integrator by the
        learned step, which a 64-cycle count knows only to 9 LSB. The residue
@@ -168,8 +178,10 @@ it.
      - After a band step the filter uses the count-extended error with the
        integrator running, and loss detection on saturation is held off,
        until the TDC leaves saturation.
-     - Not built yet (band_step, lock_detect); the logic bench will drift
-       across a band while locked in both directions.
+     - logic bench cases drift_100us_up and drift_100us_down (tt, slow and
+       fast) and drift_40us on tt and slow. A drift of one fine range in
+       40 us on the fast description loses lock (drift_40us_up_fast and
+       drift_40us_down_fast, listed misses in tests/misses.txt).
    * - C3
      - After a power-down the divider restarts at an arbitrary phase, and the
        TDC covers about 160 ps of the 4 ns, so most warm starts saturate; the
@@ -178,12 +190,108 @@ it.
      - S
      - The DCO starts one reference cycle before the divider is released, and
        a warm start runs the acquisition gear for its first 16 codes. A warm
-       start whose TDC saturates will run ACQUIRE from the stored codes
-       before loss detection is armed, and a later loss restarts cold.
+       start whose TDC saturates runs ACQUIRE from the stored codes before
+       loss detection is armed, and a later loss restarts cold.
      - The acquisition gear at warm start: tb/tb_goujon_logic.sv. With the
        divider released on a reference edge, its first compared edge comes
        a fixed 0.76 ns after the reference at tt (the loop bench's start
        run), still far outside the TDC's range; the loop bench moves the
        reference so that it starts five TDC steps from lock, so a saturated
-       warm start is not run on transistors. Random phases and stale codes
-       are not built yet (sequencer, logic_bench).
+       warm start is not run on transistors. Random phases and stale codes:
+       the logic bench's warm_start and warm_start_stale cases, and the
+       power_down cases (power-down while locked, then a warm relock).
+
+Review of the first transistor loop
+-----------------------------------
+
+The netlists, the benches, the design notes and a clean-clone run of the whole
+sign-off on a second machine were read once the loop first locked on
+transistors at every corner. Each case below was repaired in the work that
+followed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 4 28 33
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - D1
+     - The loop bench took each corner's TDC step from constants copied out
+       of the tdc bench, so a changed TDC left its phase step and its gain
+       stale.
+     - M
+     - The model and loop benches share one script (benches/pll.sh), and the
+       loop bench measures the TDC transfer, the N = 14 codes and the fine
+       step in its own run.
+     - The loop bench's printed tdc_step_ps, fine_step_pct and gain_code at
+       every corner.
+   * - D2
+     - The fine step fell from 0.375 % at code 0 to 0.125 % at code 63 at
+       tt, because the fine drive sped one stage of three through a shared
+       input pair. One LSB then moved the divider edge by up to three TDC
+       steps, and the loop gain moved threefold with the code.
+     - S
+     - Every fine weight drives all three stages through its own input
+       pairs, so the frequency is linear in the added drive, with a fine
+       range of 10.5 to 12 %.
+     - Rows dco_fine_lsb_max (at most 0.19 %) and dco_fine_lsb_min (at
+       least 0.13 %) at every corner, and the model's
+       quantisation_jitter_ps.
+   * - D3
+     - The logic's band outputs drove up to 2.2 pF of switch gates, hidden
+       by ideal bridges in the loop bench.
+     - M
+     - Local band drivers inside the dco.
+     - analog/dco.sp, each code input at most 2 fF of gate.
+   * - D4
+     - Ratios 12 to 14 were counted only above the slowest band, where the
+       first trial band of search runs at ss.
+     - M
+     - All five ratios counted from the slowest band at fine 0 at every
+       corner and temperature.
+     - prescaler bench (row prescaler_count).
+   * - D5
+     - The loop's wander moved 11 ps with the charge tolerance against a 5 ps
+       TDC step.
+     - M
+     - The loop's figures at half the maximum step are recorded once at tt,
+       as the transistor run's numerical spread.
+     - doc/notes.rst, "Closed loop".
+   * - D6
+     - GAIN read back what was written, so a calibrated gain could never be
+       stored, and the nominal gains were set for 0.7 code per LSB against
+       a measured 1.3 at tt.
+     - S
+     - GAIN reads the gain in use, which calibration writes; the nominal
+       gains are set for 1.3 code per LSB; the loop bench's warm start
+       writes the gain its characterisation measures.
+     - The model bench's bandwidth after a warm start with stored codes and
+       gain at every ratio and corner, and the logic bench's power_down and
+       stored-start cases.
+   * - D7
+     - One device a binary weight, with 15 mV of threshold offset whatever
+       its size, made the fine code's step at 31 to 32 run backwards in
+       about a fifth of mismatch seeds.
+     - S
+     - Every binary weight of the dco built from repeated instances, as few
+       as keep the fine code monotonic with its largest step at most 0.30 %.
+     - ``make dco-mismatch`` (25 seeds at tt, recorded in doc/notes.rst);
+       the mismatch bench in CI is not built yet (signoff/pending).
+   * - D8
+     - A characterisation shared with the loop bench and a larger DCO would
+       take the ff loop bench to its 40-minute time-out.
+     - M
+     - The loop bench reruns only what its run needs, ff takes the two-run
+       form, and the bench's time-out is three times its recorded wall time.
+     - The loop bench's times at each corner in doc/notes.rst.
+   * - D9
+     - A clean clone on a second machine ran every bench 1.5 to 1.65 times
+       slower and the ff loop bench timed out.
+     - S
+     - A CPU budget for CI of 100 CPU-minutes, about 20 a corner for the
+       transistor loop and 4 for each characterisation, and no time-out
+       tighter than three times a bench's recorded wall time.
+     - The CPU and wall time of .ci/run and of each bench in doc/notes.rst.
