@@ -11,7 +11,9 @@ namespace {
 
 constexpr int kBands = 32;
 constexpr int kFineCodes = 64;
-constexpr int kMiddleBand = 16;
+
+// bands whose every fine code is measured: the slowest, a middle and the fastest
+constexpr int kSweptBands[] = {0, 16, 31};
 
 using Code = std::pair<int, int>;
 
@@ -56,12 +58,13 @@ bool monotonic(const Frequencies& f) {
                           << " is not above band " << band << "\n";
                 good = false;
             }
-    for (int fine = 0; fine + 1 < kFineCodes; ++fine)
-        if (f.at(kMiddleBand, fine + 1) <= f.at(kMiddleBand, fine)) {
-            std::cerr << "fine code not monotonic at band " << kMiddleBand << ": code " << fine + 1
-                      << " is not above code " << fine << "\n";
-            good = false;
-        }
+    for (int band : kSweptBands)
+        for (int fine = 0; fine + 1 < kFineCodes; ++fine)
+            if (f.at(band, fine + 1) <= f.at(band, fine)) {
+                std::cerr << "fine code not monotonic at band " << band << ": code " << fine + 1
+                          << " is not above code " << fine << "\n";
+                good = false;
+            }
     return good;
 }
 
@@ -70,19 +73,21 @@ bool monotonic(const Frequencies& f) {
 int main(int argc, char** argv) {
     if (argc != 2) {
         std::cerr << "usage: measure-dco TABLE\n"
-                     "  TABLE holds band, fine code and frequency in GHz, one row a run\n";
+                     "  TABLE holds band, fine code and frequency in GHz, one row a code; every band at\n"
+                     "  fine 0 and 63 and every fine code in bands 0, 16 and 31\n";
         return 2;
     }
     try {
         Frequencies f(argv[1]);
         const int top = kFineCodes - 1;
 
-        // a missing run fails the bench before anything is judged
+        // a missing code fails the bench before anything is judged
         for (int band = 0; band < kBands; ++band) {
             static_cast<void>(f.at(band, 0));
             static_cast<void>(f.at(band, top));
         }
-        for (int fine = 0; fine < kFineCodes; ++fine) static_cast<void>(f.at(kMiddleBand, fine));
+        for (int band : kSweptBands)
+            for (int fine = 0; fine < kFineCodes; ++fine) static_cast<void>(f.at(band, fine));
         if (!monotonic(f)) return 1;
 
         double overlap = INFINITY;
@@ -94,25 +99,30 @@ int main(int argc, char** argv) {
                 coarse_step = std::fmax(coarse_step, 100 * (f.at(band + 1, fine) / f.at(band, fine) - 1));
         }
 
-        double fine_range = INFINITY;
-        for (int band = 0; band < kBands; ++band)
-            fine_range = std::fmin(fine_range, 100 * (f.at(band, top) / f.at(band, 0) - 1));
+        double smallest_range = INFINITY;
+        double largest_range = 0;
+        for (int band = 0; band < kBands; ++band) {
+            double range = 100 * (f.at(band, top) / f.at(band, 0) - 1);
+            smallest_range = std::fmin(smallest_range, range);
+            largest_range = std::fmax(largest_range, range);
+        }
 
+        // a step as a share of the frequency it starts from
         double smallest_lsb = INFINITY;
         double largest_lsb = 0;
-        for (int fine = 0; fine < top; ++fine) {
-            double lsb = 100 * (f.at(kMiddleBand, fine + 1) / f.at(kMiddleBand, fine) - 1);
-            smallest_lsb = std::fmin(smallest_lsb, lsb);
-            largest_lsb = std::fmax(largest_lsb, lsb);
-        }
-        double mean_lsb = 100 * (f.at(kMiddleBand, top) / f.at(kMiddleBand, 0) - 1) / top;
+        for (int band : kSweptBands)
+            for (int fine = 0; fine < top; ++fine) {
+                double lsb = 100 * (f.at(band, fine + 1) / f.at(band, fine) - 1);
+                smallest_lsb = std::fmin(smallest_lsb, lsb);
+                largest_lsb = std::fmax(largest_lsb, lsb);
+            }
 
         std::printf("f_low_ghz = %.4f\n", f.at(0, 0));
         std::printf("f_high_ghz = %.4f\n", f.at(kBands - 1, top));
         std::printf("overlap_pct = %.2f\n", overlap);
-        std::printf("fine_range_min_pct = %.3f\n", fine_range);
+        std::printf("fine_range_min_pct = %.3f\n", smallest_range);
+        std::printf("fine_range_max_pct = %.3f\n", largest_range);
         std::printf("coarse_step_max_pct = %.3f\n", coarse_step);
-        std::printf("fine_lsb_pct = %.4f\n", mean_lsb);
         std::printf("fine_lsb_min_pct = %.4f\n", smallest_lsb);
         std::printf("fine_lsb_max_pct = %.4f\n", largest_lsb);
         return 0;
