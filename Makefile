@@ -9,7 +9,7 @@ corner_tt := TT 0.7 25 1.0
 corner_ss := SS 0.665 125 1.2
 corner_ff := FF 0.735 -40 0.8
 
-.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic cosim-smoke test loop loop-fine-held
+.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic cosim-smoke test loop loop-fine-held dco-mismatch
 
 all: measures rtl
 
@@ -103,3 +103,12 @@ loop-fine-held:
 	cd build/faults/fine_held && patch -p1 < $(CURDIR)/tests/faults/fine_held.patch
 	$(MAKE) -C build/faults/fine_held all
 	cd build/faults/fine_held && signoff sim signoff/goujon.toml loop --corner tt
+
+# the DCO's fine code over 25 fixed mismatch seeds at tt (design review D7); the bench is
+# not in the sign-off configuration yet, so it runs from a configuration written here
+dco-mismatch:
+	@mkdir -p build
+	printf '%s\n' 'include = "signoff/goujon.toml"' '' '[[bench]]' 'name = "dco_mismatch"' \
+	  'command = "benches/dco_mismatch.sh"' 'cell = ["dco", "dco_buffer", "prescaler45"]' \
+	  'minutes = 60' > build/dco_mismatch.toml
+	signoff sim build/dco_mismatch.toml dco_mismatch --corner tt

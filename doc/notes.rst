@@ -95,66 +95,138 @@ x instead.
 DCO
 ---
 
-The ring has three stages of 320 fins at 40 nm, the first a NAND with the
-enable. Each band bit switches a PMOS on each node whose own channel is the
-capacitor: with the bit high its source floats through a 1 Mohm resistor and
-only the drain side loads the ring, which gives about 4.1 times more
-capacitance on than off, where a gate used directly as a capacitor gives only
-about 3 to 1 and could not reach a 3.3 to 1 range. A fixed 60 fF on each node
-sets the fastest band. The fine array is six binary-weighted enables at the
-rails feeding a shared input pair of 768 fins on the second node.
+The ring has three stages of 393 fins at 40 nm, the first a NAND with the
+enable. Each band bit switches an nmos on each node whose own channel is the
+capacitor (930 fins for the LSB, binary to 14880 for the MSB); its source
+floats through 1 Mohm, so with the switch off only the drain side loads the
+ring. A fixed 115 fF on each node sets the fastest band. Each band bit has its
+own driver inside the dco, one 12-fin inverter for bits 0 to 2 and three
+stages ending in 32 and 64 fins for bits 3 and 4, so a band input presents
+0.5 to 1.4 fF (gate capacitance from the sizing tables; the Miller share was
+not measured).
 
-Range found by the dco bench against the plan's 1.9 to 6.4 GHz at tt
-(``signoff sim signoff/goujon.toml dco``, schematic, band 0 fine 0 to band 31
-fine 63):
+The fine array has six binary weights of tri-state drivers, and every weight
+drives all three stages through its own input pairs, so that the added drive
+is spread evenly and the frequency is linear in it. One fin a stage is the
+LSB. Weights 1, 2 and 4 have one input pair a stage of 1, 2 and 4 fins;
+weights 8, 16 and 32 are one, two and four repeated 8-fin pairs a stage, so
+the MSB is twelve units. Each weight has one p and one n enable at the rails,
+16 fins for each fin of one stage, shared by its three stages, and a local
+inverter pair, so a fine input presents 0.7 fF. A footer of 3000 fins, off
+with the enable, cuts every fine pull-down, because the fine drivers on the
+NAND stage would otherwise keep the stopped ring oscillating. An nmos
+varactor on each weight, 19 fins an LSB with its source and drain on the
+weight's own enable line, loads the ring while the weight is off, so that
+turning a weight on removes about as much load as its own input gates add
+(below). The dco has 150 devices (53 before):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - f_low (GHz)
-     - f_high (GHz)
-     - Overlap (%)
-     - Least fine range (%)
-     - Fine LSB at band 16 (%)
-     - Power near 3.5 GHz (mW)
-     - CPU (s)
-   * - tt
-     - 1.945
-     - 6.329
-     - 61.1
-     - 14.7
-     - 0.124 to 0.375
-     - 4.04
-     - 160
-   * - ss
-     - 1.349
-     - 4.417
-     - 64.2
-     - 15.6
-     - 0.124 to 0.424
-     - 2.48
-     - 139
-   * - ff
-     - 2.634
-     - 9.038
-     - 52.1
-     - 13.7
-     - 0.130 to 0.328
-     - 6.72
-     - 160
+   * - Group
+     - Devices
+   * - ring and enable buffer
+     - 12
+   * - band switches and band drivers
+     - 15 + 18
+   * - fine input pairs (30 instances)
+     - 60
+   * - fine enables, local inverters, varactors, footer
+     - 12 + 24 + 8 + 1
 
-At tt the range falls short of the plan's 1.9 to 6.4 GHz by 45 MHz at the
-bottom and 71 MHz at the top. What the plan's range was for still holds: at
-ss the fastest band reaches 4.42 GHz, over the 4.0 GHz of dco_high, and at ff
-the slowest band starts at 2.63 GHz, under the 3.0 GHz of dco_low, and every
-band overlaps its neighbour by at least 52 %.
+Design runs (development decks, not kept in the repository, schematic, tt
+unless stated, fine range = f(63)/f(0) - 1):
 
-The fine LSB is not uniform: codes near 0 step about three times as far as
-codes near 63. The loop's gain therefore moves with the fine code, which the
-gain calibration (not built yet) must absorb. band4 presents about 2.2 pF to
-its driver and each fine line up to about 6 fF, which the logic's output
-drivers must hold.
+* One weight on one stage, as before, saturates the period; spread evenly the
+  sum of the stage delays is C V / (I + dI) at every stage, so f is linear in
+  dI. Sharing one enable pair between a weight's three stages costs nothing
+  in linearity and saves 24 devices.
+* Enables on the output side gave 15.1 % in band 0 and 11.0 % in band 31.
+  Enables at the rails gave 11.7 % and 10.3 %. With fixed loads only, the
+  range rose from 6.8 % at 10 fF to 10.8 % at 600 fF, as if turning a weight
+  on added about 5.9 fF a node. Cause: an off weight's floating rails
+  inject charge into the rising node and lighten its gate load, so the
+  weight is worth less where the ring is lightly loaded. Fix: the varactors,
+  which bring the band spread from 11.9 / 10.4 % to 12.6 / 12.3 % (4.5 fins an
+  LSB a node); lumped on one node they work the same, because only the sum of
+  the node loads enters the period.
+* Fine inputs at 20 nm gave 16.2 / 14.1 %, the same spread; pmos band
+  switches gave 12.5 / 10.4 %, worse than nmos.
+* Weak band drivers (12 to 14 fins on a line of up to 2.7 pF) let the line
+  drift with the ring's rectified coupling for about 15 cycles after every
+  band change and after start-up; 100-fin drivers settled in two. Hence the
+  three-stage drivers of bits 3 and 4.
+* Fine range at band 0 / band 31, varactor 19 fins, ring 385 fins (gen2 h5):
+  11.08 / 10.98 % at ss, 11.61 / 11.44 % at tt, 11.92 / 11.65 % at ff. The
+  committed ring of 393 fins was chosen to bring the ff figure under 11.7 %,
+  and was not rerun at ss and ff.
+
+The fine range moves about 7 % between ss and ff, so 10.5 to 12 % leaves
+little room: a band 0 range of 11.9 % at ff gives a first step of 0.189 %.
+
+Bench. ``benches/dco.sp`` steps the codes inside a few transients instead of
+one start-up a code: the slowest code first, then the bands in groups of
+eight at fine 0 and at fine 63, then every fine code in bands 0, 16 and 31,
+each code held for about 1.8 to 2.3 periods. A code's period runs from the
+first crossing of the ring node, rising or falling, 0.3 period after the
+change to the next crossing the same way. measure-dco reads the table and
+prints fine_lsb_max_pct and fine_lsb_min_pct over the three swept bands. The
+prescaler is left out of this bench: behind dco_buffer it is a 0.6 fF load.
+
+Failures met with the bench (schematic, tt):
+
+* Trap at 30 points a cycle left 0.05 % of numerical jitter on each period,
+  a third of a fine step (12 ps step, band 16); 6 ps gave 0.015 %, and
+  reltol = 1e-4 or gear 0.003 %, at 50 to 100 points a cycle. Gear was kept;
+  it costs about 0.37 s of CPU a ring cycle with 156 devices, so 250 codes at
+  two cycles each already reach about 190 s, over the 150 s a corner
+  allowed.
+* Time step too small at 0.97 ns in band 0 with a 20 ps maximum step; 10 and
+  14 ps ran.
+* A fine jump from 0 to 63 inside a run stopped it with time step too small
+  at the first ring node (node en when the enable came from the logic
+  stand-in, node xdco.a with an ideal enable); removing the varactors did not
+  help. The band sweeps now hold the fine code. The fine sweeps of bands 0
+  and 16 still stopped the same way (9.5 and 5.7 ns), so the last tt run
+  (build/signoff/goujon.sim.dco, 51 s of analysis time) gave no figures: its
+  rows are not measured. Its band 31 sweep ran but its steps scatter from
+  -0.20 to 0.63 %, alternating high and low, which is the measurement
+  (settling or the rising and falling periods), not the design: the same
+  codes taken one start-up each gave smooth ranges.
+* The operating point with the ring stopped reported 1.15 mA of supply
+  current (off_current_na); it was not investigated, and may be a false
+  operating point like the one noted for the first ring below.
+
+Band ends from that run, tt, fine 0: 2.028 GHz (band 0) to 5.759 GHz (band
+31); fine 63: 2.301 GHz (band 1) to 6.394 GHz (band 31). Power near 3.5 GHz
+(band 17, fine 63, 3.489 GHz) 5.03 mW. The ss and ff corners of the bench
+were not run.
+
+Mismatch run. ``make dco-mismatch`` runs ``benches/dco_mismatch.sh`` through
+``signoff sim`` at tt: each of 25 fixed seeds gives every dco device a
+delvtrand drawn with 15 mV sigma, then runs fine codes 15, 16, 23 to 40, 47
+and 48 in band 19 and bands 7, 8, 15, 16, 23 and 24 at fine 0. The instance
+counts follow from a current error of about 3 % a device: the step 31 to 32
+then has a sigma of about 0.27 LSB (3.5 %: 0.31), from weights of 3, 3, 3, 3,
+6 and 12 instances, and over 25 seeds its worst should stay within the 0.8
+LSB between a 0.17 % step and 0.30 %. The first run stopped at the third
+seed (3301) on time step too small. Of the two complete seeds, 2207 had no
+backstep and a largest step of 0.348 % (31 to 32); 1103 gave -0.25 % at 29 to
+30 and -0.26 % at 33 to 34, each followed by +0.55 to 0.59 %, the same
+alternating pattern as the band 31 sweep, so the run does not yet separate
+mismatch from the measurement. Its band steps (6 to 24 %) are not settled
+values. Each seed took about 35 s of CPU.
+
+CPU in the transistor loop. One transient of dco, dco_buffer and
+prescaler45 near 3.5 GHz at tt (a development deck in the form of
+benches/loop/frequency.sp without the counters, trap, 5 ps maximum step,
+5 ns): the first dco (band 19, fine 30, 3.494 GHz, 86
+devices with buffer and prescaler) took 5.61 s, 1016 points and 3820
+iterations, 1.12 s a ns; this dco (band 19, fine 24, 3.526 GHz, 183 devices)
+took 10.06 s, 1016 points and 3952 iterations, 2.01 s a ns, 1.79 times as
+much.
+
+The first ring's notes follow; its fine array and band bank are replaced.
 
 Band frequency drifted about 3 % over 15 cycles. Cause: plates switched at
 the bottom floated and clamped through the PMOS. Fix: the switch sits between
