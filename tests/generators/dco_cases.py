@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Writes the dco_table.txt inputs of tests/cases/measure/dco from synthetic DCOs.
 
-Run from the project's root; the expected outputs beside each table are written by hand.
+Run from the project's root. The expected outputs beside each table are measure-dco's, checked by hand
+against the steps built in here.
 """
 import os
 
