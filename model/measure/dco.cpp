@@ -12,8 +12,8 @@ namespace {
 constexpr int kBands = 32;
 constexpr int kFineCodes = 64;
 
-// bands whose every fine code is measured: the slowest, a middle and the fastest
-constexpr int kSweptBands[] = {0, 16, 31};
+// bands whose every fine code is measured: the slowest and the fastest
+constexpr int kSweptBands[] = {0, 31};
 
 using Code = std::pair<int, int>;
 
@@ -74,7 +74,7 @@ int main(int argc, char** argv) {
     if (argc != 2) {
         std::cerr << "usage: measure-dco TABLE\n"
                      "  TABLE holds band, fine code and frequency in GHz, one row a code; every band at\n"
-                     "  fine 0 and 63 and every fine code in bands 0, 16 and 31\n";
+                     "  fine 0 and 63 and every fine code in bands 0 and 31\n";
         return 2;
     }
     try {

@@ -8,7 +8,7 @@ import os
 
 BANDS = 32
 CODES = 64
-SWEPT = (0, 16, 31)
+SWEPT = (0, 31)
 ROOT = "tests/cases/measure/dco"
 
 
@@ -47,9 +47,9 @@ write("linear", table(linear))
 # the largest step in the first swept band and the smallest in the last, and the other way round
 write("worst_first", table(lambda b, c: bumped(0, True, 20)(b, c) if b == 0 else bumped(31, False, 40)(b, c)))
 write("worst_last", table(lambda b, c: bumped(0, False, 20)(b, c) if b == 0 else bumped(31, True, 40)(b, c)))
-write("missing_row", table(linear, skip={(16, 33)}))
+write("missing_row", table(linear, skip={(31, 33)}))
 write("missing_band_end", table(linear, skip={(7, 63)}))
-write("duplicate_row", table(linear, extra=[(16, 5, linear(16, 5))]))
+write("duplicate_row", table(linear, extra=[(31, 5, linear(31, 5))]))
 write("fine_not_monotonic", table(lambda b, c: linear(b, c) * (0.997 if b == 31 and c >= 32 else 1)))
 write("band_not_monotonic", table(lambda b, c: linear(b, c) * (0.95 if b >= 20 else 1)))
 text = table(linear).splitlines(keepends=True)
