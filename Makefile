@@ -110,5 +110,5 @@ dco-mismatch:
 	@mkdir -p build
 	printf '%s\n' 'include = "signoff/goujon.toml"' '' '[[bench]]' 'name = "dco_mismatch"' \
 	  'command = "benches/dco_mismatch.sh"' 'cell = ["dco", "dco_buffer", "prescaler45"]' \
-	  'minutes = 60' > build/dco_mismatch.toml
+	  'minutes = 150' > build/dco_mismatch.toml
 	signoff sim build/dco_mismatch.toml dco_mismatch --corner tt
