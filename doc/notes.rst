@@ -96,135 +96,268 @@ DCO
 ---
 
 The ring has three stages of 393 fins at 40 nm, the first a NAND with the
-enable. Each band bit switches an nmos on each node whose own channel is the
-capacitor (930 fins for the LSB, binary to 14880 for the MSB); its source
-floats through 1 Mohm, so with the switch off only the drain side loads the
-ring. A fixed 115 fF on each node sets the fastest band. Each band bit has its
-own driver inside the dco, one 12-fin inverter for bits 0 to 2 and three
-stages ending in 32 and 64 fins for bits 3 and 4, so a band input presents
-0.5 to 1.4 fF (gate capacitance from the sizing tables; the Miller share was
-not measured).
+enable, and a fixed 115 fF on each node. Each band bit switches an nmos on
+each node whose own channel is the capacitor (930 fins for the LSB, binary to
+14880 for the MSB); its source floats through 1 Mohm, so with the switch off
+only the drain side loads the ring. Each band bit has a three-stage driver
+inside the dco (4 fins, then 16 to 64, then a fin for every 3 fF of switch
+gate, 56 to 896), so a band input presents 0.48 fF and the band settles within
+the first period after a change.
 
-The fine array has six binary weights of tri-state drivers, and every weight
-drives all three stages through its own input pairs, so that the added drive
-is spread evenly and the frequency is linear in it. One fin a stage is the
-LSB. Weights 1, 2 and 4 have one input pair a stage of 1, 2 and 4 fins;
-weights 8, 16 and 32 are one, two and four repeated 8-fin pairs a stage, so
-the MSB is twelve units. Each weight has one p and one n enable at the rails,
-16 fins for each fin of one stage, shared by its three stages, and a local
-inverter pair, so a fine input presents 0.7 fF. A footer of 3000 fins, off
-with the enable, cuts every fine pull-down, because the fine drivers on the
-NAND stage would otherwise keep the stopped ring oscillating. An nmos
-varactor on each weight, 19 fins an LSB with its source and drain on the
-weight's own enable line, loads the ring while the weight is off, so that
-turning a weight on removes about as much load as its own input gates add
-(below). The dco has 150 devices (53 before):
+The fine array has six binary weights of tri-state drivers. Every weight acts
+on all three stages, and on each stage it has its own pmos and nmos enable at
+the rails (two fins a fin of input) and its own input units at 52 nm, so the
+added drive, and with it the frequency, is linear in the code. One fin a stage
+is the LSB. The units a stage are 1, 1, 1, 2, 4 and 8 (1, 2, 4, 4, 4 and 4
+fins each), which the mismatch run below needs. Each weight has two local
+inverters sized a fin for every four fins of the weight, so every weight
+switches within about 10 ps of the others and a fine input presents 0.12 to
+1 fF. The first stage's fine pull-downs go through a 1000-fin footer that the
+enable turns off, because the fine drivers on the NAND stage would otherwise
+keep the stopped ring oscillating. Each rail node of a weight of 2^k carries
+(2^k - 1) times 0.12 fF besides its wire load (below). The dco has 220 devices:
 
 .. list-table::
    :header-rows: 1
 
    * - Group
      - Devices
-   * - ring and enable buffer
-     - 12
+   * - ring, enable buffer, fine footer
+     - 8 + 4 + 1
    * - band switches and band drivers
-     - 15 + 18
-   * - fine input pairs (30 instances)
-     - 60
-   * - fine enables, local inverters, varactors, footer
-     - 12 + 24 + 8 + 1
+     - 15 + 30
+   * - fine local inverters and enables (two a weight and stage)
+     - 24 + 36
+   * - fine input units (17 a stage, p and n)
+     - 102
 
-Design runs (development decks, not kept in the repository, schematic, tt
-unless stated, fine range = f(63)/f(0) - 1):
+Fine-code changes and the time step. Symptom: the first bench's fine sweeps in
+bands 0 and 16 stopped on "time step too small" at a code change (gear,
+10 ps), and in development runs with the loop's own drive (d_source and
+dac_bridge with 20 ps edges, trap, 4 ps at ff) the first fine array stopped at
+the jump from 0 to 63 in band 0 at ff. With ``set ngdebug`` ngspice reports
+every node as NaN at the failing point, and once a Newton iteration has made a
+NaN no smaller step recovers. The NaN comes from the BSIM-CMG model in a
+Newton iterate far from the solution; in a copy of the model with the
+gate-tunnelling current off (igcmod = 0, development runs only) the same runs
+pass, and keeping it on in a single 1-fin device is enough to fail them. The
+circuit sets how often Newton lands there: removing the footer or the
+varactors alone did not help. The iterates go wild when a small node moves
+fast, and the first fine array had two such events. Its shared rail nodes
+floated at 0.3 to 0.5 V while off, because every input unit of an off weight
+connects its rail node to its stage's output, and turning the weight on
+pulled a sub-femtofarad node to the rail in about a picosecond. In a stress
+run of 61 code changes 0.37 ns apart at every corner in bands 0 and 31, the
+first array stopped in 6 of 12 runs (trap at 5 ps and 4 ps, gear at 10 ps).
+Fix: rail nodes of their own on every stage, enables of two fins a fin of
+input, and local inverters that switch the enables in 10 to 30 ps instead of
+3. With inverters of a fin for every two of the weight the same stress run
+stopped once in 12 (gear at 10 ps, ff, band 0); with a fin for every four, as
+committed, that run and the hardest tt run went through (a development version
+with 1, 1, 1, 1, 2, 4 units). The full stress run was not repeated on the
+committed dco. The failure still depends on the step: trap at a
+51st of the period stopped a band 0 sweep at tt, and a 64th once at ff, so the
+bench keeps an 80th.
 
-* One weight on one stage, as before, saturates the period; spread evenly the
-  sum of the stage delays is C V / (I + dI) at every stage, so f is linear in
-  dI. Sharing one enable pair between a weight's three stages costs nothing
-  in linearity and saves 24 devices.
-* Enables on the output side gave 15.1 % in band 0 and 11.0 % in band 31.
-  Enables at the rails gave 11.7 % and 10.3 %. With fixed loads only, the
-  range rose from 6.8 % at 10 fF to 10.8 % at 600 fF, as if turning a weight
-  on added about 5.9 fF a node. Cause: an off weight's floating rails
-  inject charge into the rising node and lighten its gate load, so the
-  weight is worth less where the ring is lightly loaded. Fix: the varactors,
-  which bring the band spread from 11.9 / 10.4 % to 12.6 / 12.3 % (4.5 fins an
-  LSB a node); lumped on one node they work the same, because only the sum of
-  the node loads enters the period.
-* Fine inputs at 20 nm gave 16.2 / 14.1 %, the same spread; pmos band
-  switches gave 12.5 / 10.4 %, worse than nmos.
-* Weak band drivers (12 to 14 fins on a line of up to 2.7 pF) let the line
-  drift with the ring's rectified coupling for about 15 cycles after every
-  band change and after start-up; 100-fin drivers settled in two. Hence the
-  three-stage drivers of bits 3 and 4.
-* Fine range at band 0 / band 31, varactor 19 fins, ring 385 fins (gen2 h5):
-  11.08 / 10.98 % at ss, 11.61 / 11.44 % at tt, 11.92 / 11.65 % at ff. The
-  committed ring of 393 fins was chosen to bring the ff figure under 11.7 %,
-  and was not rerun at ss and ff.
+The same shared rail nodes caused two more faults of the first array. The
+stopped ring drew 1.15 mA at tt: node a sat at 0.35 V because the off weights'
+shared nodes connected it, through two input units, to node b held low. It is
+a real operating point, not a false one; with rail nodes of their own the
+stopped dco draws 0.43 uA at tt, 8.2 uA at ss and 0.08 uA at ff (the bench's
+off_current_na; the bench's rshunt adds about 20 nA). And the fine range fell
+from 11.9 % in band 0 to 10.4 % in band 31 because an off weight's floating
+rail node stores charge from its stage's output and returns it on the next
+edge, a negative load that goes when the weight turns on. Development runs at
+tt with inputs at 40 nm (fine range band 0 / band 31): shared rail nodes with
+16-fin enables 10.7 / 9.5 %, own rail nodes 16.0 / 15.2 %, with 4 fins a fin
+of input 14.7 / 14.6 %, with 2 fins 13.1 / 13.1 %. The varactors went with the
+shared nodes.
 
-The fine range moves about 7 % between ss and ff, so 10.5 to 12 % leaves
-little room: a band 0 range of 11.9 % at ff gives a first step of 0.189 %.
+Band settling. Symptom: with 12 to 64-fin band drivers the frequency took 8
+to 10 periods to settle after a band change (15 to 16 at tt went 3.40, 3.07,
+2.98, 2.959, 2.952, 2.950 GHz). Cause: a band line is the gate of its
+switches, up to 2.7 pF. Fix: the three-stage drivers above; the first full
+period after a change is then within 0.02 % of the settled value.
 
-Bench. ``benches/dco.sp`` steps the codes inside a few transients instead of
-one start-up a code: the slowest code first, then the bands in groups of
-eight at fine 0 and at fine 63, then every fine code in bands 0, 16 and 31,
-each code held for about 1.8 to 2.3 periods. A code's period runs from the
-first crossing of the ring node, rising or falling, 0.3 period after the
-change to the next crossing the same way. measure-dco reads the table and
-prints fine_lsb_max_pct and fine_lsb_min_pct over the three swept bands. The
-prescaler is left out of this bench: behind dco_buffer it is a 0.6 fF load.
+Fine steps in the fast bands. Symptom: in band 31 the carries stepped up to
+0.217 % at tt (15 to 16) while band 0 was flat, so the LSB weights were worth
+less where the ring is lightly loaded. Cause: every rail node carries its
+0.15 fF of wire whatever the weight, so the small weights store relatively
+more charge when off. Fix: the balance capacitors, (2^k - 1) times 0.12 fF on
+each rail node of weight 2^k; 0.15 fF a step flattened band 31 (largest step
+0.176 %) but took the fine range of band 31 to 10.4 %, and 0.12 fF with inputs
+at 52 nm (55 before) keeps both rows. The capacitors scale with passive_scale
+and not with wire_scale, so the doubled-wire study will show part of this step
+again.
 
-Failures met with the bench (schematic, tt):
+Mismatch offsets ignored. The first mismatch run appended delvtrand after each
+device's size comment, where ngspice ignores it, so every seed simulated the
+nominal dco; that is why its two seeds showed the same steps. The offsets now
+go ahead of the comment.
 
-* Trap at 30 points a cycle left 0.05 % of numerical jitter on each period,
-  a third of a fine step (12 ps step, band 16); 6 ps gave 0.015 %, and
-  reltol = 1e-4 or gear 0.003 %, at 50 to 100 points a cycle. Gear was kept;
-  it costs about 0.37 s of CPU a ring cycle with 156 devices, so 250 codes at
-  two cycles each already reach about 190 s, over the 150 s a corner
-  allowed.
-* Time step too small at 0.97 ns in band 0 with a 20 ps maximum step; 10 and
-  14 ps ran.
-* A fine jump from 0 to 63 inside a run stopped it with time step too small
-  at the first ring node (node en when the enable came from the logic
-  stand-in, node xdco.a with an ideal enable); removing the varactors did not
-  help. The band sweeps now hold the fine code. The fine sweeps of bands 0
-  and 16 still stopped the same way (9.5 and 5.7 ns), so the last tt run
-  (build/signoff/goujon.sim.dco, 51 s of analysis time) gave no figures: its
-  rows are not measured. Its band 31 sweep ran but its steps scatter from
-  -0.20 to 0.63 %, alternating high and low, which is the measurement
-  (settling or the rising and falling periods), not the design: the same
-  codes taken one start-up each gave smooth ranges.
-* The operating point with the ring stopped reported 1.15 mA of supply
-  current (off_current_na); it was not investigated, and may be a false
-  operating point like the one noted for the first ring below.
+Bench. ``benches/dco.sp`` steps the codes inside seven transients from pulse
+sources behind 2 kohm: a start-up at band 0 fine 0 for the first period, the
+band ends in four groups of eight bands (fine 0 and 63 in turn), and every fine
+code in bands 0 and 31. The first full period after a change is a settling
+period (a major carry leaves 0.1 % in it), so a band end is the next period and
+a swept code the mean of the next two, taken between rising crossings of the
+ring node. Each transient's step is the smaller of an 80th of its slowest
+period and a 48th of its fastest, and its hold comes from the periods already
+measured. Against a 2 ps reference, trap at a 64th of the period gave steps
+within 1.3 % of a step rms and 3.3 % at most from one period, and an 80th
+within 0.8 % and 1.2 % (development runs, band 0, tt); gear needed an 85th for
+the same.
+Two measurements were dropped for noise: periods at the buffer output, whose
+sharp edges interpolate badly at 8 ps a point (0.1 % scatter), and a state
+machine clocked by the dco itself, whose events each period scattered periods
+by up to 0.15 % at trtol 7. The middle band's sweep was dropped for time; the
+fine range, measured in every band, falls steadily from band 0 to band 31
+(11.48 to 10.89 % at tt). measure-dco reads the table, checks both codes for
+monotonicity and prints the rows.
 
-Band ends from that run, tt, fine 0: 2.028 GHz (band 0) to 5.759 GHz (band
-31); fine 63: 2.301 GHz (band 1) to 6.394 GHz (band 31). Power near 3.5 GHz
-(band 17, fine 63, 3.489 GHz) 5.03 mW. The ss and ff corners of the bench
-were not run.
+The transistor loop runs trap at a 5 ps maximum step, about 57 points a period
+at 3.5 GHz. By the runs above that leaves about 0.1 % of frequency bias
+against a 2 ps reference, half an LSB that the loop takes up in its code, and
+1 to 3 % of an LSB of scatter on a step. The loop's XSPICE parts also force
+trtol to 1, which tightens both.
 
-Mismatch run. ``make dco-mismatch`` runs ``benches/dco_mismatch.sh`` through
-``signoff sim`` at tt: each of 25 fixed seeds gives every dco device a
-delvtrand drawn with 15 mV sigma, then runs fine codes 15, 16, 23 to 40, 47
-and 48 in band 19 and bands 7, 8, 15, 16, 23 and 24 at fine 0. The instance
-counts follow from a current error of about 3 % a device: the step 31 to 32
-then has a sigma of about 0.27 LSB (3.5 %: 0.31), from weights of 3, 3, 3, 3,
-6 and 12 instances, and over 25 seeds its worst should stay within the 0.8
-LSB between a 0.17 % step and 0.30 %. The first run stopped at the third
-seed (3301) on time step too small. Of the two complete seeds, 2207 had no
-backstep and a largest step of 0.348 % (31 to 32); 1103 gave -0.25 % at 29 to
-30 and -0.26 % at 33 to 34, each followed by +0.55 to 0.59 %, the same
-alternating pattern as the band 31 sweep, so the run does not yet separate
-mismatch from the measurement. Its band steps (6 to 24 %) are not settled
-values. Each seed took about 35 s of CPU.
+Figures (``signoff sim signoff/goujon.toml dco --corner C``, schematic):
 
-CPU in the transistor loop. One transient of dco, dco_buffer and
-prescaler45 near 3.5 GHz at tt (a development deck in the form of
-benches/loop/frequency.sp without the counters, trap, 5 ps maximum step,
-5 ns): the first dco (band 19, fine 30, 3.494 GHz, 86
-devices with buffer and prescaler) took 5.61 s, 1016 points and 3820
-iterations, 1.12 s a ns; this dco (band 19, fine 24, 3.526 GHz, 183 devices)
-took 10.06 s, 1016 points and 3952 iterations, 2.01 s a ns, 1.79 times as
-much.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Row
+   * - band 0 fine 0 (GHz)
+     - 1.959
+     - 1.437
+     - 2.555
+     - at most 3.0
+   * - band 31 fine 63 (GHz)
+     - 6.239
+     - 4.205
+     - 9.230
+     - at least 4.0
+   * - least overlap (%)
+     - 43.9
+     - 50.7
+     - 32.5
+     - at least 25
+   * - largest coarse step (%)
+     - 6.14
+     - 5.36
+     - 7.40
+     -
+   * - fine range, least / most (%)
+     - 10.89 / 11.48
+     - 10.82 / 11.51
+     - 10.92 / 11.42
+     - 10.5 to 12 (plan)
+   * - fine step, least / most (%)
+     - 0.150 / 0.184
+     - 0.148 / 0.186
+     - 0.142 / 0.186
+     - 0.13 to 0.19
+   * - power near 3.5 GHz (mW)
+     - 4.31 (3.506 GHz)
+     - 2.90 (3.477 GHz)
+     - 7.18 (3.491 GHz)
+     -
+   * - stopped supply current (uA)
+     - 0.43
+     - 8.24
+     - 0.08
+     -
+   * - analysis time (s)
+     - 563
+     - 423
+     - 320
+     -
+
+Both codes are monotonic at every corner (measure-dco fails otherwise). The
+ff power is over the plan's 6 mW for the dco.
+
+Bench CPU. Each corner takes about 215 000 Newton iterations on 228 devices,
+1.3 to 2.6 ms an iteration as the machine's load varies, so 320 to 563 s
+against the 150 s a corner of the CI budget. At tt the start-up took 4100
+iterations (1272 points), the band ends 63 000 (64 codes, 3.2 periods each at
+61 to 80 points a period, 18 300 points) and the sweeps 150 000 (128 codes,
+4.2 periods each at 72 to 80 points, 46 300 points). The band ends buy the
+low, high, overlap and range rows and the band code's monotonicity; the sweeps
+the step rows and the fine code's monotonicity; the second averaged period a
+numerical scatter near 1 % of a step; the 80th of a period the absence of
+NaN stops. A three-band form with the self-clocked state machine, a 64th of a
+period and one period a code took 245 s at tt, but its band 0 steps scattered
+by up to 40 % of a step, and the middle sweep alone cost 59 s.
+
+Mismatch run. ``make dco-mismatch`` runs ``benches/dco_mismatch.sh`` at tt
+through ``signoff sim``: each of 25 fixed seeds gives every dco device a
+delvtrand drawn with 15 mV sigma, then steps fine codes 15, 16, 23 to 40, 47
+and 48 in band 19 (3.35 to 3.54 GHz) and the band carries 15-16, 19-20 and
+23-24 at fine 0 and 63, each code held for a settling period and a measured
+one. A single offset of 15 mV moved the frequency by 6 % of its unit's share
+for an input unit and 0.4 % for an enable (development runs), so the units,
+not the enables, set the matching, and the unit error is about twice the 3.3 %
+the review assumed. The attempts, all at tt over the same 25 seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units a stage (weights 1 to 32)
+     - Backsteps
+     - Largest step (%)
+     - Smallest step (%)
+     - Sigma of 31-32 (%)
+     - Seeds over 0.30 %
+   * - 1, 1, 1, 1, 2, 4 (178 devices, development run)
+     - 2 (18803: 15-16 -0.004, 47-48 -0.015)
+     - 0.338
+     - -0.015
+     - 0.094
+     - 10007 (0.338), 25411 (0.337), 12211 (0.326)
+   * - 1, 1, 1, 2, 4, 8 (development run, 55 nm inputs, 0.15 fF balance)
+     - 0
+     - 0.277
+     - 0.061
+     - 0.056
+     - none
+   * - 1, 1, 1, 2, 4, 8, as committed (make dco-mismatch)
+     - 0
+     - 0.293
+     - 0.075
+     - 0.057
+     - none
+
+In the committed run the nominal steps are 0.166 to 0.180 %, the largest step
+of every seed lies between 0.176 % (7703) and 0.293 % (6607, at 31-32), and the
+smallest between 0.075 % (1103) and 0.156 % (14407). The carries 15-16 and
+47-48 have a sigma of 0.043 and 0.040 %. The band code has no backstep; its
+15-16 step at fine 0 is 3.00 % with a sigma of 1.18 % and at least 1.13 %, and
+the least overlap at the three carries is 49.9 %, so one switch a node a bit
+keeps the band code monotonic with margin and the band bank needs no more
+instances. The largest fine step passes 0.30 % by 0.007 %: with more seeds one
+will miss. 1, 1, 2, 4, 8, 16 units would bring the 31-32 sigma to about
+0.041 % at 90 more devices. The run took 1383 s.
+
+CPU in the transistor loop. dco, dco_buffer and prescaler45 near 3.5 GHz at
+tt (trap, 5 ps maximum step, 5 ns, rshunt = 1e10, fastest of three runs):
+the first dco (band 19, fine 30, 3.494 GHz, 86 devices with buffer and
+prescaler) took 2.79 s, 1016 points and 3820 iterations, 0.56 s a ns; this
+dco (band 19, fine 45, 3.525 GHz, 253 devices) took 6.47 s, 1016 points and
+3781 iterations, 1.29 s a ns, 2.3 times as much (2.4 to 2.9 times in the
+slower runs). The first fine array's 150 devices had measured 1.79 times the
+first dco's time under more load. The loop had about 630 devices with the
+first dco, so this dco adds about 27 % to each of its Newton iterations.
+
+Fine-code switching with the loop's drive (development runs, the committed
+dco): the fine inputs from a d_source through dac_bridges with 20 ps edges,
+code 31 and 32 in turn every 4 ns three times, then 0, 63, 0, 63 and 31, trap
+at 5 ps (4 ps at ff), rshunt = 1e10, bands 0 and 31 at tt, ss and ff. All six
+runs went through, with the settled frequencies of every code (for example
+8.309 and 9.219 GHz at 0 and 63 in band 31 at ff).
 
 The first ring's notes follow; its fine array and band bank are replaced.
 
