@@ -1,7 +1,7 @@
-dco bench: every band at fine 0 and 63, every fine code at band 16
+dco bench: every band at fine 0 and 63, and every fine code in bands 0 and 31
 
-* The supplies ramp up in each transient, which then starts with uic and needs no operating
-* point. The dc values serve the one operating point, taken with the ring stopped.
+* The supplies ramp up in each transient, which then starts with uic. The dc values serve the
+* one operating point, taken with the ring stopped.
 vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})
 vcore core 0 dc {vdd} pwl(0 0 50p {vdd}) $ the dco alone, for its power
 
@@ -11,187 +11,293 @@ Nenp en start vdd vdd pmos_lvt l=20n nfin=2
 Nenn en start 0 0 nmos_lvt l=20n nfin=2
 cwen en 0 {0.15f*passive_scale*wire_scale}
 
-* codes
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vband3 band3 0 0
-vband4 band4 0 0
-vfine0 fine0 0 0
-vfine1 fine1 0 0
-vfine2 fine2 0 0
-vfine3 fine3 0 0
-vfine4 fine4 0 0
-vfine5 fine5 0 0
+* Codes step within a transient, from sources standing in for the logic. Each bit is a pulse
+* train whose levels, delay, width and period the control block sets before each run, so that
+* the code advances every hold from start.
+.param edge=40p
+.param b0lo=0 b0hi=0 b0td=1 b0pw=1 b0per=2
+.param b1lo=0 b1hi=0 b1td=1 b1pw=1 b1per=2
+.param b2lo=0 b2hi=0 b2td=1 b2pw=1 b2per=2
+.param b3lo=0 b3hi=0 b3td=1 b3pw=1 b3per=2
+.param b4lo=0 b4hi=0 b4td=1 b4pw=1 b4per=2
+.param f0lo=0 f0hi=0 f0td=1 f0pw=1 f0per=2
+.param f1lo=0 f1hi=0 f1td=1 f1pw=1 f1per=2
+.param f2lo=0 f2hi=0 f2td=1 f2pw=1 f2per=2
+.param f3lo=0 f3hi=0 f3td=1 f3pw=1 f3per=2
+.param f4lo=0 f4hi=0 f4td=1 f4pw=1 f4per=2
+.param f5lo=0 f5hi=0 f5td=1 f5pw=1 f5per=2
+vband0 lband0 0 dc 0 pulse({b0lo} {b0hi} {b0td} {edge} {edge} {b0pw} {b0per})
+vband1 lband1 0 dc 0 pulse({b1lo} {b1hi} {b1td} {edge} {edge} {b1pw} {b1per})
+vband2 lband2 0 dc 0 pulse({b2lo} {b2hi} {b2td} {edge} {edge} {b2pw} {b2per})
+vband3 lband3 0 dc 0 pulse({b3lo} {b3hi} {b3td} {edge} {edge} {b3pw} {b3per})
+vband4 lband4 0 dc 0 pulse({b4lo} {b4hi} {b4td} {edge} {edge} {b4pw} {b4per})
+vfine0 lfine0 0 dc 0 pulse({f0lo} {f0hi} {f0td} {edge} {edge} {f0pw} {f0per})
+vfine1 lfine1 0 dc 0 pulse({f1lo} {f1hi} {f1td} {edge} {edge} {f1pw} {f1per})
+vfine2 lfine2 0 dc 0 pulse({f2lo} {f2hi} {f2td} {edge} {edge} {f2pw} {f2per})
+vfine3 lfine3 0 dc 0 pulse({f3lo} {f3hi} {f3td} {edge} {edge} {f3pw} {f3per})
+vfine4 lfine4 0 dc 0 pulse({f4lo} {f4hi} {f4td} {edge} {edge} {f4pw} {f4per})
+vfine5 lfine5 0 dc 0 pulse({f5lo} {f5hi} {f5td} {edge} {edge} {f5pw} {f5per})
+
+* the logic's output resistance on each code line
+Rband0 lband0 band0 {2k*passive_scale}
+Rband1 lband1 band1 {2k*passive_scale}
+Rband2 lband2 band2 {2k*passive_scale}
+Rband3 lband3 band3 {2k*passive_scale}
+Rband4 lband4 band4 {2k*passive_scale}
+Rfine0 lfine0 fine0 {2k*passive_scale}
+Rfine1 lfine1 fine1 {2k*passive_scale}
+Rfine2 lfine2 fine2 {2k*passive_scale}
+Rfine3 lfine3 fine3 {2k*passive_scale}
+Rfine4 lfine4 fine4 {2k*passive_scale}
+Rfine5 lfine5 fine5 {2k*passive_scale}
 
 xdco core 0 en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 ring dco
 xbuffer vdd 0 ring clk div dco_buffer
 cload clk 0 {10f*passive_scale} $ next stage
-xprescaler vdd 0 div 0 prescaled prescaler45
-cprescaled prescaled 0 {1f*passive_scale} $ counters' clock input
+cdiv div 0 {0.6f*passive_scale} $ prescaler clock input, which isolated by the buffer barely moves the ring
 
-.options method=trap acct
+* Trap with a step of at most an 80th of the slowest period of a run and a 48th of its fastest:
+* then the steps of adjacent codes agree with a 2 ps reference within a few per cent of a step
+* (development runs), and none of the runs stops on a time step too small, which a 64th did once
+* at ff. Periods are taken at the ring node, whose slow edges interpolate well; the buffer's
+* sharp edge at 8 ps a point scattered them by 0.1 %. rshunt gives the rail nodes of the off fine
+* weights a dc path: without it the operating point failed at ff, and the runs after it then
+* ignored their code sources. It adds about 20 nA to the stopped current.
+.options method=trap rshunt=1e10 acct
 .control
-set num_threads=1
 option numdgt=7
+set startup = 3
+set margin = 3.2
 
 * stopped ring
 op
 let level = v(vdd)
-set vlevel = "$&level"
+let half = level / 2
+set level = "$&level"
+set half = "$&half"
 let off_na = -i(vcore) * 1e9
 echo "off_current_na = $&off_na"
+destroy all
 
-save clk div vcore#branch
 echo "band fine freq_ghz" > dco_table.txt
-set started = 130e-12
-set skip = 3
-set cycles = 2
-set ratio = 40
-set longest_step = 3e-12
-set period = 8e-10
 set best_distance = 1e3
 set best_power = 0
 set best_freq = 0
-set reruns = 0
+set failures = 0
 
-* bands up at fine 0, fine codes up at band 16, bands down at fine 63
-foreach sweep 1 2 3
-  foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-    set active = 1
-    if $sweep = 1
-      if $n > 31
-        break
-      end
-      set band = $n
-      set fine = 0
-    end
-    if $sweep = 2
-      if $n = 63
-        break
-      end
-      if $n = 0
-        set period = $band16_period
-        set active = 0
-      end
-      set band = 16
-      set fine = $n
-    end
-    if $sweep = 3
-      if $n > 31
-        break
-      end
-      if $n = 0
-        set period = $band31_period
-      end
-      let code = 31 - $n
-      set band = "$&code"
-      set fine = 63
-    end
+* Runs: 0 a start-up at band 0 fine 0 for the first period; 1 to 4 the band ends in groups of
+* eight bands, fine 0 and 63 in turn; 5 and 6 every fine code in bands 0 and 31. The first full
+* period after a change settles (a major carry leaves 0.1 % in it), so a band end is the period
+* from the second to the third rising edge after its change and a swept code the mean of the
+* next two, whose numerical scatter then stays near 1 % of a step. A code is held for a margin
+* over that many of the run's longest periods.
+foreach run 0 1 2 3 4 5 6
+  set count = 64
+  if $run lt 5
+    set count = 16
+  end
+  if $run eq 0
+    set count = 1
+  end
 
-    if $active = 1
-      foreach k 0 1 2 3 4
-        let bit = floor($band / 2^$k) - 2 * floor($band / 2^($k + 1))
-        let volts = bit * $vlevel
-        alter vband$k dc = $&volts
+  * step, hold and start from the periods measured so far; a group of band ends is predicted
+  * from the trend of the group before it, the first from the start-up period
+  if $run eq 0
+    let step = 4e-12
+    let hold = 3e-9
+    let start = 2e-9
+  end
+  if $run eq 1
+    let first = $period_00
+    let step = first / 80
+  end
+  if $run gt 1
+    if $run lt 5
+      let ratio = ($group_last / $group_first)^(1 / 7)
+      let first = $group_last * ratio
+      let last = $group_last * ratio^8
+      let step = 0.9 * last * $group_last63 / $group_last / 48
+      if step gt first / 80
+        let step = first / 80
       end
+    end
+  end
+  if $run gt 0
+    if $run lt 5
+      let hold = $margin * first
+      let start = $startup * first
+    end
+  end
+  set last_rise = 3
+  if $run gt 4
+    set last_rise = 4
+    set slow = $period_00
+    set fast = $period_0063
+    if $run eq 6
+      set slow = $period_3100
+      set fast = $period_3163
+    end
+    let step = $fast / 48
+    if step gt $slow / 80
+      let step = $slow / 80
+    end
+    let hold = ($margin + 1) * $slow
+    let start = $startup * $slow
+  end
+
+  * pulse trains: code i holds from start + i hold
+  foreach k 0 1 2 3 4 5
+    alterparam f{$k}lo = 0
+    alterparam f{$k}hi = 0
+  end
+  foreach k 0 1 2 3 4
+    alterparam b{$k}lo = 0
+    alterparam b{$k}hi = 0
+  end
+  if $run gt 0
+    if $run lt 5
       foreach k 0 1 2 3 4 5
-        let bit = floor($fine / 2^$k) - 2 * floor($fine / 2^($k + 1))
-        let volts = bit * $vlevel
-        alter vfine$k dc = $&volts
+        let td = start + hold
+        let pw = hold - 40e-12
+        let per = 2 * hold
+        alterparam f{$k}hi = $level
+        alterparam f{$k}td = $&td
+        alterparam f{$k}pw = $&pw
+        alterparam f{$k}per = $&per
       end
+      foreach k 0 1 2
+        let td = start + 2^($k + 1) * hold
+        let pw = 2^($k + 1) * hold - 40e-12
+        let per = 2^($k + 2) * hold
+        alterparam b{$k}hi = $level
+        alterparam b{$k}td = $&td
+        alterparam b{$k}pw = $&pw
+        alterparam b{$k}per = $&per
+      end
+      foreach k 3 4
+        let bit = floor(($run - 1) * 8 / 2^$k) - 2 * floor(($run - 1) * 8 / 2^($k + 1))
+        let volts = bit * $level
+        alterparam b{$k}lo = $&volts
+        alterparam b{$k}hi = $&volts
+      end
+    end
+  end
+  if $run gt 4
+    foreach k 0 1 2 3 4 5
+      let td = start + 2^$k * hold
+      let pw = 2^$k * hold - 40e-12
+      let per = 2^($k + 1) * hold
+      alterparam f{$k}hi = $level
+      alterparam f{$k}td = $&td
+      alterparam f{$k}pw = $&pw
+      alterparam f{$k}per = $&per
+    end
+    if $run eq 6
+      foreach k 0 1 2 3 4
+        alterparam b{$k}lo = $level
+        alterparam b{$k}hi = $level
+      end
+    end
+  end
+  reset
+  save ring vcore#branch
+  let stop = start + $count * hold
+  echo "run $run: step $&step hold $&hold stop $&stop"
+  tran 1p $&stop 0 $&step uic
 
-      * The step follows the last period, and never exceeds a hundredth of the slowest one, which
-      * the first run measures at a 3 ps step: BSIM-CMG through OSDI gives ngspice no truncation
-      * error, so only this limit keeps the prescaler's fast nodes converging. A run that ends
-      * short is lengthened.
-      let guess = $period * 1.03
-      if $sweep = 3
-        let guess = $period * 1.1
-      end
-      set guess = "$&guess"
-      repeat 4
-        let step = $period / $ratio
-        if step gt $longest_step
-          let step = $longest_step
-        end
-        let stop = $started + $guess * ($skip + $cycles + 0.2)
-        tran $&step $&stop uic
-        let half = $vlevel / 2
-        let late = time gt $started
-        let above = (v(clk) gt half) * late
-        let points = length(above)
-        let after = late[0, points - 2]
-        let rises = ((above[1, points - 1] - above[0, points - 2]) gt 0.5) * after
-        let count = mean(rises) * length(rises)
-        if count ge $skip + $cycles
-          break
-        end
-        let guess = $guess * 2
-        set guess = "$&guess"
-        let more = $reruns + 1
-        set reruns = "$&more"
-        destroy
-      end
-
-      let last = $skip + $cycles
-      meas tran first when v(clk)=$&half rise=$skip td=$started > /dev/null
-      meas tran final when v(clk)=$&half rise=$&last td=$started > /dev/null
-      meas tran current avg vcore#branch from=$&first to=$&final > /dev/null
-      let measured = (final - first) / $cycles
-      set period = "$&measured"
-      if $sweep = 1
-        if $n = 0
-          let longest = measured / 100
-          set longest_step = "$&longest"
-        end
-        if $n = 16
-          set band16_period = "$&measured"
-          let low = $vlevel * 0.2
-          let high = $vlevel * 0.8
-          meas tran rise_from when v(clk)=$&low rise=$skip td=$started > /dev/null
-          meas tran rise_to when v(clk)=$&high rise=$skip td=$started > /dev/null
-          meas tran fall_from when v(clk)=$&high fall=$skip td=$started > /dev/null
-          meas tran fall_to when v(clk)=$&low fall=$skip td=$started > /dev/null
-          let edge = (rise_to - rise_from) * 1e12
-          set out_rise = "$&edge"
-          let edge = (fall_to - fall_from) * 1e12
-          set out_fall = "$&edge"
-          meas tran rise_from when v(div)=$&low rise=$skip td=$started > /dev/null
-          meas tran rise_to when v(div)=$&high rise=$skip td=$started > /dev/null
-          meas tran fall_from when v(div)=$&high fall=$skip td=$started > /dev/null
-          meas tran fall_to when v(div)=$&low fall=$skip td=$started > /dev/null
-          let edge = (rise_to - rise_from) * 1e12
-          set div_rise = "$&edge"
-          let edge = (fall_to - fall_from) * 1e12
-          set div_fall = "$&edge"
-        end
-        if $n = 31
-          set band31_period = "$&measured"
+  * each code: the period between the second and third rising edges after its change
+  let i = 0
+  while i lt $count
+    let from = start + i * hold
+    let until = from + hold
+    let rise2 = -1
+    let rise3 = -1
+    meas tran rise2 when v(ring)=$half rise=2 td=$&from > /dev/null
+    meas tran rise3 when v(ring)=$half rise=$last_rise td=$&from > /dev/null
+    let band = 0
+    let fine = i
+    if $run lt 5
+      let band = ($run - 1) * 8 + floor(i / 2)
+      let fine = 63 * (i - 2 * floor(i / 2))
+    end
+    if $run eq 0
+      let band = 0
+      let fine = 0
+    end
+    if $run eq 6
+      let band = 31
+    end
+    let good = 0
+    if rise2 gt from
+      if rise3 gt rise2
+        if rise3 lt until
+          let good = 1
         end
       end
-      let freq = 1e-9 / measured
-      echo "$band $fine $&freq" >> dco_table.txt
-
-      let power = -current * $vlevel * 1e3
+    end
+    if good eq 0
+      let failed = $failures + 1
+      set failures = "$&failed"
+      echo "no period for band $&band fine $&fine in run $run"
+    end
+    if good eq 1
+      let period = (rise3 - rise2) / ($last_rise - 2)
+      let freq = 1e-9 / period
+      let swept = 0
+      if $run lt 5
+        if band eq 0
+          let swept = 1
+        end
+        if band eq 31
+          let swept = 1
+        end
+      end
+      if $run gt 0
+        if swept eq 0
+          echo "$&band $&fine $&freq" >> dco_table.txt
+        end
+      end
+      if $run lt 5
+        if fine eq 0
+          if band eq 0
+            set period_00 = "$&period"
+          end
+          if band eq 31
+            set period_3100 = "$&period"
+          end
+          if band - 8 * floor(band / 8) eq 0
+            set group_first = "$&period"
+          end
+          set group_last = "$&period"
+        end
+        if fine eq 63
+          if band eq 0
+            set period_0063 = "$&period"
+          end
+          if band eq 31
+            set period_3163 = "$&period"
+          end
+          set group_last63 = "$&period"
+        end
+      end
+      meas tran current avg vcore#branch from=$&rise2 to=$&rise3 > /dev/null
+      let power = -current * $level * 1e3
       let distance = abs(freq - 3.5)
       if distance lt $best_distance
         set best_distance = "$&distance"
         set best_power = "$&power"
         set best_freq = "$&freq"
       end
-      destroy
     end
+    let i = i + 1
   end
+  rusage trantime traniter tranpoints
+  destroy all
 end
 
 echo "power_mw = $best_power"
 echo "power_freq_ghz = $best_freq"
-echo "reruns = $reruns"
-echo "out_rise_ps = $out_rise"
-echo "out_fall_ps = $out_fall"
-echo "div_rise_ps = $div_rise"
-echo "div_fall_ps = $div_fall"
+echo "unmeasured_codes = $failures"
 rusage all
 .endc
 .end
