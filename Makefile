@@ -9,7 +9,7 @@ corner_tt := TT 0.7 25 1.0
 corner_ss := SS 0.665 125 1.2
 corner_ff := FF 0.735 -40 0.8
 
-.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic reset-test cosim-smoke test loop loop-fine-held model test-model dco-mismatch
+.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic reset-test cosim-smoke test loop loop-fine-held model test-model dco-mismatch loop-half-step
 
 all: measures rtl model
 
@@ -140,9 +140,14 @@ cosim-smoke: build/rtl/goujon_cosim.vvp build/spiceinit
 loop: all
 	signoff sim signoff/goujon.toml loop --corner tt
 
-# every test, then the whole sign-off
+# every test of the sources: measurements, model, logic, lint, co-simulation;
+# the sign-off (signoff run signoff/goujon.toml) follows it in CI
 test: all test-measures test-model test-logic lint-logic cosim-smoke
-	signoff run signoff/goujon.toml
+
+# the transistor loop at tt at half its maximum time step (2.5 ps), for the
+# numerical spread of the loop runs (design review D5); recorded in doc/notes.rst
+loop-half-step: all
+	LOOP_MAX_STEP=2.5p signoff sim signoff/goujon.toml loop --corner tt --out build/signoff/loop_half_step
 
 # the loop at tt with the fine output held, in a patched copy (design review R7);
 # the run is recorded in doc/notes.rst and is expected to miss lock_typical

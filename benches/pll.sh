@@ -45,6 +45,9 @@ case $corner in
     ff) max_step=4p ;;
     *) echo "pll: unknown corner $corner" >&2; exit 1 ;;
 esac
+# LOOP_MAX_STEP overrides it for the study of the runs' numerical spread at half
+# the step (make loop-half-step), never in the sign-off
+max_step=${LOOP_MAX_STEP:-$max_step}
 
 # With the bridges in a deck, ngspice's charge tolerance cuts the step at every
 # edge of the ring's 60 fF capacitors, a third more time points for 0.05 % of
@@ -89,9 +92,11 @@ cpu() { awk -v pattern="$1" '$1 ~ pattern { s += $2 } END { printf "%.1f", s }' 
 # machine a ring cycle, and its frequency is the mean of its last measured
 # cycles. A code change lands just after the ring's rising edge and disturbs
 # that cycle by about a tenth of the change, so a code is measured in its second
-# cycle; a one-LSB fine step disturbs it by less than the scatter of one period,
-# so it is measured at once, and a jump of several band codes still moves the
-# second cycle by 0.7 % at ff, so it is measured in its third.
+# cycle. A one-LSB fine step is no exception: where it carries through several
+# bits (31 to 32), the bits' drivers switch a few ps apart and the first cycle
+# runs up to 0.33 % fast at ss, twice the LSB, while the second is settled to
+# 0.01 % (design notes, DCO, "Carry glitch"). A jump of several band codes
+# still moves the second cycle by 0.7 % at ff, so it is measured in its third.
 start_cycles=5
 
 entry_list() {
@@ -100,7 +105,6 @@ entry_list() {
         read -r band fine <<< "$code"
         if [ -z "$previous_band" ]; then echo "$band $fine $start_cycles 2"
         elif (( (band - previous_band) ** 2 > 1 )); then echo "$band $fine 3 1"
-        elif [ "$previous_band" = "$band" ] && (( (fine - previous_fine) ** 2 == 1 )); then echo "$band $fine 1 1"
         else echo "$band $fine 2 1"
         fi
         previous_band=$band
@@ -315,6 +319,15 @@ tdc_transfer() {
             from = lead + (0 - code - 1) * stage; to = lead + (16 - code + 1) * stage
             for (x = from; x <= to + 1.15 * stage; x += 2.3 * stage) printf "%.6e ", x
         }' tdc_calibration.txt)
+    # The loop needs only the TDC's step, which the calibration cycle gives as
+    # its mean stage delay, within 1.2 % of the sweep's at tt, ss and ff
+    # (design notes, "CPU budget"); the model bench sweeps the whole transfer.
+    if [ "$mode" = loop ]; then
+        awk '$1 == "tap" { d[$2] = $3 } END { printf "step_ps %.4f\n", (d[15] - d[0]) / 15 * 1e12 }' \
+            tdc_calibration.txt > tdc_summary.txt
+        tdc_step=$(awk '$1 == "step_ps" { printf "%.4e", $2 * 1e-12 }' tdc_summary.txt)
+        return
+    fi
     tdc_stimulus "$leads"
     local stop
     stop=$(awk -v n="$(wc -w <<< "$leads")" -v p=$period 'BEGIN { printf "%.4e", 1e-9 + n * p }')

@@ -105,14 +105,17 @@ pace() {
 # the prescaler, with the dco bench's tolerance and step. The ring's period
 # settles within its first cycle, so the runs stop after a few periods. The
 # prescaler's delay and the fall time of its clock at band 0 set the pacing of
-# the decks that follow.
+# the decks that follow. The supply ramps up and the runs start with uic, with the
+# ring stopped: at ss and -40 C the operating point with every code low failed
+# with NaN in the device models (design notes, DCO, "Operating point at -40 C").
 cat > range.sp <<EOF
 prescaler bench, dco range
 .include $header
 .include $cells
-vsupply vdd 0 {vdd}
-vcode code 0 0
-vstart start 0 pwl(0 {vdd} 20p {vdd} 70p 0)
+vsupply vdd 0 pwl(0 0 20p {vdd})
+vselect select 0 0
+bcode code 0 v = {vdd} * v(select)
+vstart start 0 pwl(0 {vdd} 30p {vdd} 80p 0)
 Nenp en start vdd vdd pmos_lvt l=20n nfin=2
 Nenn en start 0 0 nmos_lvt l=20n nfin=2
 cwen en 0 {0.15f*passive_scale*wire_scale}
@@ -124,14 +127,14 @@ cprescaled prescaled 0 {1.2f*passive_scale}
 .options method=trap rshunt=1e10
 .control
 foreach code 0 1
-  let volts = \$code * @vsupply[dc]
-  alter vcode dc = \$&volts
+  alter vselect dc = \$code
   if \$code = 0
-    tran 2p 4.5n 0 3p
+    tran 2p 4.5n 0 3p uic
   else
-    tran 2p 0.9n 0 3p
+    tran 2p 0.9n 0 3p uic
   end
-  let half = v(vdd)[0] / 2
+  let rail = v(vdd)[length(v(vdd)) - 1]
+  let half = rail / 2
   let up = v(clk) gt half
   let points = length(up)
   let rise = up[1,points-1] * (1 - up[0,points-2])
@@ -152,10 +155,10 @@ foreach code 0 1
       let window = output - 0.9 / (frequency * 1e9)
       meas tran input when v(div)=\$&half rise=1 td=\$&window
       let delay = (output - input) * 1e12
-      let high = 0.8 * v(vdd)[0]
-      let low = 0.2 * v(vdd)[0]
-      meas tran fall_start when v(div)=\$&high fall=2
-      meas tran fall_end when v(div)=\$&low fall=2
+      let high = 0.8 * rail
+      let low = 0.2 * rail
+      meas tran fall_start when v(div)=\$&high fall=2 td=\$&clock
+      meas tran fall_end when v(div)=\$&low fall=2 td=\$&clock
       let fall = (fall_end - fall_start) * 1e12
     end
     set delay = "\$&delay \$&fall"
@@ -483,7 +486,23 @@ $(count_divisions "$slow")
 .endc
 .end
 EOF
-simulate ratios
+# The slow run stopped on a time step too small at ff and -40 C at some steps
+# (10.4 and 9.5 ps) and not at others (11.5 ps), which is numerical: the deck is
+# then run once more with its slow run's step 1.1 times as long. The first
+# run's log is kept as ratios_first.log and ratios_reruns counts the reruns.
+cp counts.txt counts_moduli.txt
+if ( simulate ratios ); then
+    echo "ratios_reruns = 0" >> figures.txt
+else
+    mv ratios.log ratios_first.log
+    cp counts_moduli.txt counts.txt
+    longer=$(awk -v q="${quiet_step%p}" 'BEGIN { printf "%.3fp", 1.1 * q }')
+    echo "prescaler.sh: the ratios run failed; once more with the slow run's step at $longer" >&2
+    sed -i "s/^tran 2p \\\$slow_stop 0 .*/tran 2p \\\$slow_stop 0 $longer/" ratios.sp
+    grep -q "slow_stop 0 $longer\$" ratios.sp || { echo "prescaler.sh: could not set the slow run's step" >&2; exit 1; }
+    simulate ratios
+    echo "ratios_reruns = 1" >> figures.txt
+fi
 
 "$measure" counts.txt range.txt
 cat figures.txt

@@ -244,8 +244,10 @@ followed it.
      - The logic's band outputs drove up to 2.2 pF of switch gates, hidden
        by ideal bridges in the loop bench.
      - M
-     - Local band drivers inside the dco.
-     - analog/dco.sp, each code input at most 2 fF of gate.
+     - Local band drivers inside the dco, three stages a bit.
+     - analog/dco.sp: a band input presents 0.48 fF of gate and a fine
+       input 0.12 to 1 fF (device comments); the loop bench drives them
+       through the logic's bridges.
    * - D4
      - Ratios 12 to 14 were counted only above the slowest band, where the
        first trial band of search runs at ss.
@@ -276,10 +278,14 @@ followed it.
        its size, made the fine code's step at 31 to 32 run backwards in
        about a fifth of mismatch seeds.
      - S
-     - Every binary weight of the dco built from repeated instances, as few
-       as keep the fine code monotonic with its largest step at most 0.30 %.
-     - ``make dco-mismatch`` (25 seeds at tt, recorded in doc/notes.rst);
-       the mismatch bench in CI is not built yet (signoff/pending).
+     - Every fine weight built from repeated instances, 1, 1, 1, 2, 4 and 8
+       units a stage for weights 1 to 32, as few as keep the fine code
+       monotonic with its largest step at most 0.30 % over the seeds run.
+       The band bank keeps one switch a node a bit: the same seeds gave
+       its carries no backstep and at least 49.9 % overlap.
+     - ``make dco-mismatch`` (25 seeds at tt, largest fine step 0.293 %,
+       recorded in doc/notes.rst); it is not a CI bench yet
+       (signoff/pending, dco_mismatch).
    * - D8
      - A characterisation shared with the loop bench and a larger DCO would
        take the ff loop bench to its 40-minute time-out.

@@ -698,6 +698,38 @@ at 5 ps (4 ps at ff), rshunt = 1e10, bands 0 and 31 at tt, ss and ff. All six
 runs went through, with the settled frequencies of every code (for example
 8.309 and 9.219 GHz at 0 and 63 in band 31 at ff).
 
+Carry glitch. Symptom: the model bench at ss gave bw_max_mhz = 13.78 at N = 16
+against the 8 MHz of bandwidth_high (CI run of the merged dco; the same in
+``signoff sim signoff/goujon.toml model --corner ss``), with the loop locked at
+band 31, fine 32. Its DCO table stepped 0.415 % from fine 31 to 32 in band 31,
+0.26 % at 15 to 16 and 0.24 % at 47 to 48, against 0.13 to 0.19 % elsewhere and
+0.186 % at most in the dco bench. Cause: the characterisation measured a code one
+LSB from the last in its first cycle. Where such a step carries through several
+bits, the bits' drivers switch a few ps apart and the first cycle runs fast: a
+development run at ss (band 31, each code held six cycles) gave 4.0115, 4.0017,
+4.0017 GHz ... for fine 32 after 31 and 4.0081, 3.9948, 3.9948 GHz ... for 31
+after 32, so the first cycle is 0.24 to 0.33 % off and the second settled to
+0.01 %; 15 to 16 and 47 to 48 behave alike. The settled step 31 to 32 is 0.173 %.
+Fix: ``benches/pll.sh`` measures every code in its second cycle. The glitch is a
+property of the dco: one period 0.3 % short, about 0.7 ps of phase, at each
+major carry the loop makes; the model's DCO table holds settled frequencies and
+leaves it out.
+
+Operating point at -40 C. Symptom: the CI run of the merged dco stopped the
+prescaler bench at ss and -40 C (range: "Transient op failed, timestep too
+small", every node NaN) and the loop bench at ff (lock_start, the same); the
+dco alone took its operating point at ss and -40 C with every code low. Cause:
+the device models return NaN at far Newton iterates, and with the buffer and the
+prescaler on the stopped ring (range) or the logic's outputs unknown at t = 0
+(closed loop) gmin and source stepping both failed. Fix: those decks ramp the
+supply from 0 V in 20 or 50 ps and start with uic, as the dco bench and the
+loop's DCO runs already did, with the ring held stopped until the supply is up;
+levels are read from the supply's last value. ``signoff sim signoff/goujon.toml
+prescaler --corner tt,ss,ff --at temp=-40`` then passed the range run at every
+corner, and the lock run at ff started. In the prescaler's range run the fall
+time of the divider input is now taken after the first clk_out edge: with the
+ramp, the second falling crossing from t = 0 was a power-up edge (-540 ps).
+
 The first ring's notes follow; its fine array and band bank are replaced.
 
 Band frequency drifted about 3 % over 15 cycles. Cause: plates switched at

@@ -1,5 +1,8 @@
 goujon closed loop, logic in d_cosim
-vsupply vdd 0 {vdd}
+* The supply ramps up and the run starts with uic, so no operating point is taken: at
+* ff and -40 C the one with the logic's outputs unknown failed with NaN in the device
+* models (design notes, DCO, "Operating point at -40 C"). The registers are written from 1 ns on.
+vsupply vdd 0 pwl(0 0 50p {vdd})
 vzero zero 0 0
 .include stimulus.sp
 Rsource ref_source ref_in {50*passive_scale}
@@ -49,15 +52,16 @@ Aout [d_band0 d_band1 d_band2 d_band3 d_band4 d_fine0 d_fine1 d_fine2 d_fine3 d_
 .options @OPTIONS@ acct
 .control
 save v(vdd) v(ref_clk) v(div_clk) v(div_rst) v(dco_en) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) vsupply#branch @SAVE@
-tran 1p @TSTOP@ 0 @MAXSTEP@
+tran 1p @TSTOP@ 0 @MAXSTEP@ uic
 rusage all
-let half = v(vdd)[0] / 2
+let rail = v(vdd)[length(v(vdd)) - 1]
+let half = rail / 2
 set wr_singlescale
 wrdata wave.txt v(ref_clk) v(div_clk)
 wrdata codes.txt v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(dco_en)
 @WRITE@
 meas tran supply_current avg i(vsupply) from=@POWER_FROM@ to=@TSTOP@
-let power_mw = -supply_current * v(vdd)[0] * 1000
+let power_mw = -supply_current * rail * 1000
 echo "analog_power_mw $&power_mw" > power.txt
 meas tran release_s when v(div_rst)=$&half fall=1
 echo "release_s $&release_s" > release.txt
