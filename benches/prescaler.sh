@@ -378,6 +378,7 @@ rusage totiter traniter tranpoints trantime
 CONTROL
 }
 
+ratios_deck() {
 cat > ratios.sp <<EOF
 prescaler bench, counters at every ratio
 $(common)
@@ -486,20 +487,25 @@ $(count_divisions "$slow")
 .endc
 .end
 EOF
-# The slow run stopped on a time step too small at ff and -40 C at some steps
-# (10.4 and 9.5 ps) and not at others (11.5 ps), which is numerical: the deck is
-# then run once more with its slow run's step 1.1 times as long. The first
-# run's log is kept as ratios_first.log and ratios_reruns counts the reruns.
+}
+ratios_deck
+# A counting run can stop on a time step too small at one step and not at
+# another: the slow run at ff and -40 C at 10.4 and 9.5 ps but not at 11.5 ps,
+# the fast run at ff and 125 C at 4.675 ps but not at 3.7, 4.2 or 5.1 ps. That
+# is numerical, so the deck is then run once more with both steps 1.1 times as
+# long. The first run's log is kept as ratios_first.log and ratios_reruns
+# counts the reruns.
 cp counts.txt counts_moduli.txt
+cp figures.txt figures_moduli.txt
 if ( simulate ratios ); then
     echo "ratios_reruns = 0" >> figures.txt
 else
     mv ratios.log ratios_first.log
     cp counts_moduli.txt counts.txt
-    longer=$(awk -v q="${quiet_step%p}" 'BEGIN { printf "%.3fp", 1.1 * q }')
-    echo "prescaler.sh: the ratios run failed; once more with the slow run's step at $longer" >&2
-    sed -i "s/^tran 2p \\\$slow_stop 0 .*/tran 2p \\\$slow_stop 0 $longer/" ratios.sp
-    grep -q "slow_stop 0 $longer\$" ratios.sp || { echo "prescaler.sh: could not set the slow run's step" >&2; exit 1; }
+    cp figures_moduli.txt figures.txt
+    read -r step quiet_step < <(awk -v h="${step%p}" -v q="${quiet_step%p}" 'BEGIN { printf "%.3fp %.3fp\n", 1.1 * h, 1.1 * q }')
+    echo "prescaler.sh: the ratios run stopped; once more at steps of $step and $quiet_step" >&2
+    ratios_deck
     simulate ratios
     echo "ratios_reruns = 1" >> figures.txt
 fi
