@@ -144,10 +144,10 @@ loop: all
 # the sign-off (signoff run signoff/goujon.toml) follows it in CI
 test: all test-measures test-model test-logic lint-logic cosim-smoke
 
-# the transistor loop at tt at half its maximum time step (2.5 ps), for the
+# the transistor loop at tt at half its maximum time step (3 ps), for the
 # numerical spread of the loop runs (design review D5); recorded in doc/notes.rst
 loop-half-step: all
-	LOOP_MAX_STEP=2.5p signoff sim signoff/goujon.toml loop --corner tt --out build/signoff/loop_half_step
+	LOOP_MAX_STEP=3p signoff sim signoff/goujon.toml loop --corner tt --out build/signoff/loop_half_step
 
 # the loop at tt with the fine output held, in a patched copy (design review R7);
 # the run is recorded in doc/notes.rst and is expected to miss lock_typical

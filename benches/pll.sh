@@ -37,11 +37,12 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 # the logic's nominal loop gain in fine codes a TDC step, for which GAIN = 32
 gain_nominal=1.3
 
-# The maximum step of the DCO and loop runs sets their accuracy: 50 steps a DCO
-# cycle at 5 ps. At ff the prescaler and the TDC's 3.75 ps stages fail at 5 ps
-# (design notes, "Closed loop").
+# The maximum step of the DCO and loop runs sets their accuracy: 48 steps a DCO
+# cycle at 6 ps and 3.5 GHz, the dco bench's rule for its fastest code. At ff
+# the prescaler and the TDC's 3.75 ps stages fail at 5 ps (design notes,
+# "Closed loop").
 case $corner in
-    tt | ss) max_step=5p ;;
+    tt | ss) max_step=6p ;;
     ff) max_step=4p ;;
     *) echo "pll: unknown corner $corner" >&2; exit 1 ;;
 esac
@@ -392,7 +393,7 @@ echo "pll: $corner, N = $ratio, band $band, fine $fine ($f_centre Hz), fine step
     "loop gain $loop_gain, GAIN $gain_code" >&2
 
 # At ff the whole transistor run does not fit its CPU budget (design notes, "Closed
-# loop"), so it takes the two-run form: the 40 cycles with the oscillator and the
+# loop"), so it takes the two-run form: the 36 cycles with the oscillator and the
 # divider behavioural, and ten cycles on transistors started in lock.
 two_runs=no
 [ "$corner" = ff ] && [ "$form" = transistor ] && two_runs=yes
@@ -416,11 +417,11 @@ fit_behavioural() {
     } > fit.sp
 }
 
-# Reference edges: the registers are written on a 1 ns reference while the DCO is
-# stopped, and from edge 7, where the warm start enables the DCO one cycle before
-# it releases the divider, the reference runs at 250 MHz.
-first_edge=1e-9
-setup_period=1e-9
+# Reference edges: the registers are written on a 0.5 ns reference while the DCO
+# is stopped, and from edge 7, where the warm start enables the DCO one cycle
+# before it releases the divider, the reference runs at 250 MHz.
+first_edge=0.5e-9
+setup_period=0.5e-9
 setup_edges=7
 edge_time() {
     awk -v k="$1" -v t0=$first_edge -v f=$setup_period -v n=$setup_edges -v p=$period \
@@ -537,16 +538,16 @@ closed_loop() {
 
 if [ "$two_runs" = no ]; then
     fine_start=$((fine > 0 ? fine - 1 : 1))
-    echo "pll: warm start at fine $fine_start, five TDC steps early, ${LOOP_CYCLES:-40} cycles" >&2
+    echo "pll: warm start at fine $fine_start, five TDC steps early, ${LOOP_CYCLES:-36} cycles" >&2
     [ "$form" != transistor ] && fit_behavioural
-    closed_loop closed 5 "${LOOP_CYCLES:-40}"
+    closed_loop closed 5 "${LOOP_CYCLES:-36}"
     cat closed.txt
 else
     # settling: refbuf, tdc and the logic on transistors and RTL
     fine_start=$((fine > 0 ? fine - 1 : 1))
     fit_behavioural
     form=behavioural
-    closed_loop settling 5 40
+    closed_loop settling 5 36
     awk '$1 != "analog_power_mw"' settling.txt
 
     # Ten cycles on transistors from the found code, two TDC steps early: every

@@ -223,9 +223,10 @@ followed it.
        of the tdc bench, so a changed TDC left its phase step and its gain
        stale.
      - M
-     - The model and loop benches share one script (benches/pll.sh), and the
-       loop bench measures the TDC transfer, the N = 14 codes and the fine
-       step in its own run.
+     - The model and loop benches share one script (benches/pll.sh). The
+       loop bench measures the TDC's stage delays (its step), the N = 14
+       codes and the fine step in its own run, and the model bench the whole
+       TDC transfer.
      - The loop bench's printed tdc_step_ps, fine_step_pct and gain_code at
        every corner.
    * - D2

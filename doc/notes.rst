@@ -962,6 +962,19 @@ decks with uniform steps, and ``signoff sim signoff/goujon.toml prescaler
 and -40 C was singular because stack nodes had no DC path; rshunt = 1e10 (100
 pS on every node) fixed it.
 
+The same stops came back with the dco of 220 devices, whose range sets the
+counting decks' frequencies. Symptom: in the CI run of the committed prescaler
+fix and by hand, the counting deck stopped at ff and -40 C in its slow run at
+steps of 10.4 and 9.5 ps and ran at 11.5 ps, and at ff and 125 C in its fast
+run at 4.675 ps (twice, at the same 6.334 ns, whatever the slow run's step)
+and ran at 3.74, 4.21 and 5.14 ps. Cause: as above, a step that lands badly on
+one edge. Fix: a counting deck that stops on a time step too small is run once
+more with both steps 1.1 times as long (ratios_reruns = 1 in the figures, the
+first log kept as ratios_first.log); a second stop fails the bench. ``signoff
+sim signoff/goujon.toml prescaler --corner ff --at temp=-40,125`` then counted
+every ratio with no miscount, each after one rerun. The other seven runs
+needed none.
+
 Not covered by the bench: a mismatch run and the counters' power. The crossing
 at ff, 125 C and 0.665 V counted no error with the former bench and was not
 rerun with this one; the doubled wire loads were not run.
@@ -1259,8 +1272,13 @@ Closed loop
 -----------
 
 The loop bench (``benches/pll.sh loop``) runs the band and fine search, the
-gain and divider run and the TDC transfer of the characterisation above, then
-the closed loop with the logic in d_cosim (benches/pll/closed.sp). GAIN is
+gain and divider run and the TDC's calibration cycle of the characterisation
+above, then the closed loop with the logic in d_cosim (benches/pll/closed.sp).
+The loop needs only the TDC's step, which it takes as the calibration cycle's
+mean stage delay; that was within 1.2 % of the sweep's step at every corner
+(5.365 against 5.320 ps at tt, 7.662 against 7.751 at ss, 3.910 against 3.887
+at ff, from the loop and model benches' runs of the merged dco), and the model
+bench still sweeps the whole transfer. GAIN is
 written as round(32 G_nominal / G), with G = K T_ref / (f dt) from the
 measured fine step K at the found code, its frequency f and the TDC step dt,
 and G_nominal = 1.3, the logic's nominal; a value outside GAIN's 12 to 80
@@ -1275,7 +1293,9 @@ edge on so that the divider edge arrives five TDC steps early, and runs 40
 reference cycles after the release. measure-wander takes the peak-to-peak
 reference-to-divider offset over the last 32 cycles; the analog power is the
 supply's over the same cycles. The decks use trap, rshunt = 1e10,
-chgtol = 1e-13 and a 5 ps maximum step (4 ps at ff).
+chgtol = 1e-13 and a 5 ps maximum step (4 ps at ff). The supply ramps up in
+the first 50 ps and the runs start with uic (DCO, "Operating point at
+-40 C").
 
 At ff the bench takes the two-run form of the plan (below). The settling run
 is the same 40 cycles with the oscillator and the divider behavioural, fitted

@@ -4,57 +4,69 @@ goujon is an all-digital PLL IP that synthesises 3.0 to 4.0 GHz in 250 MHz
 steps (N = 12 to 16) from a 250 MHz reference, for the clock of a low-voltage
 transceiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V (5 % either
 way) from -40 to 125 C. The analog blocks are hand-written SPICE subcircuits,
-the logic is SystemVerilog, and the whole loop is simulated on transistors in
-ngspice with the logic co-simulated through d_cosim. Its distinctive block is
-an extended true-single-phase-clock (E-TSPC) 4/5 prescaler that runs at the
-full DCO rate from 0.7 V.
+the logic is synthesisable SystemVerilog, and the whole loop is simulated on
+transistors in ngspice with the logic co-simulated through d_cosim. An
+event-driven loop model in C++17 runs the Verilated logic against tables that
+the benches characterise at each corner, for lock time, bandwidth and peaking.
+The logic searches the DCO's band, acquires phase, calibrates its own loop gain
+and tracks with a proportional-integral filter.
 
 ```
  ref_in ──► refbuf ──ref_clk──┬──────────────────────► logic (ref_clk domain)
- (50 Ω)                       │                          loop filter, registers
-                              ▼                            │        │
-                   ┌──────► tdc ──tdc_q[15:0]──────────────┘        │ band[4:0], fine[5:0],
-                   │      (16 stages, TSPC samplers,               │ dco_en, div_rst, p, s[1:0]
-                   │       falling-edge retiming)                  ▼
-               div_clk                                      dco (3-stage ring, 5-bit
-                   │                                        switched-FinFET bank,
-                   │                                        6-bit tri-state fine array)
-                   │                                               │
-                   └── counters ◄── prescaler45 ◄── dco_buffer ────┴──► clk_out (10 fF)
+ (50 Ω)                       │                          sequencer, band search,
+                              ▼                          loop filter, gain
+                   ┌──────► tdc ──tdc_q[15:0]──────────► calibration, lock detect,
+                   │      (16 stages, TSPC samplers)     registers
+                   │                                       │        │ band[4:0], fine[5:0],
+               div_clk ───────────────────────────────────►│        │ dco_en, div_rst, p, s[1:0]
+                   │                                                ▼
+                   │                                 dco (3-stage ring, 5-bit
+                   │                                 switched-FinFET bank with
+                   │                                 local drivers, 6-bit
+                   │                                 tri-state fine array)
+                   │                                                │
+                   └── counters ◄── prescaler45 ◄── dco_buffer ─────┴──► clk_out (10 fF)
                       (P, S TSPC)   (E-TSPC 4/5)
 ```
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout is drawn on this
-kit) and names the run that made it. Rows not met yet, and every part not
-built yet, are listed in [signoff/pending](signoff/pending).
+Every figure below comes from the sign-off run (`signoff run
+signoff/goujon.toml`, which CI ends with) on the schematic: no layout is
+drawn on this kit. The loop rows are noiseless runs, so none of them is a
+random-jitter figure. Rows not met yet, and every part not built yet, are
+listed in [signoff/pending](signoff/pending).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| DCO lowest frequency, band 0 fine 0 (GHz) | 1.945 | 1.349 | 2.634 | at most 3.0 | dco bench, schematic |
-| DCO highest frequency, band 31 fine 63 (GHz) | 6.329 | 4.417 | 9.038 | at least 4.0 | dco bench, schematic |
-| Least overlap of adjacent bands (%) | 61.1 | 64.2 | 52.1 | at least 25 | dco bench, schematic |
-| Least fine range of a band (%) | 14.7 | 15.6 | 13.7 | at least 10.5 (plan) | dco bench, schematic |
-| DCO power near 3.5 GHz (3.45, 3.57, 3.52 GHz) (mW) | 4.04 | 2.48 | 6.72 | | dco bench, schematic |
-| Prescaler and counter miscounts, -40/25/125 C | 0 | 0 | 0 | 0 | prescaler bench, schematic |
-| Prescaler headroom over the fastest band (%) | at least 25 | at least 25 | at least 25 | at least 0 | prescaler bench, schematic (25 is the sweep's top) |
-| TDC step (ps) | 5.14 | 8.25 | 3.75 | at most 10 (plan) | tdc bench, schematic |
-| TDC offset (ps) | 1.40 | -3.17 | -0.09 | | tdc bench, schematic |
-| TDC code, divider 1 ns early / late | 16 / 0 | 16 / 0 | 16 / 0 | 16 / 0 | tdc bench, schematic |
-| Lock wander, last 32 of 40 cycles (ps) | 32.98 | 33.97 | 11.25 | at most 50 | loop bench, schematic |
-| Analog power in lock (mW) | 3.898 | 2.364 | 6.447 | at most 32 (tt) | loop bench, schematic |
+| DCO lowest frequency, band 0 fine 0 (GHz) | 1.959 | 1.437 | 2.555 | at most 3.0 | dco bench |
+| DCO highest frequency, band 31 fine 63 (GHz) | 6.239 | 4.205 | 9.230 | at least 4.0 | dco bench |
+| Least overlap of adjacent bands (%) | 43.9 | 50.7 | 32.5 | at least 25 | dco bench |
+| Least fine range of a band (%) | 10.89 | 10.82 | 10.92 | at least 10.5 | dco bench |
+| Fine step, least / most, bands 0 and 31 (%) | 0.150 / 0.184 | 0.148 / 0.186 | 0.142 / 0.186 | 0.13 to 0.19 | dco bench |
+| Prescaler and counter miscounts, -40 / 25 / 125 C | 0 | 0 | 0 | 0 | prescaler bench |
+| Prescaler headroom over the fastest band (%) | 25 | 25 | 25 | at least 0 | prescaler bench (25 is the sweep's top) |
+| TDC step (ps) | 5.14 | 8.25 | 3.75 | at most 10 | tdc bench |
+| TDC offset, no mismatch (ps) | 1.40 | -3.17 | -0.09 | | tdc bench |
+| TDC code, divider 1 ns early / late | 16 / 0 | 16 / 0 | 16 / 0 | 16 / 0 | tdc bench |
+| Lock time from reset, worst ratio and phase (us) | 3.214 | 3.662 | 3.346 | at most 5 | model bench |
+| Bandwidth after calibration, least / most (MHz) | 5.10 / 5.62 | 5.50 / 6.07 | 5.23 / 5.52 | 4 to 8 | model bench |
+| Peaking after calibration, worst (dB) | 1.31 | 1.16 | 1.29 | at most 2 | model bench |
+| Quantisation jitter, noiseless, 10 kHz to 100 MHz (ps) | 1.80 | 2.40 | 2.00 | | model bench |
+| Lock wander on transistors, last 32 of 36 cycles (ps) | 19.57 | 23.70 | 29.13 (settling run) | at most 50 | loop bench |
+| Analog power in lock (mW) | 4.679 | 2.857 | 7.681 (ten-cycle run) | at most 32 (tt) | loop bench |
+| Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL, at tt only) |
 
-The loop figures come from one transistor run at each corner, warm-started
-with the fine code one LSB low and five TDC steps of phase error; they are
-noiseless runs, so they say nothing of random jitter. A tighter solver
-tolerance moved the tt figure to 21.70 ps, so the wander carries about 11 ps
-of numerical uncertainty. The jitter, bandwidth,
-peaking, lock time and spur rows need the C++ loop model, which is not built
-yet; they stand in the pending list with the logic's flow and power. How each
-figure was made, and every failure met on the way, is in
-[doc/notes.rst](doc/notes.rst); the plan's review and the cases found since are
-in [doc/design_review.rst](doc/design_review.rst).
+The model figures come from the C++ loop model running the Verilated logic
+against tables that the model bench characterises on transistors at each
+corner. The loop figures come from one transistor run at tt and ss, warm
+started with the fine code one LSB low and the divider five TDC steps early;
+at ff the wander is from the two-run form's settling run (oscillator and
+divider behavioural) and the power from its ten-cycle transistor run. Random jitter, spur, the comparison of the model
+with the transistors, the TDC's mismatch offset and the logic's flow and power
+stand in the pending list. How each figure was made, and every failure met on
+the way, is in [doc/notes.rst](doc/notes.rst); the plan's review and the cases
+found since are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Use
 
@@ -62,21 +74,26 @@ The main job, the closed loop on transistors at the typical corner:
 
     make loop
 
-The tests, ending with the whole sign-off:
+The tests of the logic, the loop model and the measurement programs:
 
     make test
 
-`make tables` writes the sizing tables, and `make synth-logic` synthesises
-the logic with Yosys.
+CI then runs the whole sign-off, `signoff run signoff/goujon.toml`. The loop
+model runs on its own once built (`make model`), for example
+`build/bin/goujon-model cold-start --ratio 14 --tables DIR` on the tables a
+model bench leaves in its run folder. `make tables` writes the sizing tables,
+`make synth-logic` synthesises the logic with Yosys, `make dco-mismatch` runs
+the dco's mismatch seeds and `make loop-half-step` the tt loop at half its
+time step.
 
 ## Tools
 
 The project needs ngspice 45 with its XSPICE code models and d_cosim, the
 ASAP7 kit under `$PDK_ROOT` (BSIM-CMG compiled for OSDI), Icarus Verilog 13,
-Verilator 5, g++ with C++17, GNU make, and `signoff`, the project's sign-off
-tool. `signoff run signoff/goujon.toml` runs every bench at the tt, ss and ff
-corners and judges each figure against the specification's limits in
-signoff/goujon.limits.toml. Only a run that ends in SIGNOFF PASS is signed
+Verilator 5, Yosys, g++ with C++17, GNU make, and `signoff`, the project's
+sign-off tool. `signoff run signoff/goujon.toml` runs every bench at the tt,
+ss and ff corners and judges each figure against the specification's limits
+in signoff/goujon.limits.toml. Only a run that ends in SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the sources
@@ -84,11 +101,12 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | folder | contents |
 |---|---|
 | analog/ | one subcircuit a block, and goujon_analog.sp, which wires them |
-| rtl/ | the logic, and the d_cosim wrapper goujon_cosim.sv |
+| rtl/ | the logic, one module a file, and the d_cosim wrapper goujon_cosim.sv |
 | tb/ | logic testbenches and the co-simulation smoke deck |
-| benches/ | ngspice benches and the loop bench's script and decks |
-| model/measure/ | C++ measurement programs that the benches call |
+| model/ | the C++ loop model around the Verilated logic |
+| model/measure/ | C++ edge-stream measurements (jitter, spur, transfer) and the benches' readers |
+| benches/ | ngspice benches, the model and loop bench's script and decks, the logic bench |
 | sizing/ | the gm/ID and inverter-delay table decks |
-| tests/ | measurement test cases |
+| tests/ | test cases, their generators and the list of known misses |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review |
