@@ -394,7 +394,7 @@ echo "pll: $corner, N = $ratio, band $band, fine $fine ($f_centre Hz), fine step
 
 # At ff the whole transistor run does not fit its CPU budget (design notes, "Closed
 # loop"), so it takes the two-run form: the 36 cycles with the oscillator and the
-# divider behavioural, and ten cycles on transistors started in lock.
+# divider behavioural, and eight cycles on transistors started in lock.
 two_runs=no
 [ "$corner" = ff ] && [ "$form" = transistor ] && two_runs=yes
 
@@ -550,7 +550,7 @@ else
     closed_loop settling 5 36
     awk '$1 != "analog_power_mw"' settling.txt
 
-    # Ten cycles on transistors from the found code, two TDC steps early: every
+    # Eight cycles on transistors from the found code, two TDC steps early: every
     # reference cycle must bring a divider edge, the fine code must first move down,
     # and the run measures the DCO's fine step under its real load. The default
     # charge tolerance keeps this run as robust as the 40-cycle runs that passed
@@ -558,7 +558,7 @@ else
     fine_start=$fine
     form=transistor
     solver="method=trap rshunt=1e10"
-    closed_loop lock 2 10 clk
+    closed_loop lock 2 8 clk
     grep '^analog_power_mw' lock.txt
     awk -v half="$half" -v start=$fine_start -v table="$(awk -v a="$f_low" -v b="$f_centre" 'BEGIN { print b - a }')" '
     function code(    c, k) { c = 0; for (k = 0; k < 6; k++) if ($(2 + k) > half) c += 2 ^ k; return c }

@@ -1282,26 +1282,26 @@ bench still sweeps the whole transfer. GAIN is
 written as round(32 G_nominal / G), with G = K T_ref / (f dt) from the
 measured fine step K at the found code, its frequency f and the TDC step dt,
 and G_nominal = 1.3, the logic's nominal; a value outside GAIN's 12 to 80
-stops the bench. The registers are written on a 1 ns reference while the DCO
-is stopped (RATIO, BAND, FINE with the found code one LSB low, GAIN, then
+stops the bench. The registers are written on a 0.5 ns reference while the
+DCO is stopped (RATIO, BAND, FINE with the found code one LSB low, GAIN, then
 CTRL = enable and warm start); from edge 7, where the warm start enables the
 DCO one reference cycle before it releases the divider, the reference runs at
 250 MHz. A start run, identical to the closed run up to the release, ends
 2 ns after edge 9 and gives where the first compared divider edge falls
-(0.70 to 0.81 ns after edge 9). The closed run moves the reference from that
-edge on so that the divider edge arrives five TDC steps early, and runs 40
+(0.7 to 0.8 ns after edge 9). The closed run moves the reference from that
+edge on so that the divider edge arrives five TDC steps early, and runs 36
 reference cycles after the release. measure-wander takes the peak-to-peak
 reference-to-divider offset over the last 32 cycles; the analog power is the
 supply's over the same cycles. The decks use trap, rshunt = 1e10,
-chgtol = 1e-13 and a 5 ps maximum step (4 ps at ff). The supply ramps up in
-the first 50 ps and the runs start with uic (DCO, "Operating point at
--40 C").
+chgtol = 1e-13 and a 6 ps maximum step (4 ps at ff), which the
+characterisation's DCO runs share. The supply ramps up in the first 50 ps and
+the runs start with uic (DCO, "Operating point at -40 C").
 
 At ff the bench takes the two-run form of the plan (below). The settling run
-is the same 40 cycles with the oscillator and the divider behavioural, fitted
+is the same 36 cycles with the oscillator and the divider behavioural, fitted
 at the corner (d_osc to the fine codes of the band every eight and the five
 around the found code, d_fdiv to the divider's delay and pulse), and refbuf,
-tdc and the logic kept. The lock run is ten reference cycles on the whole
+tdc and the logic kept. The lock run is eight reference cycles on the whole
 transistor deck from the found code, two TDC steps early, with the default
 charge tolerance. It must bring a divider edge every reference cycle, its
 first fine-code change must be downward, and it measures the DCO's fine step
@@ -1309,9 +1309,11 @@ under its real load from the clk_out periods at the two codes it holds, which
 is printed beside the characterisation's step (lock_fine_step_mhz,
 table_fine_step_mhz, fine_step_difference_pct).
 
-Figures of the loop bench (``benches/pll.sh loop``, schematic). tt and ss are
-the whole transistor run; at ff lock_wander and the offsets are the settling
-run's (oscillator and divider behavioural) and the power the lock run's:
+Figures of the loop bench (``benches/pll.sh loop``, schematic, the merged
+dco and logic; ``signoff sim signoff/goujon.toml loop --corner C``, the same
+figures as the sign-off run recorded under "CPU budget"). tt and ss are the
+whole transistor run; at ff lock_wander and the offsets are the settling run's
+(oscillator and divider behavioural) and the power the lock run's:
 
 .. list-table::
    :header-rows: 1
@@ -1321,64 +1323,56 @@ run's (oscillator and divider behavioural) and the power the lock run's:
      - ss
      - ff
    * - Band, fine; warm start at fine
-     - 19, 31; 30
-     - 28, 25; 24
-     - 9, 28; 27 (settling), 28 (lock)
+     - 19, 41; 40
+     - 28, 40; 39
+     - 10, 35; 34 (settling), 35 (lock)
    * - Loop gain G, GAIN
-     - 1.548, 27
-     - 1.265, 33
-     - 2.098, 20
+     - 1.216, 34
+     - 0.849, 49
+     - 1.733, 24
    * - lock_wander (ps)
-     - 21.95
-     - 28.48
-     - 17.89 (settling)
+     - 19.57
+     - 23.70
+     - 29.13 (settling)
    * - First / final offset (ps)
-     - -26.82 / -4.02
-     - -38.91 / -0.68
-     - -19.31 / 2.92 (settling)
+     - -25.90 / 5.37
+     - -38.35 / 8.08
+     - -19.39 / 5.78 (settling)
    * - Analog power (mW)
-     - 3.899
-     - 2.364
-     - 6.447 (lock)
+     - 4.679
+     - 2.857
+     - 7.680 (lock)
    * - Lock run: divider edges, first correction
      -
      -
-     - 10 in 10 cycles, down
+     - 8 in 8 cycles, down
    * - Lock run: fine step under load against the table's (MHz)
      -
      -
-     - 7.185 against 7.258 (-1.01 %)
-   * - CPU (s): characterisation, start, closed
-     - 112, 73, 1061
-     - 113, 74, 1026
-     - 178 (with the fit), settling 68 + 560, lock 186 + 575
-   * - Closed runs: points, iterations
-     - 35311, 137089
-     - 35334, 131448
-     - settling 44233, 101768; lock 19871, 72242
-   * - Bench CPU, wall time (min)
-     - 20.8, 20.9
-     - 20.2, 20.4
-     - 26.1, 27.1
+     - 5.913 against 5.879 (+0.58 %)
 
-Every corner locks within the 50 ps of lock_typical and lock_corners. The runs
-shared the machine with four to six other simulations. An earlier tt run of
-the same bench (through ``signoff sim``, before the reference fix below) gave
-21.77 ps, -26.92 / -2.22 ps and 3.899 mW, and lock_typical and lock_corners
-met.
+Every corner locks within the 50 ps of lock_typical and lock_corners. The
+analog power rose from 3.899 mW to 4.679 mW at tt with the dco of 220 devices.
+Before the CPU cuts below (40 cycles, a 1 ns register reference and a 5 ps
+step), the CI run of the merged dco gave 14.41, 15.21 and 32.28 ps, the
+same powers, and 965, 887 and 478 s for the tt and ss closed runs and the ff
+lock run.
 
-GAIN follows the logic's nominal of 1.3 code per LSB. The logic these runs
-used still has its gains set for 0.7 (loop filter notes above), so until its
-nominal is recentred the warm start runs at 1.86 times the gain the filter was
-designed for, which the sampled loop holds stable (18 MHz at 2.5 times nominal
-in the tracking gear).
-
-With the DCO grown by about 120 devices, weighting each run's iterations by
-its devices (630 in the transistor loop, 750 then; 406 in the TDC and
-behavioural runs; the DCO runs half again) at the 7.9 us a device-iteration of
-the first bench's timing gives about 16.6, 16.0 and 17.7 CPU-minutes at tt, ss
-and ff, within the 18 of the CI budget. The bench's time-out is 85 minutes,
-three times the longest wall time above.
+Numerical spread (design review D5). ``make loop-half-step`` runs the tt loop
+at half the maximum step, characterisation included. At 2.5 ps against the
+5 ps of the bench at the time (40 cycles, 1 ns register reference), the
+characterisation found fine 40 in place of 41 and GAIN 33 in place of 34, and
+the wander was 29.25 ps against 14.41 ps (first offset -26.78 against -27.12
+ps, final 7.60 against 4.55 ps, 4.675 against 4.677 mW). The noiseless
+wander is the peak-to-peak of a dithering code's trajectory, which a changed
+code or gain moves as a whole, so about 15 ps of it is numerical spread; the
+lock itself, the power and the first offset do not move. The same run at
+3 ps against the bench's present 6 ps (36 cycles, 0.5 ns register reference)
+again found fine 40 and GAIN 33 in place of 41 and 34, and gave 26.09 ps
+against 19.57 ps (first offset -26.76 against -25.90 ps, final 11.67 against
+5.37 ps, 4.674 against 4.679 mW). Both pairs put the transistor wander's
+numerical spread at 7 to 15 ps, which the comparison with the model must allow
+for.
 
 Cost of the transistor loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2102,6 +2096,50 @@ Before the repair the same command gave a lock time of 2.974 us (CALIBRATE
 0.572 us), 6.05 to 6.19 MHz, 1.10 dB and GAIN 34 to 35: the low reading of
 G had set the bandwidth about 10 % high.
 
+Figures at the corners (model bench, ``benches/pll.sh model``: tables
+characterised on the schematic at the corner, then the model; the same
+figures as the sign-off run recorded under "CPU budget"). The model's DCO,
+TDC and divider are the corner's tables, and the logic is the Verilated RTL:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - TDC step (ps), fine step at N = 14 (%), G (code per LSB)
+     - 5.320, 0.1631, 1.227
+     - 7.751, 0.1627, 0.840
+     - 3.887, 0.1694, 1.744
+   * - lock_time_us (worst ratio, phase)
+     - 3.214 (N = 14, 1 ns)
+     - 3.662 (N = 16, 0.75 ns)
+     - 3.346 (N = 12, 2 ns)
+   * - bw_min_mhz, bw_max_mhz
+     - 5.10, 5.62
+     - 5.50, 6.07
+     - 5.23, 5.52
+   * - peaking_db
+     - 1.31
+     - 1.16
+     - 1.29
+   * - GAIN after calibration at N = 12 to 16
+     - 33, 33, 34, 34, 34
+     - 47, 47, 49, 49, 49
+     - 24, 25, 24, 24, 25
+   * - quantisation jitter at N = 12 to 16 (ps), noiseless
+     - 1.48, 1.71, 1.80, 1.68, 1.33
+     - 1.15, 1.43, 1.74, 1.87, 2.40
+     - 2.00, 1.76, 1.77, 1.93, 1.97
+
+Calibration brings every ratio's bandwidth within 5.1 to 6.1 MHz although G
+moves twofold between ss and ff. The quantisation jitter is the noiseless
+model's, from the TDC's and the fine code's steps alone; it is no random
+jitter, and the model's noise inputs stay zero until the phase-noise estimate
+is built. Before the carry fix (DCO, "Carry glitch") ss gave 13.78 MHz at
+N = 16.
+
 The 400 us benchmark. One 400 us locked run (100000 reference cycles and
 about 1.5 million DCO edges, every edge recorded) takes 0.29 to 0.34 s of CPU
 on one core on the development machine, against the 30 s allowed. Writing its
@@ -2137,3 +2175,83 @@ with TDC steps of 1.83 and 1.77 ps); the loop then ran at 6.49 MHz and
 bias") the same copies set cal_fail in 29 and 31 starts of 32 from seeded
 phases (``starts --ratio 14 --count 32``), and a step of 2.05 ps (2.5 times)
 calibrates in all 32 to GAIN 13 or 14.
+
+CPU budget
+----------
+
+CI must finish within 100 CPU-minutes (user and system time of ``.ci/run``
+and everything it starts), and no bench's time-out may be tighter than three
+times its wall time. ``.ci/run`` is timed on a clean clone with an empty HOME
+under ``/usr/bin/time -v``, pinned to two cores of the development machine
+with ``taskset -c 0,1`` so that signoff runs two benches at a time, as on a
+two-core CI machine. Each bench runs one ngspice thread, so its CPU time and
+its wall time agree to within a few seconds; the table gives the wall time of
+each run folder (first to last file written).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, a run each corner (or temperature)
+     - First timing (min)
+     - Second timing (min)
+     - Time-out (min)
+   * - dco, tt / ss / ff
+     - 6.1 / 6.5 / 5.7
+     - 5.5 / 5.4 / 5.6
+     - 30
+   * - prescaler, nine runs (tt, ss, ff at -40, 25 and 125 C)
+     - 14.5 in all, 1.1 to 2.9 each
+     - 10.9 in all, 1.0 to 1.6 each
+     - 30
+   * - tdc, tt / ss / ff
+     - 1.7 / 1.4 / 2.1
+     - 2.3 / 1.9 / 4.0
+     - 30
+   * - model, tt / ss / ff
+     - 5.1 / 5.9 / 5.9
+     - 4.2 / 5.0 / 5.6
+     - 30
+   * - loop, tt / ss / ff
+     - 18.6 / 17.3 / 16.5
+     - 14.8 / 13.7 / 19.5
+     - 85
+   * - logic
+     - 0.2
+     - 0.2
+     - 30
+   * - ``.ci/run``: CPU, wall
+     - 110.6, 61.5
+     - 100.8, 56.1
+     -
+
+The first timing ran the merged dco (commit d00b322): its prescaler run at ff
+and 125 C failed twice, and the loop and model decks ran at a 5 ps step, 40
+cycles and a 1 ns register reference. The second (commit 8b7ad0d) ran the
+cuts below and ended SIGNOFF OPEN. The same deck took up to twice as long
+late in the second timing (tdc at ff 4.0 against 2.1 minutes, the ff loop's
+settling and start runs 336 and 172 s against 266 and 126 s) with nothing
+else running, so a timing on this machine moves by several minutes from run
+to run. The longest wall time, the ff loop's 19.5 minutes, times three is
+58.5 minutes, within its 85; every other run is under 7 minutes against
+signoff's default of 30.
+
+Cuts. Each was run first with ``signoff sim`` at the corners it touches and
+kept only where every row it feeds stayed met:
+
+- The loop bench takes the TDC's step from the calibration cycle and skips
+  the sweep that only the model needs (about 60 s a corner; Closed loop).
+- tt and ss run the DCO and loop decks at a 6 ps maximum step, 48 points a
+  period at 3.5 GHz, the dco bench's rule for its fastest code, in place of
+  5 ps (the tt closed run from 35323 to 26115 points and from 136756 to
+  108445 iterations). ff stays at 4 ps.
+- The closed runs take 36 reference cycles after the release in place of 40,
+  still measuring the last 32, and the registers are written on a 0.5 ns
+  reference in place of 1 ns.
+- The ff lock run takes eight cycles in place of ten.
+
+The budget of the plan, about 4 CPU-minutes for each characterisation bench
+at a corner, is not met by the dco bench (5.4 to 6.5), the model bench (4.2 to
+5.9) or the prescaler bench at ff (4.2 to 7.3 for its three temperatures); the
+transistor loop stays under its 20 a corner. The dco bench's sweeps are 70 %
+of its time and its steps of 0.13 to 0.19 % are judged to 2 % of a step, so
+fewer periods a code would cost the rows their margin.

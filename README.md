@@ -54,15 +54,18 @@ listed in [signoff/pending](signoff/pending).
 | Peaking after calibration, worst (dB) | 1.31 | 1.16 | 1.29 | at most 2 | model bench |
 | Quantisation jitter, noiseless, 10 kHz to 100 MHz (ps) | 1.80 | 2.40 | 2.00 | | model bench |
 | Lock wander on transistors, last 32 of 36 cycles (ps) | 19.57 | 23.70 | 29.13 (settling run) | at most 50 | loop bench |
-| Analog power in lock (mW) | 4.679 | 2.857 | 7.681 (ten-cycle run) | at most 32 (tt) | loop bench |
-| Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL, at tt only) |
+| Analog power in lock (mW) | 4.679 | 2.857 | 7.680 (eight-cycle run) | at most 32 (tt) | loop bench |
+| Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL, run once); two drift cases on the fast description are listed misses in tests/misses.txt |
 
 The model figures come from the C++ loop model running the Verilated logic
 against tables that the model bench characterises on transistors at each
 corner. The loop figures come from one transistor run at tt and ss, warm
 started with the fine code one LSB low and the divider five TDC steps early;
 at ff the wander is from the two-run form's settling run (oscillator and
-divider behavioural) and the power from its ten-cycle transistor run. Random jitter, spur, the comparison of the model
+divider behavioural) and the power from its eight-cycle transistor run. At half
+the maximum time step (3 ps) the tt run found the next fine code and gain and
+its wander was 26.09 ps, so these figures carry 7 to 15 ps of numerical
+spread. Random jitter, spur, the comparison of the model
 with the transistors, the TDC's mismatch offset and the logic's flow and power
 stand in the pending list. How each figure was made, and every failure met on
 the way, is in [doc/notes.rst](doc/notes.rst); the plan's review and the cases
