@@ -2194,46 +2194,56 @@ each run folder (first to last file written).
    * - Bench, a run each corner (or temperature)
      - First timing (min)
      - Second timing (min)
+     - Third timing (min)
      - Time-out (min)
    * - dco, tt / ss / ff
      - 6.1 / 6.5 / 5.7
      - 5.5 / 5.4 / 5.6
+     - 6.0 / 5.8 / 7.2
      - 30
    * - prescaler, nine runs (tt, ss, ff at -40, 25 and 125 C)
      - 14.5 in all, 1.1 to 2.9 each
      - 10.9 in all, 1.0 to 1.6 each
+     - 14.1 in all, 1.2 to 2.0 each
      - 30
    * - tdc, tt / ss / ff
      - 1.7 / 1.4 / 2.1
      - 2.3 / 1.9 / 4.0
+     - 2.1 / 1.8 / 2.3
      - 30
    * - model, tt / ss / ff
      - 5.1 / 5.9 / 5.9
      - 4.2 / 5.0 / 5.6
+     - 4.3 / 5.6 / 6.0
      - 30
    * - loop, tt / ss / ff
      - 18.6 / 17.3 / 16.5
      - 14.8 / 13.7 / 19.5
+     - 13.8 / 13.2 / 14.2
      - 85
    * - logic
+     - 0.2
      - 0.2
      - 0.2
      - 30
    * - ``.ci/run``: CPU, wall
      - 110.6, 61.5
      - 100.8, 56.1
+     - 99.5, 53.9
      -
 
 The first timing ran the merged dco (commit d00b322): its prescaler run at ff
 and 125 C failed twice, and the loop and model decks ran at a 5 ps step, 40
 cycles and a 1 ns register reference. The second (commit 8b7ad0d) ran the
-cuts below and ended SIGNOFF OPEN. The same deck took up to twice as long
-late in the second timing (tdc at ff 4.0 against 2.1 minutes, the ff loop's
-settling and start runs 336 and 172 s against 266 and 126 s) with nothing
-else running, so a timing on this machine moves by several minutes from run
-to run. The longest wall time, the ff loop's 19.5 minutes, times three is
-58.5 minutes, within its 85; every other run is under 7 minutes against
-signoff's default of 30.
+cuts below but the eight-cycle ff lock run and ended SIGNOFF OPEN, and the
+third (commit f4203e8) ran them all and ended SIGNOFF OPEN with exit 0 at
+99.5 CPU-minutes, within the budget by half a minute. The same deck took up to
+twice as long in one timing as in another (tdc at ff 4.0 against 2.1 minutes,
+the prescaler at ss and -40 C 1.2 against 2.0) with nothing else running, so a
+timing on this machine moves by several minutes from run to run and the
+budget has no margin. The longest wall time, the ff loop's 19.5 minutes,
+times three is 58.5 minutes, within its 85; every other run is under 8
+minutes against signoff's default of 30.
 
 Cuts. Each was run first with ``signoff sim`` at the corners it touches and
 kept only where every row it feeds stayed met:
@@ -2250,8 +2260,8 @@ kept only where every row it feeds stayed met:
 - The ff lock run takes eight cycles in place of ten.
 
 The budget of the plan, about 4 CPU-minutes for each characterisation bench
-at a corner, is not met by the dco bench (5.4 to 6.5), the model bench (4.2 to
-5.9) or the prescaler bench at ff (4.2 to 7.3 for its three temperatures); the
-transistor loop stays under its 20 a corner. The dco bench's sweeps are 70 %
+at a corner, is not met by the dco bench (5.4 to 7.2), the model bench (4.2 to
+6.0) or the prescaler bench at ss and ff (up to 5.1 and 7.3 for the three
+temperatures of a corner); the transistor loop stays under its 20 a corner. The dco bench's sweeps are 70 %
 of its time and its steps of 0.13 to 0.19 % are judged to 2 % of a step, so
 fewer periods a code would cost the rows their margin.
