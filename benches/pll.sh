@@ -101,7 +101,7 @@ cpu() { awk -v pattern="$1" '$1 ~ pattern { s += $2 } END { printf "%.1f", s }' 
 start_cycles=5
 
 entry_list() {
-    local previous_band="" previous_fine band fine
+    local previous_band="" band fine
     for code in "$@"; do
         read -r band fine <<< "$code"
         if [ -z "$previous_band" ]; then echo "$band $fine $start_cycles 2"
@@ -109,7 +109,6 @@ entry_list() {
         else echo "$band $fine 2 1"
         fi
         previous_band=$band
-        previous_fine=$fine
     done
 }
 
@@ -312,14 +311,6 @@ tdc_transfer() {
     simulate tdc_calibration "$decks/tdc.sp" -e "s|@TSTOP@|4.6e-9|"
     awk -v half="$half" -v mode=calibrate -v read_after=3.5e-9 -f "$decks/tdc_transfer.awk" tdc_wave.txt > tdc_calibration.txt
     refbuf_delay=$(awk '$1 == "refbuf_delay" { print $2 }' tdc_calibration.txt)
-    local leads
-    leads=$(awk '
-        $1 == "lead" { lead = $2 } $1 == "code" { code = $2 } $1 == "tap" { d[$2] = $3 }
-        END {
-            stage = (d[15] - d[0]) / 15
-            from = lead + (0 - code - 1) * stage; to = lead + (16 - code + 1) * stage
-            for (x = from; x <= to + 1.15 * stage; x += 2.3 * stage) printf "%.6e ", x
-        }' tdc_calibration.txt)
     # The loop needs only the TDC's step, which the calibration cycle gives as
     # its mean stage delay, within 1.2 % of the sweep's at tt, ss and ff
     # (design notes, "CPU budget"); the model bench sweeps the whole transfer.
@@ -329,6 +320,14 @@ tdc_transfer() {
         tdc_step=$(awk '$1 == "step_ps" { printf "%.4e", $2 * 1e-12 }' tdc_summary.txt)
         return
     fi
+    local leads
+    leads=$(awk '
+        $1 == "lead" { lead = $2 } $1 == "code" { code = $2 } $1 == "tap" { d[$2] = $3 }
+        END {
+            stage = (d[15] - d[0]) / 15
+            from = lead + (0 - code - 1) * stage; to = lead + (16 - code + 1) * stage
+            for (x = from; x <= to + 1.15 * stage; x += 2.3 * stage) printf "%.6e ", x
+        }' tdc_calibration.txt)
     tdc_stimulus "$leads"
     local stop
     stop=$(awk -v n="$(wc -w <<< "$leads")" -v p=$period 'BEGIN { printf "%.4e", 1e-9 + n * p }')

@@ -1,7 +1,8 @@
 goujon closed loop, logic in d_cosim
-* The supply ramps up and the run starts with uic, so no operating point is taken: at
-* ff and -40 C the one with the logic's outputs unknown failed with NaN in the device
-* models (design notes, DCO, "Operating point at -40 C"). The registers are written from 0.5 ns on.
+* The supply ramps up and the run starts with uic, so no operating point is taken:
+* at ff and -40 C the one with the logic's outputs unknown failed with NaN in the
+* device models (design notes, DCO, "Operating point at -40 C"). The registers are
+* written from 0.5 ns on.
 vsupply vdd 0 pwl(0 0 50p {vdd})
 vzero zero 0 0
 .include stimulus.sp
