@@ -159,11 +159,8 @@ loop-fine-held:
 	$(MAKE) -C build/faults/fine_held all
 	cd build/faults/fine_held && signoff sim signoff/goujon.toml loop --corner tt
 
-# the DCO's fine code over 25 fixed mismatch seeds at tt (design review D7); the bench is
-# not in the sign-off configuration yet, so it runs from a configuration written here
+# the sign-off's dco_mismatch bench at one corner (design review D7), for example
+# make dco-mismatch CORNER=ss
+CORNER ?= tt
 dco-mismatch:
-	@mkdir -p build
-	printf '%s\n' 'include = "signoff/goujon.toml"' '' '[[bench]]' 'name = "dco_mismatch"' \
-	  'command = "benches/dco_mismatch.sh"' 'cell = ["dco", "dco_buffer", "prescaler45"]' \
-	  'minutes = 150' > build/dco_mismatch.toml
-	signoff sim build/dco_mismatch.toml dco_mismatch --corner tt
+	signoff sim signoff/goujon.toml dco_mismatch --corner $(CORNER)

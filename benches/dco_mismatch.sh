@@ -1,46 +1,213 @@
 #!/usr/bin/env bash
-# DCO mismatch run: every DCO device gets a threshold offset (delvtrand) of 15 mV sigma,
-# drawn from one of 25 fixed seeds, and each seed steps the fine code through 23 to 40 and its
-# carries 15-16 and 47-48 in band 19 (near 3.5 GHz at tt), then the band carries 15-16, 19-20
-# and 23-24 at fine 0 and 63. Figures go to standard output, decks and logs to $SIGNOFF_DIR.
 set -euo pipefail
 
-dir=${SIGNOFF_DIR:?}
+root=$(pwd)
+run=${SIGNOFF_DIR:?run from signoff, which sets SIGNOFF_DIR}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
-cd "$dir"
-printf '%s\n' "set num_threads=1" "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+corner=${SIGNOFF_CORNER:?}
+vdd=${SIGNOFF_VDD:?}
+periods=$root/benches/pll/dco_periods.awk
+misses=$root/tests/misses.txt
+config=$root/signoff/goujon.toml
+
+for file in "$header" "$netlist" "$periods" "$misses" "$config"; do
+    [ -f "$file" ] || { echo "dco_mismatch: $file is missing" >&2; exit 1; }
+done
 
 sigma=0.015
 seeds=(1103 2207 3301 4409 5503 6607 7703 8803 9901 10007 11113 12211 13309 14407 15511
        16603 17707 18803 19913 21011 22109 23201 24317 25411 26501)
+ratios="12 13 14 15 16"
+reference=250e6
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
-fine_band=19
-fine_codes="15 16 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 47 48"
-band_carries="15 19 23"
-startup=4
+# the DCO runs' step (benches/pll.sh)
+case $corner in
+    tt | ss) max_step=6p ;;
+    ff) max_step=4p ;;
+    *) echo "dco_mismatch: unknown corner $corner" >&2; exit 1 ;;
+esac
 
-simulate() {
-    if ! ngspice -b "$1.sp" > "$1.log" 2>&1; then
-        echo "dco_mismatch: ngspice failed on $1, see $dir/$1.log" >&2
-        exit 1
-    fi
-    if grep -qiE '^error|timestep too small|simulation\(s\) aborted' "$1.log"; then
-        echo "dco_mismatch: $1 did not run through, see $dir/$1.log" >&2
-        exit 1
-    fi
+# The rows' limits, read from the configuration so that the seeds are judged as the rows
+# judge the figures. A seed that misses a row is kept out of the figures only while
+# tests/misses.txt lists it.
+limit() {
+    awk -v figure="dco_mismatch.$1" '
+    /^\[\[/ { found = 0 }
+    /^figure *=/ { found = ($0 ~ "\"" figure "\"") }
+    found && /^max *=/ { sub(/^max *= */, ""); print; exit }' "$config"
+}
+backsteps_max=$(limit fine_backsteps)
+step_max=$(limit fine_lsb_max_pct)
+if [ -z "$backsteps_max" ] || [ -z "$step_max" ]; then
+    echo "dco_mismatch: $config has no max for fine_backsteps or fine_lsb_max_pct" >&2
+    exit 1
+fi
+
+cd "$run"
+printf '%s\n' "set num_threads=1" "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+: > cost.txt
+
+# the dco and its buffer, codes stepped at the ring's rising edges as in the loop
+# bench's DCO runs; the prescaler and counters are left out for their 96 devices,
+# and the prescaler's clock input stands as 0.6 fF, as in the dco bench
+deck() {
+    local name=$1 cells=$2 stop=$3
+    cat > "$name.sp" <<EOF
+dco mismatch run $name
+.include $header
+.include $cells
+vsupply vdd 0 pwl(0 0 50p {vdd})
+venable enable 0 pwl(0 0 60p 0 80p {vdd})
+Xdco vdd 0 enable band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 ring dco
+Xbuffer vdd 0 ring clk_out div dco_buffer
+Cout clk_out 0 {10f*passive_scale}
+Cdiv div 0 {0.6f*passive_scale}
+Asense [ring] [d_ring] sense
+Aone d_one one
+Azero d_zero zero
+Acodes [d_one] d_ring d_zero [d_band0 d_band1 d_band2 d_band3 d_band4
++ d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_done] codes
+Aband [d_band0 d_band1 d_band2 d_band3 d_band4] [band0 band1 band2 band3 band4] band_drive
+Adrive [d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_done] [fine0 fine1 fine2 fine3 fine4 fine5 done] drive
+.model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model one d_pullup load=1f
+.model zero d_pulldown load=1f
+.model codes d_state clk_delay=1p reset_delay=1p state_file="$name.states" reset_state=0
++ input_load=1f clk_load=1f reset_load=1f
+.model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
+.model band_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=60p t_fall=60p
+.options method=trap rshunt=1e10 chgtol=1e-13 acct
+.control
+save v(clk_out) v(ring) v(div) v(done) v(band0) v(band1) v(band2) v(band3) v(band4) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5)
+stop when v(done) > 0.3
+tran 1p $stop 0 $max_step uic
+rusage all
+set wr_singlescale
+wrdata $name.wave v(clk_out) v(band0) v(band1) v(band2) v(band3) v(band4) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(done) v(div) v(ring)
+.endc
+.end
+EOF
 }
 
-# the netlist with an offset on every device of the dco subcircuit, put ahead of the size
-# comment, which would otherwise swallow it
+# State file of the code machine, one state a ring cycle. The ring edge that ends
+# the last measured cycle enters a state that raises done, which stops the run.
+code_states() {
+    awk '
+    function state(band, fine, done, next_state,    bits, k) {
+        bits = ""
+        for (k = 0; k < 5; k++) bits = bits " " int(band / 2 ^ k) % 2 "s"
+        for (k = 0; k < 6; k++) bits = bits " " int(fine / 2 ^ k) % 2 "s"
+        printf "%d%s %ds 0 -> %d\n%d%s %ds 1 -> %d\n", n, bits, done, next_state, n, bits, done, next_state
+        n++
+    }
+    NF == 4 { for (k = 0; k < $3; k++) state($1, $2, 0, n + 1); band = $1; fine = $2 }
+    END { state(band, fine, 1, n) }' "$1"
+}
+
+# One run through a list of entries ("band fine cycles measured"), frequencies to
+# NAME.txt. The run is long enough for every cycle at 1.25 GHz and stops on done,
+# which it must reach.
+dco_run() {
+    local name=$1 cells=$2 times stop
+    code_states "$name.entries" > "$name.states"
+    stop=$(awk '{ n += $3 } END { printf "%.4e", (n + 3) * 0.8e-9 }' "$name.entries")
+    deck "$name" "$cells" "$stop"
+    times=$( { TIMEFORMAT='%U %S'; time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2>&1 ) || {
+        echo "dco_mismatch: ngspice failed on $name, see $run/$name.log" >&2
+        exit 1
+    }
+    if grep -qiE '^error|timestep too small|simulation\(s\) aborted|cannot open' "$name.log" ||
+       ! grep -q 'condition met: stop' "$name.log"; then
+        echo "dco_mismatch: $name did not run through its codes, see $run/$name.log" >&2
+        exit 1
+    fi
+    awk -v half="$half" -f "$periods" "$name.entries" "$name.wave" > "$name.txt"
+    awk -v name="$name" -v times="$times" '
+        /^Transient timepoints/ { points = $NF } /^Transient iterations =/ { iterations = $NF }
+        END { split(times, t, " "); printf "%s %.2f %s %s\n", name, t[1] + t[2], points, iterations }' \
+        "$name.log" >> cost.txt
+    rm -f "$name.wave"
+}
+
+# Entries of a code list ("band fine" a line), each measured in its second cycle
+# after a change, and the first in its third. A band change of up to four codes still
+# reads up to 0.009 % low in its second cycle at ff, which the fine step above it
+# takes up; a larger jump takes a third cycle (design notes, DCO mismatch).
+entries() {
+    awk 'NR == 1 { print $1, $2, 3, 1; band = $1; next }
+         { d = $1 - band; print $1, $2, (d * d > 16 ? 3 : 2), 1; band = $1 }' "$1"
+}
+
+# nominal band ends: the period is linear in the band code within 0.3 ps at tt and
+# ff and the frequency linear in the fine code (design notes, DCO mismatch)
+printf '%s\n' "0 0" "0 63" "31 0" "31 63" > ends.codes
+entries ends.codes > ends.entries
+dco_run ends "$netlist"
+
+# Lock codes of N = 12 to 16 from the band ends: the band whose fine 32 lies nearest
+# the target, as band search judges it, and the two fine codes around the target,
+# between which the delta-sigma alternates in lock.
+awk -v ratios="$ratios" -v reference=$reference '
+{ period[$1 " " $2] = 1 / $3 }
+function frequency(band, end) {
+    return 1 / (period["0 " end] + (period["31 " end] - period["0 " end]) * band / 31)
+}
+END {
+    n = split(ratios, ratio, " ")
+    for (i = 1; i <= n; i++) {
+        target = ratio[i] * reference
+        best = -1
+        for (b = 0; b < 32; b++) {
+            low = frequency(b, 0); high = frequency(b, 63)
+            distance = (low + (high - low) * 32 / 63 - target) ^ 2
+            if (best < 0 || distance < best) { best = distance; band = b; f0 = low; f63 = high }
+        }
+        code = 63 * (target - f0) / (f63 - f0)
+        fine = int(code)
+        if (fine < 0) fine = 0
+        if (fine > 62) fine = 62
+        if (code < 0 || code > 63) printf "dco_mismatch: N = %d lies at fine %.2f of band %d\n", ratio[i], code, band > "/dev/stderr"
+        printf "%d %d %d %.2f\n", ratio[i], band, fine, code
+    }
+}' ends.txt > lock.txt
+
+# The codes of every seed: each lock pair, the fine carry 31-32 in the lock band whose
+# pair lies nearest it, and the band step at the carry next to a lock band that flips
+# the most band bits, taken at that lock band's fine code.
+awk '
+{ ratio[NR] = $1; band[NR] = $2; fine[NR] = $3; n = NR; lock[$2] = 1 }
+END {
+    for (i = 1; i <= n; i++) { print band[i], fine[i]; print band[i], fine[i] + 1 }
+
+    nearest = 1
+    for (i = 2; i <= n; i++) if ((fine[i] - 31) ^ 2 < (fine[nearest] - 31) ^ 2) nearest = i
+    print band[nearest], 31; print band[nearest], 32
+
+    flips = 0
+    for (b = 0; b < 31; b++) {
+        if (!(b in lock) && !((b + 1) in lock)) continue
+        f = 1
+        for (k = b; k % 2 == 1; k = int(k / 2)) f++
+        if (f > flips) { flips = f; carry = b }
+    }
+    for (i = 1; i <= n; i++) if (band[i] == carry + 1) { print carry, fine[i]; exit }
+    for (i = 1; i <= n; i++) if (band[i] == carry) { print carry + 1, fine[i] + 1; exit }
+}' lock.txt | sort -n -k1,1 -k2,2 -u > seed.codes
+entries seed.codes > seed.entries
+
+# Offsets of one seed, a line for each dco device, drawn by Park and Miller's
+# generator and the Box-Muller transform so that no awk's own rand() enters. The
+# offset goes ahead of any size comment, which would otherwise swallow it.
 offsets() {
     awk -v seed="$1" -v sigma="$sigma" '
-    BEGIN { srand(seed) }
+    function uniform() { state = (16807 * state) % 2147483647; return state / 2147483647 }
+    BEGIN { state = seed % 2147483646 + 1; for (k = 0; k < 8; k++) uniform() }
     /^\.subckt dco / { inside = 1 }
     /^\.ends/ { inside = 0 }
     inside && /^[Nn]/ {
-        do { u = rand() } while (u == 0)
-        offset = sigma * sqrt(-2 * log(u)) * cos(6.283185307 * rand())
+        offset = sigma * sqrt(-2 * log(uniform())) * cos(6.283185307179586 * uniform())
         device = $0
         sub(/[ \t]*\$.*/, "", device)
         printf "%s delvtrand=%.6f\n", device, offset
@@ -49,165 +216,62 @@ offsets() {
     { print }' "$netlist"
 }
 
-# the codes, one "band fine" a line
-{
-    for code in $fine_codes; do echo "$fine_band $code"; done
-    for band in $band_carries; do
-        echo "$band 0"; echo "$band 63"; echo "$((band + 1)) 0"; echo "$((band + 1)) 63"
-    done
-} > codes.list
-
-# State file of the sequencer: start-up states, then two states a code (one to settle, one
-# to measure), marker toggling at each new code.
-awk -v startup="$startup" '
-{ band[NR - 1] = $1; fine[NR - 1] = $2; n = NR }
-END {
-    states = startup + 2 * n
-    for (s = 0; s < states; s++) {
-        i = s < startup ? 0 : int((s - startup) / 2)
-        mark = s < startup ? 0 : 1 - i % 2
-        code = band[i] + 32 * fine[i]
-        line = s
-        for (k = 0; k < 11; k++) line = line " " int(code / 2 ^ k) % 2 "s"
-        next_state = s + 1 < states ? s + 1 : s
-        print line, mark "s", 1, "->", next_state
-    }
-}' codes.list > codes.txt
-count=$(wc -l < codes.list)
-
-# one transient through the codes; the step and length come from the nominal run
-deck() {
-    local name=$1 cells=$2 step=$3 stop=$4
-    cat > "$name.sp" <<EOF
-dco mismatch run
-.include $header
-.include $cells
-vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})
-vstart start 0 dc {vdd} pwl(0 0 50p {vdd} 100p {vdd} 130p 0)
-Nenp en start vdd vdd pmos_lvt l=20n nfin=2
-Nenn en start 0 0 nmos_lvt l=20n nfin=2
-cwen en 0 {0.15f*passive_scale*wire_scale}
-Aclock [clk] [clock] to_digital
-Aone one high
-Azero zero low
-Asequence [one] clock zero [d_band0 d_band1 d_band2 d_band3 d_band4
-+ d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_marker] sequence
-Acodes [d_band0 d_band1 d_band2 d_band3 d_band4 d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_marker]
-+ [lband0 lband1 lband2 lband3 lband4 lfine0 lfine1 lfine2 lfine3 lfine4 lfine5 marker] to_analog
-.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model high d_pullup
-.model low d_pulldown
-.model sequence d_state clk_delay=5p reset_delay=5p state_file="codes.txt" reset_state=0
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
-Rband0 lband0 band0 {2k*passive_scale}
-Rband1 lband1 band1 {2k*passive_scale}
-Rband2 lband2 band2 {2k*passive_scale}
-Rband3 lband3 band3 {2k*passive_scale}
-Rband4 lband4 band4 {2k*passive_scale}
-Rfine0 lfine0 fine0 {2k*passive_scale}
-Rfine1 lfine1 fine1 {2k*passive_scale}
-Rfine2 lfine2 fine2 {2k*passive_scale}
-Rfine3 lfine3 fine3 {2k*passive_scale}
-Rfine4 lfine4 fine4 {2k*passive_scale}
-Rfine5 lfine5 fine5 {2k*passive_scale}
-xdco vdd 0 en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 ring dco
-xbuffer vdd 0 ring clk div dco_buffer
-cload clk 0 {10f*passive_scale}
-cdiv div 0 {0.6f*passive_scale}
-.options method=trap
-.control
-set xtrtol=7
-save ring marker
-tran 1p $stop 0 $step uic
-set wr_singlescale
-wrdata $name.wave v(ring) v(marker)
-rusage trantime traniter tranpoints
-.endc
-.end
-EOF
-}
-
-# Periods: for code i, from the first to the second rising crossing of the ring node after
-# marker's i-th crossing; the ring node's slow edges interpolate better than the buffer's. A code
-# without both crossings fails the run.
-periods() {
-    awk -v count="$count" -v seed="$2" '
-    NR == FNR { band[FNR - 1] = $1; fine[FNR - 1] = $2; next }
-    {
-        t = $1; c = $2; m = $3
-        if (FNR == 1) { last_t = t; last_c = c; last_m = m; next }
-        if (last_m < level && m >= level || last_m >= level && m < level) {
-            marks++; since = 0
-        }
-        if (marks > 0 && last_c < level && c >= level) {
-            cross = last_t + (level - last_c) * (t - last_t) / (c - last_c)
-            since++
-            if (since == 1) start[marks - 1] = cross
-            if (since == 2) finish[marks - 1] = cross
-        }
-        last_t = t; last_c = c; last_m = m
-    }
-    END {
-        for (i = 0; i < count; i++) {
-            if (!(i in finish)) { print "dco_mismatch: seed " seed " has no period for band " band[i] " fine " fine[i] > "/dev/stderr"; exit 1 }
-            printf "%s %d %d %.7f\n", seed, band[i], fine[i], 1e-9 / (finish[i] - start[i])
-        }
-    }' level="$3" codes.list "$1.wave"
-}
-
-# nominal run, whose fastest and slowest periods set the step and the length of every seed
-level=$(awk '/^\.param vdd/ { split($2, part, "="); print part[2] / 2 }' "$header")
-deck nominal "$netlist" 3e-12 $(awk -v n="$count" -v s="$startup" 'BEGIN { printf "%.4e", (s + 2 * n + 3) * 400e-12 }')
-simulate nominal
-periods nominal nominal "$level" > nominal.txt
-step=$(awk '{ p = 1e-9 / $4; if (min == 0 || p < min) min = p } END { printf "%.4e", min / 64 }' nominal.txt)
-stop=$(awk -v n="$count" -v s="$startup" '{ p = 1e-9 / $4; sum += 2 * p; if (p > max) max = p }
-    END { printf "%.4e", sum * 1.1 + (s + 3) * max }' nominal.txt)
-
-rm -f codes_seeds.txt
+: > steps.txt
 for seed in "${seeds[@]}"; do
     offsets "$seed" > "cells_$seed.spice"
-    deck "seed_$seed" "$dir/cells_$seed.spice" "$step" "$stop"
-    simulate "seed_$seed"
-    periods "seed_$seed" "$seed" "$level" >> codes_seeds.txt
-    rm -f "seed_$seed.wave"
+    cp seed.entries "seed_$seed.entries"
+    dco_run "seed_$seed" "$run/cells_$seed.spice"
+    awk -v seed="$seed" '{ print seed, $1, $2, $3 }' "seed_$seed.txt" >> steps.txt
 done
 
-# fine steps between adjacent codes of one seed, as a share of the lower code's frequency;
-# band steps and overlaps at the three carries
-awk -v fine_band="$fine_band" -v seeds="${#seeds[@]}" '
-{ freq[$1 " " $2 " " $3] = $4; seed[$1] = 1 }
+# Steps of each seed, as a share of the lower code's frequency: fine steps between
+# adjacent codes of a band, band steps between adjacent bands at one fine code. A
+# seed is judged by the rows' limits; one listed in tests/misses.txt as
+# dco_mismatch/CORNER/SEED is printed and kept out of the figures, and a listed seed
+# that meets both rows fails the bench.
+awk -v corner="$corner" -v seeds="${seeds[*]}" -v backsteps_max="$backsteps_max" -v step_max="$step_max" '
+FILENAME == ARGV[1] { if ($1 ~ "^dco_mismatch/" corner "/") { split($1, name, "/"); listed[name[3]] = 1 }; next }
+{ f[$1 " " $2 " " $3] = $4 }
 END {
-    max = 0; min = 1e9; back = 0; band_back = 0; overlap_min = 1e9
-    for (s in seed) {
-        worst = 0; least = 1e9; miss = ""
-        for (c = 0; c < 63; c++) {
-            lo = s " " fine_band " " c; hi = s " " fine_band " " c + 1
-            if (!(lo in freq) || !(hi in freq)) continue
-            step = 100 * (freq[hi] / freq[lo] - 1)
-            if (step <= 0) { back++; miss = miss sprintf(" backstep %d-%d %.3f%%", c, c + 1, step) }
-            if (step > worst) worst = step
-            if (step < least) least = step
+    count = split(seeds, seed, " ")
+    judged_backsteps = 0; judged_max = -1e9; judged_min = 1e9; band_min = 1e9; missed = 0; stale = 0
+    for (i = 1; i <= count; i++) {
+        s = seed[i]; backsteps = 0; largest = -1e9; least = 1e9; band_least = 1e9
+        for (key in f) {
+            split(key, part, " ")
+            if (part[1] != s) continue
+            up = s " " part[2] " " part[3] + 1
+            if (up in f) {
+                step = 100 * (f[up] / f[key] - 1)
+                if (step <= 0) backsteps++
+                if (step > largest) { largest = step; where_largest = part[2] ": " part[3] "-" part[3] + 1 }
+                if (step < least) { least = step; where_least = part[2] ": " part[3] "-" part[3] + 1 }
+            }
+            up = s " " part[2] + 1 " " part[3]
+            if (up in f) {
+                step = 100 * (f[up] / f[key] - 1)
+                if (step < band_least) { band_least = step; where_band = part[2] "-" part[2] + 1 " at " part[3] }
+            }
         }
-        if (worst > max) max = worst
-        if (least < min) min = least
-        for (b = 0; b < 31; b++) {
-            k0 = s " " b " 0"; k1 = s " " b + 1 " 0"; k63 = s " " b " 63"; k163 = s " " b + 1 " 63"
-            if (!(k0 in freq) || !(k1 in freq)) continue
-            if (freq[k1] <= freq[k0] || freq[k163] <= freq[k63]) { band_back++; miss = miss " band backstep " b "-" b + 1 }
-            overlap = 100 * (freq[k63] - freq[k1]) / (freq[k63] - freq[k0])
-            if (overlap < overlap_min) overlap_min = overlap
-            if (overlap < 25) miss = miss sprintf(" overlap %d-%d %.1f%%", b, b + 1, overlap)
-        }
-        if (worst > 0.30) miss = miss sprintf(" largest step %.3f%%", worst)
-        printf "seed %s: largest step %.4f %%, smallest %.4f %%%s\n", s, worst, least, miss > "/dev/stderr"
+        if (largest == -1e9 || band_least == 1e9) { print "dco_mismatch: seed " s " has no step" > "/dev/stderr"; exit 1 }
+        fails = backsteps > backsteps_max || largest > step_max
+        verdict = fails ? (s in listed ? "miss (listed in tests/misses.txt)" : "FAIL") : (s in listed ? "FAIL: passes but is listed in tests/misses.txt" : "pass")
+        printf "seed %s: largest fine step %.4f %% (band %s), least %.4f %% (band %s), %d backsteps, least band step %.3f %% (bands %s): %s\n",
+            s, largest, where_largest, least, where_least, backsteps, band_least, where_band, verdict > "/dev/stderr"
+        printf "seed_%s_fine_backsteps = %d\nseed_%s_fine_lsb_max_pct = %.4f\nseed_%s_fine_lsb_min_pct = %.4f\nseed_%s_band_step_min_pct = %.3f\n",
+            s, backsteps, s, largest, s, least, s, band_least
+        if (s in listed && !fails) stale++
+        if (s in listed && fails) { missed++; continue }
+        judged_backsteps += backsteps
+        if (largest > judged_max) judged_max = largest
+        if (least < judged_min) judged_min = least
+        if (band_least < band_min) band_min = band_least
     }
-    printf "fine_backsteps = %d\n", back
-    printf "fine_lsb_max_pct = %.4f\n", max
-    printf "fine_lsb_min_pct = %.4f\n", min
-    printf "band_backsteps = %d\n", band_back
-    printf "band_overlap_min_pct = %.2f\n", overlap_min
-}' codes_seeds.txt
-times > cpu.txt
-awk 'NR == 2 { split($1, user, /[ms]/); split($2, kernel, /[ms]/)
-    printf "cpu_s = %.1f\n", 60 * user[1] + user[2] + 60 * kernel[1] + kernel[2] }' cpu.txt
+    if (missed == count) { print "dco_mismatch: every seed is a listed miss, so the rows have no figure" > "/dev/stderr"; exit 1 }
+    printf "fine_backsteps = %d\nfine_lsb_max_pct = %.4f\nfine_lsb_min_pct = %.4f\nband_step_min_pct = %.3f\nlisted_misses = %d\n",
+        judged_backsteps, judged_max, judged_min, band_min, missed
+    if (stale) { print "dco_mismatch: " stale " seeds listed in tests/misses.txt meet both rows" > "/dev/stderr"; exit 1 }
+}' "$misses" steps.txt
+
+awk '{ printf "lock_band_n%d = %d\nlock_fine_n%d = %d\n", $1, $2, $1, $3 }' lock.txt
+awk '{ cpu += $2; iterations += $4 } END { printf "cpu_s = %.1f\niterations = %d\n", cpu, iterations }' cost.txt

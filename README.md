@@ -86,8 +86,8 @@ model runs on its own once built (`make model`), for example
 `build/bin/goujon-model cold-start --ratio 14 --tables DIR` on the tables a
 model bench leaves in its run folder. `make tables` writes the sizing tables,
 `make synth-logic` synthesises the logic with Yosys, `make dco-mismatch` runs
-the dco's mismatch seeds and `make loop-half-step` the tt loop at half its
-time step.
+the dco's mismatch bench at one corner (`CORNER=tt` unless given) and
+`make loop-half-step` the tt loop at half its time step.
 
 ## Tools
 
