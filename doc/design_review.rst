@@ -284,9 +284,13 @@ followed it.
        monotonic with its largest step at most 0.30 % over the seeds run.
        The band bank keeps one switch a node a bit: the same seeds gave
        its carries no backstep and at least 49.9 % overlap.
-     - ``make dco-mismatch`` (25 seeds at tt, largest fine step 0.293 %,
-       recorded in doc/notes.rst); it is not a CI bench yet
-       (signoff/pending, dco_mismatch).
+     - The dco_mismatch bench: 25 fixed seeds at tt, ss and ff, each
+       stepping the lock codes of N = 12 to 16, the fine carry 31-32 and a
+       band carry, with rows dco_mismatch_backsteps (none) and
+       dco_mismatch_fine_lsb_max (at most 0.30 %). Schematic: no backstep and
+       no listed miss at any corner, largest step 0.273 % at tt, 0.266 % at
+       ss and 0.282 % at ff, for 4.3, 3.8 to 4.2 and 8.1 CPU-minutes
+       (doc/notes.rst, DCO mismatch).
    * - D8
      - A characterisation shared with the loop bench and a larger DCO would
        take the ff loop bench to its 40-minute time-out.

@@ -448,7 +448,7 @@ on all three stages, and on each stage it has its own pmos and nmos enable at
 the rails (two fins a fin of input) and its own input units at 52 nm, so the
 added drive, and with it the frequency, is linear in the code. One fin a stage
 is the LSB. The units a stage are 1, 1, 1, 2, 4 and 8 (1, 2, 4, 4, 4 and 4
-fins each), which the mismatch run below needs. Each weight has two local
+fins each), which mismatch needs (DCO mismatch, below). Each weight has two local
 inverters sized a fin for every four fins of the weight, so every weight
 switches within about 10 ps of the others and a fine input presents 0.12 to
 1 fF. The first stage's fine pull-downs go through a 1000-fin footer that the
@@ -528,11 +528,6 @@ each rail node of weight 2^k; 0.15 fF a step flattened band 31 (largest step
 at 52 nm (55 before) keeps both rows. The capacitors scale with passive_scale
 and not with wire_scale, so the doubled-wire study will show part of this step
 again.
-
-Mismatch offsets ignored. The first mismatch run appended delvtrand after each
-device's size comment, where ngspice ignores it, so every seed simulated the
-nominal dco; that is why its two seeds showed the same steps. The offsets now
-go ahead of the comment.
 
 Bench. ``benches/dco.sp`` steps the codes inside seven transients from pulse
 sources behind 2 kohm: a start-up at band 0 fine 0 for the first period, the
@@ -632,55 +627,6 @@ NaN stops. A three-band form with the self-clocked state machine, a 64th of a
 period and one period a code took 245 s at tt, but its band 0 steps scattered
 by up to 40 % of a step, and the middle sweep alone cost 59 s.
 
-Mismatch run. ``make dco-mismatch`` runs ``benches/dco_mismatch.sh`` at tt
-through ``signoff sim``: each of 25 fixed seeds gives every dco device a
-delvtrand drawn with 15 mV sigma, then steps fine codes 15, 16, 23 to 40, 47
-and 48 in band 19 (3.35 to 3.54 GHz) and the band carries 15-16, 19-20 and
-23-24 at fine 0 and 63, each code held for a settling period and a measured
-one. A single offset of 15 mV moved the frequency by 6 % of its unit's share
-for an input unit and 0.4 % for an enable (development runs), so the units,
-not the enables, set the matching, and the unit error is about twice the 3.3 %
-the review assumed. The attempts, all at tt over the same 25 seeds:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Units a stage (weights 1 to 32)
-     - Backsteps
-     - Largest step (%)
-     - Smallest step (%)
-     - Sigma of 31-32 (%)
-     - Seeds over 0.30 %
-   * - 1, 1, 1, 1, 2, 4 (178 devices, development run)
-     - 2 (18803: 15-16 -0.004, 47-48 -0.015)
-     - 0.338
-     - -0.015
-     - 0.094
-     - 10007 (0.338), 25411 (0.337), 12211 (0.326)
-   * - 1, 1, 1, 2, 4, 8 (development run, 55 nm inputs, 0.15 fF balance)
-     - 0
-     - 0.277
-     - 0.061
-     - 0.056
-     - none
-   * - 1, 1, 1, 2, 4, 8, as committed (make dco-mismatch)
-     - 0
-     - 0.293
-     - 0.075
-     - 0.057
-     - none
-
-In the committed run the nominal steps are 0.166 to 0.180 %, the largest step
-of every seed lies between 0.176 % (7703) and 0.293 % (6607, at 31-32), and the
-smallest between 0.075 % (1103) and 0.156 % (14407). The carries 15-16 and
-47-48 have a sigma of 0.043 and 0.040 %. The band code has no backstep; its
-15-16 step at fine 0 is 3.00 % with a sigma of 1.18 % and at least 1.13 %, and
-the least overlap at the three carries is 49.9 %, so one switch a node a bit
-keeps the band code monotonic with margin and the band bank needs no more
-instances. The largest fine step passes 0.30 % by 0.007 %: with more seeds one
-will miss. 1, 1, 2, 4, 8, 16 units would bring the 31-32 sigma to about
-0.041 % at 90 more devices. The run took 1383 s.
-
 CPU in the transistor loop. dco, dco_buffer and prescaler45 near 3.5 GHz at
 tt (trap, 5 ps maximum step, 5 ns, rshunt = 1e10, fastest of three runs):
 the first dco (band 19, fine 30, 3.494 GHz, 86 devices with buffer and
@@ -767,6 +713,216 @@ from 0.07 to 0.7 % with a 320-fin input pair, and from 0.12 to 0.42 % with
 A ``continue`` inside a nested ``if`` ended the ngspice control loop, so the
 fine sweep never ran; the bench uses a flag instead. In a ``let``, ``>`` is a
 redirection, so comparisons use ``gt``.
+
+DCO mismatch
+------------
+
+The dco_mismatch bench (``benches/dco_mismatch.sh``, a command bench of the
+sign-off) gives every device of the dco a threshold offset (delvtrand) drawn
+with 15 mV sigma from each of 25 fixed seeds, and measures the fine steps the
+loop uses in lock at tt, ss and ff. The offsets come from Park and Miller's
+minimal standard generator and the Box-Muller transform, written out in awk,
+because awk's own rand() differs between mawk and gawk. The seeds are the 25
+numbers of the first runs (Unit counts, below), but their draws are new.
+
+Lock codes. A nominal run first measures the ends of bands 0 and 31 (fine 0
+and 63). Over a full band-end sweep the period was linear in the band code
+within 0.3 ps (10.5 to 10.8 ps a band at tt, 8.6 to 8.8 ps at ff, development
+runs), and the frequency is linear in the fine code, so these four ends give
+every band's ends. For N = 12 to 16 the lock band is the one whose fine 32
+lies nearest N times 250 MHz, as band search judges it, and the lock pair is
+the two fine codes around the target, between which the delta-sigma
+alternates in lock. In the two cases checked the interpolated code lay 0.16
+and 0.47 of a code above the measured one (N = 12 at ff: 38.15 against 37.99;
+N = 14 at tt: 41.47 against 41.0), so a pair can sit one code above the exact
+one. The N = 14 pairs begin at the codes the loop bench finds. The lock codes
+(band: fine pair):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N = 12
+     - N = 13
+     - N = 14
+     - N = 15
+     - N = 16
+   * - tt
+     - 15: 27-28
+     - 17: 37-38
+     - 19: 41-42
+     - 21: 39-40
+     - 23: 31-32
+   * - ss
+     - 25: 24-25
+     - 27: 22-23
+     - 28: 40-41
+     - 30: 24-25
+     - 31: 32-33
+   * - ff
+     - 4: 38-39
+     - 8: 24-25
+     - 10: 35-36
+     - 13: 23-24
+     - 15: 22-23
+
+Codes of a seed. Each seed runs once through its codes in ascending band
+order: every lock pair, the fine carry 31-32 in the lock band whose pair lies
+nearest it, and one band step, at the carry next to a lock band that flips
+the most band bits, taken at that lock band's fine code. That gives 11 codes
+at tt (the N = 16 pair is 31-32, band step 15-16 at fine 28), 12 at ss (31 to
+33 in band 31, 27-28 at fine 40) and 13 at ff (31-32 in band 10, 15-16 at fine
+23). A code machine clocked by the ring's rising edges holds each code for two
+cycles and the period is taken in the second (Carry glitch); the first code
+holds three. The buffer drives 10 fF and 0.6 fF for the prescaler's clock
+input, and the prescaler and counters are left out for their 96 devices, so a
+run has 226. The solver is that of the loop bench's DCO runs (trap,
+rshunt = 1e10, chgtol = 1e-13) at their 6 ps step at tt and ss and 4 ps at ff.
+
+Accuracy. After a band change of one to four codes the second cycle was still
+0.006 to 0.009 % from its settled value, low after a step up, and the third
+within 0.002 % (development runs at ff). The bands ascend, so the step above
+the first code of a band reads up to 0.009 % high, about 5 % of a step. That errs towards missing the largest-step row and could hide a
+backstep of less than 0.009 %; a third cycle after every band change would
+cost about a quarter more. At half the step the steps of seed 1103 at tt moved
+by at most 0.007 % (31-32: 0.2729 % at 6 ps, 0.2655 % at 3 ps), and a nominal
+run of the ff codes at 4 ps read within 0.003 % of the same run at 2 ps. At
+6 ps that ff run took 15 % fewer iterations and read 31-32 0.013 % low, so ff
+keeps 4 ps.
+
+Listed misses. Each seed is judged against the two rows, dco_mismatch_backsteps
+(no backward step) and dco_mismatch_fine_lsb_max (largest step at most
+0.30 %), whose limits the script reads from signoff/goujon.toml. A seed that
+misses either is listed in tests/misses.txt as ``dco_mismatch/CORNER/SEED``
+followed by its largest and least steps, where they lie and its backsteps, as
+the bench prints them. The bench then prints the seed as a miss and leaves it
+out of fine_backsteps, fine_lsb_max_pct and fine_lsb_min_pct, and a listed
+seed that meets both rows fails the bench, as in the case runners. Every seed
+prints its own figures (seed_SEED_fine_backsteps, seed_SEED_fine_lsb_max_pct,
+seed_SEED_fine_lsb_min_pct and seed_SEED_band_step_min_pct) and a line on
+standard error that says where its steps lie. No seed missed at any corner,
+so none is listed.
+
+Figures (``signoff sim signoff/goujon.toml dco_mismatch --corner C``,
+schematic, two runs a corner with the same figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - fine_backsteps
+     - 0
+     - 0
+     - 0
+   * - fine_lsb_max_pct (seed, band, codes)
+     - 0.2729 (1103, 23, 31-32)
+     - 0.2658 (1103, 31, 31-32)
+     - 0.2819 (3301, 10, 31-32)
+   * - Largest step of a seed, least of the 25 (%)
+     - 0.1768
+     - 0.1715
+     - 0.1781
+   * - Seeds whose largest step is 31-32
+     - 12
+     - 10
+     - 13
+   * - 31-32: mean, sigma (%)
+     - 0.175, 0.064
+     - 0.166, 0.062
+     - 0.179, 0.061
+   * - fine_lsb_min_pct (seed, band, codes)
+     - 0.0666 (11113, 23, 31-32)
+     - 0.0682 (11113, 31, 31-32)
+     - 0.0721 (8803, 10, 31-32)
+   * - band_step_min_pct (seed, carry)
+     - 1.651 (17707, 15-16)
+     - 3.496 (13309, 27-28)
+     - 1.803 (17707, 15-16)
+   * - Newton iterations
+     - 113 348
+     - 108 837
+     - 183 999
+   * - CPU, user and system time of the ngspice runs (s)
+     - 259.0
+     - 251.8, 226.7
+     - 484.1, 484.6
+   * - Wall time (min)
+     - 4.4
+     - 4.2, 3.8
+     - 8.2, 8.2
+
+The largest step stays under 0.30 % at every corner, by 0.018 % at ff. With
+the 31-32 step normal at a sigma of 0.062 %, 0.30 % lies about two sigma
+above its mean, so about one seed in forty would miss at a corner (an
+estimate from 25 seeds a corner, not a run).
+
+Bench CPU. The plan's budget for a mismatch bench is about 4 CPU-minutes a
+corner. A seed costs 4460 Newton iterations at tt, 4260 at ss and 7280 at ff
+on 226 devices, and the band-end run 1800 to 2300. The runs above took 9.2 to
+11.7 us a device-iteration on the loaded machine, so tt took 4.3 minutes, ss
+3.8 to 4.2 and ff 8.1; at the 6.1 us of a quieter moment the same iterations
+take about 2.6, 2.5 and 4.2 minutes. ff costs more for its 4 ps step (about
+40 % more iterations a nanosecond) and its two extra codes. The first tt run,
+with one more state after the last code, took 117 456 iterations and 284.4 s.
+Each code costs two ring cycles, about 0.6 ns at 3 to 4 GHz, so the content
+sets the cost: the lock pairs alone are 10 of the 11 to 13 codes.
+
+Unit counts. The fine array's units were chosen with the first form of the
+run, a make target at tt only: each of the 25 seeds, drawn with awk's own
+rand(), stepped fine codes 15, 16, 23 to 40, 47 and 48 in band 19 (3.35 to
+3.54 GHz) and the band carries 15-16, 19-20 and 23-24 at fine 0 and 63, each
+code held for a settling period and a measured one at a 64th of the fastest
+period. A single offset of 15 mV moved the frequency by 6 % of its unit's share
+for an input unit and 0.4 % for an enable (development runs), so the units,
+not the enables, set the matching, and the unit error is about twice the 3.3 %
+the review assumed. The attempts, all at tt over the same 25 seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units a stage (weights 1 to 32)
+     - Backsteps
+     - Largest step (%)
+     - Smallest step (%)
+     - Sigma of 31-32 (%)
+     - Seeds over 0.30 %
+   * - 1, 1, 1, 1, 2, 4 (178 devices, development run)
+     - 2 (18803: 15-16 -0.004, 47-48 -0.015)
+     - 0.338
+     - -0.015
+     - 0.094
+     - 10007 (0.338), 25411 (0.337), 12211 (0.326)
+   * - 1, 1, 1, 2, 4, 8 (development run, 55 nm inputs, 0.15 fF balance)
+     - 0
+     - 0.277
+     - 0.061
+     - 0.056
+     - none
+   * - 1, 1, 1, 2, 4, 8, as committed
+     - 0
+     - 0.293
+     - 0.075
+     - 0.057
+     - none
+
+In the run of the committed dco the nominal steps are 0.166 to 0.180 %, the
+largest step of every seed lies between 0.176 % (7703) and 0.293 % (6607, at
+31-32), and the smallest between 0.075 % (1103) and 0.156 % (14407). The carries 15-16 and
+47-48 have a sigma of 0.043 and 0.040 %. The band code has no backstep; its
+15-16 step at fine 0 is 3.00 % with a sigma of 1.18 % and at least 1.13 %, and
+the least overlap at the three carries is 49.9 %, so one switch a node a bit
+keeps the band code monotonic with margin and the band bank needs no more
+instances. The largest fine step passes 0.30 % by 0.007 %: with more seeds one
+will miss. 1, 1, 2, 4, 8, 16 units would bring the 31-32 sigma to about
+0.041 % at 90 more devices. The run took 1383 s.
+
+Mismatch offsets ignored. The first mismatch run appended delvtrand after each
+device's size comment, where ngspice ignores it, so every seed simulated the
+nominal dco; that is why its two seeds showed the same steps. The offsets now
+go ahead of the comment.
 
 Prescaler and counters
 ----------------------
@@ -2258,6 +2414,11 @@ kept only where every row it feeds stayed met:
   still measuring the last 32, and the registers are written on a 0.5 ns
   reference in place of 1 ns.
 - The ff lock run takes eight cycles in place of ten.
+
+The dco_mismatch bench came after the third timing and is not in it. Its own
+runs took 4.3, 3.8 to 4.2 and 8.1 CPU-minutes at tt, ss and ff (DCO
+mismatch), about 16 in all, so ``.ci/run`` will exceed its 100 CPU-minutes
+until other benches give that back.
 
 The budget of the plan, about 4 CPU-minutes for each characterisation bench
 at a corner, is not met by the dco bench (5.4 to 7.2), the model bench (4.2 to
