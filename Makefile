@@ -9,7 +9,8 @@ corner_tt := TT 0.7 25 1.0
 corner_ss := SS 0.665 125 1.2
 corner_ff := FF 0.735 -40 0.8
 
-.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic reset-test cosim-smoke test loop loop-fine-held model test-model dco-mismatch loop-half-step
+.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic reset-test cosim-smoke test loop loop-fine-held model test-model dco-mismatch loop-half-step \
+  wire-study crossings
 
 all: measures rtl model
 
@@ -167,3 +168,16 @@ dco-mismatch:
 	  'command = "benches/dco_mismatch.sh"' 'cell = ["dco", "dco_buffer", "prescaler45"]' \
 	  'minutes = 150' > build/dco_mismatch.toml
 	signoff sim build/dco_mismatch.toml dco_mismatch --corner tt
+
+# studies run by hand, not in CI (doc/notes.rst, "Doubled wire loads" and "Crossings");
+# STUDY_JOBS is signoff's -j, and STUDY_ARGS narrows a trial, e.g. "--bench tdc --corner tt"
+STUDY_JOBS ?= 1
+STUDY_ARGS ?=
+
+# every bench at every corner with wire_scale = 1 and 2, into doc/wire_study.rst
+wire-study: all
+	studies/wire_study.py --jobs $(STUDY_JOBS) $(STUDY_ARGS)
+
+# the block benches at the crossings of the corners, into doc/notes.rst
+crossings: all
+	studies/crossings.py --jobs $(STUDY_JOBS) $(STUDY_ARGS)

@@ -87,7 +87,9 @@ model runs on its own once built (`make model`), for example
 model bench leaves in its run folder. `make tables` writes the sizing tables,
 `make synth-logic` synthesises the logic with Yosys, `make dco-mismatch` runs
 the dco's mismatch seeds and `make loop-half-step` the tt loop at half its
-time step.
+time step. Two studies run outside CI: `make wire-study` reruns every bench
+with doubled wire loads into doc/wire_study.rst, and `make crossings` runs the
+block benches at the crossings of the corners into doc/notes.rst.
 
 ## Tools
 
@@ -112,4 +114,5 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | sizing/ | the gm/ID and inverter-delay table decks |
 | tests/ | test cases, their generators and the list of known misses |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| studies/ | the scripts of the wire-load study and the crossings |
 | doc/ | design notes and the design review |
