@@ -64,6 +64,15 @@ def doubled_copies(config, folder, scale):
     return config_copy
 
 
+def commands(args, config):
+    # a trial runs signoff sim once a corner, so that a failure at one corner leaves the others
+    if not args.bench:
+        return [(None, ["run", config, "--only", "spec,goals", "-j", str(args.jobs)])]
+    corners = args.corner.split(",") if args.corner else [None]
+    return [(corner, ["sim", config, *args.bench, *(["--corner", corner] if corner else []),
+                      "-j", str(args.jobs)]) for corner in corners]
+
+
 def reusable(record_path, arguments):
     # a nominal run is taken again only from the same clean commit and the same command
     if not record_path.exists():
@@ -92,16 +101,37 @@ def run(name, arguments, out, reuse=False):
     return record
 
 
-def cell(results, row, corner):
-    found = results.worst(row, corner)
-    if found is None:
-        if results.values.get(row["name"]):
-            return f"no value at {corner}", None
-        return results.failure(row), None
-    value, place = found
-    distance = margin(row, value)
-    text = number(value) if distance is None else f"{number(value)} ({number(distance)})"
-    return text + (f" at {place}" if place else ""), distance
+class Side:
+    # the runs of one wire_scale: one signoff run, or a trial's sim at each corner
+
+    def __init__(self, parts):
+        self.parts = parts
+
+    def covering(self, corner):
+        return [results for part_corner, results in self.parts if part_corner in (None, corner)]
+
+    def corners(self, row):
+        return set().union(*(results.corners(row) for _, results in self.parts))
+
+    def status(self, row):
+        words = [(corner, results.status.get(row["name"], "absent")) for corner, results in self.parts]
+        if len({word for _, word in words}) == 1:
+            return words[0][1]
+        return ", ".join(f"{word} at {corner}" for corner, word in words)
+
+    def cell(self, row, corner):
+        for results in self.covering(corner):
+            found = results.worst(row, corner)
+            if found:
+                value, place = found
+                distance = margin(row, value)
+                text = number(value) if distance is None else f"{number(value)} ({number(distance)})"
+                return text + (f" at {place}" if place else ""), distance
+        for results in self.covering(corner):
+            if results.values.get(row["name"]):
+                return f"no value at {corner}", None
+            return results.failure(row), None
+        return f"not run at {corner}", None
 
 
 def moved(nominal, doubled):
@@ -119,19 +149,26 @@ def row_lines(configuration, rows, nominal, doubled, trial_corners):
         present = nominal.corners(row) | doubled.corners(row)
         corners = [name for name in names if name in expected or name in present]
         corners += sorted(present - set(names))
-        status = (f"{nominal.status.get(row['name'], 'absent')} / "
-                  f"{doubled.status.get(row['name'], 'absent')}")
+        status = f"{nominal.status(row)} / {doubled.status(row)}"
+        shown = {}
         for corner in corners:
-            before, before_margin = cell(nominal, row, corner)
-            after, after_margin = cell(doubled, row, corner)
+            cells = []
+            for side in (nominal, doubled):
+                text, distance = side.cell(row, corner)
+                # a failure that blanks the whole row is given once
+                if distance is None and shown.get(side) == text:
+                    text = "as above"
+                elif distance is None:
+                    shown[side] = text
+                cells.append((text, distance))
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            lines.append([name, limit_text(row), corner, before, after,
-                          moved(before_margin, after_margin), status])
+            lines.append([name, limit_text(row), corner, cells[0][0], cells[1][0],
+                          moved(cells[0][1], cells[1][1]), status])
     return lines
 
 
-def goal_cell(results, goal):
-    status, value, text = results.goals.get(goal["figure"], ("absent", None, "not in signoff's report"))
+def goal_cell(side, goal):
+    status, value, text = side.parts[0][1].goals.get(goal["figure"], ("absent", None, "not in signoff's report"))
     if value is None:
         return f"{status}: {text}", None
     distance = margin(goal, value)
@@ -165,10 +202,12 @@ def document(args, configuration, rows, nominal, doubled, records, scale):
         "corner. No layout is drawn on this kit.")
     if args.bench:
         left = [name for name in benches if name not in args.bench]
+        at = (f"at {' and '.join(args.corner.split(','))}, one corner a run,"
+              if args.corner else "at the corners of its rows")
         lines += paragraph(
-            f"This is a trial of the study: only the {', '.join(args.bench)} bench ran, at "
-            f"{args.corner or 'the corners of its rows'}, through signoff sim. The goals and the "
-            f"rows of the other benches ({', '.join(left) or 'none'}) were not run.")
+            f"This is a trial of the study: only the {' and '.join(args.bench)} bench ran, "
+            f"{at} through signoff sim. The goals and the rows of the other benches "
+            f"({', '.join(left) or 'none'}) were not run.")
     else:
         lines += paragraph("Every bench of the configuration ran at every corner of its rows: "
                            f"{', '.join(benches)}.")
@@ -207,24 +246,22 @@ def main():
         out = ROOT / args.out
         config_copy = doubled_copies(args.config, out / "config", args.scale)
 
-        if args.bench:
-            def command(config):
-                corners = ["--corner", args.corner] if args.corner else []
-                return ["sim", config, *args.bench, *corners, "-j", str(args.jobs)]
-        else:
-            def command(config):
-                return ["run", config, "--only", "spec,goals", "-j", str(args.jobs)]
-        nominal_record = run("nominal", command(args.config), out, reuse=True)
-        doubled_record = run("doubled", command(str(config_copy)), out)
-
-        nominal = Results(out / "nominal", out / "nominal.log")
-        doubled = Results(out / "doubled", out / "doubled.log")
-        if not args.bench and (nominal.goals is None or doubled.goals is None):
+        sides, records = {}, []
+        for scale, config, side in ((1, args.config, "nominal"),
+                                    (args.scale, str(config_copy), "doubled")):
+            parts = []
+            for corner, arguments in commands(args, config):
+                name = side + (f"_{corner}" if corner else "")
+                record = run(name, arguments, out, reuse=side == "nominal")
+                records.append((f"wire_scale = {number(scale)}" + (f", {corner}" if corner else ""),
+                                record))
+                parts.append((corner, Results(out / name, out / f"{name}.log")))
+            sides[side] = Side(parts)
+        nominal, doubled = sides["nominal"], sides["doubled"]
+        if not args.bench and any(side.parts[0][1].goals is None for side in sides.values()):
             raise StudyError("a signoff run left no report.json, so its goals are unknown")
         rows = [row for row in configuration["spec"]
                 if not args.bench or bench_of(row) in args.bench]
-        records = [("wire_scale = 1", nominal_record),
-                   (f"wire_scale = {number(args.scale)}", doubled_record)]
         text = document(args, configuration, rows, nominal, doubled, records, args.scale)
         (ROOT / args.doc).write_text(text)
         print(f"study: wrote {args.doc}")
