@@ -101,8 +101,9 @@ def git(*arguments):
 
 
 def revision():
+    # the studies write into doc/, which no run reads
     return {"commit": git("rev-parse", "--short=12", "HEAD"),
-            "modified": bool(git("status", "--porcelain"))}
+            "modified": bool(git("status", "--porcelain", "--", ".", ":(exclude)doc"))}
 
 
 def now():
@@ -129,12 +130,20 @@ def run_signoff(arguments, log_path, record_path):
     return record
 
 
+def recorded(record_path):
+    # a run made earlier, for a table written again without simulating
+    try:
+        return json.loads(Path(record_path).read_text())
+    except (OSError, ValueError) as error:
+        raise StudyError(f"{record_path}: no record of the run ({error})")
+
+
 def commit_text(record):
     return record["commit"] + (" with uncommitted changes" if record["modified"] else "")
 
 
 def exit_text(record):
-    return "0" if record["status"] == 0 else f"{record['status']} (signoff's verdict is in its log)"
+    return "0" if record["status"] == 0 else f"{record['status']}, see the run's log"
 
 
 class Results:
@@ -236,8 +245,8 @@ def list_table(header, rows):
     return lines
 
 
-def runs_table(runs):
-    header = ["Run", "Command", "Commit", "Started, ended", "CPU (min)", "Exit status"]
+def runs_table(runs, first="Run"):
+    header = [first, "Command", "Commit", "Started, ended", "CPU (min)", "Exit status"]
     rows = [[name, record["command"], commit_text(record),
              f"{record['started']}, {record['ended']}", f"{record['cpu_s'] / 60:.1f}",
              exit_text(record)] for name, record in runs]

@@ -10,8 +10,8 @@ from pathlib import Path
 # keep the shared module's bytecode out of the source tree
 sys.dont_write_bytecode = True
 from runs import (ROOT, Results, StudyError, bench_of, corner_names, includes, limit_text,
-                  list_table, load_configuration, margin, number, paragraph, read_toml, revision,
-                  run_signoff, runs_table)
+                  list_table, load_configuration, margin, number, paragraph, read_toml, recorded,
+                  revision, run_signoff, runs_table)
 
 
 def doubled_copies(config, folder, scale):
@@ -233,6 +233,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=1, help="signoff's -j")
     parser.add_argument("--out", default="build/studies/wire")
     parser.add_argument("--doc", default="doc/wire_study.rst")
+    parser.add_argument("--from-runs", action="store_true",
+                        help="write the table from the runs already in --out")
     args = parser.parse_args()
     if args.corner and not args.bench:
         parser.error("--corner needs --bench, since signoff run takes every corner")
@@ -252,7 +254,10 @@ def main():
             parts = []
             for corner, arguments in commands(args, config):
                 name = side + (f"_{corner}" if corner else "")
-                record = run(name, arguments, out, reuse=side == "nominal")
+                if args.from_runs:
+                    record = recorded(out / f"{name}.json")
+                else:
+                    record = run(name, arguments, out, reuse=side == "nominal")
                 records.append((f"wire_scale = {number(scale)}" + (f", {corner}" if corner else ""),
                                 record))
                 parts.append((corner, Results(out / name, out / f"{name}.log")))
