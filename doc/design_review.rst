@@ -94,7 +94,8 @@ in signoff/pending.
      - M
      - A keeper on every node that floats for over 300 ps.
      - tdc bench at ss (125 C) at 250 MHz, and the prescaler bench at 125 C
-       at every corner; the crossing at ff, 125 C, 0.665 V is not run yet.
+       at every corner; the tdc bench at the crossing at ff, 125 C, 0.665 V
+       (make crossings), where the prescaler bench is not run yet.
    * - R10
      - The first trial band of search runs the prescaler near 2.1 GHz at ss,
        below the 2.7 GHz the bench started from.

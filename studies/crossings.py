@@ -41,10 +41,11 @@ def block_benches(configuration):
             if bench["name"] not in LOOP_BENCHES and "no_corners" not in bench]
 
 
-def cell(results, row):
+def cell(results, row, unmeasured):
     values = [value for _, value in results.values.get(row["name"], [])]
-    status = results.status.get(row["name"], "")
+    status = results.status.get(row["name"], "no verdict from signoff")
     if not values:
+        unmeasured.append(row["name"])
         return results.failure(row)
     worst = min(values, key=lambda value: distance(row, value))
     if status.startswith("met"):
@@ -52,7 +53,8 @@ def cell(results, row):
     return f"{number(worst)}, {status}"
 
 
-def section(config, configuration, chosen, benches, records, results, all_benches, left):
+def section(config, configuration, chosen, benches, records, results, all_benches, left,
+            unmeasured):
     lines = [BEGIN, ""] + paragraph(
         f"Runs of ``signoff sim {config}`` with the block benches ({', '.join(benches)}), "
         "one run a crossing:")
@@ -67,7 +69,8 @@ def section(config, configuration, chosen, benches, records, results, all_benche
                        "is not met gives signoff's verdict beside its value, and a row left "
                        "unmeasured gives signoff's reason in its place.")
     rows = [row for row in configuration["spec"] if bench_of(row) in benches]
-    table = [[row["name"], limit_text(row), *[cell(result, row) for result in results]]
+    table = [[row["name"], limit_text(row), *[cell(result, row, unmeasured[title])
+                                              for (_, _, _, title), result in zip(chosen, results)]]
              for row in rows]
     lines += list_table(["Row", "Limit", *[title for _, _, _, title in chosen]], table)
     return lines + ["", END]
@@ -130,9 +133,16 @@ def main():
             records.append(record)
             results.append(Results(out / name, out / f"{name}.log"))
 
+        unmeasured = {title: [] for _, _, _, title in chosen}
         write_section(args.doc, section(args.config, configuration, chosen, benches, records,
-                                        results, all_benches, left))
+                                        results, all_benches, left, unmeasured))
         print(f"crossings: wrote the generated part of {args.doc}")
+        # a row that a run could not measure fails the study, though the table shows it
+        for title, rows in unmeasured.items():
+            if rows:
+                print(f"crossings: {title}: no value for {', '.join(rows)}", file=sys.stderr)
+        if any(unmeasured.values()):
+            return 1
     except StudyError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -152,7 +152,6 @@ class Results:
     def __init__(self, folder, log_path):
         self.folder = Path(folder)
         self.values = {}
-        self.units = {}
         self.status = {}
         self.reasons = {}
         self.goals = None
@@ -174,12 +173,11 @@ class Results:
                 raise StudyError(f"{path}: unexpected header {header}")
             for line, fields in enumerate(reader, start=2):
                 try:
-                    row, where, value, unit, _ = fields
+                    row, where, value, _, _ = fields
                     value = float(value)
                 except ValueError:
                     raise StudyError(f"{path}:{line}: not a row, where, value, unit, netlist line")
                 self.values.setdefault(row, []).append((where, value))
-                self.units[row] = unit
 
     def read_report(self, path):
         try:

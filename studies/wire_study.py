@@ -75,9 +75,10 @@ def commands(args, config):
 
 def reusable(record_path, arguments):
     # a nominal run is taken again only from the same clean commit and the same command
-    if not record_path.exists():
+    try:
+        record = json.loads(record_path.read_text())
+    except (OSError, ValueError):
         return None
-    record = json.loads(record_path.read_text())
     current = revision()
     if (record.get("arguments") == arguments and record["commit"] == current["commit"]
             and not record["modified"] and not current["modified"] and record["status"] in (0, 1)):
@@ -106,6 +107,7 @@ class Side:
 
     def __init__(self, parts):
         self.parts = parts
+        self.unmeasured = []
 
     def covering(self, corner):
         return [results for part_corner, results in self.parts if part_corner in (None, corner)]
@@ -127,6 +129,7 @@ class Side:
                 distance = margin(row, value)
                 text = number(value) if distance is None else f"{number(value)} ({number(distance)})"
                 return text + (f" at {place}" if place else ""), distance
+        self.unmeasured.append(f"{row['name']} at {corner}")
         for results in self.covering(corner):
             if results.values.get(row["name"]):
                 return f"no value at {corner}", None
@@ -168,8 +171,10 @@ def row_lines(configuration, rows, nominal, doubled, trial_corners):
 
 
 def goal_cell(side, goal):
-    status, value, text = side.parts[0][1].goals.get(goal["figure"], ("absent", None, "not in signoff's report"))
+    status, value, text = side.parts[0][1].goals.get(goal["figure"],
+                                                     ("absent", None, "not in signoff's report"))
     if value is None:
+        side.unmeasured.append(goal["figure"])
         return f"{status}: {text}", None
     distance = margin(goal, value)
     return (number(value) if distance is None else f"{number(value)} ({number(distance)})"), distance
@@ -195,7 +200,7 @@ def document(args, configuration, rows, nominal, doubled, records, scale):
         f"configuration ({args.config}) as it is, with wire_scale = 1, and a copy of it and of "
         "the specification's limits in which every corner has wire_scale = "
         f"{number(scale)}. Each row below gives the worst value at a corner with its margin to "
-        "the limit in brackets, in the row's unit and negative where the limit is missed, and "
+        "the limit in parentheses, in the row's unit and negative where the limit is missed, and "
         "how far the margin moved. The last column is signoff's verdict on the row in each run. "
         "Figures come from schematic simulations, or, in the rows of the model bench, from the "
         "loop model on tables that the model bench characterises on the schematics at the same "
@@ -270,6 +275,13 @@ def main():
         text = document(args, configuration, rows, nominal, doubled, records, args.scale)
         (ROOT / args.doc).write_text(text)
         print(f"study: wrote {args.doc}")
+        # a figure that a run could not give fails the study, though the table shows it
+        for side, name in ((nominal, "wire_scale = 1"), (doubled, f"wire_scale = {number(args.scale)}")):
+            if side.unmeasured:
+                print(f"wire study: no value with {name} for {', '.join(side.unmeasured)}",
+                      file=sys.stderr)
+        if nominal.unmeasured or doubled.unmeasured:
+            return 1
     except StudyError as error:
         print(f"wire study: {error}", file=sys.stderr)
         return 1
