@@ -2324,8 +2324,8 @@ The whole-run path (``signoff run --only spec,goals`` on the configuration and
 its generated copy, with goals) has been run only on a throwaway configuration
 of two corners whose one command bench prints a figure from
 SIGNOFF_WIRE_SCALE and fails at ss with doubled loads: signoff accepted the
-copy, the figure doubled, and the table showed the failure in every row and
-goal of the doubled run. No bench of the project has run that way yet.
+copy, and the table showed the failure in every row and goal of the doubled
+run. No bench of the project has run that way yet.
 
 Crossings
 ---------
