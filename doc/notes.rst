@@ -2426,3 +2426,182 @@ at a corner, is not met by the dco bench (5.4 to 7.2), the model bench (4.2 to
 temperatures of a corner); the transistor loop stays under its 20 a corner. The dco bench's sweeps are 70 %
 of its time and its steps of 0.13 to 0.19 % are judged to 2 % of a step, so
 fewer periods a code would cost the rows their margin.
+
+Doubled wire loads
+------------------
+
+``make wire-study`` runs studies/wire_study.py, which reruns every bench of
+signoff/goujon.toml at every corner with wire_scale = 2 and writes
+doc/wire_study.rst. The script copies the configuration and the
+specification's limits into build/studies/wire/config/, changing only
+wire_scale on each corner's params line and the include, reads both copies
+back against the originals, and has ``signoff validate`` accept them. It then
+runs ``signoff run --only spec,goals`` on signoff/goujon.toml and on the copy.
+The lock check is left out of both, because the copy includes limits that are
+not the locked ones by design. The benches are those that the configuration
+lists when the study runs. For every row and goal the table gives both
+values, their margins to the limit, how far the margin moved and signoff's
+verdict in each run. A row that a failed bench left unmeasured shows signoff's
+reason in place of its value. The sign-off run is reused only from a record of
+the same clean commit and the same command. Each run takes about 100
+CPU-minutes, so the study takes about 200 with its own sign-off run.
+``STUDY_JOBS`` sets signoff's -j (1 by default). A trial runs chosen benches
+and corners through ``signoff sim``, for example ``make wire-study
+STUDY_ARGS="--bench tdc --corner tt,ss"``, and says so in the table.
+
+signoff accepts the generated configuration outside signoff/ and its limits
+copy, since a configuration's paths are the project root's. The other routes
+do not serve. A [vars] entry replaces only a ``$NAME`` that a configuration
+writes, and the locked limits give wire_scale as a number, so ``-D`` cannot
+reach it. An including file cannot set a corner's params again (``signoff
+validate``: "corner tt: params.wire_scale is already set, to another value,
+by an included file"). ``signoff sim --at wire_scale=2`` does reach every
+run's header and SIGNOFF_WIRE_SCALE, but signoff sim prints and writes no
+goal, and signoff run has no such option.
+
+A bench that fails at one corner leaves its rows unmeasured at every corner of
+that signoff run, so the whole study shows the failure in place of all of a
+row's values. A trial runs signoff sim once a corner and keeps the other
+corners' figures. The script writes the table and then exits non-zero if any
+row or goal has no value in either run, naming them. ``--from-runs`` writes
+the table again from the recorded runs in build/studies/wire/ without
+simulating.
+
+Trial. The tdc bench ran at tt and ss, nominal and doubled (doc/wire_study.rst,
+commit 5c0a7d3), 2.4 to 3.3 CPU-minutes a run. At tt the doubled loads took the
+TDC step from 5.14 to 6.73 ps (its margin to 10 ps from 4.86 to 3.27 ps), the
+offset from 1.40 to -3.19 ps and the clock-to-q from 31.5 to 38.2 ps, and
+every other tdc row held. At ss the doubled run failed, since measure-tdc
+found no code 16 at the sweep's early end: the sweep read code 15 at its first
+point (-92 ps) and code 0 from 68 ps on. The sweep is centred on the edges'
+coincidence with a step and 4 ps to spare at each end, and here the line's
+codes moved beyond that. Its codes 14 to 1 spanned 132 ps, about 10.2 ps a
+code against the 10 ps of tdc_step, and the rise of 31 % seen at tt would take
+the nominal 8.25 ps at ss to about 10.8 ps. Both are estimates from the one
+run, not the bench's figure, and the row is open until the bench's sweep
+covers the doubled line.
+
+The whole-run path (``signoff run --only spec,goals`` on the configuration and
+its generated copy, with goals) has been run only on a throwaway configuration
+of two corners whose one command bench prints a figure from
+SIGNOFF_WIRE_SCALE and fails at ss with doubled loads: signoff accepted the
+copy, and the table showed the failure in every row and goal of the doubled
+run. No bench of the project has run that way yet.
+
+Crossings
+---------
+
+``make crossings`` runs studies/crossings.py, which runs the block benches of
+signoff/goujon.toml through ``signoff sim`` at four crossings of the corners'
+ranges and writes the generated part below. The block benches are every bench
+of the configuration but the model and loop benches and those with no corners
+(the logic bench). Each run is pinned to one temperature, so the prescaler's
+rows, which sweep -40, 25 and 125 C at each corner, run once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - Settings (``--at``)
+     - Kept from the corner
+   * - ss_cold
+     - ss
+     - temp = -40
+     - 0.665 V, passives 1.2
+   * - ff_hot_low
+     - ff
+     - temp = 125, vdd = 0.665
+     - passives 0.8
+   * - ss_passives
+     - ss
+     - temp = 125, passive_scale = 0.8
+     - 0.665 V
+   * - ff_passives
+     - ff
+     - temp = -40, passive_scale = 1.2
+     - 0.735 V
+
+The settings are taken from the configuration's corners (the lowest and
+highest temperature, the lowest supply and the passives' ends). A bench that
+fails leaves its rows unmeasured, the table shows signoff's reason in their
+place, and the script exits non-zero after writing it. A trial runs chosen
+benches and crossings, for example ``make crossings STUDY_ARGS="--bench tdc
+--crossing ss_cold"``, and ``--from-runs`` writes the table again from the
+recorded runs in build/studies/crossings/.
+
+Only the tdc bench has run, at ss_cold and ff_hot_low (below), at 2.5 to 3.8
+CPU-minutes a crossing as the machine's load varied. Its steps (6.41 and 5.30
+ps) and clock-to-q (41.4 and 27.2 ps) lie between those of the corners, its
+offsets (2.79 and -3.52 ps) a little beyond their -3.17 to 1.40 ps, and it
+read codes 16 and 0 at 1 ns with no bubble and no backstep. The dco and
+prescaler benches and the two passive crossings are not run yet. Both scripts
+were also run on a copy of the project whose tdc deck named a missing
+subcircuit (not kept): every tdc row of both tables read "not measured" with
+ngspice's error, and both scripts, writing their tables again from those runs,
+exited with status 1.
+
+.. begin generated by studies/crossings.py (make crossings)
+
+Runs of ``signoff sim signoff/goujon.toml`` with the block benches (tdc), one
+run a crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Command
+     - Commit
+     - Started, ended
+     - CPU (min)
+     - Exit status
+   * - ss at -40 C
+     - signoff sim signoff/goujon.toml tdc --corner ss --at temp=-40 -j 1 --out build/studies/crossings/ss_cold
+     - 312fb4330c5b
+     - 2026-12-21 12:09 UTC, 2026-12-21 12:12 UTC
+     - 3.8
+     - 0
+   * - ff at 125 C and 0.665 V
+     - signoff sim signoff/goujon.toml tdc --corner ff --at temp=125 --at vdd=0.665 -j 1 --out build/studies/crossings/ff_hot_low
+     - 312fb4330c5b
+     - 2026-12-21 12:12 UTC, 2026-12-21 12:16 UTC
+     - 3.3
+     - 0
+
+Block benches of the configuration not run here: dco, prescaler.
+
+Crossings not run here: ss with passives at 0.8, ff with passives at 1.2.
+
+Each figure is the worst value of its run, on the schematic. A row that is not
+met gives signoff's verdict beside its value, and a row left unmeasured gives
+signoff's reason in its place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss at -40 C
+     - ff at 125 C and 0.665 V
+   * - tdc_step
+     - at most 10 ps
+     - 6.41
+     - 5.3
+   * - tdc_monotonic
+     - at most 0
+     - 0
+     - 0
+   * - tdc_bubbles
+     - at most 0
+     - 0
+     - 0
+   * - tdc_early_code
+     - at least 16
+     - 16
+     - 16
+   * - tdc_late_code
+     - at most 0
+     - 0
+     - 0
+
+.. end generated
