@@ -353,6 +353,7 @@ report_characterisation() {
 
 search_codes
 gain_and_divider
+[ "$mode" = model ] && . "$decks/dco_noise.sh"
 tdc_transfer
 
 if [ "$mode" != loop ]; then
