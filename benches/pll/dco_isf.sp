@@ -1,7 +1,7 @@
 DCO held at its N = 14 codes with charge kicks into its ring nodes, loaded by its buffer, the 10 fF output load and the divider
 * The supplies ramp up and the run starts with uic, as in the stepped DCO runs. The
-* unkicked run has the same kick sources at zero charge, so both runs share their
-* breakpoints and time steps up to the first kick.
+* unkicked run has the same kick sources at zero charge, so both runs take the
+* same time steps up to the first kick.
 vsupply vdd 0 pwl(0 0 50p {vdd})
 venable enable 0 pwl(0 0 60p 0 80p {vdd})
 .include divider_controls.sp

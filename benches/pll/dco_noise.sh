@@ -9,11 +9,11 @@ dco_noise_fail() {
 
 dco_noise() {
     # Kicks of 10 fC (about 1 % of a node's charge swing) move the edges by up to
-    # 1.2 ps, linearly to within the numerical scatter from 5 to 20 fC. The ring
+    # 2 ps, linearly to within the numerical scatter from 5 to 20 fC. The ring
     # settles within half a cycle of a kick, so a kick a cycle and 1/24 apart
     # leaves three to four settled crossings for each and steps the phase by 1/24;
     # the nodes take turns, eight phases each.
-    local kicks=24 charge=10e-15 width=4e-12 settle=0.5 points=16 f_low=1e6
+    local kicks=24 charge=10e-15 sigma=6e-12 settle=0.5 points=16 f_low=1e6
     local ring_period stop period f0 k scale
 
     # codes and divider as in the stepped runs
@@ -22,18 +22,21 @@ dco_noise() {
         for (k = 0; k < 6; k++) printf "vfine%d fine%d 0 %s\n", k, k, int(fine / 2 ^ k) % 2 ? "{vdd}" : 0 }' > dco_codes.sp
     divider_controls 0
 
-    # kick list, then the sources at full and at zero charge
+    # Kick list, then the sources at full and at zero charge. The kicks are
+    # Gaussian pulses in B sources, which set no breakpoints: triangular pwl
+    # pulses of 4 to 16 ps stopped a third of the tt and ff runs tried on a
+    # time step too small at node a, a few ps after a kick's last breakpoint.
     ring_period=$(awk -v f="$f_centre" 'BEGIN { printf "%.6e", 1 / f }')
     awk -v n=$kicks -v t=$ring_period 'BEGIN {
         split("a b out", node, " ")
         for (k = 0; k < n; k++) printf "%s %.6e\n", node[k % 3 + 1], 3 * t + k * (1 + 1 / n) * t }' > dco_kicks.txt
     for scale in 0 1; do
-        awk -v q=$charge -v w=$width -v scale=$scale '
-        { time[$1] = time[$1] sprintf(" %.6e 0 %.6e %.6e %.6e 0", $2 - w / 2, $2, scale * 2 * q / w, $2 + w / 2) }
+        awk -v peak="$(awk -v q=$charge -v s=$sigma -v scale=$scale 'BEGIN { printf "%.6e", scale * q / (s * sqrt(3.14159265358979)) }')" -v s=$sigma '
+        { terms[$1] = terms[$1] sprintf("\n+ + %s * exp(-((time - %.6e) / %.3e) ^ 2)", peak, $2, s) }
         END {
-            printf "ikick_a 0 xdco.a pwl(0 0%s)\n", time["a"]
-            printf "ikick_b 0 xdco.b pwl(0 0%s)\n", time["b"]
-            printf "ikick_out 0 ring pwl(0 0%s)\n", time["out"]
+            printf "bkick_a 0 xdco.a i = 0%s\n", terms["a"]
+            printf "bkick_b 0 xdco.b i = 0%s\n", terms["b"]
+            printf "bkick_out 0 ring i = 0%s\n", terms["out"]
         }' dco_kicks.txt > "dco_kicks_$scale.sp"
     done
     stop=$(awk -v n=$kicks -v t=$ring_period 'BEGIN { printf "%.6e", 3 * t + n * (1 + 1 / n) * t + 0.05 * t }')
@@ -45,16 +48,17 @@ dco_noise() {
         [ -s dco_isf_wave.txt ] || dco_noise_fail "dco_isf_$scale wrote no waveform, see $run/dco_isf_$scale.log"
         mv dco_isf_wave.txt "dco_isf_$scale.wave"
     done
-    awk -v half="$half" -v charge=$charge -v settle=$settle -v kick_width=$width -f "$decks/dco_isf.awk" \
+    awk -v half="$half" -v charge=$charge -v sigma=$sigma -v settle=$settle -f "$decks/dco_isf.awk" \
         dco_kicks.txt dco_isf_0.wave dco_isf_1.wave > dco_isf.txt || dco_noise_fail "the impulse sensitivity could not be read"
     period=$(awk '$2 == "period_s" { print $3 }' dco_isf.txt)
     [ -n "$period" ] || dco_noise_fail "dco_isf.txt gives no ring period"
     f0=$(awk -v t="$period" 'BEGIN { printf "%.6e", 1 / t }')
 
-    # numerical scatter of the shifts against the shifts themselves
+    # The shifts' numerical scatter adds its square to the sensitivity's, so a
+    # scatter of a fifth of the rms shift would read h0 4 % high.
     awk -v q=$charge '!/^#/ { shift += ($3 * q) ^ 2; error += $5 ^ 2; n++ }
         END { ratio = sqrt(error / shift); printf "rms shift %.4e s, rms standard error %.4e s (%.2f %%)\n", sqrt(shift / n), sqrt(error / n), 100 * ratio
-              exit !(ratio < 0.1) }' dco_isf.txt > dco_isf_scatter.txt ||
+              exit !(ratio < 0.2) }' dco_isf.txt > dco_isf_scatter.txt ||
         dco_noise_fail "the kicks' shifts are not well above the runs' numerical scatter (dco_isf_scatter.txt)"
 
     # Bias points: the unkicked run's node voltages at even phases of one cycle
