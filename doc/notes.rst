@@ -1268,6 +1268,193 @@ settings (5 ps, chgtol = 1e-13) gave a 4.7 % larger step (5.59 against
 5.34 ps, -0.65 ps and a 1.59 ps bracket at tt, nine at 2.3 stages 5.32 ps,
 -1.15 ps and 1.70 ps for 25 % fewer points; the bench keeps nine.
 
+DCO phase noise
+---------------
+
+The model bench estimates the DCO's frequency noise at the codes it found for
+N = 14 and writes it to dco_noise_table.txt as S_y(f) = h0 + h_-1 / f,
+one-sided, in fractional frequency (benches/pll/dco_noise.sh, which
+``benches/pll.sh model`` runs after the gain run). ngspice has no periodic
+noise analysis and its devices are silent in a transient, so the figure is an
+estimate from the ring's impulse sensitivity function (ISF) and the devices'
+noise at bias points of its cycle, in the cyclostationary form: h0 is the
+cycle mean of the squared ISF times each source's white noise, summed over
+the sources, and h_-1 is the sum over devices of the squared cycle mean of the
+ISF times the square root of the device's 1/f coefficient. The phase noise is
+L(f) = f0^2 S_y(f) / (2 f^2).
+
+Impulse sensitivity. Two transients of the dco with the dco_buffer, the 10 fF
+output load and the divider at N = 14, loaded as in the stepped DCO runs but
+with the codes held by DC sources (benches/pll/dco_isf.sp), run 28 ring
+cycles at the loop's solver settings and maximum step. One carries 24 charge
+kicks of 10 fC into a, b and out in turn, Gaussian current pulses
+(sigma = 6 ps, 10 ps wide at half height) from B sources; the other has
+the same sources at zero charge, so both runs take the same time steps up to
+the first kick, where the script checks that their crossings agree to
+1e-17 s. The charge a kick delivers is its trapezoidal sum over the run's own
+time points, as the solver integrates it, and it is within 0.01 % of 10 fC at
+every corner run. The kicks are 1 + 1/24 ring cycles apart, which steps the
+phase by 1/24 of a cycle and gives each node eight phases. The ring settles
+within half a cycle of a kick, and every later edge then moves by the same
+time, so a kick's shift is the mean change of the ring nodes' mid-rail
+crossings, in both directions, from half a cycle after it to the next kick
+(three or four crossings). clk_out's edges carry the same shift, but its
+10 ps edges scatter about twice as much at the run's step. The ISF is that
+shift over the charge, in s/C, against the phase after the unkicked run's
+clk_out rising edge. The bench fails if the standard error of the shifts
+exceeds a fifth of their rms, where it would read h0 4 % high.
+
+The three stages are not identical: the first is the NAND with its stacked
+pull-down and footed fine array, and out drives the buffer. Their ISFs differ
+(at tt, 15 kicks a node: peaks of +99 and -107 s/C at a, +79 and -113 at b,
++82 and -107 at out, cycle means -5.1, -15.8 and -13.9 s/C), so every node is
+kicked and none stands in for another. Each node's ISF at a bias point is the
+mean and first three harmonics of its eight kicks.
+
+Device noise. benches/pll/dco_noise.sp holds a, b and out with voltage
+sources at the unkicked run's voltages at 16 even phases of one cycle, so
+that every stage sees its own input and output there and the short-circuit
+noise current of each device flows into the holding sources. The deck holds
+the dco and the dco_buffer, whose input is on out; the prescaler and counters
+are left out, since none of their devices touches a ring node. A chain of
+CCVSs sums the three holding currents, each scaled by its node's ISF at that
+phase, so .noise weights every noise source of every device on its own
+before any sum, and keeps the correlation of a source that feeds two nodes
+(gate current between stages, the band lines' noise through the bank). The
+runs use the sparse solver, since KLU breaks .noise, and source stepping for
+the operating points (about 150 iterations each, against about 900 with gmin
+stepping).
+
+- h0 is the cycle mean of the weighted noise at f0, without the 1/f
+  sources. The ISF's first harmonic carries most of its square, so white
+  noise is taken where it is converted, at f0; the band switches' channel
+  noise reaches the ring only there, through the bank.
+- Each device's 1/f source feeds one ring node. Three runs with all three
+  nodes at mid-rail, where every stage conducts, and a unit weight on one
+  node find it, and the bench fails if a source puts less than 99 % of its
+  noise into one node. At each bias point the source's weighted amplitude at
+  1 MHz, signed as its node's ISF, gives the ISF times the square root of its
+  coefficient. The 1/f sources fall as f^-1.000 between 1 MHz and f0 at every
+  corner run, so S_i = K / f holds (the bench fails outside f^-0.98 to
+  f^-1.02).
+
+Development runs (tt at band 19, fine 41 and a 6 ps step unless noted; the
+first four with triangular kicks 4 ps wide):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - settling: crossings from half a cycle on against from 1.5 cycles on,
+       45 kicks three cycles apart
+     - 0.016 ps rms against an rms shift of 0.71 ps
+   * - step: 3 ps against 6 ps, twelve kicks, at equal phase
+     - 0.021 ps rms, 0.051 ps at most (3.1 %); the ring runs 0.11 % faster at
+       3 ps
+   * - eight kicks a node against 15
+     - h0 within 0.5 %, h_-1 within 6 %; straight lines between the kicks in
+       place of the harmonics read h0 9 % low
+   * - 12 and 24 bias points against 16
+     - h0 and h_-1 within 1 %
+   * - Gaussian kicks against triangular ones 4 ps wide
+     - ISF within 3.9 % rms, h0 3.5 % and h_-1 3 % lower (the Gaussian takes
+       0.4 % off the first harmonic)
+   * - kick size: 20 fC against 10 fC, Gaussian, at tt, ss and ff
+     - ISF within 3.8, 3.8 and 5.4 % rms, within the 10 fC runs' scatter
+       (4.7, 3.1 and 8.0 %)
+   * - .noise of nmos_lvt (393 fins, 40 nm, VGS 0.7 V, VDS 0) through OSDI
+     - 4kT g_ds within 3 % (a 1 kohm resistor gives 4kT/R exactly)
+
+Kicks that stopped the run. Symptom: with triangular pwl kicks the kicked run
+stopped on "timestep too small, trouble with node xdco.a" a few ps after a
+kick's last breakpoint: at ff with 4 ps pulses (seventh kick), and at tt with
+8 ps ones; of 20 widths and signs tried over the first seven kicks at tt and
+ff, five stopped, and a 3.5 ps step at ff did not help. Cause: as with the
+fine-code changes (DCO, "Fine-code changes and the time step"), a Newton
+iterate far from the solution, here after the step is cut at a breakpoint.
+Fix: Gaussian kicks from B sources, which set no breakpoints; the development
+runs with them at tt, ss and ff and the bench's runs in the table below all
+went through.
+
+Results (``signoff sim signoff/goujon.toml model --corner C``, schematic,
+estimates). CPU is the user and system time of the three ngspice runs; the
+two transients have 394 devices, the noise deck 226.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, fine for N = 14
+     - 19, 41
+     - 28, 40
+     - 10, 35
+   * - f0 of the unkicked run (GHz)
+     - 3.49997
+     - 3.50022
+     - 3.49912
+   * - Maximum step (ps); points, iterations of a transient
+     - 6; 1359, 5467 to 5480
+     - 6; 1359, 5191 to 5203
+     - 4; 2027, 7659 to 7698
+   * - rms shift (ps), scatter against it (%)
+     - 0.703, 4.7
+     - 1.162, 3.1
+     - 0.458, 8.0
+   * - h0, white FM (1/Hz)
+     - 8.15e-18
+     - 1.82e-17
+     - 4.38e-18
+   * - h_-1, flicker FM
+     - 5.11e-12
+     - 6.34e-12
+     - 3.96e-12
+   * - Flicker corner h_-1 / h0 (kHz)
+     - 628
+     - 348
+     - 905
+   * - L(1 MHz), L(10 MHz) (dBc/Hz)
+     - -100.9, -122.8
+     - -98.2, -119.4
+     - -102.9, -125.3
+   * - DCO jitter, 10 kHz to 100 MHz, after a first-order high-pass at the
+       model's least bandwidth (ps rms)
+     - 0.30 (5.10 MHz)
+     - 0.40 (5.50 MHz)
+     - 0.24 (5.23 MHz)
+   * - CPU: transients, noise deck, in all (s)
+     - 21.0 + 21.6, 8.3, 50.9
+     - 22.0 + 20.2, 8.0, 50.2
+     - 39.5 + 35.7, 8.7, 84.0
+   * - Noise deck iterations (19 operating points)
+     - 2853
+     - 2947
+     - 2794
+
+The kit's BSIM-CMG cards set no noise parameter, so the 1/f noise is the
+model's default. At every corner the six ring transistors give 96 to 97 % of
+h_-1, each pmos 1.4 to 3.1 times as much as the nmos of its stage. The
+estimate is well inside the architecture's budget: a first-order high-pass at
+the model's least closed-loop bandwidth leaves 0.24 to 0.40 ps rms of this
+noise from 10 kHz to 100 MHz, against the 2.0 ps that the jitter budget gives
+the DCO, and L(1 MHz) is 3 to 23 dB below the -80 to -95 dBc/Hz expected of a
+free-running ring of this power. With the dco bench's power near 3.5 GHz
+(4.31, 2.90 and 7.18 mW), the figure of merit -L(1 MHz) + 20 log(f0 / 1 MHz) -
+10 log(P / 1 mW) is 165.4, 164.5 and 165.2 dB, about the limit usually quoted
+for inverter rings, so the estimate is unlikely to be pessimistic. Not
+covered: supply and substrate noise, the reference's and the divider's noise
+(separate inputs of the model), and what the quasi-static hold of the bias
+points misses.
+
+The addition costs 50 to 84 CPU-seconds a corner, about 3.1 CPU-minutes for
+the three model benches of CI, which takes the third timing's 99.5
+CPU-minutes (CPU budget) over the 100 of the budget; .ci/run was not timed
+with it. The whole model bench took 424, 544 and 562 s of CPU at tt, ss and ff
+in these runs, on a machine that carried other simulations.
+
 Closed loop
 -----------
 

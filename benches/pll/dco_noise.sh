@@ -64,7 +64,7 @@ dco_noise() {
     # Bias points: the unkicked run's node voltages at even phases of one cycle
     # after a clk_out rising edge, and each node's sensitivity there as the
     # mean and first three harmonics of its eight kicks. Straight lines between
-    # the kicks read the cycle mean of its square 8 % low against 15 kicks a
+    # the kicks read the cycle mean of its square about 9 % low against 15 kicks a
     # node; the harmonics come within 3 %.
     awk -v half="$half" -v points=$points -v period="$period" -v pi=3.14159265358979 -v from="$(awk -v k=$((kicks / 2)) 'NR == k + 1 { print $2 }' dco_kicks.txt)" '
     FILENAME == ARGV[1] {
