@@ -12,6 +12,12 @@ constexpr double lowest_corner = 100;
 constexpr double corner_ratio = 3.1622776601683795;
 constexpr int corner_count = 15;
 
+// A pole with its corner under 2 MHz is drawn again only once 1/(1000 f_c)
+// has passed, exactly for the time since its last draw, and held between
+// draws. The hold adds under 1 % to S_y and saves about half of the draws.
+constexpr double every_cycle_corner = 2e6;
+constexpr double hold_fraction = 1e-3;
+
 }  // namespace
 
 Dco::Dco(const DcoTable& table, const DcoOptions& options)
@@ -19,8 +25,10 @@ Dco::Dco(const DcoTable& table, const DcoOptions& options)
     if (options_.flicker_fm > 0) {
         pole_sigma_ = std::sqrt(options_.flicker_fm * std::log(corner_ratio));
         double corner = lowest_corner;
-        for (int i = 0; i < corner_count; ++i, corner *= corner_ratio)
-            poles_.push_back({corner, pole_sigma_ * flicker_(), 0, 0});
+        for (int i = 0; i < corner_count; ++i, corner *= corner_ratio) {
+            double hold = corner < every_cycle_corner ? hold_fraction / corner : 0;
+            poles_.push_back({corner, pole_sigma_ * flicker_(), 0, 0, hold, 0});
+        }
     }
 }
 
@@ -83,8 +91,8 @@ double Dco::edge() {
     return time;
 }
 
-// white FM averaged over one cycle has variance h0 f / 2; each pole is
-// stepped by one cycle of the nominal frequency
+// white FM averaged over one cycle has variance h0 f / 2; a pole drawn every
+// cycle is stepped by one cycle of the nominal frequency
 void Dco::draw() {
     double nominal = frequency(band_, fine_);
     double y = 0;
@@ -92,12 +100,19 @@ void Dco::draw() {
     if (!poles_.empty() && nominal != stepped_at_) {
         stepped_at_ = nominal;
         for (auto& pole : poles_) {
+            if (pole.hold > 0) continue;
             pole.decay = std::exp(-2 * M_PI * pole.corner / nominal);
             pole.innovation = pole_sigma_ * std::sqrt(1 - pole.decay * pole.decay);
         }
     }
     for (auto& pole : poles_) {
-        pole.state = pole.decay * pole.state + pole.innovation * flicker_();
+        if (pole.hold == 0) {
+            pole.state = pole.decay * pole.state + pole.innovation * flicker_();
+        } else if (mark_ - pole.drawn_at >= pole.hold) {
+            double decay = std::exp(-2 * M_PI * pole.corner * (mark_ - pole.drawn_at));
+            pole.state = decay * pole.state + pole_sigma_ * std::sqrt(1 - decay * decay) * flicker_();
+            pole.drawn_at = mark_;
+        }
         y += pole.state;
     }
     noise_ = y;

@@ -60,8 +60,10 @@ private:
     struct Pole {
         double corner;
         double state;
-        double decay;
+        double decay;       // a cycle's, for a pole drawn every cycle
         double innovation;
+        double hold;        // s between draws, zero for every cycle
+        double drawn_at;    // s
     };
     std::vector<Pole> poles_;
     double stepped_at_ = 0;
