@@ -2,7 +2,8 @@
 
 namespace goujon {
 
-Divider::Divider(const DividerTable& table, const DividerOptions& options) : table_(table), options_(options) {}
+Divider::Divider(const DividerTable& table, const DividerOptions& options)
+    : table_(table), options_(options), noise_(options.noise, options.seed) {}
 
 void Divider::set_ratio(bool ratio_p, int ratio_s) {
     next_p_ = ratio_p ? 4 : 3;

@@ -1,6 +1,9 @@
 #pragma once
 
+#include "noise.hpp"
 #include "tables.hpp"
+
+#include <cstdint>
 
 namespace goujon {
 
@@ -8,6 +11,8 @@ struct DividerOptions {
     // extra wait after div_rst falls before the first counted edge; it moves
     // the divider's phase against the reference over the whole period
     double release_delay = 0;
+    double noise = 0;  // s rms on every edge of div_clk, white
+    std::uint64_t seed = 5;
 };
 
 // N = 4P + S clk_out edges a divider cycle, P = 4 when ratio_p else 3; the
@@ -26,6 +31,9 @@ public:
     int ratio() const { return 4 * p_ + s_; }
     double delay() const { return table_.nearest(ratio()).delay; }
 
+    // the delay of one div_clk edge, with its own draw of the noise
+    double edge_delay() { return delay() + noise_(); }
+
     // div_clk is high for prescaler cycles 0 and 1, the first S of which divide by 5
     static int high_cycles(int ratio_s) { return (4 + (ratio_s > 0)) + (4 + (ratio_s > 1)); }
 
@@ -34,6 +42,7 @@ private:
 
     const DividerTable& table_;
     DividerOptions options_;
+    Gaussian noise_;
     bool held_ = true;
     double armed_from_ = 0;
     int count_ = 0;

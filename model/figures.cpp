@@ -29,6 +29,27 @@ constexpr long off_cycles = 16;          // power-down before a warm start
 constexpr double long_run_length = 400e-6;
 constexpr int drift_ratio = 14;
 constexpr double drift_length = 40e-6;
+constexpr double band_from = 1e4;
+constexpr double band_to = 1e8;
+// the phase noise's quantisation column comes from the noiseless long runs,
+// so the noise runs must be as long
+constexpr double noise_run_length = long_run_length;
+constexpr long noise_seed = 1;
+constexpr int offsets_per_decade = 10;
+
+enum Source : unsigned { dco_white = 1, dco_flicker = 2, reference_noise = 4, tdc_noise = 8, divider_noise = 16 };
+constexpr unsigned every_source = 31;
+
+struct SourceRun {
+    const char* name;
+    unsigned sources;
+};
+
+const SourceRun single_sources[] = {{"dco_white", dco_white},
+                                    {"dco_flicker", dco_flicker},
+                                    {"reference", reference_noise},
+                                    {"tdc", tdc_noise},
+                                    {"divider", divider_noise}};
 
 struct Figure {
     std::string name;
@@ -74,9 +95,93 @@ struct Start {
     Record record;
 };
 
+// a cold start, 256 cycles in lock, then `length` of edges, all in lock
+LongRun locked_run(const Tables& tables, const LoopOptions& options, int ratio, double length,
+                   const std::string& run) {
+    Session session(tables, options);
+    cold_start(session, ratio, lock_limit);
+    require_lock(session, "cold start before the " + run + " at N = " + std::to_string(ratio));
+    session.run(256);
+    session.restart_record();
+    LongRun result = long_run(session, length);
+    require_held(session, run + " at N = " + std::to_string(ratio));
+    return result;
+}
+
+LoopOptions with_noise(LoopOptions options, const NoiseTables& noise, unsigned sources) {
+    if (sources & dco_white) options.dco.white_fm = noise.dco.white_fm;
+    if (sources & dco_flicker) options.dco.flicker_fm = noise.dco.flicker_fm;
+    if (sources & reference_noise) options.reference.noise = noise.edges.reference;
+    if (sources & tdc_noise) options.tdc.noise = noise.edges.tdc;
+    if (sources & divider_noise) options.divider.noise = noise.edges.divider;
+    return seeded(options, noise_seed);
+}
+
+// log-spaced from band_from to band_to, each standing for the bins within
+// half a step of it
+std::vector<double> offsets() {
+    std::vector<double> list;
+    int decades = int(std::lround(std::log10(band_to / band_from)));
+    for (int i = 0; i <= decades * offsets_per_decade; ++i)
+        list.push_back(band_from * std::pow(10.0, double(i) / offsets_per_decade));
+    return list;
+}
+
+struct Spectrum {
+    double jitter = 0;
+    double bin_hz = 0;
+    std::vector<double> phase_noise;  // dBc/Hz at each offset
+    std::vector<long> bins;           // averaged at each offset
+};
+
+Spectrum spectrum_of(const std::vector<double>& edges) {
+    measure::TimeErrorSpectrum transform = measure::time_error_spectrum(edges);
+    Spectrum result;
+    result.jitter = measure::integrated_jitter(transform, band_from, band_to);
+    result.bin_hz = transform.bin_hz;
+    double half = std::pow(10.0, 0.5 / offsets_per_decade);
+    for (double offset : offsets()) {
+        auto [first, last] = measure::band_bins(transform, offset / half, offset * half);
+        result.bins.push_back(long(last - first + 1));
+        result.phase_noise.push_back(measure::phase_noise_dbc_hz(transform, offset / half, offset * half));
+    }
+    return result;
+}
+
+double at_offset(const Spectrum& spectrum, double offset) {
+    std::vector<double> list = offsets();
+    for (std::size_t i = 0; i < list.size(); ++i)
+        if (std::abs(list[i] / offset - 1) < 1e-9) return spectrum.phase_noise[i];
+    throw std::logic_error("no phase-noise offset at " + std::to_string(offset) + " Hz");
+}
+
+void write_phase_noise(const std::string& path, const std::string& comment,
+                       const std::vector<std::pair<std::string, Spectrum>>& columns) {
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) throw std::runtime_error(path + ": cannot write");
+    std::fprintf(file, "# %s\n# offset_hz bins", comment.c_str());
+    for (const auto& column : columns) std::fprintf(file, " %s", column.first.c_str());
+    std::fprintf(file, "\n");
+    std::vector<double> list = offsets();
+    for (std::size_t i = 0; i < list.size(); ++i) {
+        std::fprintf(file, "%.4e %ld", list[i], columns.front().second.bins[i]);
+        for (const auto& column : columns) std::fprintf(file, " %.2f", column.second.phase_noise[i]);
+        std::fprintf(file, "\n");
+    }
+    if (std::fclose(file) != 0) throw std::runtime_error(path + ": write failed");
+}
+
 }  // namespace
 
-int figures(const Tables& tables, const std::string& out) {
+std::size_t largest(const std::vector<double>& values) {
+    if (values.empty()) throw std::logic_error("no value to pick the largest of");
+    std::size_t best = 0;
+    for (std::size_t i = 1; i < values.size(); ++i)
+        if (values[i] > values[best]) best = i;
+    return best;
+}
+
+int figures(const Tables& tables, const NoiseTables& noise, const std::string& out) {
     double begin = cpu_seconds();
     std::filesystem::create_directories(out);
 
@@ -207,16 +312,11 @@ int figures(const Tables& tables, const std::string& out) {
     LongRun worst_run;
     double worst_jitter = -1, longest_cpu = 0;
     int worst_run_ratio = 0;
+    std::vector<std::vector<double>> quiet_outputs(last_ratio + 1);
     for (int ratio = first_ratio; ratio <= last_ratio; ++ratio) {
-        Session session(tables, options);
-        cold_start(session, ratio, lock_limit);
-        require_lock(session, "cold start before the long run at N = " + std::to_string(ratio));
-        session.run(256);
-        session.restart_record();
-        LongRun run = long_run(session, long_run_length);
-        require_held(session, "long run at N = " + std::to_string(ratio));
-
-        double jitter = measure::integrated_jitter(run.output.times, 1e4, 1e8);
+        LongRun run = locked_run(tables, options, ratio, long_run_length, "long run");
+        quiet_outputs[ratio] = run.output.times;
+        double jitter = measure::integrated_jitter(run.output.times, band_from, band_to);
         extra.add("quantisation_jitter" + at(ratio) + "_ps", jitter * 1e12);
         longest_cpu = std::max(longest_cpu, run.cpu_seconds);
         if (jitter > worst_jitter) {
@@ -228,10 +328,63 @@ int figures(const Tables& tables, const std::string& out) {
     worst_run.write(out, "model, N = " + std::to_string(worst_run_ratio) + ", noiseless locked run of " +
                              std::to_string(int(long_run_length * 1e6)) + " us after a cold start");
     std::vector<double> edges = measure::read_edges(out + "/output.txt");
-    figures.add("quantisation_jitter_ps", measure::integrated_jitter(edges, 1e4, 1e8) * 1e12);
+    figures.add("quantisation_jitter_ps", measure::integrated_jitter(edges, band_from, band_to) * 1e12);
     extra.add("quantisation_jitter_worst_ratio", worst_run_ratio);
     extra.add("long_run_us", long_run_length * 1e6);
     extra.add("long_run_cpu_s", longest_cpu);
+
+    // Random jitter, an estimate: the same long runs with every noise source
+    // of the tables on, from fixed seeds, and the worst ratio's figure. At that
+    // ratio each source then runs alone with the same seeds, and the noiseless
+    // run gives the TDC's and the fine code's quantisation, which every run
+    // holds because the model can't switch it off.
+    double noise_begin = cpu_seconds();
+    std::vector<double> ratio_jitter;
+    std::vector<Spectrum> ratio_spectra;
+    for (int ratio = first_ratio; ratio <= last_ratio; ++ratio) {
+        LongRun run = locked_run(tables, with_noise(options, noise, every_source), ratio, noise_run_length,
+                                 "noise run");
+        ratio_spectra.push_back(spectrum_of(run.output.times));
+        ratio_jitter.push_back(ratio_spectra.back().jitter);
+        extra.add("rj" + at(ratio) + "_ps", ratio_jitter.back() * 1e12);
+    }
+    std::size_t worst_index = largest(ratio_jitter);
+    int noise_ratio = first_ratio + int(worst_index);
+    const Spectrum& total = ratio_spectra[worst_index];
+    figures.add("rj_ps", total.jitter * 1e12);
+    figures.add("pn_1mhz_dbc_hz", at_offset(total, 1e6));
+    figures.add("pn_10mhz_dbc_hz", at_offset(total, 1e7));
+    extra.add("rj_worst_ratio", noise_ratio);
+
+    std::vector<std::pair<std::string, Spectrum>> columns{{"total", total}};
+    for (const auto& source : single_sources) {
+        LongRun run = locked_run(tables, with_noise(options, noise, source.sources), noise_ratio, noise_run_length,
+                                 std::string(source.name) + " noise run");
+        columns.emplace_back(source.name, spectrum_of(run.output.times));
+        extra.add(std::string("rj_") + source.name + "_ps", columns.back().second.jitter * 1e12);
+    }
+    columns.emplace_back("quantisation", spectrum_of(quiet_outputs[noise_ratio]));
+
+    char resolution[200];
+    std::snprintf(resolution, sizeof resolution,
+                  "%d us locked runs after a cold start, Hann window, bins %.3g kHz apart, each offset the mean of "
+                  "the bins within 1/%d decade of it",
+                  int(noise_run_length * 1e6), total.bin_hz / 1e3, 2 * offsets_per_decade);
+    write_phase_noise(out + "/phase_noise.txt",
+                      "model, N = " + std::to_string(noise_ratio) +
+                          ", phase noise L(f) of clk_out in dBc/Hz, an estimate from the noise tables; total has "
+                          "every source, the next five one source each and quantisation none; " +
+                          resolution,
+                      columns);
+    extra.add("noise_run_us", noise_run_length * 1e6);
+    extra.add("noise_bin_khz", total.bin_hz / 1e3);
+    extra.add("white_fm_per_hz", noise.dco.white_fm);
+    extra.add("flicker_fm", noise.dco.flicker_fm);
+    extra.add("dco_noise_frequency_ghz", noise.dco.frequency / 1e9);
+    extra.add("reference_noise_fs", noise.edges.reference * 1e15);
+    extra.add("tdc_noise_fs", noise.edges.tdc * 1e15);
+    extra.add("divider_noise_fs", noise.edges.divider * 1e15);
+    extra.add("noise_cpu_s", cpu_seconds() - noise_begin);
 
     // the divider's pulse as counted against the table's
     for (const auto& row : tables.divider.rows) {

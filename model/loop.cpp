@@ -4,6 +4,14 @@
 
 namespace goujon {
 
+LoopOptions seeded(LoopOptions options, long seed) {
+    options.reference.seed = seed * 8 + 1;
+    options.dco.seed = seed * 8 + 2;
+    options.tdc.seed = seed * 8 + 4;
+    options.divider.seed = seed * 8 + 5;
+    return options;
+}
+
 bool Loop::Event::operator>(const Event& other) const {
     if (time != other.time) return time > other.time;
     if (kind != other.kind) return kind > other.kind;
@@ -59,10 +67,10 @@ void Loop::dco_edge() {
     output_edges.add(time);
     switch (divider_.clock(time)) {
         case Divider::Action::rise:
-            schedule(time + divider_.delay(), Kind::divider_rise, generation_);
+            schedule(time + divider_.edge_delay(), Kind::divider_rise, generation_);
             break;
         case Divider::Action::fall:
-            schedule(time + divider_.delay(), Kind::divider_fall, generation_);
+            schedule(time + divider_.edge_delay(), Kind::divider_fall, generation_);
             break;
         case Divider::Action::none:
             break;
@@ -141,7 +149,7 @@ void Loop::reference_rise(double time) {
     if (now.div_rst && !outputs_.div_rst) {
         divider_.hold();
         ++generation_;
-        if (waveform_.high()) schedule(time + divider_.delay(), Kind::divider_fall, generation_);
+        if (waveform_.high()) schedule(time + divider_.edge_delay(), Kind::divider_fall, generation_);
     }
     if (!now.div_rst && outputs_.div_rst) divider_.release(time);
 

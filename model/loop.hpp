@@ -21,6 +21,9 @@ struct LoopOptions {
     TdcOptions tdc;
 };
 
+// every noise source seeded from one number, each with its own stream
+LoopOptions seeded(LoopOptions options, long seed);
+
 // The reference, the DCO, the divider and the TDC around the Verilated logic,
 // run event by event. Control returns to the caller after every falling edge
 // of ref_clk, where the bus may be driven and read.

@@ -23,7 +23,9 @@ namespace {
 const char* usage =
     "usage: goujon-model COMMAND --tables DIR [options]\n"
     "commands:\n"
-    "  figures --out DIR                      the model bench's figures\n"
+    "  figures --out DIR                      the model bench's figures; the tables' folder\n"
+    "                                         must hold the noise tables too\n"
+    "  noise                                  the noise tables as read\n"
     "  cold-start --ratio N                   reset, RATIO, CTRL = enable, until locked\n"
     "  warm-start --ratio N [--band B --fine F --gain G] [--band-offset B --fine-offset F]\n"
     "                                         reset, codes, CTRL = warm start, until locked;\n"
@@ -64,7 +66,8 @@ const char* usage =
     "  --cycles C           longest wait for lock, in reference cycles (default 25000)\n"
     "  --code-delay S       ref_clk edge to new DCO frequency (default 100e-12)\n"
     "  --start-delay S      ref_clk edge to the DCO's phase zero (default 100e-12)\n"
-    "  --reference-noise S, --tdc-noise S  white time noise, s rms (default 0)\n"
+    "  --reference-noise S, --tdc-noise S, --divider-noise S\n"
+    "                       white time noise, s rms (default 0)\n"
     "  --white-fm H0, --flicker-fm H1      DCO frequency noise S_y = H0 + H1/f (default 0)\n"
     "  --seed K             seed of every noise source (default 1)\n"
     "  --trace FILE         one line a cycle: cycle, rising edge (s), state, band, fine, e,\n"
@@ -77,12 +80,10 @@ LoopOptions loop_options(const Arguments& arguments) {
     options.dco.start_delay = arguments.number("start-delay", options.dco.start_delay);
     options.reference.noise = arguments.number("reference-noise", 0);
     options.tdc.noise = arguments.number("tdc-noise", 0);
+    options.divider.noise = arguments.number("divider-noise", 0);
     options.dco.white_fm = arguments.number("white-fm", 0);
     options.dco.flicker_fm = arguments.number("flicker-fm", 0);
-    long seed = arguments.whole("seed", 1);
-    options.reference.seed = seed * 8 + 1;
-    options.dco.seed = seed * 8 + 2;
-    options.tdc.seed = seed * 8 + 4;
+    options = seeded(options, arguments.whole("seed", 1));
     double phase = arguments.number("phase", 0);
     if (phase < 0 || phase >= options.reference.period)
         throw UsageError("--phase must lie from 0 to under one reference period");
@@ -311,7 +312,20 @@ int run(const std::string& command, const Arguments& arguments) {
         std::string tables = arguments.text("tables");
         std::string out = arguments.text("out");
         arguments.check_all_used();
-        return figures(read_tables(tables), out);
+        Tables read = read_tables(tables);
+        return figures(read, read_noise_tables(tables), out);
+    }
+    if (command == "noise") {
+        std::string tables = arguments.text("tables");
+        arguments.check_all_used();
+        NoiseTables noise = read_noise_tables(tables);
+        print("white_fm", noise.dco.white_fm);
+        print("flicker_fm", noise.dco.flicker_fm);
+        print("frequency_hz", noise.dco.frequency);
+        print("reference_s", noise.edges.reference);
+        print("tdc_s", noise.edges.tdc);
+        print("divider_s", noise.edges.divider);
+        return 0;
     }
 
     Tables tables = read_tables(arguments.text("tables"));
@@ -521,8 +535,8 @@ int run(const std::string& command, const Arguments& arguments) {
         print("lost_after_lock", int(session.record.lost_after_lock));
         // with every noise input at zero the figure is quantisation alone
         std::vector<double> edges = measure::read_edges(out + "/output.txt");
-        bool noiseless = options.reference.noise == 0 && options.tdc.noise == 0 && options.dco.white_fm == 0 &&
-                         options.dco.flicker_fm == 0;
+        bool noiseless = options.reference.noise == 0 && options.tdc.noise == 0 && options.divider.noise == 0 &&
+                         options.dco.white_fm == 0 && options.dco.flicker_fm == 0;
         print(noiseless ? "quantisation_jitter_ps" : "jitter_estimate_ps",
               measure::integrated_jitter(edges, 1e4, 1e8) * 1e12);
         return 0;

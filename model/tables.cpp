@@ -64,6 +64,50 @@ int whole(const std::string& path, int line, double value, int low, int high, co
     return static_cast<int>(value);
 }
 
+// lines of a name and one number, each of `names` exactly once and every
+// value above zero, because a zero or missing noise would make a run quieter
+// than the circuit
+std::map<std::string, double> read_entries(const std::string& path, const std::vector<std::string>& names) {
+    std::ifstream in(path);
+    if (!in) throw TableError(path + ": cannot open");
+
+    std::map<std::string, std::pair<double, int>> entries;
+    std::string text;
+    int line = 0;
+    while (std::getline(in, text)) {
+        ++line;
+        std::size_t first = text.find_first_not_of(" \t\r");
+        if (first == std::string::npos || text[first] == '#') continue;
+
+        std::istringstream fields(text);
+        std::vector<std::string> words;
+        std::string word;
+        while (fields >> word) words.push_back(word);
+        if (words.size() != 2) throw TableError(place(path, line) + "expected a name and one number");
+        if (std::find(names.begin(), names.end(), words[0]) == names.end())
+            throw TableError(place(path, line) + "unknown name " + words[0]);
+
+        char* end = nullptr;
+        double value = std::strtod(words[1].c_str(), &end);
+        if (end == words[1].c_str() || *end != '\0' || !std::isfinite(value))
+            throw TableError(place(path, line) + "not a number: " + words[1]);
+        if (value <= 0) throw TableError(place(path, line) + words[0] + " is not positive");
+        auto added = entries.emplace(words[0], std::make_pair(value, line));
+        if (!added.second)
+            throw TableError(place(path, line) + words[0] + " already given on line " +
+                             std::to_string(added.first->second.second));
+    }
+    if (in.bad()) throw TableError(path + ": read error");
+
+    std::map<std::string, double> values;
+    for (const auto& name : names) {
+        auto found = entries.find(name);
+        if (found == entries.end()) throw TableError(path + ": no " + name);
+        values[name] = found->second.first;
+    }
+    return values;
+}
+
 }  // namespace
 
 double DcoTable::shape(int band, int fine) const {
@@ -176,6 +220,21 @@ DividerTable read_divider_table(const std::string& path) {
 Tables read_tables(const std::string& folder) {
     return {read_dco_table(folder + "/dco_table.txt"), read_tdc_table(folder + "/tdc_table.txt"),
             read_divider_table(folder + "/divider_table.txt")};
+}
+
+DcoNoiseTable read_dco_noise_table(const std::string& path) {
+    auto values = read_entries(path, {"white_fm", "flicker_fm", "frequency_hz"});
+    return {values["white_fm"], values["flicker_fm"], values["frequency_hz"]};
+}
+
+EdgeNoiseTable read_edge_noise_table(const std::string& path) {
+    auto values = read_entries(path, {"reference_s", "tdc_s", "divider_s"});
+    return {values["reference_s"], values["tdc_s"], values["divider_s"]};
+}
+
+NoiseTables read_noise_tables(const std::string& folder) {
+    return {read_dco_noise_table(folder + "/dco_noise_table.txt"),
+            read_edge_noise_table(folder + "/edge_noise_table.txt")};
 }
 
 }  // namespace goujon

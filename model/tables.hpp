@@ -49,9 +49,31 @@ struct Tables {
     DividerTable divider;
 };
 
+struct DcoNoiseTable {
+    double white_fm;    // h0 of S_y(f) = h0 + h_-1/f, 1/Hz
+    double flicker_fm;  // h_-1
+    double frequency;   // where the coefficients were estimated, Hz
+};
+
+// white time noise, s rms
+struct EdgeNoiseTable {
+    double reference;  // every rising edge of ref_clk
+    double tdc;        // every sampled lead
+    double divider;    // every edge of div_clk
+};
+
+struct NoiseTables {
+    DcoNoiseTable dco;
+    EdgeNoiseTable edges;
+};
+
 DcoTable read_dco_table(const std::string& path);
 TdcTable read_tdc_table(const std::string& path);
 DividerTable read_divider_table(const std::string& path);
 Tables read_tables(const std::string& folder);
+
+DcoNoiseTable read_dco_noise_table(const std::string& path);
+EdgeNoiseTable read_edge_noise_table(const std::string& path);
+NoiseTables read_noise_tables(const std::string& folder);
 
 }  // namespace goujon

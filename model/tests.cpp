@@ -1,6 +1,8 @@
 #include "dco.hpp"
 #include "divider.hpp"
+#include "figures.hpp"
 #include "loop.hpp"
+#include "measure/jitter.hpp"
 #include "reference.hpp"
 #include "scenarios.hpp"
 #include "tables.hpp"
@@ -9,6 +11,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -200,6 +203,90 @@ void test_dco_noise(const Tables& tables) {
           "flicker FM Allan variance " + text(allan) + " against " + text(expected_allan));
 }
 
+// phase noise of a stream, against L = (2 pi)^2 sigma^2 f0 for white time
+// error of rms sigma at f0
+
+void test_phase_noise_measure() {
+    const double f0 = 3.5e9, sigma = 1e-12;
+    std::mt19937_64 random(7);
+    std::normal_distribution<double> normal(0, sigma);
+    std::vector<double> edges;
+    for (int k = 0; k < (1 << 20); ++k) edges.push_back(1e-6 + k / f0 * 1.0002 + normal(random));
+    measure::TimeErrorSpectrum spectrum = measure::time_error_spectrum(edges);
+
+    double expected = 10 * std::log10(4 * M_PI * M_PI * sigma * sigma * f0);
+    for (double offset : {1e6, 1e7, 1e8}) {
+        double level = measure::phase_noise_dbc_hz(spectrum, offset / 1.5, offset * 1.5);
+        check(near(level, expected, 0.5), "white time error at " + text(offset) + " Hz: " + text(level) +
+                                               " dBc/Hz against " + text(expected));
+    }
+    double band = 1e8 - 1e6;
+    check(near(measure::integrated_jitter(spectrum, 1e6, 1e8), sigma * std::sqrt(2 * band / f0), 0.02e-12),
+          "white time error integrated from the spectrum");
+    check(measure::integrated_jitter(spectrum, 1e6, 1e8) == measure::integrated_jitter(edges, 1e6, 1e8),
+          "the spectrum's jitter is the stream's");
+
+    auto fails = [&](double from, double to) {
+        try {
+            measure::phase_noise_dbc_hz(spectrum, from, to);
+        } catch (const measure::RecordError&) {
+            return true;
+        } catch (const std::invalid_argument&) {
+            return true;
+        }
+        return false;
+    };
+    check(fails(1e3, 2e3), "a band below the record's span fails");
+    check(fails(1e6, 1e6 + 100), "a band between two bins fails");
+    check(fails(1e6, 3e9), "a band above the Nyquist frequency fails");
+    check(fails(2e6, 1e6), "a reversed band fails");
+
+    check(largest({1, 2}) == 1 && largest({2, 1}) == 0 && largest({1, 3, 2}) == 1, "largest, either order");
+}
+
+// A free-running DCO: white FM gives L(f) = f0^2 h0 / (2 f^2) and flicker FM
+// f0^2 h_-1 / (2 f^3). Each level is the mean over the bins within a quarter
+// decade of the offset, which is the point's own for 1/f^2 and (a + 1/a) / 2
+// times it for 1/f^3, a = 10^(1/4).
+
+std::vector<double> free_running(const Tables& tables, const DcoOptions& options, int edges) {
+    Dco dco(tables.dco, options);
+    dco.set_code(0, 16, 32);
+    dco.start(0);
+    std::vector<double> times;
+    for (int k = 0; k < edges; ++k) times.push_back(dco.edge());
+    return times;
+}
+
+void test_dco_phase_noise(const Tables& tables) {
+    const double quarter = std::pow(10.0, 0.25);
+    double f0 = Dco(tables.dco, DcoOptions{}).frequency(16, 32);
+
+    DcoOptions white;
+    white.white_fm = 2e-19;
+    measure::TimeErrorSpectrum spectrum = measure::time_error_spectrum(free_running(tables, white, 1 << 21));
+    for (double offset : {3e5, 1e6, 1e7}) {
+        double level = measure::phase_noise_dbc_hz(spectrum, offset / quarter, offset * quarter);
+        double expected = 10 * std::log10(f0 * f0 * white.white_fm / (2 * offset * offset));
+        check(near(level, expected, 1), "white FM at " + text(offset) + " Hz: " + text(level) + " dBc/Hz against " +
+                                            text(expected));
+    }
+
+    DcoOptions flicker;
+    flicker.flicker_fm = 1e-13;
+    spectrum = measure::time_error_spectrum(free_running(tables, flicker, 1 << 21));
+    double band_mean = (quarter + 1 / quarter) / 2;
+    std::vector<double> levels;
+    for (double offset : {1e5, 1e6, 1e7}) {
+        levels.push_back(measure::phase_noise_dbc_hz(spectrum, offset / quarter, offset * quarter));
+        double expected = 10 * std::log10(band_mean * f0 * f0 * flicker.flicker_fm / (2 * offset * offset * offset));
+        check(near(levels.back(), expected, 1.5), "flicker FM at " + text(offset) + " Hz: " + text(levels.back()) +
+                                                      " dBc/Hz against " + text(expected));
+    }
+    check(near(levels[0] - levels[1], 30, 1.5) && near(levels[1] - levels[2], 30, 1.5),
+          "flicker FM falls 30 dB a decade: " + text(levels[0] - levels[1]) + ", " + text(levels[1] - levels[2]));
+}
+
 // TDC
 
 void test_tdc(const Tables& tables) {
@@ -324,6 +411,57 @@ void test_divider(const Tables& tables) {
           "divider delay of the nearest ratio");
     DividerTable one{{{14, 120e-12, 2.8e-9}}};
     check(one.nearest(12).ratio == 14 && one.nearest(16).ratio == 14, "one row serves every ratio");
+}
+
+// divider noise: the same override run with and without it, in which only
+// div_clk may move
+
+std::vector<double> override_run(const Tables& tables, double divider_noise, std::uint64_t seed,
+                                 std::vector<double>& output) {
+    LoopOptions options;
+    options.divider.noise = divider_noise;
+    options.divider.seed = seed;
+    Loop loop(tables, options);
+    loop.set_reset(true);
+    loop.run(2);
+    loop.set_reset(false);
+    loop.write(RATIO, 13);
+    loop.write(BAND, 12);
+    loop.write(FINE, 20);
+    loop.write(CTRL, 3);
+    loop.run(10);
+    loop.divider_edges.start();
+    loop.output_edges.start();
+    loop.run(4000);
+    output = loop.output_edges.times;
+    return loop.divider_edges.times;
+}
+
+void test_divider_noise(const Tables& tables) {
+    std::vector<double> quiet_output, noisy_output, again_output, other_output;
+    std::vector<double> quiet = override_run(tables, 0, 5, quiet_output);
+    std::vector<double> noisy = override_run(tables, 1e-12, 5, noisy_output);
+    std::vector<double> again = override_run(tables, 1e-12, 5, again_output);
+    std::vector<double> other = override_run(tables, 1e-12, 6, other_output);
+    if (quiet.size() < 3900 || noisy.size() != quiet.size()) {
+        check(false, "one div_clk rise a cycle with and without divider noise");
+        return;
+    }
+    check(noisy_output == quiet_output, "divider noise leaves clk_out alone");
+
+    double sum = 0, square = 0, product = 0;
+    for (std::size_t i = 0; i < quiet.size(); ++i) {
+        double error = noisy[i] - quiet[i];
+        sum += error;
+        square += error * error;
+        if (i > 0) product += error * (noisy[i - 1] - quiet[i - 1]);
+    }
+    double count = double(quiet.size());
+    check(near(std::sqrt(square / count), 1e-12, 0.05e-12), "divider noise rms " + text(std::sqrt(square / count)));
+    check(std::abs(sum / count) < 0.1e-12, "divider noise mean " + text(sum / count));
+    check(std::abs(product / square) < 0.1, "successive div_clk rises draw apart");
+    check(again == noisy, "seeded divider noise repeats");
+    check(other != noisy, "another seed, other divider noise");
 }
 
 // reference
@@ -457,8 +595,11 @@ int main(int count, char** words) {
         test_dco_equation(tables);
         test_dco_phase(tables);
         test_dco_noise(tables);
+        test_phase_noise_measure();
+        test_dco_phase_noise(tables);
         test_tdc(tables);
         test_divider(tables);
+        test_divider_noise(tables);
         test_reference();
         test_loop_override(tables);
         test_power_down(tables);
