@@ -1880,7 +1880,8 @@ Blocks. Each is a small class in its own file in model/.
        after the edge that completes N and falls delay_s after the edge that
        ends prescaler cycle 1, (4 + [S > 0]) + (4 + [S > 1]) edges later.
        delay_s comes from the table's nearest ratio, and the ratio is loaded
-       at the release and at every reload.
+       at the release and at every reload. The divider noise adds its own
+       draw to the delay of every div_clk edge.
    * - tdc
      - Tap k reads div_clk as it was at t_ref + n - lead_k, n being the TDC
        noise. For one pulse that rose lead before the reference and lasted
@@ -1912,9 +1913,9 @@ than a comment or exactly its columns of numbers is an error, and every
 error names the file and, where there is one, the line. The command then
 prints no figure and exits non-zero.
 
-Noise inputs. All are seeded from ``--seed`` and are zero by default. Until
-the phase-noise work sets them from the impulse sensitivity function and
-.noise, every run here is noiseless, and its jitter is quantisation alone.
+Noise inputs. All are seeded from ``--seed`` and are zero by default in the
+run commands, whose jitter is then quantisation alone. The figures command
+takes them from the noise tables (Noise in the model).
 
 .. list-table::
    :header-rows: 1
@@ -1928,13 +1929,17 @@ the phase-noise work sets them from the impulse sensitivity function and
    * - TDC
      - --tdc-noise S
      - white time error on every sampled lead, s rms
+   * - divider
+     - --divider-noise S
+     - white time error on every edge of div_clk, s rms
    * - DCO white FM
      - --white-fm H0
      - S_y(f) = h0, drawn a cycle at a time with variance h0 f / 2
    * - DCO flicker FM
      - --flicker-fm H1
      - S_y(f) = ``h_-1 / f``, the sum of 15 first-order processes with corners
-       two a decade from 100 Hz to 1 GHz
+       two a decade from 100 Hz to 1 GHz; those under 2 MHz are drawn every
+       1/(1000 f_c) and held between draws
    * - DCO drift
      - (scenarios)
      - relative frequency change per second
@@ -2001,6 +2006,8 @@ and the codes read back.
      - a start, then S (400 us) of reference, divider and output edges
    * - frequency --band B --fine F, tdc --lead S --width S
      - the DCO equation and the TDC code alone
+   * - noise
+     - the two noise tables as read
 
 The scenario functions (model/scenarios.hpp) return a record of the run, so a
 self-checking case can state what it expects of the states, flags, lock time
@@ -2027,6 +2034,9 @@ Figures. ``goujon-model figures --tables DIR --out DIR`` runs:
        measure::integrated_jitter from 10 kHz to 100 MHz on the clk_out
        edges, the worst ratio, whose streams go to --out and whose figure is
        read back from output.txt
+   * - rj_ps, pn_1mhz_dbc_hz, pn_10mhz_dbc_hz
+     - the same runs with every noise source on, and the phase noise by
+       source at the worst ratio (Noise in the model)
 
 Extra figures also cover warm starts from eight seeded random phases a ratio
 with the stored codes, warm starts from stale codes (fine 8 codes either way,
@@ -2175,6 +2185,205 @@ with TDC steps of 1.83 and 1.77 ps); the loop then ran at 6.49 MHz and
 bias") the same copies set cal_fail in 29 and 31 starts of 32 from seeded
 phases (``starts --ratio 14 --count 32``), and a step of 2.05 ps (2.5 times)
 calibrates in all 32 to GAIN 13 or 14.
+
+Noise in the model
+------------------
+
+The loop model carries five noise sources, each a seeded random process whose
+size comes from two tables in the folder of the characterisation tables. The
+figures command requires both. The other run commands take the same sources
+as options, zero by default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Table entry
+     - Option
+     - Applied as
+   * - DCO white FM
+     - dco_noise_table.txt, white_fm (h0, 1/Hz)
+     - --white-fm
+     - a fractional frequency deviation drawn every cycle with variance h0 f / 2
+   * - DCO flicker FM
+     - dco_noise_table.txt, flicker_fm (``h_-1``)
+     - --flicker-fm
+     - the sum of 15 first-order processes with corners two a decade from
+       100 Hz to 1 GHz, added to the same deviation
+   * - reference
+     - edge_noise_table.txt, reference_s (s rms)
+     - --reference-noise
+     - white time error on every rising edge of ref_clk, which its falling
+       edge follows
+   * - TDC
+     - edge_noise_table.txt, tdc_s (s rms)
+     - --tdc-noise
+     - white time error on the sampling instant, one draw a reference cycle
+       shared by the 16 taps
+   * - divider
+     - edge_noise_table.txt, divider_s (s rms)
+     - --divider-noise
+     - white time error on every edge of div_clk, rising and falling
+
+Each table starts with a comment line and holds lines of a name and one
+number. Every name must be there exactly once and every value must be above
+zero, because a zero or missing entry would make the run quieter than the
+circuit. A missing file, an unknown name, a repeated name, a line of other
+than two fields or a value that is not a positive number is an error that
+names the file and, where there is one, the line. dco_noise_table.txt also
+gives frequency_hz, where the coefficients were estimated. The model applies
+h0 and ``h_-1`` as fractional frequency noise at every ratio and prints the
+frequency with the figures. ``goujon-model noise --tables DIR`` prints both
+tables as read.
+
+Flicker poles. A pole with its corner f_c under 2 MHz is drawn again only
+once 1/(1000 f_c) has passed, with the exact first-order transition over the
+time since its last draw, and held in between. The hold adds about
+2 pi f_c ln(r) tau^2 f to S_y relative to ``h_-1 / f`` up to 1/tau
+(tau = 1/(1000 f_c), r the corner ratio), under 0.8 %. It cut a 400 us
+flicker run at N = 14 from 1.85 to 0.86 s of CPU, since the per-cycle draws
+fall from 16 to about 7.5.
+
+Figures. ``goujon-model figures`` adds three runs to the noiseless ones
+(Loop model). Every run is a cold start, 256 cycles in lock and 400 us of
+edges, and seed 1 gives every source its own fixed stream.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - rj_ps
+     - at N = 12 to 16 with all five sources on, the worst ratio's
+       measure::integrated_jitter of clk_out from 10 kHz to 100 MHz, an
+       estimate of random jitter; extra figures give each ratio's
+       (rj_n12_ps to rj_n16_ps) and rj_worst_ratio
+   * - rj_dco_white_ps, rj_dco_flicker_ps, rj_reference_ps, rj_tdc_ps,
+       rj_divider_ps
+     - at the worst ratio, one source on at a time with the same seeds
+   * - pn_1mhz_dbc_hz, pn_10mhz_dbc_hz
+     - the worst ratio's L(f) with every source on, at 1 and 10 MHz
+
+The model can't switch its quantisation off. The TDC's 16 taps and the fine
+code's delta-sigma (in the Verilated logic) act in every run, so each noise
+figure holds them, and the noiseless run at the same ratio gives them
+together. The noiseless figures (quantisation_jitter_ps and the extra
+quantisation_jitter figures) stay as they were. They are not random jitter.
+
+Phase noise. measure::time_error_spectrum gives the one-sided density S_x of
+the time error from the same Hann-windowed transform as the integrated
+jitter, and measure::phase_noise_dbc_hz turns the mean density over a band
+of bins into L = (2 pi / T)^2 S_x / 2 of the stream's own carrier 1/T. The
+transform now runs as one complex FFT of half the record's padded length.
+The figures command writes phase_noise.txt into --out: L at 41 offsets from
+10 kHz to 100 MHz, ten a decade, each the mean of the bins within 1/20 of a
+decade of it, in columns total (every source), dco_white, dco_flicker,
+reference, tdc, divider (one source each) and quantisation (the noiseless
+run), with the number of bins averaged. A tone shows as its power spread
+over its offset's band. The 400 us records hold 1.2 to 1.6 million edges,
+padded to 2^21, so the bins lie f_out / 2^21 apart (1.43 kHz at 3.0 GHz,
+1.91 kHz at 4.0 GHz) and the Hann window's main lobe spans two bins either
+way. The offsets of the lowest decade average one to five bins and scatter
+by several dB, while 1 MHz averages about 140. The quantisation column comes
+from the noiseless long runs, so the noise runs keep their length.
+
+doc/phase_noise.png is drawn from phase_noise.txt by doc/plots/phase_noise.py,
+which needs matplotlib and is not run by CI. The committed picture is the tt
+run below, with test values.
+
+Results with test values. These are typed-in values, not a characterisation:
+h0 = 2e-19 /Hz and ``h_-1`` = 1e-13, which give a free-running L(1 MHz) of
+-119.1 and -122.1 dBc/Hz at 3.5 GHz, and 100 fs rms on each edge source. They
+are in tests/cases/model/noise_tables_read/. The characterisation tables are
+those of the sign-off run of commit f4203e8 (the third timing under CPU
+budget), copied into build/ci3/CORNER with the test noise tables, and the
+command was ``goujon-model figures --tables build/ci3/CORNER --out
+build/ci3/CORNER/model``. Model, estimates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps unless stated)
+     - tt
+     - ss
+     - ff
+   * - rj_ps, worst ratio
+     - 1.807 (N = 14)
+     - 2.440 (N = 16)
+     - 2.004 (N = 12)
+   * - noiseless quantisation jitter at that ratio
+     - 1.797
+     - 2.403
+     - 2.001
+   * - rj at N = 12 to 16
+     - 1.46, 1.72, 1.81, 1.66, 1.32
+     - 1.11, 1.41, 1.74, 1.83, 2.44
+     - 2.00, 1.76, 1.76, 1.96, 1.95
+   * - one source alone: DCO white, DCO flicker, reference, TDC, divider
+     - 1.786, 1.797, 1.781, 1.804, 1.798
+     - 2.409, 2.422, 2.408, 2.416, 2.410
+     - 2.010, 2.005, 2.008, 2.002, 2.009
+   * - pn_1mhz_dbc_hz, pn_10mhz_dbc_hz
+     - -116.0, -112.9
+     - -111.3, -103.9
+     - -117.7, -107.6
+   * - bin spacing (kHz)
+     - 1.67
+     - 1.91
+     - 1.43
+   * - CPU of the noise runs, of the whole command (s)
+     - 11.8, 23.8
+     - 16.8, 28.2
+     - 16.1, 25.0
+
+The noiseless figures of all three corners came out as in the sign-off run.
+At the test values the estimate is the quantisation. Each source alone moves
+the figure by under 1 % either way of the noiseless run, and all five
+together add 0.19 ps in quadrature at tt. Seeds 1 to 6 at tt and N = 14
+(``long-run`` with the same noise) gave 1.805 to 1.812 ps. The noiseless
+run's jitter at tt and N = 14 is mostly a tone at 15.47 MHz with its
+harmonics (1.39 of the 1.80 ps within four bins of it), and at N = 12 and 16
+tones at 73.1 and 79.6 MHz. With noise the 15.5 MHz tone spreads over the
+bins near it but keeps its power, as the 14 to 18 MHz band shows in every
+column. In band the noise dithers the TDC. The noiseless run lies near
+-130 dBc/Hz from 10 kHz to 1 MHz with its power in tones, and any one source
+lifts it to -113 to -122 dBc/Hz, near the -113.4 dBc/Hz of white quantisation
+of the 5.32 ps tt step ((2 pi f0)^2 dt^2 T_ref / 12). Each source's column
+therefore shows mostly the quantisation that the source has made random,
+and not the source itself.
+
+White FM alone, at tt and N = 14 with the same tables (``long-run``), gave
+1.816, 1.946 and 2.328 ps at h0 = 2e-18, 2e-17 and 1e-16 /Hz, which is a
+free-running L(1 MHz) of -109, -99 and -92 dBc/Hz at 3.5 GHz.
+
+The CPU times were taken with the machine at a load average of about 5.5,
+when the rest of the command took 12 s at tt against 7.6 s in the sign-off
+run. The noise runs cost about 1.2 s each at tt, of which the transform of
+2^21 points is about 0.26 s. The model bench itself (benches/pll.sh model)
+was not run with these changes, and no corner's own noise tables exist yet.
+
+Tests. model-tests checks the phase-noise measurement on 2^20 edges of 1 ps
+white time error at 3.5 GHz (L within 0.5 dB of (2 pi)^2 sigma^2 f0 at 1, 10
+and 100 MHz, the spectrum's integrated jitter against the stream's, and a
+band below the record's span, between two bins, above Nyquist or reversed
+failing), a free-running DCO over 2^21 edges (white FM within 1 dB of
+f0^2 h0 / (2 f^2) at 0.3, 1 and 10 MHz, flicker FM within 1.5 dB of
+f0^2 ``h_-1`` / (2 f^3) at 0.1, 1 and 10 MHz and falling 30 dB a decade within
+1.5 dB), the divider noise in override (1 ps rms within 5 % over 4000
+div_clk rises against a noiseless run, zero mean, no correlation between
+successive rises, clk_out untouched, a seed that repeats and another that
+differs) and the worst pick in both orders. Each level is the mean over the
+bins within a quarter decade, which is the offset's own for ``1/f^2`` and
+1.17 times it for ``1/f^3``. Over six other seeds the DCO's levels
+scattered by up to 1.1 dB at 0.1 MHz, 0.7 dB at 0.3 MHz and 0.6 dB at 1 MHz,
+with no bias. The cases
+tests/cases/model/noise_* read the test tables and give each reader a
+missing file, a garbled value, a missing, repeated and unknown name, a zero
+and a negative value, a zero frequency, an extra field and a name alone, and
+figures_no_noise_tables runs figures without them. Copies of the code with
+L not halved, the divider noise dropped or the white FM variance doubled each
+failed checks. All 162 checks and 60 cases pass, and ``make test-model``
+takes 4.7 s of CPU for model-tests, against 2.3 s before.
 
 CPU budget
 ----------

@@ -84,7 +84,10 @@ The tests of the logic, the loop model and the measurement programs:
 CI then runs the whole sign-off, `signoff run signoff/goujon.toml`. The loop
 model runs on its own once built (`make model`), for example
 `build/bin/goujon-model cold-start --ratio 14 --tables DIR` on the tables a
-model bench leaves in its run folder. `make tables` writes the sizing tables,
+model bench leaves in its run folder. Its `figures` command also needs the DCO
+and edge noise tables there, and writes the phase noise by source, which
+`doc/plots/phase_noise.py` draws (it needs matplotlib, which nothing else
+uses). `make tables` writes the sizing tables,
 `make synth-logic` synthesises the logic with Yosys, `make dco-mismatch` runs
 the dco's mismatch seeds and `make loop-half-step` the tt loop at half its
 time step.
@@ -112,4 +115,4 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | sizing/ | the gm/ID and inverter-delay table decks |
 | tests/ | test cases, their generators and the list of known misses |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the phase-noise plot with its script |
