@@ -46,10 +46,14 @@ const char* usage =
     "  refused-writes --ratio N               cold start, refused RATIO and GAIN values,\n"
     "                                         STATUS writes, then a warm start\n"
     "  phase-step --ratio N [--lead S] [--fine-offset F] [--length C]\n"
+    "             [--band B --fine F --gain G] [--band-table FILE] [--leads FILE]\n"
     "                                         warm start from the nearest codes plus F (default\n"
-    "                                         -1) with the first compared divider edge S early\n"
-    "                                         (default five mean TDC steps), C cycles (default\n"
-    "                                         40); the lead's spread over the last 32\n"
+    "                                         -1), or from B, F and G, with the first compared\n"
+    "                                         divider edge S early (default five mean TDC\n"
+    "                                         steps), C cycles (default 40); the lead's spread\n"
+    "                                         over the last 32. --band-table takes the DCO from\n"
+    "                                         a table of one band and fails if the run leaves\n"
+    "                                         it; --leads writes every compared edge's lead\n"
     "  modulation --ratio N [--start cold|warm|stored] [--amplitude S] [--frequencies F,F,..]\n"
     "             [--settle-cycles C] [--measure-cycles C] [--measure-periods P] [--out DIR]\n"
     "                                         reference phase modulation sweep; with --out,\n"
@@ -306,6 +310,68 @@ int refused_writes(Session& session, int ratio, long cycles) {
     return 0;
 }
 
+// the transistor run's warm start and phase step; with --band-table the DCO
+// comes from a table of one band, which the run must not leave
+int phase_step_command(const Arguments& arguments) {
+    std::string folder = arguments.text("tables");
+    Tables tables;
+    int hold_band = -1;
+    if (arguments.has("band-table")) {
+        BandTable band = read_band_table(arguments.text("band-table"));
+        tables = {band.table, read_tdc_table(folder + "/tdc_table.txt"),
+                  read_divider_table(folder + "/divider_table.txt")};
+        hold_band = band.band;
+    } else {
+        tables = read_tables(folder);
+    }
+
+    LoopOptions options = loop_options(arguments);
+    int ratio = ratio_of(arguments);
+    double step = tdc_step(tables.tdc);
+    double lead = arguments.number("lead", 5 * step);
+    long length = arguments.whole("length", 40);
+    Dco dco(tables.dco, options.dco);
+    Codes codes = nearest_codes(dco, ratio / options.reference.period);
+    if (hold_band >= 0) codes.band = hold_band;
+    codes.band = int(arguments.whole("band", codes.band));
+    if (arguments.has("fine") && arguments.has("fine-offset"))
+        throw UsageError("--fine and --fine-offset exclude each other");
+    codes.fine = arguments.has("fine") ? int(arguments.whole("fine")) : codes.fine + int(arguments.whole("fine-offset", -1));
+    codes.gain = int(arguments.whole("gain", codes.gain));
+    std::string trace = arguments.text("trace", "");
+    std::string leads = arguments.text("leads", "");
+    arguments.check_all_used();
+    check_codes(codes);
+    if (length < 34) throw UsageError("--length must be at least 34 cycles");
+    if (hold_band >= 0 && codes.band != hold_band)
+        throw UsageError("--band must be the band of --band-table, " + std::to_string(hold_band));
+
+    std::unique_ptr<std::FILE, int (*)(std::FILE*)> trace_file(nullptr, std::fclose);
+    if (!trace.empty()) {
+        trace_file.reset(std::fopen(trace.c_str(), "w"));
+        if (!trace_file) throw std::runtime_error(trace + ": cannot write");
+    }
+    PhaseStep result = phase_step(tables, options, ratio, codes, lead, length, 32, trace_file.get(), hold_band);
+    if (!leads.empty()) {
+        std::unique_ptr<std::FILE, int (*)(std::FILE*)> file(std::fopen(leads.c_str(), "w"), std::fclose);
+        if (!file) throw std::runtime_error(leads + ": cannot write");
+        std::fprintf(file.get(), "# compared divider edge: time_s lead_s (positive when the divider is early)\n");
+        for (std::size_t i = 0; i < result.leads.size(); ++i)
+            std::fprintf(file.get(), "%.12e %.6e\n", result.times[i], result.leads[i]);
+        if (std::fflush(file.get()) != 0) throw std::runtime_error(leads + ": write error");
+    }
+    print("band", codes.band);
+    print("fine", codes.fine);
+    print("gain", codes.gain);
+    print("states", result.record.path());
+    print("first_lead_ps", result.first_lead * 1e12);
+    print("first_lead_steps", result.first_lead / step);
+    print("compared_edges", int(result.edges));
+    print("wander_ps", result.wander * 1e12);
+    print("lock_lost", int(result.record.lock_lost));
+    return 0;
+}
+
 int run(const std::string& command, const Arguments& arguments) {
     if (command == "figures") {
         std::string tables = arguments.text("tables");
@@ -313,6 +379,7 @@ int run(const std::string& command, const Arguments& arguments) {
         arguments.check_all_used();
         return figures(read_tables(tables), out);
     }
+    if (command == "phase-step") return phase_step_command(arguments);
 
     Tables tables = read_tables(arguments.text("tables"));
 
@@ -478,27 +545,6 @@ int run(const std::string& command, const Arguments& arguments) {
         Session session(tables, options);
         session.trace_to(trace_file.get());
         return refused_writes(session, ratio, cycles);
-    }
-    if (command == "phase-step") {
-        double step = tdc_step(tables.tdc);
-        double lead = arguments.number("lead", 5 * step);
-        long length = arguments.whole("length", 40);
-        Dco dco(tables.dco, options.dco);
-        Codes codes = nearest_codes(dco, ratio / options.reference.period);
-        codes.fine += int(arguments.whole("fine-offset", -1));
-        check_codes(codes);
-        arguments.check_all_used();
-        if (length < 34) throw UsageError("--length must be at least 34 cycles");
-        PhaseStep result = phase_step(tables, options, ratio, codes, lead, length, 32, trace_file.get());
-        print("band", codes.band);
-        print("fine", codes.fine);
-        print("states", result.record.path());
-        print("first_lead_ps", result.first_lead * 1e12);
-        print("first_lead_steps", result.first_lead / step);
-        print("compared_edges", int(result.edges));
-        print("wander_ps", result.wander * 1e12);
-        print("lock_lost", int(result.record.lock_lost));
-        return 0;
     }
     if (command == "long-run") {
         std::string start = arguments.text("start", "cold");

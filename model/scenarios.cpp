@@ -2,7 +2,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <ctime>
+#include <fstream>
+#include <iterator>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 
 namespace goujon {
@@ -115,7 +120,7 @@ struct Compared {
 
 // reset, the codes, CTRL = warm start, then `cycles` from the divider's release
 Compared warm_edges(const Tables& tables, const LoopOptions& options, int ratio, const Codes& codes, long cycles,
-                    std::FILE* trace) {
+                    std::FILE* trace, int hold_band) {
     Session session(tables, options);
     session.trace_to(trace);
     Loop& loop = session.loop;
@@ -127,12 +132,20 @@ Compared warm_edges(const Tables& tables, const LoopOptions& options, int ratio,
     session.write(FINE, codes.fine);
     session.write(GAIN, codes.gain);
     session.write(CTRL, ctrl_warm_start);
-    for (int i = 0; i < 4 && loop.outputs().div_rst; ++i) session.cycle();
+    auto step = [&]() {
+        session.cycle();
+        int band = loop.outputs().band;
+        if (hold_band >= 0 && band != hold_band)
+            throw std::runtime_error("the warm start left band " + std::to_string(hold_band) + " for band " +
+                                     std::to_string(band) + " at cycle " + std::to_string(loop.count()) +
+                                     ", and the one-band table holds no other band");
+    };
+    for (int i = 0; i < 4 && loop.outputs().div_rst; ++i) step();
     if (loop.outputs().div_rst) throw std::runtime_error("the divider was not released after a warm start");
 
     Compared compared;
     compared.release = loop.last_rise();
-    session.run(cycles);
+    for (long i = 0; i < cycles; ++i) step();
     double period = loop.reference().period();
     double stop = compared.release + cycles * period + period / 4;
     for (double edge : loop.divider_edges.times)
@@ -152,24 +165,86 @@ std::size_t nearest(const std::vector<double>& times, double time) {
 }  // namespace
 
 PhaseStep phase_step(const Tables& tables, const LoopOptions& options, int ratio, const Codes& codes,
-                     double lead, long cycles, int last, std::FILE* trace) {
-    Compared probe = warm_edges(tables, options, ratio, codes, 4, nullptr);
+                     double lead, long cycles, int last, std::FILE* trace, int hold_band) {
+    Compared probe = warm_edges(tables, options, ratio, codes, 4, nullptr, hold_band);
     if (probe.edges.empty()) throw std::runtime_error("no divider edge after a warm start");
     std::size_t first = nearest(probe.references, probe.edges.front());
 
     LoopOptions stepped = options;
     stepped.reference.step_edge = long(first);
     stepped.reference.step_time = probe.edges.front() + lead - probe.references[first];
-    Compared run = warm_edges(tables, stepped, ratio, codes, cycles, trace);
+    Compared run = warm_edges(tables, stepped, ratio, codes, cycles, trace, hold_band);
     if (long(run.edges.size()) < last) throw std::runtime_error("too few divider edges after a warm start");
 
     PhaseStep result;
+    result.times = run.edges;
     for (double edge : run.edges) result.leads.push_back(run.references[nearest(run.references, edge)] - edge);
     result.first_lead = result.leads.front();
     result.edges = long(run.edges.size());
     auto tail = result.leads.end() - last;
     result.wander = *std::max_element(tail, result.leads.end()) - *std::min_element(tail, result.leads.end());
     result.record = run.record;
+    return result;
+}
+
+BandTable read_band_table(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw TableError(path + ": cannot open");
+
+    BandTable result;
+    std::map<int, std::pair<double, int>> rows;
+    std::string text;
+    int line = 0;
+    while (std::getline(in, text)) {
+        ++line;
+        std::size_t first = text.find_first_not_of(" \t\r");
+        if (first == std::string::npos || text[first] == '#') continue;
+
+        std::string where = path + ":" + std::to_string(line) + ": ";
+        std::istringstream fields(text);
+        std::vector<double> values;
+        std::string field;
+        while (fields >> field) {
+            char* end = nullptr;
+            double value = std::strtod(field.c_str(), &end);
+            if (end == field.c_str() || *end != '\0' || !std::isfinite(value))
+                throw TableError(where + "not a number: " + field);
+            values.push_back(value);
+        }
+        if (values.size() != 3)
+            throw TableError(where + "expected 3 columns, found " + std::to_string(values.size()));
+        if (std::round(values[0]) != values[0] || values[0] < 0 || values[0] >= band_count)
+            throw TableError(where + "band is not a whole number from 0 to " + std::to_string(band_count - 1));
+        if (std::round(values[1]) != values[1] || values[1] < 0 || values[1] > top_fine)
+            throw TableError(where + "fine code is not a whole number from 0 to " + std::to_string(top_fine));
+        if (!(values[2] > 0)) throw TableError(where + "frequency is not positive");
+        int band = int(values[0]);
+        if (result.band < 0) result.band = band;
+        if (band != result.band)
+            throw TableError(where + "band " + std::to_string(band) + " in a table of band " +
+                             std::to_string(result.band));
+        auto added = rows.emplace(int(values[1]), std::make_pair(values[2], line));
+        if (!added.second)
+            throw TableError(where + "fine " + std::to_string(int(values[1])) + " already given on line " +
+                             std::to_string(added.first->second.second));
+    }
+    if (in.bad()) throw TableError(path + ": read error");
+    if (rows.empty()) throw TableError(path + ": no data");
+    if (!rows.count(0) || !rows.count(top_fine)) throw TableError(path + ": no row for fine 0 or fine 63");
+
+    double low = rows[0].first;
+    double high = rows[top_fine].first;
+    if (high <= low) throw TableError(path + ": fine 63 is not faster than fine 0");
+    std::array<double, fine_count> shape{};
+    for (auto point = rows.begin(); std::next(point) != rows.end(); ++point) {
+        auto after = std::next(point);
+        int c0 = point->first, c1 = after->first;
+        double f0 = point->second.first, f1 = after->second.first;
+        for (int c = c0; c <= c1; ++c) shape[c] = (f0 + (f1 - f0) * double(c - c0) / double(c1 - c0) - low) / (high - low);
+    }
+    result.table.low.fill(low);
+    result.table.high.fill(high);
+    result.table.swept[result.band] = shape;
     return result;
 }
 

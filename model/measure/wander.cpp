@@ -23,16 +23,17 @@ static std::vector<double> rising_edges(const std::vector<measure::Row>& rows, s
 }
 
 int main(int argc, char** argv) {
-    if (argc != 4 && argc != 5) {
-        std::cerr << "usage: measure-wander TABLE THRESHOLD_V LAST_CYCLES [FROM_S]\n"
+    if (argc < 4 || argc > 6) {
+        std::cerr << "usage: measure-wander TABLE THRESHOLD_V LAST_CYCLES [FROM_S [OFFSETS]]\n"
                      "  TABLE holds time, reference and divider voltages, one row a time point;\n"
-                     "  divider edges before FROM_S are left out\n";
+                     "  divider edges before FROM_S are left out; OFFSETS gets each divider\n"
+                     "  edge's time and offset\n";
         return 2;
     }
     try {
         double threshold = std::stod(argv[2]);
         int last = std::stoi(argv[3]);
-        double from = argc == 5 ? std::stod(argv[4]) : -1e300;
+        double from = argc >= 5 ? std::stod(argv[4]) : -1e300;
         if (last < 1) throw std::runtime_error("LAST_CYCLES must be at least 1");
         auto rows = measure::read_table(argv[1], 3);
         for (std::size_t i = 1; i < rows.size(); ++i)
@@ -56,6 +57,14 @@ int main(int argc, char** argv) {
         if (static_cast<int>(offsets.size()) < last)
             throw std::runtime_error("only " + std::to_string(offsets.size()) + " divider edges, " +
                                      std::to_string(last) + " needed");
+
+        if (argc == 6) {
+            std::FILE* file = std::fopen(argv[5], "w");
+            if (!file) throw std::runtime_error(std::string(argv[5]) + ": cannot write");
+            std::fprintf(file, "# divider edge: time_s offset_s from the nearest reference edge (positive late)\n");
+            for (std::size_t i = 0; i < offsets.size(); ++i) std::fprintf(file, "%.12e %.6e\n", divider[i], offsets[i]);
+            if (std::fclose(file) != 0) throw std::runtime_error(std::string(argv[5]) + ": write error");
+        }
 
         std::vector<double> tail(offsets.end() - last, offsets.end());
         auto [low, high] = std::minmax_element(tail.begin(), tail.end());
