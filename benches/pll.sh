@@ -19,13 +19,15 @@ measure=$root/build/bin/measure-wander
 model=$root/build/bin/goujon-model
 form=${LOOP_FORM:-transistor}
 
+spur=$root/build/bin/measure-spur
+
 needed="$header $netlist"
-[ "$mode" = loop ] && needed="$needed $vvp $measure $decks/analog_$form.sp"
+[ "$mode" = loop ] && needed="$needed $vvp $measure $spur $decks/analog_$form.sp"
 for file in $needed; do
     [ -f "$file" ] || { echo "pll: $file is missing (run make first)" >&2; exit 1; }
 done
-if [ "$mode" = model ] && [ ! -x "$model" ]; then
-    echo "pll: $model is missing; the model bench runs the loop model, which must be built first" >&2
+if [ "$mode" != characterise ] && [ ! -x "$model" ]; then
+    echo "pll: $model is missing; the $mode bench runs the loop model, which must be built first" >&2
     exit 1
 fi
 
@@ -488,11 +490,17 @@ increasing() {
 # reference cycle, so the start ends 2 ns after edge 9, and up to there it is the
 # closed run itself. The closed run then moves the reference from the edge
 # nearest that divider edge on, so that the edge arrives STEPS TDC steps early,
-# and runs CYCLES reference cycles after the release. Figures go to NAME.txt; a
-# fourth argument also writes clk_out to clk.txt.
+# and runs CYCLES reference cycles after the release. Figures go to NAME.txt and
+# each compared divider edge's offset to NAME.offsets; the last measured cycles
+# run from window_from to window_to. A fourth argument, clk, writes clk_out to
+# clk.txt and NAME.clk, and events writes the behavioural oscillator's output
+# (d_dco) there instead, at its event times.
 closed_loop() {
     local name=$1 steps=$2 cycles=$3 save="" write="" last
-    if [ -n "${4:-}" ]; then save="v(clk_out)"; write="wrdata clk.txt v(clk_out)"; fi
+    case ${4:-} in
+        clk) save="v(clk_out)"; write="wrdata clk.txt v(clk_out)"; clock_threshold=$half ;;
+        events) write="wrdata clk.txt d_dco"; clock_threshold=0.5 ;;
+    esac
     last=$((cycles > 32 ? 32 : cycles - 2))
     local phase_error start_stop release compared_from start_offset first_compared step_edge delta stop power_from edges
     phase_error=$(awk -v s="$tdc_step" -v n="$steps" 'BEGIN { printf "%.4e", -n * s }')
@@ -524,7 +532,7 @@ closed_loop() {
     stimulus "$delta" "$step_edge" $((step_edge + cycles + 2))
     simulate "$name" "$decks/closed.sp" -e "s|@TSTOP@|$stop|" -e "s|@POWER_FROM@|$power_from|" -e "s|@SAVE@|$save|" -e "s|@WRITE@|$write|"
     increasing wave.txt
-    "$measure" wave.txt "$half" $last "$compared_from" > "$name.txt"
+    "$measure" wave.txt "$half" $last "$compared_from" "$name.offsets" > "$name.txt"
     edges=$(awk '$1 == "divider_edges" { print $3 }' "$name.txt")
     if [ "${edges:-0}" -ne "$cycles" ]; then
         echo "pll: $name: ${edges:-0} divider edges in $cycles reference cycles" >&2
@@ -532,22 +540,151 @@ closed_loop() {
     fi
     cp wave.txt "$name.wave"
     cp codes.txt "$name.codes"
+    [ -n "$write" ] && cp clk.txt "$name.clk"
+    window_from=$power_from
+    window_to=$stop
     awk '$1 == "analog_power_mw" { printf "analog_power_mw = %.3f\n", $2 }' power.txt >> "$name.txt"
+}
+
+# Codes the step's first corrections pass through, below and above those of
+# the gain run, for the model's table of the found band: two cycles each, the
+# second measured, as in fit_behavioural.
+model_codes() {
+    local codes=() c
+    for c in $((fine - 3)) $((fine - 2)) $((fine + 2)); do
+        if (( c >= 0 && c <= 63 )); then codes+=("$band $c"); fi
+    done
+    measure_codes model_codes "${codes[@]}"
+}
+
+# The model's tables at this corner, from this bench's runs alone. The DCO is a
+# table of the found band, which a warm start five TDC steps from lock never
+# leaves (the model stops if it does): the behavioural oscillator's own codes
+# where the compared run used it, and otherwise every code measured in the band,
+# the gain run's three-cycle figures first. A tap reads one when its delay
+# behind div_clk, less the samplers' clock delay behind ref_clk plus the
+# samplers' threshold, is at or below the reference's lead; the calibration
+# cycle's code brackets that threshold within one stage, and the middle is taken.
+model_tables() {
+    local oscillator=$1
+    mkdir -p model_tables
+    {
+        echo "# band fine frequency_hz at clk_out, band $band, from the loop bench's DCO runs"
+        if [ "$oscillator" = behavioural ]; then
+            awk '{ print $1, $2, $3 }' fit.txt
+        else
+            awk -v band="$band" '
+                FNR == 1 { file++ }
+                $1 != band { next }
+                file == 1 || (file == 2 && FNR >= 2 && FNR <= 4) { f[$2] = $3 }
+                END { for (c = 0; c < 64; c++) if (c in f) print band, c, f[c] }' measured.txt gain.txt
+        fi
+    } > model_tables/dco_band_table.txt
+    awk '
+        $1 == "lead" { lead = $2 } $1 == "code" { code = $2 } $1 == "clock_delay" { clock = $2 } $1 == "tap" { d[$2] = $3 }
+        END {
+            threshold = lead + clock - (d[code - 1] + d[code]) / 2
+            print "# tap lead_s, from the TDC calibration cycle of the loop bench"
+            for (k = 0; k < 16; k++) printf "%d %.6e\n", k + 1, d[k] - clock + threshold
+        }' tdc_calibration.txt > model_tables/tdc_table.txt
+    printf '%s\n' "# ratio delay_s pulse_s, from the loop bench's gain run" \
+        "$ratio $divider_delay $divider_pulse" > model_tables/divider_table.txt
+}
+
+# The model's warm start against the run NAME: the same codes, GAIN and number
+# of cycles, and the run's own first compared lead. Each compared edge's offset
+# of both goes to step_comparison.txt, and the rms difference over the 32 edges
+# after the first, the step's, as a share of the step of five TDC steps is the
+# figure. The model's CPU time is printed too.
+compare_model() {
+    local name=$1 cycles=$2 first_lead times
+    if (( cycles < 34 )); then
+        echo "pll: $name ran $cycles cycles; the model comparison needs 34, so step_error_pct is not measured" >&2
+        return
+    fi
+    first_lead=$(awk '!/^#/ { printf "%.6e", -$2; exit }' "$name.offsets")
+    times=$( { TIMEFORMAT='%U %S'; time "$model" phase-step --tables model_tables \
+        --band-table model_tables/dco_band_table.txt --ratio $ratio --band "$band" --fine "$fine_start" \
+        --gain "$gain_code" --lead "$first_lead" --length "$cycles" --leads model_leads.txt > model_step.txt; } 2>&1 ) || {
+        echo "pll: $model phase-step failed: $times" >&2
+        exit 1
+    }
+    awk -v step="$tdc_step" -v name="$name" '
+        FNR == 1 { file++ }
+        /^#/ { next }
+        file == 1 { transistor[++n] = $2 }
+        file == 2 { model[++m] = -$2 }
+        END {
+            if (n != m || n < 33) {
+                printf "pll: %d compared edges in %s, %d in the model\n", n, name, m > "/dev/stderr"
+                exit 1
+            }
+            print "# compared divider edge, offset from the nearest reference edge (ps, positive late): " name ", model, difference" > "step_comparison.txt"
+            print "# edges 2 to 33 give step_error_pct" > "step_comparison.txt"
+            for (k = 1; k <= n; k++) {
+                difference = transistor[k] - model[k]
+                printf "%d %.3f %.3f %.3f\n", k, transistor[k] * 1e12, model[k] * 1e12, difference * 1e12 > "step_comparison.txt"
+                if (k >= 2 && k <= 33) sum += difference ^ 2
+            }
+            printf "step_error_pct = %.2f\n", 100 * sqrt(sum / 32) / (5 * step)
+            printf "step_ps = %.3f\n", 5 * step * 1e12
+        }' "$name.offsets" model_leads.txt > step_error.txt
+    cat step_error.txt
+    awk '$1 == "wander_ps" { printf "model_wander_ps = %.2f\n", $3 }' model_step.txt
+    awk -v t="$times" 'BEGIN { split(t, x, " "); printf "model_step_cpu_s = %.2f\n", x[1] + x[2] }'
+}
+
+# the reference spur and its subharmonics on clk_out's rising edges over the
+# last measured cycles of the run NAME
+measure_spurs() {
+    local name=$1 offset figure
+    awk -v threshold="$clock_threshold" -v from="$window_from" -v to="$window_to" '
+        NR > 1 && previous < threshold && $2 >= threshold {
+            edge = time + (threshold - previous) * ($1 - time) / ($2 - previous)
+            if (edge >= from && edge <= to) printf "%.12e\n", edge
+        }
+        { time = $1; previous = $2 }' "$name.clk" > "${name}_clk_edges.txt"
+    for offset in 250e6 125e6 62.5e6; do
+        case $offset in
+            250e6) figure=spur_dbc ;;
+            125e6) figure=spur_125mhz_dbc ;;
+            62.5e6) figure=spur_62p5mhz_dbc ;;
+        esac
+        "$spur" "${name}_clk_edges.txt" $offset | sed "s/^spur_dbc /$figure /" || {
+            echo "pll: measure-spur failed on ${name}_clk_edges.txt at $offset Hz" >&2
+            exit 1
+        }
+    done
+    echo "spur_edges = $(wc -l < "${name}_clk_edges.txt")"
 }
 
 if [ "$two_runs" = no ]; then
     fine_start=$((fine > 0 ? fine - 1 : 1))
     echo "pll: warm start at fine $fine_start, five TDC steps early, ${LOOP_CYCLES:-36} cycles" >&2
     [ "$form" != transistor ] && fit_behavioural
-    closed_loop closed 5 "${LOOP_CYCLES:-36}"
+    if [ "$form" = behavioural ]; then
+        model_tables behavioural
+        closed_loop closed 5 "${LOOP_CYCLES:-36}" events
+    else
+        model_codes
+        model_tables transistor
+        closed_loop closed 5 "${LOOP_CYCLES:-36}" clk
+    fi
     cat closed.txt
+    compare_model closed "${LOOP_CYCLES:-36}"
+    measure_spurs closed
 else
-    # settling: refbuf, tdc and the logic on transistors and RTL
+    # Settling: refbuf, tdc and the logic on transistors and RTL. The model is
+    # compared with this run, the only one of 36 cycles here, and the spur is
+    # taken on its behavioural oscillator's output.
     fine_start=$((fine > 0 ? fine - 1 : 1))
     fit_behavioural
     form=behavioural
-    closed_loop settling 5 36
+    model_tables behavioural
+    closed_loop settling 5 36 events
     awk '$1 != "analog_power_mw"' settling.txt
+    compare_model settling 36
+    measure_spurs settling
 
     # Eight cycles on transistors from the found code, two TDC steps early: every
     # reference cycle must bring a divider edge, the fine code must first move down,
