@@ -9,7 +9,7 @@ corner_tt := TT 0.7 25 1.0
 corner_ss := SS 0.665 125 1.2
 corner_ff := FF 0.735 -40 0.8
 
-.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic reset-test cosim-smoke test loop loop-fine-held model test-model dco-mismatch loop-half-step
+.PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic reset-test cosim-smoke test loop loop-fine-held model test-model dco-mismatch loop-half-step dco-settling
 
 all: measures rtl model
 
@@ -167,3 +167,14 @@ dco-mismatch:
 	  'command = "benches/dco_mismatch.sh"' 'cell = ["dco", "dco_buffer", "prescaler45"]' \
 	  'minutes = 150' > build/dco_mismatch.toml
 	signoff sim build/dco_mismatch.toml dco_mismatch --corner tt
+
+# the DCO at tt from a uic start for 80 ns, its frequency and the floating plates of its
+# band bank over time (doc/notes.rst, "Model against transistors")
+dco-settling: build/corners/tt.spice build/spiceinit
+	@mkdir -p build/dco_settling
+	cp build/spiceinit build/dco_settling/.spiceinit
+	{ head -n 1 tb/dco_settling.sp; cat build/corners/tt.spice; tail -n +2 tb/dco_settling.sp; } > build/dco_settling/run.sp
+	cd build/dco_settling && ngspice -b run.sp > run.log 2>&1
+	! grep -iE '^error|timestep too small|aborted' build/dco_settling/run.log
+	awk -f tb/dco_settling.awk build/dco_settling/settling.txt > build/dco_settling/windows.txt
+	cat build/dco_settling/windows.txt

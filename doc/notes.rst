@@ -1374,6 +1374,44 @@ against 19.57 ps (first offset -26.76 against -25.90 ps, final 11.67 against
 numerical spread at 7 to 15 ps, which the comparison with the model must allow
 for.
 
+Reference spur
+~~~~~~~~~~~~~~
+
+The closed run writes clk_out (wrdata of v(clk_out), one more saved vector),
+and measure-spur takes its rising edges over the last 32 reference cycles,
+the window of lock_wander and the power (448 edges), at 250 MHz
+(loop.spur_dbc) and at 125 and 62.5 MHz. At ff the figure comes from the
+settling run, whose oscillator is the behavioural d_osc with no analog
+clk_out: the run writes its output event node (d_dco) at its event times,
+which costs no time point. The runs are noiseless, so each figure is the
+deterministic sideband of the loop's code changes and of the reference's
+coupling into the DCO and divider within the window, not a noise estimate.
+
+.. list-table:: Loop bench, schematic, commit cb42c89 (``signoff sim ... loop --corner C``)
+   :header-rows: 1
+
+   * - Sideband (dBc)
+     - tt
+     - ss
+     - ff (settling run)
+   * - 250 MHz (spur_dbc)
+     - -53.77
+     - -51.94
+     - -52.27
+   * - 125 MHz
+     - -48.45
+     - -47.03
+     - -47.07
+   * - 62.5 MHz
+     - -47.32
+     - -40.05
+     - -36.58
+
+Every corner meets the specification's -35 dBc at 250 MHz. The closed and
+settling runs took the same time points and iterations as in the third CI
+timing (26115 and 108445 at tt, 26108 and 101421 at ss, 39120 and 90431 for
+the ff settling run), so writing the clock costs only its file.
+
 Cost of the transistor loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1664,6 +1702,134 @@ fine code one LSB low the DCO drifts 471 ps late over the run. measure-wander
 run by hand on that run's waveform gave a lock_wander of 416.5 ps, so the
 row would fail on either count. That run used the plan's 8 ps TDC step for
 the start offset.
+
+Model against transistors
+------------------------
+
+The loop bench runs the model on the closed run's own warm start and compares
+the two edge by edge (loop.step_error_pct). ``goujon-model phase-step`` takes
+the run's band, its fine start code (the found code less one), its GAIN,
+N = 14 and its 36 cycles, and the closed run's first compared lead, so that
+both start from the same offset. The reference-to-divider offset of each
+compared divider edge comes from measure-wander for the run (its fifth
+argument writes them) and from the model's leads (``--leads``). The figure is
+the rms difference of the two over the 32 edges after the first one, edges 2
+to 33, as a share of the step of five TDC steps. step_comparison.txt in the
+run folder lists both offsets and their difference edge by edge, and the
+model's own wander over the last 32 edges is printed as model_wander_ps.
+
+The model's tables come from the loop bench's own runs at the corner, with no
+result of another bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Source
+   * - DCO, one band
+     - The found band: fine 0 and 63 and the codes probed by the search, fine
+       code -3, -2 and +2 from the found one in a short run of their own
+       (model_codes, two cycles each, the second measured), and the gain
+       run's three codes (three cycles each), which take precedence. At ff,
+       and in the behavioural form, the behavioural oscillator's own codes
+       (fit.txt), linear between them as d_osc is.
+   * - TDC
+     - The calibration cycle. Each tap's edge is its delay behind div_clk,
+       less the samplers' clock delay behind ref_clk, plus one threshold for
+       both edge directions, taken in the middle of the stage that the
+       cycle's code brackets.
+   * - Divider
+     - The gain run's delay and pulse at N = 14.
+
+A warm start five TDC steps from lock moves the fine code by at most three
+LSB and never the band, so phase-step takes the DCO from a table of one band
+(``--band-table``), which every band then reads. The run stops with an error
+that names the cycle if the logic's band leaves it (case
+tests/cases/model/phase_step_band_left). On the synthetic tables a one-band
+table gives exactly the output of the full table (phase_step_band_table).
+
+At ff the comparison is with the settling run, the only run of 36 cycles
+there. Its oscillator and divider are behavioural and fitted to the same codes
+as the model's table, so at ff the figure checks the TDC, refbuf and the
+logic on transistors and RTL against the model but not the DCO, which the
+eight-cycle lock run's fine step under load covers (design review R7).
+
+Results (loop bench, schematic, commit cb42c89, ``signoff sim
+signoff/goujon.toml loop --corner C``). The transistor figures are those of
+the third CI timing, to the last digit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff (settling run)
+   * - step_error_pct (%)
+     - 21.75
+     - 10.00
+     - 11.74
+   * - Step, five TDC steps (ps)
+     - 26.83
+     - 38.30
+     - 19.55
+   * - Wander, model / run (ps)
+     - 13.53 / 19.57
+     - 18.54 / 23.70
+     - 27.99 / 29.13
+   * - Largest difference, edges 2 to 33 (ps)
+     - 13.46
+     - 9.95
+     - 7.25
+
+The row is met at ss and ff and missed at tt by 1.75 points. The first eight
+edges agree within 2.7 ps at tt and 0.6 ps at ff, and at ss within 1.3 ps but
+for two edges one code step apart (7.0 ps at edges 4 and 8). From there the
+difference moves in steps of one fine LSB held for a reference cycle (6.5 ps
+at tt), whenever one side changes its code a cycle or more before the
+other. A single code decision decides that, so the figure turns on offsets
+within about 1 ps of a TDC threshold and on frequencies to a few tens of ppm.
+Two runs show how far:
+
+- On the tt loop run of the third CI timing, before this bench existed, the
+  model with the model bench's full tables (TDC from its sweep, band 19's
+  fine shape interpolated from bands 16 and 31) gave 8.5 %, and with the
+  search and gain codes alone in place of the full DCO table 20.4 %.
+- ``LOOP_FORM=behavioural`` at tt, the whole run with the behavioural
+  oscillator and divider fitted to the same codes as the model, gave 15.57 %
+  (lock_wander 21.98 ps, model 15.67 ps). With the DCO and divider data
+  shared, the rest is the TDC and the timing of the code decisions: edge 3's
+  offset of 7.6 ps lies between tap 9's edge from the calibration cycle
+  (6.9 ps) and from the sweep (7.7 ps).
+
+DCO settling after a start (tt). Symptom: at tt the run's code 41 held its
+offset drift at -0.1 to -0.4 ps a cycle, where the table's frequency for it
+(3.500005 GHz) gives -0.006, and from edge 13 on the model changes its code in
+other cycles than the run. Over 40 to 150 ns the closed run's clk_out ran
+3.500193 GHz at fine 41, 54 ppm above the table, and its code 40 rose by about
+100 ppm between 4 and 33 ns. Cause, as far as the run below shows: the plates
+of the band switches that are off float behind their 1 Mohm resistors and
+charge from the 0 V of the uic start. ``make dco-settling`` runs the DCO alone
+at band 19, fine 41, loaded and solved as in the loop bench's DCO runs, for
+80 ns (tt, 13357 points, 54000 iterations, 206 s). The plates of bands 0 and 1
+rose from 0.06 and 0.03 V to 0.32 and 0.30 V with time constants of about 10
+and 20 ns, band 4's was still rising past 0.10 V at 68 ns, and the frequency
+over 8 ns windows rose from 3.500024 GHz (from 2 ns) to 3.500129 GHz (from 32
+to 56 ns), 30 ppm, which is over half of the 54 ppm; the rest is not
+explained yet. The characterisation measures every code within 13 ns of its
+start, while the closed run's measured cycles run on to 150 ns after the
+DCO starts, so the model runs on frequencies a few tens of ppm low, which over
+a 20-cycle hold is 3 to 4 ps. Fix: none yet. Starting the plates at their
+settled level, or measuring the codes after the plates settle, would change
+the DCO and loop benches and their figures, and a longer characterisation run
+costs over a minute a corner.
+
+Cost. The comparison adds the model_codes run at tt and ss (8.49 s, 477
+points, 1901 iterations at tt; 8.51 s, 475 points, 1790 iterations at ss, on
+a machine whose load made the closed runs 1.5 times slower than in the CI
+timing, so about 5.6 s there) and nothing in ngspice at ff, whose settling run
+already fits the oscillator. The model takes 0.01 s and measure-spur less.
+In all, about 0.2 CPU-minutes are added to CI's 99.5 ("CPU budget").
 
 Edge-stream measurements
 ------------------------
@@ -1991,10 +2157,13 @@ and the codes read back.
      - cold start, refused RATIO and GAIN values with write_error and its
        clearing, then a warm start taking the last accepted GAIN
    * - phase-step --ratio N [--lead S] [--fine-offset F] [--length C]
-     - the transistor run's start: the nearest codes plus F (-1), the
-       reference edge nearest the first compared divider edge and all later
-       ones moved so that it leads by S (five TDC steps), C cycles (40), and
-       the lead's peak-to-peak over the last 32
+       [--band --fine --gain] [--band-table FILE] [--leads FILE]
+     - the transistor run's start: the nearest codes plus F (-1), or the
+       codes given, the reference edge nearest the first compared divider
+       edge and all later ones moved so that it leads by S (five TDC steps),
+       C cycles (40), and the lead's peak-to-peak over the last 32; the DCO
+       from a table of one band, which the run must not leave, and every
+       compared edge's lead written to a file
    * - modulation --ratio N [--start cold|warm|stored]
      - a start, then the reference phase modulation sweep
    * - long-run --ratio N --out DIR [--length S]

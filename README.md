@@ -60,16 +60,19 @@ listed in [signoff/pending](signoff/pending).
 The model figures come from the C++ loop model running the Verilated logic
 against tables that the model bench characterises on transistors at each
 corner. The loop figures come from one transistor run at tt and ss, warm
-started with the fine code one LSB low and the divider five TDC steps early;
-at ff the wander is from the two-run form's settling run (oscillator and
-divider behavioural) and the power from its eight-cycle transistor run. At half
-the maximum time step (3 ps) the tt run found the next fine code and gain and
-its wander was 26.09 ps, so these figures carry 7 to 15 ps of numerical
-spread. Random jitter, spur, the comparison of the model
-with the transistors, the TDC's mismatch offset and the logic's flow and power
-stand in the pending list. How each figure was made, and every failure met on
-the way, is in [doc/notes.rst](doc/notes.rst); the plan's review and the cases
-found since are in [doc/design_review.rst](doc/design_review.rst).
+started with the fine code one LSB low and the divider five TDC steps early; at
+ff the wander is from the two-run form's settling run (oscillator and divider
+behavioural) and the power from its eight-cycle transistor run. At half the
+maximum time step (3 ps) the tt run found the next fine code and gain and its
+wander was 26.09 ps, so these figures carry 7 to 15 ps of numerical spread.
+Random jitter, the comparison of the model with the transistors (missed at tt),
+the TDC's mismatch offset and the logic's flow and power stand in the pending
+list. The reference spur (-53.8, -51.9 and -52.3 dBc at tt, ss and ff, the last
+on the settling run's behavioural oscillator) and the comparison (21.75, 10.00
+and 11.74 %) are so far from loop bench runs ahead of the next sign-off run,
+recorded in the design notes. How each figure was made, and every failure met
+on the way, is in [doc/notes.rst](doc/notes.rst); the plan's review and the
+cases found since are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Use
 
