@@ -1,4 +1,5 @@
 #include "table.hpp"
+#include "thermometer.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -11,37 +12,11 @@
 
 namespace {
 
-constexpr int bits = 16;
+using measure::bits;
+using measure::Sample;
+using measure::whole;
+
 constexpr double saturation_ps = 500;
-
-struct Sample {
-    double offset_ps;
-    int code;
-    unsigned word;
-};
-
-int whole(double value, int low, int high, const char* what) {
-    double rounded = std::round(value);
-    if (rounded != value || rounded < low || rounded > high)
-        throw std::runtime_error(std::string("not a valid ") + what + ": " + std::to_string(value));
-    return static_cast<int>(rounded);
-}
-
-int ones(unsigned word) {
-    int count = 0;
-    for (; word != 0; word >>= 1) count += word & 1u;
-    return count;
-}
-
-// Offset where the code drops below `threshold`, taken at the last crossing so that a
-// glitch earlier in the sweep does not move it.
-double transition(const std::vector<Sample>& sweep, int threshold) {
-    for (std::size_t i = sweep.size() - 1; i-- > 0;) {
-        if (sweep[i].code >= threshold && sweep[i + 1].code < threshold)
-            return (sweep[i].offset_ps + sweep[i + 1].offset_ps) / 2;
-    }
-    throw std::runtime_error("sweep never crosses code " + std::to_string(threshold));
-}
 
 // Worst delay from a falling ref edge to a retimed bit. Every bit must change after
 // every listed edge, so a missing row is a stuck bit.
@@ -80,12 +55,8 @@ int main(int argc, char** argv) {
         int late = -1;
         int bubbles = 0;
         for (const auto& row : measure::read_table(argv[1], 3)) {
-            Sample sample{row[0], whole(row[1], 0, bits, "code"),
-                          static_cast<unsigned>(whole(row[2], 0, (1 << bits) - 1, "word"))};
-            if (ones(sample.word) != sample.code)
-                throw std::runtime_error("code " + std::to_string(sample.code) + " does not match word " +
-                                         std::to_string(sample.word));
-            if (sample.word != (1u << sample.code) - 1) ++bubbles;
+            Sample sample = measure::sample(row[0], row[1], row[2]);
+            if (!measure::is_thermometer(sample)) ++bubbles;
 
             // the worst reading of each saturated side
             if (sample.offset_ps <= -saturation_ps)
@@ -108,10 +79,10 @@ int main(int argc, char** argv) {
         for (std::size_t i = 1; i < sweep.size(); ++i)
             if (sweep[i].code > sweep[i - 1].code) ++monotonic_errors;
 
-        double first = transition(sweep, bits);
-        double last = transition(sweep, 1);
+        double first = measure::transition(sweep, bits);
+        double last = measure::transition(sweep, 1);
         double step = (last - first) / (bits - 1);
-        double offset = transition(sweep, bits / 2);
+        double offset = measure::transition(sweep, bits / 2);
         double clk_to_q = worst_clk_to_q(argv[2]);
 
         std::printf("step_ps = %.2f\n", step);
