@@ -1081,6 +1081,128 @@ falling taps' sampling skew is +3.8 ps at ss, +1.2 ps at tt and -0.6 ps at ff,
 which one clkb timing cannot null at every corner. There is no bubble, but
 the narrow codes leave little margin for mismatch.
 
+TDC mismatch
+------------
+
+The tdc_mismatch bench (``benches/tdc_mismatch.sh``) holds the TDC's untrimmed
+offset to the specification's 15 ps over 25 fixed seeds. Each seed gives every
+device of refbuf and tdc, 406 in all, a delvtrand drawn with 15 mV sigma. The
+circuit is the tdc bench's, with the reference from a 50 ohm source through
+refbuf, the counters' output stage as the divider and the logic's loads on
+ref_clk and tdc_q. The offset is defined as in the tdc bench: the divider's
+lead over the reference at mid-rail where the code drops below 8, taken at the
+last such crossing as the middle of the two leads around it. measure-tdc and
+measure-tdc_mismatch share that definition (model/measure/thermometer.hpp).
+
+The nominal run and all 25 seeds share one transient, so that the operating
+point and the start are paid once. Before each chip's first cycle the script
+sets its offsets with alter on each device instance. Offsets written on
+subcircuit lines, as in the dco mismatch run, would be shared by all 24 line
+stages, 16 samplers and 16 latches of the tdc. A mid-run alter and the same
+offsets set before the run gave the same clock-to-tap margin for seed 1103 to
+within 0.02 ps (development runs, tt).
+
+Each search cycle stops 250 ps before the next reference edge, reads the code
+from the retiming latches, which are open then and hold what the samplers
+took, and moves the next divider pulse with alter. The tdc bench reads the
+same latches 50 ps after the edge, which a search cannot wait for. A code of 8
+or more moves the next lead later and a code under 8 earlier, by 1, 1, 1, 2,
+4 ps and so on but never past the middle of the leads already found on either
+side. A code 3 or more from the crossing jumps by the line's measured stage
+delay. A search ends when the two leads around the crossing are within 1.1 ps
+and fails the bench after 12 cycles. Each seed starts from the mean of the
+offsets found before it.
+
+The reference runs at 1 GHz in place of 250 MHz, which removes about 8 % of a
+cycle's Newton iterations. Searches to 0.1 ps without offsets put the
+threshold at -0.43 ps at 1 GHz and -0.55 ps at 250 MHz (development runs, tt).
+The nominal run's bracket overlaps the tdc bench's at every corner. The tdc
+bench's figure is the middle of a bracket 3.5 to 6.9 ps wide, so the two
+figures differ by up to 3.5 ps.
+
+Results (``signoff sim signoff/goujon.toml tdc_mismatch --corner C``,
+schematic, one run a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Worst offset magnitude (ps), row at most 15
+     - 2.68
+     - 3.54
+     - 2.41
+   * - Worst seed and its offset (ps)
+     - 15511, -2.68
+     - 15511, -3.54
+     - 14407, -2.41
+   * - Mean and sigma over the seeds (ps)
+     - -0.31, 1.21
+     - 0.20, 1.84
+     - -1.02, 0.80
+   * - Nominal offset and its bracket (ps)
+     - -0.85, -1.35 to -0.34
+     - 0.36, -0.15 to 0.88
+     - -1.04, -1.54 to -0.54
+   * - tdc bench offset and its bracket (ps)
+     - 1.40, -1.02 to 3.81
+     - -3.17, -6.62 to 0.28
+     - -0.09, -1.85 to 1.67
+   * - Widest bracket at the end of a search (ps)
+     - 1.04
+     - 1.03
+     - 1.03
+   * - Delay between adjacent taps 5 to 10, least and most (ps)
+     - 4.44, 6.47
+     - 6.14, 9.41
+     - 3.27, 4.71
+   * - Search cycles kept, reruns
+     - 76, 1
+     - 96, 0
+     - 70, 0
+   * - Newton iterations
+     - 106 271
+     - 111 336
+     - 102 367
+   * - CPU and wall time (s)
+     - 386, 387
+     - 448, 448
+     - 499, 500
+
+No sampled word held a bubble. The search resolves one transition a seed, so
+it gives no code width. Widths near the middle would need the transitions to 9
+and to 7 as well, about three more cycles a seed. The bench prints instead the
+delay between adjacent taps 5 to 10 at mid-rail, which is the line's share of
+those widths without the samplers' thresholds.
+
+Numerical stop. Symptom: the first tt run stopped at 58.67 ns, in the third
+cycle of seed 22109, with "timestep too small, trouble with node refin", and
+the same deck stopped at the same point when run again. Cause: that cycle's
+lead fell within a small fraction of a ps of sampler 7's threshold. The
+sampler's input and precharged nodes (x and y) sat near 0.45 V for about
+40 ps, and the solver stopped while they resolved. A search ends within 1 ps
+of every threshold, so it meets such cycles far more often than the tdc
+bench's sweep. Fix: the bench starts again from the chip that stopped, in a
+new transient whose first cycle measures the lead afresh, and drops that
+chip's earlier cycles; a fourth stop fails the bench. The rerun at tt went
+through, and ss and ff did not stop.
+
+CPU. A search cycle costs 1 200 to 1 500 Newton iterations on 408 devices,
+and about 90 % of its time points fall in the two bursts of about 150 ps after
+the rising and the falling edges, which chgtol = 1e-17 steps at about 1 ps.
+The seeds' spread sets the number of cycles, 2.6 to 2.9 a seed at tt and ff
+and 3.6 at ss. The runs above took 3.6 to 4.9 ms an iteration, 6.4 to 8.3
+minutes a corner, on a machine that carried four to six other simulations. A
+second tt run of the committed bench gave the same figures, the same rerun and
+the same iterations in 494 s. The
+tdc bench ran 1.95 to 2.1 times slower that day than in its entry above, and
+at that entry's rate a corner would take about 3.1 to 4.3 minutes. That is
+near the plan's 4 CPU-minutes for a mismatch bench, and CI has no room left
+for it (CPU budget, below). A coarser resolution would save cycles at the cost
+of the offset's precision.
+
 Characterisation
 ----------------
 
@@ -2262,6 +2384,9 @@ kept only where every row it feeds stayed met:
 The budget of the plan, about 4 CPU-minutes for each characterisation bench
 at a corner, is not met by the dco bench (5.4 to 7.2), the model bench (4.2 to
 6.0) or the prescaler bench at ss and ff (up to 5.1 and 7.3 for the three
-temperatures of a corner); the transistor loop stays under its 20 a corner. The dco bench's sweeps are 70 %
+temperatures of a corner); the transistor loop stays under its 20 a corner. The
+tdc_mismatch bench came after the third timing and is not in it. At the tdc
+bench's rate in its own entry it would add about 11 CPU-minutes for the three
+corners (TDC mismatch). The dco bench's sweeps are 70 %
 of its time and its steps of 0.13 to 0.19 % are judged to 2 % of a step, so
 fewer periods a code would cost the rows their margin.

@@ -49,6 +49,7 @@ listed in [signoff/pending](signoff/pending).
 | TDC step (ps) | 5.14 | 8.25 | 3.75 | at most 10 | tdc bench |
 | TDC offset, no mismatch (ps) | 1.40 | -3.17 | -0.09 | | tdc bench |
 | TDC code, divider 1 ns early / late | 16 / 0 | 16 / 0 | 16 / 0 | 16 / 0 | tdc bench |
+| TDC offset over 25 mismatch seeds, worst magnitude (ps) | 2.68 | 3.54 | 2.41 | at most 15 | tdc_mismatch bench (signoff sim at each corner, not yet in a sign-off run) |
 | Lock time from reset, worst ratio and phase (us) | 3.214 | 3.662 | 3.346 | at most 5 | model bench |
 | Bandwidth after calibration, least / most (MHz) | 5.10 / 5.62 | 5.50 / 6.07 | 5.23 / 5.52 | 4 to 8 | model bench |
 | Peaking after calibration, worst (dB) | 1.31 | 1.16 | 1.29 | at most 2 | model bench |
@@ -66,10 +67,10 @@ divider behavioural) and the power from its eight-cycle transistor run. At half
 the maximum time step (3 ps) the tt run found the next fine code and gain and
 its wander was 26.09 ps, so these figures carry 7 to 15 ps of numerical
 spread. Random jitter, spur, the comparison of the model
-with the transistors, the TDC's mismatch offset and the logic's flow and power
-stand in the pending list. How each figure was made, and every failure met on
-the way, is in [doc/notes.rst](doc/notes.rst); the plan's review and the cases
-found since are in [doc/design_review.rst](doc/design_review.rst).
+with the transistors and the logic's flow and power stand in the pending list.
+How each figure was made, and every failure met on the way, is in
+[doc/notes.rst](doc/notes.rst); the plan's review and the cases found since
+are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Use
 
