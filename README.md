@@ -49,6 +49,7 @@ listed in [signoff/pending](signoff/pending).
 | TDC step (ps) | 5.14 | 8.25 | 3.75 | at most 10 | tdc bench |
 | TDC offset, no mismatch (ps) | 1.40 | -3.17 | -0.09 | | tdc bench |
 | TDC code, divider 1 ns early / late | 16 / 0 | 16 / 0 | 16 / 0 | 16 / 0 | tdc bench |
+| TDC offset over 25 mismatch seeds, worst magnitude (ps) | 2.68 | 3.54 | 2.41 | at most 15 | tdc_mismatch bench (signoff sim at each corner, not yet in a sign-off run) |
 | Lock time from reset, worst ratio and phase (us) | 3.214 | 3.662 | 3.346 | at most 5 | model bench |
 | Bandwidth after calibration, least / most (MHz) | 5.10 / 5.62 | 5.50 / 6.07 | 5.23 / 5.52 | 4 to 8 | model bench |
 | Peaking after calibration, worst (dB) | 1.31 | 1.16 | 1.29 | at most 2 | model bench |
