@@ -23,7 +23,8 @@ seeds=(1103 2207 3301 4409 5503 6607 7703 8803 9901 10007 11113 12211 13309 1440
 # idle time; the nominal threshold moved by 0.12 ps against 250 MHz (development runs, tt).
 period=1e-9
 ref_delay=0.5e-9
-resolution=1.1
+resolution=2.1
+first_step=2
 max_cycles=12
 max_reruns=3
 
@@ -62,7 +63,7 @@ offsets() {
 # the open latches, which hold what the samplers took. The code is read ahead of the edge
 # because the pulse after it has to be placed from it; the tdc bench reads the same latch
 # 50 ps after the edge. A code of 8 or more moves the next lead later, a code under 8 earlier,
-# by 1, 1, 1, 2, 4 ps and so on, but never past the middle of the leads already found on
+# by 2, 2, 2, 4, 8 ps and so on, but never past the middle of the leads already found on
 # either side, until the leads around the crossing are within the resolution. A code 3 or more
 # from the crossing jumps by the measured line stages instead.
 read -r -d '' search <<'EOF' || true
@@ -70,7 +71,7 @@ let has_lo = 0
 let has_hi = 0
 let lo = 0
 let hi = 0
-let step = 1
+let step = first_step
 let steps = 0
 let target = centre
 let cycles = 0
@@ -154,7 +155,7 @@ while searching
   else
     if (code ge 11) or (code le 4)
       let target = lead + (code - 7.5) * stage
-      let step = 1
+      let step = first_step
       let steps = 0
     else
       if has_hi eq 0
@@ -247,6 +248,7 @@ let ref_delay = $ref_delay
 let div_edge = 30p
 let width = period / 2 - div_edge
 let resolution = $resolution
+let first_step = $first_step
 let max_cycles = $max_cycles
 let cycle = 0
 let delta = 0

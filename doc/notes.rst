@@ -1262,12 +1262,20 @@ Each search cycle stops 250 ps before the next reference edge, reads the code
 from the retiming latches, which are open then and hold what the samplers
 took, and moves the next divider pulse with alter. The tdc bench reads the
 same latches 50 ps after the edge, which a search cannot wait for. A code of 8
-or more moves the next lead later and a code under 8 earlier, by 1, 1, 1, 2,
-4 ps and so on but never past the middle of the leads already found on either
+or more moves the next lead later and a code under 8 earlier, by 2, 2, 2, 4,
+8 ps and so on but never past the middle of the leads already found on either
 side. A code 3 or more from the crossing jumps by the line's measured stage
-delay. A search ends when the two leads around the crossing are within 1.1 ps
+delay. A search ends when the two leads around the crossing are within 2.1 ps
 and fails the bench after 12 cycles. Each seed starts from the mean of the
 offsets found before it.
+
+The table below was made with steps of 1 ps and a 1.1 ps end. The coarser
+search was chosen for the CPU budget: at tt it kept 57 search cycles in place
+of 76 and 74 457 Newton iterations in place of 106 271, and gave a worst
+offset of 2.64 ps (seed 5503) against 2.68 ps (seed 15511), a mean of -0.37
+against -0.31 ps and a sigma of 1.16 against 1.21 ps, with the widest bracket
+at 2.03 ps (``signoff sim`` at tt, schematic). Against the 15 ps row a
+bracket of 2 ps moves the figure by at most 1 ps.
 
 The reference runs at 1 GHz in place of 250 MHz, which removes about 8 % of a
 cycle's Newton iterations. Searches to 0.1 ps without offsets put the
