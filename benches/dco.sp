@@ -59,15 +59,17 @@ cdiv div 0 {0.6f*passive_scale} $ prescaler clock input, which isolated by the b
 * Trap with a step of at most an 80th of the slowest period of a run and a 48th of its fastest:
 * then the steps of adjacent codes agree with a 2 ps reference within a few per cent of a step
 * (development runs), and none of the runs stops on a time step too small, which a 64th did once
-* at ff. Periods are taken at the ring node, whose slow edges interpolate well; the buffer's
-* sharp edge at 8 ps a point scattered them by 0.1 %. rshunt gives the rail nodes of the off fine
-* weights a dc path: without it the operating point failed at ff, and the runs after it then
-* ignored their code sources. It adds about 20 nA to the stopped current.
+* at ff. Periods are taken at the ring's own nodes, whose slow edges interpolate well; the
+* buffer's sharp edge at 8 ps a point scattered them by 0.1 %. rshunt gives the rail nodes of the
+* off fine weights a dc path: without it the operating point failed at ff, and the runs after it
+* then ignored their code sources. It adds about 20 nA to the stopped current.
 .options method=trap rshunt=1e10 acct
 .control
 option numdgt=7
-set startup = 3
-set margin = 3.2
+set startup = 2
+
+* the code sources' edge, as .param edge
+let ramp = 40e-12
 
 * stopped ring
 op
@@ -85,12 +87,17 @@ set best_power = 0
 set best_freq = 0
 set failures = 0
 
-* Runs: 0 a start-up at band 0 fine 0 for the first period; 1 to 4 the band ends in groups of
-* eight bands, fine 0 and 63 in turn; 5 and 6 every fine code in bands 0 and 31. The first full
-* period after a change settles (a major carry leaves 0.1 % in it), so a band end is the period
-* from the second to the third rising edge after its change and a swept code the mean of the
-* next two, whose numerical scatter then stays near 1 % of a step. A code is held for a margin
-* over that many of the run's longest periods.
+* Runs: 0 a start-up at band 0 fine 0; 1 to 4 the band ends in groups of eight bands, fine 0 and
+* 63 in turn; 5 and 6 every fine code in bands 0 and 31. A code is measured once it has settled,
+* twice its edge and a share of the run's slowest period after its change: half, so that every
+* stage has switched under the new code, or a quarter in band 0, whose periods settle within 150 ps
+* (0.3 of a period) at tt and ss. Runs 0 to 5 then take one period between rising mid-rail
+* crossings of the first ring node to rise (out, a or b, a third of a period apart): falling
+* crossings scatter band 0's periods by 2 to 4 % of a fine step rms, rising ones by 0.1 to 0.5 %.
+* In band 31 a rising period scatters by 1.5 %, so run 6 takes the mean of one period at each
+* rising and falling crossing that comes within half a period after the settling (three or four
+* of them, 0.7 %). A code is held for twice its edge and span times the run's slowest period: the
+* settling, the wait for the first or last crossing, the period and a tenth to spare.
 foreach run 0 1 2 3 4 5 6
   set count = 64
   if $run lt 5
@@ -104,8 +111,9 @@ foreach run 0 1 2 3 4 5 6
   * from the trend of the group before it, the first from the start-up period
   if $run eq 0
     let step = 4e-12
-    let hold = 3e-9
-    let start = 2e-9
+    let hold = 1.5e-9
+    let start = 1e-9
+    let slowest = 0
   end
   if $run eq 1
     let first = $period_00
@@ -124,13 +132,10 @@ foreach run 0 1 2 3 4 5 6
   end
   if $run gt 0
     if $run lt 5
-      let hold = $margin * first
-      let start = $startup * first
+      let slowest = first
     end
   end
-  set last_rise = 3
   if $run gt 4
-    set last_rise = 4
     set slow = $period_00
     set fast = $period_0063
     if $run eq 6
@@ -141,8 +146,24 @@ foreach run 0 1 2 3 4 5 6
     if step gt $slow / 80
       let step = $slow / 80
     end
-    let hold = ($margin + 1) * $slow
-    let start = $startup * $slow
+    let slowest = $slow
+  end
+  set directions = ( rise )
+  set averaged = 0
+  set settling = 0.5
+  set span = 2
+  if $run eq 5
+    set settling = 0.25
+    set span = 1.75
+  end
+  if $run eq 6
+    set directions = ( rise fall )
+    set averaged = 1
+    set span = 2.1
+  end
+  if $run gt 0
+    let hold = 2 * ramp + $span * slowest
+    let start = $startup * slowest
   end
 
   * pulse trains: code i holds from start + i hold
@@ -200,20 +221,66 @@ foreach run 0 1 2 3 4 5 6
     end
   end
   reset
-  save ring vcore#branch
+  save ring xdco.a xdco.b vcore#branch
   let stop = start + $count * hold
   echo "run $run: step $&step hold $&hold stop $&stop"
   tran 1p $&stop 0 $&step uic
 
-  * each code: the period between the second and third rising edges after its change
+  * each code from the first crossings after it has settled. A crossing within a step or two of a
+  * measurement's td is interpolated wrongly, so the search starts three steps early and skips a
+  * crossing found before the settling ends.
   let i = 0
   while i lt $count
     let from = start + i * hold
     let until = from + hold
-    let rise2 = -1
-    let rise3 = -1
-    meas tran rise2 when v(ring)=$half rise=2 td=$&from > /dev/null
-    meas tran rise3 when v(ring)=$half rise=$last_rise td=$&from > /dev/null
+    let settled = from + 2 * ramp + $settling * slowest
+    let search = settled - 3 * step
+    let opening = until
+    let closing = until
+    set node = ring
+    set sense = rise
+    set order = 1
+    let latest = -1
+    let sum = 0
+    let found = 0
+    foreach probe ring xdco.a xdco.b
+      foreach direction $directions
+        set nth = 1
+        let crossing = -1
+        meas tran crossing when v($probe)=$half $direction=1 td=$&search > /dev/null
+        if crossing lt settled
+          set nth = 2
+          let crossing = -1
+          meas tran crossing when v($probe)=$half $direction=2 td=$&search > /dev/null
+        end
+        if crossing gt settled
+          if crossing lt opening
+            let opening = crossing
+            set node = $probe
+            set sense = $direction
+            set order = $nth
+          end
+          if $averaged eq 1
+            if crossing lt settled + slowest / 2
+              let next = $nth + 1
+              let later = -1
+              meas tran later when v($probe)=$half $direction=$&next td=$&search > /dev/null
+              if later gt crossing
+                let sum = sum + later - crossing
+                let found = found + 1
+                if later gt latest
+                  let latest = later
+                end
+              end
+            end
+          end
+        end
+      end
+    end
+    if opening lt until
+      let next = $order + 1
+      meas tran closing when v($node)=$half $sense=$&next td=$&search > /dev/null
+    end
     let band = 0
     let fine = i
     if $run lt 5
@@ -228,9 +295,14 @@ foreach run 0 1 2 3 4 5 6
       let band = 31
     end
     let good = 0
-    if rise2 gt from
-      if rise3 gt rise2
-        if rise3 lt until
+    if $averaged eq 0
+      if closing lt until
+        let good = 1
+      end
+    end
+    if $averaged eq 1
+      if found gt 1
+        if latest lt until
           let good = 1
         end
       end
@@ -241,7 +313,10 @@ foreach run 0 1 2 3 4 5 6
       echo "no period for band $&band fine $&fine in run $run"
     end
     if good eq 1
-      let period = (rise3 - rise2) / ($last_rise - 2)
+      let period = closing - opening
+      if $averaged eq 1
+        let period = sum / found
+      end
       let freq = 1e-9 / period
       let swept = 0
       if $run lt 5
@@ -280,7 +355,7 @@ foreach run 0 1 2 3 4 5 6
           set group_last63 = "$&period"
         end
       end
-      meas tran current avg vcore#branch from=$&rise2 to=$&rise3 > /dev/null
+      meas tran current avg vcore#branch from=$&opening to=$&closing > /dev/null
       let power = -current * $level * 1e3
       let distance = abs(freq - 3.5)
       if distance lt $best_distance
