@@ -103,9 +103,11 @@ pace() {
 
 # DCO range: band 0 at fine 0 and band 31 at fine 63, loaded by dco_buffer and
 # the prescaler, with the dco bench's tolerance and step. The ring's period
-# settles within its first cycle, so the runs stop after a few periods. The
-# prescaler's delay and the fall time of its clock at band 0 set the pacing of
-# the decks that follow. The supply ramps up and the runs start with uic, with the
+# settles within its first cycle, so the runs stop after a few periods: band 0
+# after the prescaler's first output (1.51 ns at most, ss and 125 C) and two
+# periods at ss and 125 C, band 31 after two of its periods. The prescaler's
+# delay and the fall time of its clock at band 0 set the pacing of the decks
+# that follow. The supply ramps up and the runs start with uic, with the
 # ring stopped: at ss and -40 C the operating point with every code low failed
 # with NaN in the device models (design notes, DCO, "Operating point at -40 C").
 cat > range.sp <<EOF
@@ -129,7 +131,7 @@ cprescaled prescaled 0 {1.2f*passive_scale}
 foreach code 0 1
   alter vselect dc = \$code
   if \$code = 0
-    tran 2p 4.5n 0 3p uic
+    tran 2p 2.6n 0 3p uic
   else
     tran 2p 0.9n 0 3p uic
   end
