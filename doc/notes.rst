@@ -537,15 +537,17 @@ go ahead of the comment.
 Bench. ``benches/dco.sp`` steps the codes inside seven transients from pulse
 sources behind 2 kohm: a start-up at band 0 fine 0 for the first period, the
 band ends in four groups of eight bands (fine 0 and 63 in turn), and every fine
-code in bands 0 and 31. The first full period after a change is a settling
-period (a major carry leaves 0.1 % in it), so a band end is the next period and
-a swept code the mean of the next two, taken between rising crossings of the
-ring node. Each transient's step is the smaller of an 80th of its slowest
-period and a 48th of its fastest, and its hold comes from the periods already
-measured. Against a 2 ps reference, trap at a 64th of the period gave steps
-within 1.3 % of a step rms and 3.3 % at most from one period, and an 80th
-within 0.8 % and 1.2 % (development runs, band 0, tt); gear needed an 85th for
-the same.
+code in bands 0 and 31. A code is measured once twice its 40 ps edge and a
+share of the run's slowest period have passed since its change, a quarter in
+band 0 and half elsewhere. A band end or a band 0 code is then one period
+between rising crossings of the first ring node to rise (out, a or b), and a
+band 31 code the mean of one period at each rising and falling crossing of the
+three nodes within the next half period. Each transient's step is the smaller
+of an 80th of its slowest period and a 48th of its fastest, and its hold comes
+from the periods already measured. Against a 2 ps reference, trap at a 64th of
+the period gave steps within 1.3 % of a step rms and 3.3 % at most from one
+period, and an 80th within 0.8 % and 1.2 % (development runs, band 0, tt); gear
+needed an 85th for the same.
 Two measurements were dropped for noise: periods at the buffer output, whose
 sharp edges interpolate badly at 8 ps a point (0.1 % scatter), and a state
 machine clocked by the dco itself, whose events each period scattered periods
@@ -630,7 +632,9 @@ the step rows and the fine code's monotonicity; the second averaged period a
 numerical scatter near 1 % of a step; the 80th of a period the absence of
 NaN stops. A three-band form with the self-clocked state machine, a 64th of a
 period and one period a code took 245 s at tt, but its band 0 steps scattered
-by up to 40 % of a step, and the middle sweep alone cost 59 s.
+by up to 40 % of a step, and the middle sweep alone cost 59 s. These are the
+costs of the first bench; its holds were cut later (CPU budget, "dco and
+prescaler cuts").
 
 Mismatch run. ``make dco-mismatch`` runs ``benches/dco_mismatch.sh`` at tt
 through ``signoff sim``: each of 25 fixed seeds gives every dco device a
@@ -2262,6 +2266,102 @@ kept only where every row it feeds stayed met:
 The budget of the plan, about 4 CPU-minutes for each characterisation bench
 at a corner, is not met by the dco bench (5.4 to 7.2), the model bench (4.2 to
 6.0) or the prescaler bench at ss and ff (up to 5.1 and 7.3 for the three
-temperatures of a corner); the transistor loop stays under its 20 a corner. The dco bench's sweeps are 70 %
-of its time and its steps of 0.13 to 0.19 % are judged to 2 % of a step, so
-fewer periods a code would cost the rows their margin.
+temperatures of a corner); the transistor loop stays under its 20 a corner.
+The dco and prescaler benches were cut after the third timing (below).
+
+dco and prescaler cuts. The dco bench held every code for 4.2 of its run's
+slowest periods (3.2 for a band end), waited for the second rising crossing of
+the ring node after the change and measured two periods in the sweeps. Runs
+with each code held for 7 to 10 periods (bands 0 and 31 at tt, ss and ff, and
+band carries at tt, development runs) showed that a code's period has settled,
+to within the periods' own scatter, 150 ps after its change at tt (100 ps at
+ff, 140 ps in band 0 at ss), 0.3 of a period in band 0 and 0.85 in band 31, and
+that single periods between falling crossings scatter by 2 to 4 % of a step rms
+in band 0 against 0.1 to 0.5 % between rising ones. The bench now measures each
+code once its settling has passed, as described under DCO, "Bench", and holds
+it for 1.75 (band 0), 2 (band ends) or 2.1 (band 31) of the run's slowest
+periods and 80 ps. Its runs start two slowest periods after the supply in place
+of three, and the start-up run lasts 2.5 ns in place of 5.
+
+The steps of both benches at tt were compared with the same codes held 7 or 8
+periods and measured over their last five at the same step (codes 0 to 8 and
+56 to 63 of band 0, 28 codes of band 31, development runs). Over all 126 steps
+the two benches differ by 2.3 % of a step rms in band 0 and 2.0 % in band 31,
+and by 10 % at most (band 0, code 59 to 60, where the former bench is 7.5 %
+off the long hold). The step rows are therefore judged to about 2 % of a step
+rms, as before, and the band ends moved by 0.002 % rms (0.006 % at most).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step error against the long holds (% of a step, rms / most)
+     - band 0, 15 steps
+     - band 31, 21 steps
+   * - former holds (third timing)
+     - 2.6 / 7.5
+     - 1.8 / 4.0
+   * - cut holds
+     - 1.5 / 3.2
+     - 2.1 / 4.4
+
+Figures of ``signoff sim signoff/goujon.toml dco --corner C`` (schematic),
+third timing and cut holds, and the Newton iterations of the seven runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band 0 fine 0, band 31 fine 63 (GHz)
+     - 1.9588, 6.2385 / 1.9588, 6.2387
+     - 1.4366, 4.2047 / 1.4366, 4.2046
+     - 2.5549, 9.2302 / 2.5547, 9.2302
+   * - least overlap (%)
+     - 43.88 / 43.90
+     - 50.71 / 50.77
+     - 32.49 / 32.47
+   * - fine range, least and most (%)
+     - 10.891, 11.480 / 10.895, 11.486
+     - 10.821, 11.508 / 10.824, 11.509
+     - 10.924, 11.424 / 10.925, 11.432
+   * - fine step, least and most (%)
+     - 0.1495, 0.1835 / 0.1472, 0.1863
+     - 0.1478, 0.1855 / 0.1493, 0.1856
+     - 0.1419, 0.1860 / 0.1484, 0.1851
+   * - Newton iterations
+     - 217 755 / 131 022
+     - 213 174 / 125 958
+     - 234 957 / 144 006
+
+The iterations fell by 40 %, 41 % and 39 %. At the third timing's CPU per
+iteration (1.65, 1.64 and 1.84 ms) that is 3.6, 3.4 and 4.4 CPU-minutes at tt,
+ss and ff, against 6.0, 5.8 and 7.2. The runs here, beside five to six other
+simulations, took 5.9, 4.9 and 5.7 minutes. The least step at ff, 0.1419 %
+before, was a single step 17 % of a step below both its neighbours in band 0
+and is now 0.1484 %. Of the time that remains, band 31's sweep takes 35 % at
+ff, band 0's 30 % and the band ends 33 %.
+
+The prescaler bench's range run at band 0 stops at 2.6 ns in place of 4.5 ns,
+after the prescaler's first output (1.51 ns at most, at ss and 125 C) and two
+periods of the slowest band. Over the nine runs (``signoff sim
+signoff/goujon.toml prescaler --corner C --at temp=-40,25,125``, schematic)
+that took the range deck from 53 620 to 35 576 iterations, about 45
+CPU-seconds. The slowest band's frequency moved by at most 0.00006 GHz, and the
+bench's other figures are unchanged but the counters' delay at ff and -40 C
+(24.39 ps against 24.58 ps, which the third timing's rerun measured at the
+longer step). The counting runs were left as they were. They count one
+division of every ratio at each end of the range (70 input cycles each) and
+take three quarters of the bench's CPU. Three cuts of the slow run were tried
+at tt and 25 C and dropped. A quiet step of 5 h (h is half the fall time of
+the prescaler's clock) stopped on a time step too small. Windows from d/2
+before to 4.5 d after a rising crossing saved 6 % there, but stopped both
+attempts at ff and -40 C and at ff and 25 C (at 23.0 and 25.5 ns of the slow
+run). reltol 1e-3 with trtol 0.7, the same truncation control, saved 3 %. In
+the nine runs of the committed bench only ff and 125 C needed its rerun, as in
+the third timing. ff and -40 C, which needed one then, passed at once. That is
+chance, because its slow run's stop came and went with a change of 0.00002 GHz
+in the stimulus, so the 0.7 CPU-minutes of that rerun are no saving to count
+on. At the third timing's CPU per iteration the nine runs come to about 12.7
+CPU-minutes (13.4 with that rerun), against 14.1, short of the 9 aimed at.
