@@ -372,6 +372,7 @@ if [ "$mode" != loop ]; then
     report_characterisation
     echo "characterisation_cpu_s = $(cpu .)"
     [ "$mode" = characterise ] && exit 0
+    "$decks/edge_noise.sh"
 
     "$model" figures --tables "$run" --out "$run/model" > model_figures.txt || {
         echo "pll: $model failed, see its message above" >&2
