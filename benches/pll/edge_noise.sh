@@ -26,10 +26,10 @@ printf '%s\n' "set num_threads=1" "set norefvalue" "osdi ${PDK_ROOT:-/opt/pdk}/a
 # A stage is "name input output [node=level ...]". At DC its input follows its
 # output, which sets it at its switching threshold (input equal to output), and
 # behind 1 F the input is an AC ground from 10 kHz up, so .noise sees the
-# stage's own devices under its load. A servo that put the output at mid-rail
-# with more gain stopped source stepping on the divider. The listed nodes are
-# tied to 0 or vdd through 1 ohm for that stage alone, and a drive source is
-# cut off while a stage forces its node.
+# stage's own devices under its load. The threshold stands in for mid-rail: a
+# servo of gain 40 that put the output at mid-rail stopped source stepping on
+# the divider. The listed nodes are tied to 0 or vdd through 1 ohm for that
+# stage alone, and a drive source is cut off while a stage forces its node.
 servo() {
     local name=$1 input=$2 output=$3
     echo "Eservo_$name servo_$name 0 $output 0 1"
@@ -39,14 +39,15 @@ servo() {
     echo "Rforce_$name ac_$name $input 1e12"
 }
 
+# a stage's own input and output are never held
 holds() {
-    awk '{ for (k = 4; k <= NF; k++) print $k }' "$1" | sort -u > holds.txt
+    awk '{ for (k = 4; k <= NF; k++) { split($k, hold, "="); if (hold[1] != $2 && hold[1] != $3) print $k } }' "$1" | sort -u > holds.txt
     awk -F= -v vdd="$vdd" '{
         printf "Vhold_%d hold_%d 0 dc %s\nRhold_%d hold_%d %s 1e12\n", NR, NR, $2 == "vdd" ? vdd : $2, NR, NR, $1
     }' holds.txt
 }
 
-# one .noise a stage, its spectrum to STAGE.noise
+# one .noise a stage from a reset circuit, its spectrum to STAGE.noise
 noise_runs() {
     local stages=$1 drives=$2
     awk -v drives="$drives" '
@@ -56,20 +57,21 @@ noise_runs() {
         while ((getline line < "holds.txt") > 0) hold[line] = ++holds
     }
     {
-        on = "alter rforce_" $1 " = 1"; off = "alter rforce_" $1 " = 1e12"
-        if ($2 in drive) { on = on "\nalter rdrive_" drive[$2] " = 1e12"; off = off "\nalter rdrive_" drive[$2] " = 1" }
-        for (k = 4; k <= NF; k++) { on = on "\nalter rhold_" hold[$k] " = 1"; off = off "\nalter rhold_" hold[$k] " = 1e12" }
         print "reset"
-        print on
+        print "alter rforce_" $1 " = 1"
+        if ($2 in drive) print "alter rdrive_" drive[$2] " = 1e12"
+        for (k = 4; k <= NF; k++) {
+            split($k, node, "=")
+            if (node[1] != $2 && node[1] != $3) print "alter rhold_" hold[$k] " = 1"
+        }
         printf "noise v(%s) vac_%s dec 10 10k 100G\n", $3, $1
         printf "setplot noise%d\n", 2 * NR - 1
         printf "wrdata %s.noise onoise_spectrum inoise_spectrum\n", $1
-        print off
     }' "$stages"
 }
 
-# each node's slope through mid-rail, from its first crossings of 40 and 60 %
-# of the supply in the given direction
+# each node's slope through mid-rail and when it crosses, from its first
+# crossings of 40 and 60 % of the supply in the given direction
 slope_measures() {
     local slopes=$1 out=$2
     awk -v vdd="$vdd" -v out="$out" '{
@@ -77,7 +79,8 @@ slope_measures() {
         printf "meas tran low_%s when v(%s)=%s %s=1\n", name, $1, 0.4 * vdd, $2
         printf "meas tran high_%s when v(%s)=%s %s=1\n", name, $1, 0.6 * vdd, $2
         printf "let slope_%s = %s / (high_%s - low_%s)\n", name, 0.2 * vdd, name, name
-        printf "echo \"%s %s $&slope_%s\" >> %s\n", $1, $2, name, out
+        printf "let time_%s = (high_%s + low_%s) / 2\n", name, name, name
+        printf "echo \"%s %s $&slope_%s $&time_%s\" >> %s\n", $1, $2, name, name, out
     }' "$slopes"
 }
 
@@ -119,15 +122,17 @@ noise_deck() {
     simulate "${name}_noise"
 }
 
+# the transient stops on CONDITION, once the path's last node has switched
 edge_deck() {
-    local name=$1 title=$2 stop=$3 extra=${4:-}
+    local name=$1 title=$2 condition=$3 extra=${4:-}
     : > "$name.slopes.txt"
     {
         echo "$title"
         cat "$header" "$netlist" "$name.cir"
         echo ".options method=trap rshunt=1e10 noopiter gminsteps=0 acct"
         echo ".control"
-        echo "tran 0.1p $stop 0 2p"
+        echo "stop when $condition"
+        echo "tran 0.1p 300p 0 2p"
         slope_measures "$name.slopes" "$name.slopes.txt"
         if [ -n "$extra" ]; then echo "$extra"; fi
         echo "rusage all"
@@ -135,7 +140,7 @@ edge_deck() {
         echo ".end"
     } > "${name}_edge.sp"
     simulate "${name}_edge"
-    awk 'NF != 3 || $3 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ || ($2 == "rise") != ($3 > 0) { bad = 1 } END { exit bad || NR == 0 }' \
+    awk 'NF != 4 || $3 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ || ($2 == "rise") != ($3 > 0) { bad = 1 } END { exit bad || NR == 0 }' \
         "$name.slopes.txt" || fail "$name: a slope is missing or has the wrong sign, see $PWD/$name.slopes.txt"
     [ "$(wc -l < "$name.slopes.txt")" -eq "$(wc -l < "$name.slopes")" ] || fail "$name: not every slope was measured"
 }
@@ -194,17 +199,18 @@ ring_edge() {
     }' "$wave"
 }
 
-# the divider's rising edge, 40 ps either side of mid-rail, with mid-rail at 30 ps
+# the divider's rising edge from 40 ps before mid-rail to its end, near the
+# rail, with mid-rail at 50 ps
 divider_edge() {
-    awk -v half="$half" '
+    awk -v half="$half" -v vdd="$vdd" '
     { t[NR] = $1; v[NR] = $2 }
     NR > 1 && !cross && v[NR - 1] < half && $2 >= half { cross = NR }
     END {
-        if (!cross) { print "edge_noise: div_clk did not rise in the divider run" > "/dev/stderr"; exit 1 }
+        if (!cross || v[NR] < 0.95 * vdd) { print "edge_noise: div_clk did not rise to the rail in the divider run" > "/dev/stderr"; exit 1 }
         mid = t[cross - 1] + (half - v[cross - 1]) * (t[cross] - t[cross - 1]) / (v[cross] - v[cross - 1])
         for (first = cross; first > 1 && t[first - 1] >= mid - 40e-12; first--) ;
         line = sprintf("vdiv div_drive 0 dc %.6e pwl(0 %.6e", v[first], v[first])
-        for (k = first; k <= NR && t[k] <= mid + 40e-12; k++) line = line sprintf(" %.6e %.6e", t[k] - mid + 30e-12, v[k])
+        for (k = first; k <= NR; k++) line = line sprintf(" %.6e %.6e", t[k] - mid + 50e-12, v[k])
         print line ")"
     }' "$1"
 }
@@ -238,26 +244,32 @@ Clogic div_clk 0 {0.5f*passive_scale}
 EOF
 
 # The prescaler's first flop and the counters' output flop carry the edge; the
-# other flops only set their data. At DC the flops' keepers make every latch
-# bistable, and with a clock at its threshold neither gmin nor source stepping
-# converged, so each latch outside the stage is held at the level it has as
-# the stage switches: q2, q3, a and b low and the counter armed throughout, q1
-# and o low until their own stage has switched and high after. The flop's data
-# (a1, or no in the counters) is held high while its clock is at threshold,
-# since its keeper otherwise holds it low there. A stage after a clock input
-# is taken with that clock high.
-latches="xprescaler.q2=0 xprescaler.q3=0 xcounters.a=0 xcounters.b=0 xcounters.rb=0"
+# other flops only set their data. At DC the flops' keepers leave their nodes
+# bistable or floating, and with a clock at its threshold neither gmin nor
+# source stepping converged, so every flop node outside the stage is held at
+# the level it has as the stage switches: before the edge (state 0), after
+# the prescaler's clock (1) or after the counters' clock (2). The next stage's
+# output is held at its level before the edge.
+divider_state() {
+    local c1=vdd q1=0 counter_c=vdd counter_q=0
+    (( $1 >= 1 )) && { c1=0; q1=vdd; }
+    (( $1 >= 2 )) && { counter_c=0; counter_q=vdd; }
+    echo "xprescaler.a1=vdd xprescaler.xf1.c=$c1 xprescaler.q1=$q1" \
+        "xprescaler.a2=0 xprescaler.xf2.c=vdd xprescaler.q2=0 xprescaler.a3=0 xprescaler.xf3.c=vdd xprescaler.q3=0" \
+        "xcounters.na=vdd xcounters.nb=0 xcounters.no=vdd xcounters.xa.c=$counter_c xcounters.a=$counter_q" \
+        "xcounters.xb.c=vdd xcounters.b=0 xcounters.xo.c=$counter_c xcounters.o=$counter_q xcounters.rb=0"
+}
 cat > divider.stages <<EOF
-buffer_mid ring xbuffer.mid prescaler_in=0 clk_out=0 xprescaler.q1=0 xcounters.o=0 $latches
-buffer_div xbuffer.mid prescaler_in xprescaler.xf1.c=vdd xprescaler.a1=vdd xprescaler.q1=0 xcounters.o=0 $latches
-prescaler_clock prescaler_in xprescaler.xf1.c xprescaler.a1=vdd xprescaler.q1=0 xcounters.o=0 $latches
-prescaler_q xprescaler.xf1.c xprescaler.q1 xprescaler.q1b=vdd prescaler_in=vdd xcounters.o=0 $latches
-prescaler_qb xprescaler.q1 xprescaler.q1b prescaler_out=0 prescaler_in=vdd xcounters.o=0 $latches
-prescaler_out xprescaler.q1b prescaler_out xcounters.xo.c=vdd prescaler_in=vdd xprescaler.q1=vdd xcounters.no=vdd xcounters.o=0 $latches
-counter_clock prescaler_out xcounters.xo.c xprescaler.q1=vdd xcounters.no=vdd xcounters.o=0 $latches
-counter_q xcounters.xo.c xcounters.o xcounters.ob=vdd prescaler_out=vdd xprescaler.q1=vdd $latches
-counter_qb xcounters.o xcounters.ob div_clk=0 prescaler_out=vdd xprescaler.q1=vdd $latches
-counter_out xcounters.ob div_clk line0=vdd prescaler_out=vdd xprescaler.q1=vdd xcounters.o=vdd $latches
+buffer_mid ring xbuffer.mid prescaler_in=0 clk_out=0 $(divider_state 0)
+buffer_div xbuffer.mid prescaler_in $(divider_state 0)
+prescaler_clock prescaler_in xprescaler.xf1.c $(divider_state 0)
+prescaler_q xprescaler.xf1.c xprescaler.q1 xprescaler.q1b=vdd prescaler_in=vdd $(divider_state 1)
+prescaler_qb xprescaler.q1 xprescaler.q1b prescaler_out=0 prescaler_in=vdd $(divider_state 1)
+prescaler_out xprescaler.q1b prescaler_out prescaler_in=vdd $(divider_state 1)
+counter_clock prescaler_out xcounters.xo.c $(divider_state 1)
+counter_q xcounters.xo.c xcounters.o xcounters.ob=vdd prescaler_out=vdd $(divider_state 2)
+counter_qb xcounters.o xcounters.ob div_clk=0 prescaler_out=vdd $(divider_state 2)
+counter_out xcounters.ob div_clk line0=vdd prescaler_out=vdd $(divider_state 2)
 EOF
 cat > divider.slopes <<EOF
 xbuffer.mid fall
@@ -272,13 +284,16 @@ xcounters.ob fall
 div_clk rise
 EOF
 noise_deck divider "Divider edge noise: each stage of div_clk's rising edge at its switching point" "ring:ring"
-edge_deck divider "Divider edge: one DCO edge through to div_clk" 250p "wrdata div_edge.txt v(div_clk)"
+# the divider's run goes on until the TDC's first stage has switched, so that
+# div_clk has settled for the TDC's run to play back
+edge_deck divider "Divider edge: one DCO edge through to div_clk" "v(line0) < $(awk -v v="$vdd" 'BEGIN { print 0.02 * v }')" \
+    "wrdata div_edge.txt v(div_clk)"
 
 # reference buffer and TDC, with the loop deck's loads on ref_clk and tdc_q
 divider_edge div_edge.txt > div_drive.sp || exit 1
 cat > tdc.cir <<EOF
 vsupply vdd 0 {vdd}
-vref ref_drive 0 dc 0 pwl(0 0 40p 0 90p {vdd})
+vref ref_drive 0 dc 0 pwl(0 0 60p 0 110p {vdd})
 Rdrive_ref ref_drive ref_source 1
 Rsource ref_source ref_in {50*passive_scale}
 .include div_drive.sp
@@ -291,20 +306,23 @@ for bit in $(seq 0 15); do echo "Cq$bit q$bit 0 {0.5f*passive_scale}"; done >> t
 
 # The line's stages are alike, and so are the replica's but its last, which
 # drives the clock buffers; one of each stands for the rest, and sampler 8 for
-# sampler 7. Before the edges
-# ref and div are low, so the odd replica taps and the even line taps are high,
-# and the samplers are precharged. The write window (w, wb) and the samplers'
-# precharged nodes are held while a clock buffer is at its threshold.
+# sampler 7. Before the edges ref and div are low, so the odd replica taps and
+# the even line taps are high and the samplers are precharged. The retiming
+# latches are transparent then, and bistable with the samplers' outputs, which
+# are held low; the write window (w, wb) and the samplers' precharged nodes are
+# held while a clock buffer is at its threshold.
+samplers=$(for k in $(seq 0 15); do printf ' xtdc.s%d=0' "$k"; done)
+precharged=$(for k in $(seq 0 15); do printf ' xtdc.xs%d.y=vdd' "$k"; done)
 cat > tdc.stages <<EOF
-refbuf_in ref_source xrefbuf.mid ref_clk=0
-refbuf_out xrefbuf.mid ref_clk xtdc.r1=vdd xtdc.refb=vdd
-replica xtdc.r3 xtdc.r4 xtdc.r5=vdd
-replica_end xtdc.r7 xtdc.r8 xtdc.clkn=vdd xtdc.clkb=vdd
-clock_n xtdc.r8 xtdc.clkn xtdc.clk=0 xtdc.clkb=vdd xtdc.w=0 xtdc.wb=vdd
-clock xtdc.clkn xtdc.clk xtdc.end=vdd xtdc.w=0 xtdc.wb=vdd $(for k in $(seq 0 15); do printf ' xtdc.xs%d.y=vdd' "$k"; done)
-clock_b xtdc.r8 xtdc.clkb xtdc.clkn=vdd
-line xtdc.t3 xtdc.t4 xtdc.t5=0
-sampler xtdc.t8 xtdc.xs8.x xtdc.t9=0
+refbuf_in ref_source xrefbuf.mid ref_clk=0 $samplers
+refbuf_out xrefbuf.mid ref_clk xtdc.r1=vdd xtdc.refb=vdd $samplers
+replica xtdc.r3 xtdc.r4 xtdc.r5=vdd $samplers
+replica_end xtdc.r7 xtdc.r8 xtdc.clkn=vdd xtdc.clkb=vdd $samplers
+clock_n xtdc.r8 xtdc.clkn xtdc.clk=0 xtdc.clkb=vdd xtdc.w=0 xtdc.wb=vdd $samplers
+clock xtdc.clkn xtdc.clk xtdc.end=vdd xtdc.w=0 xtdc.wb=vdd $precharged $samplers
+clock_b xtdc.r8 xtdc.clkb xtdc.clkn=vdd $samplers
+line xtdc.t3 xtdc.t4 xtdc.t5=0 $samplers
+sampler xtdc.t8 xtdc.xs8.x xtdc.t9=0 $samplers
 EOF
 {
     echo "xrefbuf.mid fall"
@@ -318,7 +336,10 @@ EOF
     echo "xtdc.xs8.x rise"
 } > tdc.slopes
 noise_deck tdc "Reference buffer and TDC edge noise: each stage at its switching point" "ref:ref_source div:div_clk"
-edge_deck tdc "Reference buffer and TDC edges: a divider edge down the line and a reference edge through the replica" 250p
+edge_deck tdc "Reference buffer and TDC edges: a divider edge down the line and a reference edge through the replica" \
+    "v(xtdc.clk) > $(awk -v v="$vdd" 'BEGIN { print 0.7 * v }')"
+awk '{ t[$1] = $4 } END { exit !(t["xtdc.xs8.x"] < t["xtdc.clk"] && t["xtdc.xs7.x"] < t["xtdc.clkb"]) }' tdc.slopes.txt ||
+    fail "a sampler's input crossed after its clock, so its slope is not the open sampler's"
 
 # Each stage adds its noise over its slope squared. Code 8 stands at
 # coincidence, so the TDC's sample is decided by tap 8 (a falling tap, nine line
