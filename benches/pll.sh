@@ -398,6 +398,7 @@ echo "pll: $corner, N = $ratio, band $band, fine $fine ($f_centre Hz), fine step
 # loop"), so it takes the two-run form: the 36 cycles with the oscillator and the
 # divider behavioural, and eight cycles on transistors started in lock.
 two_runs=no
+settling_options=""
 [ "$corner" = ff ] && [ "$form" = transistor ] && two_runs=yes
 
 # behavioural parts fitted to this corner's transistors: the fine codes of the band
@@ -558,6 +559,37 @@ model_codes() {
     measure_codes model_codes "${codes[@]}"
 }
 
+# The floating plates of the off band switches charge through their resistors
+# after the uic start, and the DCO speeds up by tens of ppm over the closed run
+# (design notes, "Model against transistors"). The found code is held for 32
+# cycles with the plate of the lightest off band switch written out, and
+# dco_settling.awk fits the plate's time constant and the frequency's rise with
+# it. The model's DCO takes that rise from its own start, its table holding at
+# the age of the gain run's centre code, the table's entry for the found code.
+dco_settling() {
+    local lightest=-1 k
+    for ((k = 4; k >= 0; k--)); do (( (band >> k) & 1 )) && lightest=$k; done
+    if (( lightest < 0 )); then
+        echo "pll: band $band leaves no band switch off, so no plate settles" >&2
+        exit 1
+    fi
+    echo "$band $fine 32 1" > settling.entries
+    code_states settling.entries > codes.in
+    divider_controls 0
+    rm -f dco_wave.txt
+    simulate settling_dco "$decks/dco.sp" -e "s|@TSTOP@|4.0e-8|" \
+        -e "s|^save v(clk_out) .*|& v(xdco.plate${lightest}a)|" -e "s|^wrdata dco_wave.txt .*|& v(xdco.plate${lightest}a)|"
+    grep -q 'condition met: stop' settling_dco.log || {
+        echo "pll: settling_dco ended before its last cycle, see $run/settling_dco.log" >&2
+        exit 1
+    }
+    awk -v half="$half" -f "$decks/dco_settling.awk" dco_wave.txt > settling_dco.txt
+    cp dco_wave.txt settling_dco.wave
+    settling_options=$(awk -v f="$f_centre" -v s=$start_cycles '
+        $1 == "plate_tau_ns" { tau = $2 * 1e-9 } $1 == "settling_ppm" { rise = $2 * 1e-6 }
+        END { printf "--settling %.4e --settling-time %.4e --table-age %.4e", rise, tau, (s + 4 + 2.5) / f }' settling_dco.txt)
+}
+
 # The model's tables at this corner, from this bench's runs alone. The DCO is a
 # table of the found band, which a warm start five TDC steps from lock never
 # leaves (the model stops if it does): the behavioural oscillator's own codes
@@ -606,7 +638,8 @@ compare_model() {
     first_lead=$(awk '!/^#/ { printf "%.6e", -$2; exit }' "$name.offsets")
     times=$( { TIMEFORMAT='%U %S'; time "$model" phase-step --tables model_tables \
         --band-table model_tables/dco_band_table.txt --ratio $ratio --band "$band" --fine "$fine_start" \
-        --gain "$gain_code" --lead "$first_lead" --length "$cycles" --leads model_leads.txt > model_step.txt; } 2>&1 ) || {
+        --gain "$gain_code" --lead "$first_lead" --length "$cycles" --leads model_leads.txt $settling_options \
+        > model_step.txt; } 2>&1 ) || {
         echo "pll: $model phase-step failed: $times" >&2
         exit 1
     }
@@ -632,6 +665,7 @@ compare_model() {
         }' "$name.offsets" model_leads.txt > step_error.txt
     cat step_error.txt
     awk '$1 == "wander_ps" { printf "model_wander_ps = %.2f\n", $3 }' model_step.txt
+    [ -n "$settling_options" ] && awk '$1 != "edges" { printf "dco_%s = %s\n", $1, $2 }' settling_dco.txt
     awk -v t="$times" 'BEGIN { split(t, x, " "); printf "model_step_cpu_s = %.2f\n", x[1] + x[2] }'
 }
 
@@ -668,6 +702,7 @@ if [ "$two_runs" = no ]; then
         closed_loop closed 5 "${LOOP_CYCLES:-36}" events
     else
         model_codes
+        dco_settling
         model_tables transistor
         closed_loop closed 5 "${LOOP_CYCLES:-36}" clk
     fi

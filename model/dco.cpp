@@ -45,6 +45,9 @@ void Dco::advance(double time) {
 
 double Dco::deviation() {
     double drift = drift_level_ + drift_rate_ * (mark_ - drift_from_);
+    if (options_.settling_time > 0)
+        drift += options_.settling * (std::exp(-options_.table_age / options_.settling_time) -
+                                      std::exp(-(mark_ - started_at_) / options_.settling_time));
     return (1 + drift) * (1 + noise_);
 }
 
@@ -61,6 +64,7 @@ void Dco::start(double time) {
     if (running_) return;
     running_ = true;
     mark_ = time;
+    started_at_ = time;
     phase_ = 0;
     draw();
 }

@@ -14,6 +14,9 @@ struct DcoOptions {
     double start_delay = 100e-12; // from the ref_clk edge that raises dco_en to phase zero, s
     double white_fm = 0;          // h0 of S_y(f) = h0 + h_-1/f, 1/Hz
     double flicker_fm = 0;        // h_-1, dimensionless
+    double settling = 0;          // relative frequency gained from a start, exponentially
+    double settling_time = 0;     // its time constant, s
+    double table_age = 0;         // time after a start at which the table's frequencies hold, s
     std::uint64_t seed = 2;
 };
 
@@ -54,6 +57,7 @@ private:
     double drift_level_ = 0;
     double drift_rate_ = 0;
     double drift_from_ = 0;
+    double started_at_ = 0;
     double noise_ = 0;
 
     Gaussian white_;

@@ -87,6 +87,10 @@ LoopOptions loop_options(const Arguments& arguments) {
     options.divider.noise = arguments.number("divider-noise", 0);
     options.dco.white_fm = arguments.number("white-fm", 0);
     options.dco.flicker_fm = arguments.number("flicker-fm", 0);
+    options.dco.settling = arguments.number("settling", 0);
+    options.dco.settling_time = arguments.number("settling-time", 0);
+    options.dco.table_age = arguments.number("table-age", 0);
+    if (options.dco.settling_time < 0) throw UsageError("--settling-time must not be negative");
     options = seeded(options, arguments.whole("seed", 1));
     double phase = arguments.number("phase", 0);
     if (phase < 0 || phase >= options.reference.period)

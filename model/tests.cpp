@@ -135,6 +135,20 @@ void test_dco_phase(const Tables& tables) {
     stepped.step(stepped.next_edge(), -0.02);
     double third = stepped.edge();
     check(near(stepped.edge(), third + 1 / (0.99 * f), 1e-18), "steps add up");
+
+    // settling: the table holds at table_age after the start, and each cycle
+    // runs at f (1 + A (exp(-age / tau) - exp(-t / tau))) taken at its start
+    DcoOptions settling_options;
+    settling_options.settling = 50e-6;
+    settling_options.settling_time = 10e-9;
+    settling_options.table_age = 3e-9;
+    Dco settling(tables.dco, settling_options);
+    settling.set_code(0, 16, 32);
+    settling.start(1e-9);
+    auto rise = [&](double age) { return 50e-6 * (std::exp(-0.3) - std::exp(-age / 10e-9)); };
+    double start_edge = settling.edge();
+    check(near(start_edge, 1e-9 + 1 / (f * (1 + rise(0))), 1e-18), "settling starts below the table");
+    check(near(settling.edge(), start_edge + 1 / (f * (1 + rise(start_edge - 1e-9))), 1e-18), "settling rises with age");
 }
 
 void test_dco_noise(const Tables& tables) {
