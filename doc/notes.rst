@@ -2284,10 +2284,112 @@ to 56 ns), 30 ppm, which is over half of the 54 ppm; the rest is not
 explained yet. The characterisation measures every code within 13 ns of its
 start, while the closed run's measured cycles run on to 150 ns after the
 DCO starts, so the model runs on frequencies a few tens of ppm low, which over
-a 20-cycle hold is 3 to 4 ps. Fix: none yet. Starting the plates at their
-settled level, or measuring the codes after the plates settle, would change
-the DCO and loop benches and their figures, and a longer characterisation run
-costs over a minute a corner.
+a 20-cycle hold is 3 to 4 ps. Fix: the model's DCO takes the settling,
+measured at the corner by a short run (below), which brings tt to 16.54 %.
+About 20 ppm of the closed run's excess remain unexplained.
+
+Settling in the model. ``goujon-model phase-step`` takes ``--settling A
+--settling-time TAU --table-age AGE``, with which every DCO cycle runs at the
+table's frequency times 1 + A (exp(-AGE / TAU) - exp(-t / TAU)), t being the
+time since dco_en started the DCO. The table then holds at the age AGE, and
+the frequency ends A above its value at the start. The loop bench measures A
+and TAU at tt and ss in the settling_dco run, the found code held for 32
+cycles from the uic start with the divider counting and the plate of the
+lightest off band switch written out (band 19 at tt, so plate0a).
+benches/pll/dco_settling.awk fits the plate's mean over each cycle with
+V_s (1 - exp(-t / TAU)), then fits the cycle count of clk_out's rising edges
+with a settled frequency and A at that TAU. TAU is taken from the plate
+because 32 cycles span about one time constant, and the edges alone leave the
+same 0.022 ps residual for any TAU from 2 to 40 ns, with A from 36 to 119 ppm.
+AGE is that of the gain run's centre code, which gives the table's entry for
+the found code, 11.5 cycles after the start. ff is left as it was, because
+its compared run has the behavioural oscillator, which does not settle.
+
+The fitted amplitude depends on the run's length and start. The first run at
+tt, a hand run of 36 cycles, gave 42.5 ppm at 9.0 ns, and the same edges gave
+36.5 ppm when cut to 24 cycles, 49.1 ppm to 28 cycles and 7.9 ppm without
+their first ten cycles, so most of the fitted rise lies in the first 3 ns.
+The 80 ns run above rose by 30 ppm from its 2 ns window, and its frequency
+over 32 to 56 ns (3.500128 GHz) agrees with the 32-cycle fit's settled
+3.500098 GHz within 9 ppm.
+
+Choice, from the model alone against the tt run's recorded offsets and tables
+(commit cb42c89), each figure the step_error_pct the bench would give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model DCO
+     - step_error_pct (%)
+   * - Table as measured (first attempt)
+     - 21.75
+   * - Table raised by 30 / 40 / 50 / 54 / 60 / 70 ppm
+     - 19.76 / 11.48 / 3.34 / 2.59 / 2.18 / 9.74
+   * - Settling of 30 ppm from the start, TAU 5 / 10 / 20 ns
+     - 16.45 / 16.57 / 16.90
+   * - Settling of 55 ppm from the start, TAU 1 / 10 / 15 / 30 ns
+     - 2.44 / 2.95 / 10.22 / 17.55
+   * - Settling as fitted by hand (42.5 ppm, 9.0 ns, AGE 3.3 ns)
+     - 16.67
+   * - The same with AGE 1 / 2 / 4 ns
+     - 15.77 / 19.34 / 17.00
+   * - A line through the table's codes 38 to 43 in place of them
+     - 8.86
+   * - That line with the fitted settling
+     - 18.52
+
+A raised table stands for measuring the codes after the DCO has run as long as
+the closed run's window (b): the 80 ns run puts that at about 30 ppm, 19.76 %,
+and the closed run's own 50 to 60 ppm would close the gap, but nothing measured
+on the DCO alone accounts for the last 20 ppm, and such a run costs over three
+CPU-minutes a corner. The settling (a) follows the plates' physics and gives
+15.2 to 18.3 % over the pairs of amplitude and time constant that the short
+run's edges allow (36 ppm at 5 ns to 68 ppm at 20 ns). The line (c) was
+not taken: the codes 38 to 43 lie -35 to +75 ppm about it, about what one or
+two measured cycles carry (the settling run's edges scatter 0.022 ps rms about
+their fit, 77 ppm of a period), but with the settling it gives 18.52 %. The
+figure moves by up to nine points for 10 ppm, because it turns on the cycle in
+which one code decision falls, so no candidate was chosen by its figure alone.
+
+Attempts at tt (loop bench, schematic, ``signoff sim signoff/goujon.toml loop
+--corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - step_error_pct (%)
+   * - 1, commit cb42c89
+     - The model on the bench's one-band table
+     - 21.75
+   * - 2, commit d273620
+     - The model's DCO settles as the settling_dco run fits (44.05 ppm,
+       TAU 8.931 ns from plate0a, settled at 0.2975 V, AGE 3.29 ns)
+     - 16.54
+
+No third attempt was run. Attempt 2 at ss (band 28, so plate2a) gave
+7.96 % against 10.00, the closed run again that of attempt 1 (lock_wander
+23.70 ps), with a largest difference over edges 2 to 33 of 6.92 ps and model
+wander 18.40 ps. The ss fit does not describe the plate, though: plate2a
+jumps to about 0.07 V within 1 ns of the start, through its coupling to the
+ring, and then rises by about 0.02 V over 8 ns, so the single exponential
+takes the jump (TAU 1.067 ns, 0.0859 V) and the frequency fit puts 209.22 ppm
+into the first nanoseconds, of which 9.6 ppm remain after the table's age.
+A plate that starts with a jump, as the heavier bands' do, needs an offset in
+the fit and a run long enough for its time constant, about four times band
+0's for band 2, which the 0.5 CPU-minute a corner does not allow. ff was not
+rerun, as the change does not reach it; its 11.74 % is that of commit cb42c89.
+
+The closed run of attempt 2 is that of attempt 1 to the last digit
+(lock_wander 19.57 ps, 36 divider edges). With the settling, the difference
+drifts within a hold by 0.06 ps a cycle over edges 8 to 12, against 0.18 in
+attempt 1, and by under 0.05 over edges 29 to 36. What is left is the timing
+of two code changes: the model takes one at edge 13, six cycles before the run
+(+5.4 to +5.6 ps over edges 13 to 18), and the run takes the next at edge 26,
+three cycles before the model (-9.8 to -10.3 ps over edges 26 to 28). The
+largest difference over edges 2 to 33 is 10.34 ps, and the model's wander is
+16.82 ps against the run's 19.57 ps.
 
 Cost. The comparison adds the model_codes run at tt and ss (8.49 s, 477
 points, 1901 iterations at tt; 8.51 s, 475 points, 1790 iterations at ss, on
@@ -2295,6 +2397,13 @@ a machine whose load made the closed runs 1.5 times slower than in the CI
 timing, so about 5.6 s there) and nothing in ngspice at ff, whose settling run
 already fits the oscillator. The model takes 0.01 s and measure-spur less.
 In all, about 0.2 CPU-minutes are added to CI's 99.5 ("CPU budget").
+The settling_dco run adds 30.25 s at tt (1565 points, 6282 iterations, on a
+machine where model_codes took 7.33 s against about 5.6 s in the CI timing,
+so about 23 s there) and 29.83 s at ss (1563 points, 5970 iterations, with
+model_codes at 10.36 s), and nothing at ff. That is about
+0.8 CPU-minutes more in the CI timing's terms, which takes its 99.5 and the
+comparison's 0.2 to about 100.5, past the budget. CI has not been timed with
+it.
 
 Edge-stream measurements
 ------------------------
