@@ -73,6 +73,10 @@ const char* usage =
     "  --reference-noise S, --tdc-noise S, --divider-noise S\n"
     "                       white time noise, s rms (default 0)\n"
     "  --white-fm H0, --flicker-fm H1      DCO frequency noise S_y = H0 + H1/f (default 0)\n"
+    "  --settling A, --settling-time T, --table-age S\n"
+    "                       the DCO's frequency rises by A (relative) after each start,\n"
+    "                       as 1 - exp(-t / T), and the tables hold S after a start\n"
+    "                       (default none)\n"
     "  --seed K             seed of every noise source (default 1)\n"
     "  --trace FILE         one line a cycle: cycle, rising edge (s), state, band, fine, e,\n"
     "                       tdc_q, dco_en, div_rst, locked, and the latest div_clk rise\n"
@@ -87,6 +91,10 @@ LoopOptions loop_options(const Arguments& arguments) {
     options.divider.noise = arguments.number("divider-noise", 0);
     options.dco.white_fm = arguments.number("white-fm", 0);
     options.dco.flicker_fm = arguments.number("flicker-fm", 0);
+    options.dco.settling = arguments.number("settling", 0);
+    options.dco.settling_time = arguments.number("settling-time", 0);
+    options.dco.table_age = arguments.number("table-age", 0);
+    if (options.dco.settling_time < 0) throw UsageError("--settling-time must not be negative");
     options = seeded(options, arguments.whole("seed", 1));
     double phase = arguments.number("phase", 0);
     if (phase < 0 || phase >= options.reference.period)
