@@ -262,8 +262,17 @@ followed it.
        TDC step.
      - M
      - The loop's figures at half the maximum step are recorded once at tt,
-       as the transistor run's numerical spread.
-     - doc/notes.rst, "Closed loop".
+       as the transistor run's numerical spread, and every new measurement
+       states its own scatter against its figure.
+     - doc/notes.rst, "Closed loop": at a 3 ps step the tt wander moved
+       from 19.57 to 26.09 ps. The DCO's impulse sensitivity scatters by
+       3.1 to 8.0 % of the kicks' shift at tt, ss and ff against a 20 % gate
+       (DCO phase noise). The dco bench's cut holds differ from the former
+       by 2.0 to 2.3 % of a fine step rms (CPU budget). The tdc_mismatch
+       search ends at a 2.1 ps bracket (TDC mismatch). A 10 ppm change of
+       the DCO table moves step_error_pct by up to 9 points, since it
+       decides the cycle a code change lands in (Model against
+       transistors).
    * - D6
      - GAIN read back what was written, so a calibrated gain could never be
        stored, and the nominal gains were set for 0.7 code per LSB against
@@ -291,7 +300,9 @@ followed it.
        dco_mismatch_fine_lsb_max (at most 0.30 %). Schematic: no backstep and
        no listed miss at any corner, largest step 0.273 % at tt, 0.266 % at
        ss and 0.282 % at ff, for 4.3, 3.8 to 4.2 and 8.1 CPU-minutes
-       (doc/notes.rst, DCO mismatch).
+       (doc/notes.rst, DCO mismatch). At the crossing of ss and -40 C
+       three seeds read steps of -2.5 to -15 % at the run's first pair of
+       codes, most likely the ring's start-up, not yet analysed (Crossings).
    * - D8
      - A characterisation shared with the loop bench and a larger DCO would
        take the ff loop bench to its 40-minute time-out.
