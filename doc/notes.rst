@@ -1268,6 +1268,113 @@ settings (5 ps, chgtol = 1e-13) gave a 4.7 % larger step (5.59 against
 5.34 ps, -0.65 ps and a 1.59 ps bracket at tt, nine at 2.3 stages 5.32 ps,
 -1.15 ps and 1.70 ps for 25 % fewer points; the bench keeps nine.
 
+Edge noise
+----------
+
+The model's white time noise on the reference edges, on the TDC's samples and
+on the divider's edges comes from ``benches/pll/edge_noise.sh``, which the
+model bench runs after the characterisation. It estimates the three from
+device noise on the schematic and writes them to edge_noise_table.txt in the
+run folder, in seconds rms. They are estimates from .noise at DC operating
+points and from the slopes of noiseless edges, not a simulation of noisy
+edges.
+
+Each stage on an edge's path has its own .noise run. At DC the stage's input
+follows its output, which holds the stage at its switching threshold (input
+equal to output, about 0.34 V for an inverter at tt), and behind 1 F the input
+is an AC ground from 10 kHz up, so the run sees the stage's own devices under
+its real load. The rest of the block is held as it is when the stage switches:
+the next stage's output at its level before the edge, and every flop, sampler
+and latch node outside the stage at its state. The output noise is integrated
+from 10 kHz to the stage's own -3 dB bandwidth at that operating point (0.87
+to 2.44 GHz at tt, 0.87 to 2.04 GHz at ss, 1.07 to 3.77 GHz at ff) and divided
+by the slope of the same node through mid-rail, taken between 40 and 60 % of
+the supply in a short transient of the real edges at a 2 ps maximum step. The
+stages add in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Stages
+   * - reference_s
+     - refbuf's two inverters, the first with its 50 ohm source, under the
+       TDC's reference input and the logic's 5 fF clock load
+   * - tdc_s
+     - the line from div_clk to the deciding tap, the replica's eight stages,
+       the sampler clock's buffer and the sampler's input stage. Code 8 stands
+       at coincidence, so tap 8 (nine line stages, clkn and clk) and tap 7
+       (eight, clkb) are both summed and the larger is taken; it was tap 8 at
+       every corner
+   * - divider_s
+     - dco_buffer's two stages into the prescaler, the prescaler's first flop
+       (precharged node, q1, q1b) and its output inverter, and the counters'
+       output flop (precharged node, o, ob) and output stage, at N = 14. The
+       other flops only set data. The ring's rising edge is played back from
+       the characterisation's gain run
+
+Results (``signoff sim signoff/goujon.toml model``, schematic, one run a
+corner). CPU is the user and system time of the four ngspice runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference (fs)
+     - TDC (fs)
+     - Divider (fs)
+     - CPU (s)
+   * - tt
+     - 120.2
+     - 536.7
+     - 392.6
+     - 13.9
+   * - ss
+     - 159.2
+     - 834.2
+     - 600.9
+     - 14.0
+   * - ff
+     - 89.0
+     - 346.8
+     - 257.1
+     - 16.0
+
+The sampler's input stage is the largest single term, 261 fs of the TDC's
+536.7 fs at tt, because its stacked single-fin devices slew x8 at only
+37 V/ns; each line and replica stage adds 90 to 135 fs. In the divider the
+counters' o node (174 fs), its inverter (152 fs) and dco_buffer's first stage
+(146 fs) lead. The 50 ohm source is 4 % of refbuf's first stage's noise power.
+Noise below 100 MHz, mostly flicker, is 7 to 9 % of the power in the four
+stages checked at tt; the model treats the sum as white. At its threshold a
+stage has a gain of 20 to 39 on these models and its output noise grows with
+that gain, which a stage crossing in a few picoseconds never reaches, so the
+figures are likely high. Integrating each spectrum past its -3 dB point would
+raise them further, by about 1.4 times for the white part. dco_buffer's first
+stage also drives clk_out, so its noise lies on the DCO's output edges too,
+which the divider's figure does not cover. A development run at a 1 ps maximum
+step gave figures within 1.5 % of the 2 ps ones at tt, for about 2 s more.
+
+Operating points (runs of edge_noise.sh in the tt and ff model runs' folders
+while it was built). At DC the flops' keepers leave their nodes bistable or
+floating, and with a clock at its threshold, or the stages after a forced node
+at their own thresholds, neither gmin nor source stepping converged
+(dco_buffer's and several TDC stages at tt, the prescaler's q1b at ff).
+Holding every flop and sampler node outside the stage, and the next stage's
+output, fixed every corner. A servo that put the output at mid-rail with a
+gain of 40 stopped source stepping on the divider, so the stage sits at its
+threshold instead. With 1 kohm in the servo's path the forced node sat 50 mV
+from its stage's output where the stage's own driver fought it; the path is
+1 ohm. One TDC stage's operating point failed after another stage's run and
+converged alone, so every stage starts from a reset circuit. In a deck shared
+with the servos the transient took 14 times the iterations, so each block has
+its own noise and edge decks. ngspice's meas deriv fails in a control block,
+and its deriv() vector failed its polynomial fit at some points, so slopes
+come from the 40 and 60 % crossings. A divider run stopped at 70 % of the
+supply played back a div_clk that never reached the rail and moved the TDC's
+figure by 5 % at ff; the run now stops once the TDC's first stage has
+switched.
+
 Closed loop
 -----------
 
