@@ -1292,6 +1292,15 @@ by the slope of the same node through mid-rail, taken between 40 and 60 % of
 the supply in a short transient of the real edges at a 2 ps maximum step. The
 stages add in power.
 
+build/bin/measure-noise (model/measure/noise.cpp) reads a stage's spectrum
+and prints its gain, its -3 dB bandwidth and the integrated noise, each
+segment of the spectrum taken as a power law. It refuses a gain under 2 at
+10 kHz, since a stage at its threshold amplifies. Its cases in
+tests/cases/measure/noise (``make test-measures``) hold white noise through
+one pole and 1/f noise to a pole, which it meets within 0.03 % of their closed
+forms, and swapped noise columns, a gain that never falls 3 dB, a repeated
+frequency, a garbled row and a missing file, which must fail.
+
 .. list-table::
    :header-rows: 1
 

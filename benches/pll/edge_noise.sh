@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
+root=$(cd "$(dirname "$0")/../.." && pwd)
 run=${SIGNOFF_DIR:?run from signoff, which sets SIGNOFF_DIR}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
@@ -12,6 +13,9 @@ fail() {
     exit 1
 }
 
+measure=$root/build/bin/measure-noise
+[ -x "$measure" ] || fail "$measure is missing (run make first)"
+
 # the ring's rising edge comes from the characterisation's gain run
 wave=$run/gain.wave
 [ -f "$wave" ] || fail "$wave is missing; the characterisation's gain run must come first"
@@ -19,7 +23,7 @@ wave=$run/gain.wave
 work=$run/edge_noise
 mkdir -p "$work"
 cd "$work"
-rm -f ./*.noise ./*.slopes.txt div_edge.txt
+rm -f ./*.noise ./*.figures ./*.slopes.txt div_edge.txt
 printf '%s\n' "set num_threads=1" "set norefvalue" "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 : > cost.txt
 
@@ -145,38 +149,18 @@ edge_deck() {
     [ "$(wc -l < "$name.slopes.txt")" -eq "$(wc -l < "$name.slopes")" ] || fail "$name: not every slope was measured"
 }
 
-# Per stage: the gain from the held input at 10 kHz, the -3 dB bandwidth, and
-# the output noise integrated from 10 kHz to that bandwidth, each segment of
-# the spectrum as a power law.
+# per stage: its gain, its -3 dB bandwidth (Hz) and its output noise (V rms)
+# from 10 kHz to that bandwidth
 integrate() {
     local stage
     for stage in "$@"; do
-        [ -s "$stage.noise" ] || fail "no noise spectrum for stage $stage"
+        "$measure" "$stage.noise" > "$stage.figures" || fail "no figures for stage $stage"
         awk -v stage="$stage" '
-        function power_law(f1, s1, f2, s2,    a) {
-            a = log(s2 / s1) / log(f2 / f1)
-            if (a > -1.0001 && a < -0.9999) return s1 * f1 * log(f2 / f1)
-            return s1 * f1 / (a + 1) * ((f2 / f1) ^ (a + 1) - 1)
-        }
-        NF < 3 || $2 <= 0 || $3 <= 0 { bad = 1; exit }
-        {
-            f = $1; s = $2 ^ 2; g = $2 / $3
-            if (NR == 1) { g0 = g; pf = f; ps = s; pg = g; next }
-            if (g < g0 / sqrt(2)) {
-                x = log(g0 / sqrt(2) / pg) / log(g / pg)
-                band = exp(log(pf) + x * log(f / pf))
-                total += power_law(pf, ps, band, exp(log(ps) + x * log(s / ps)))
-                done = 1
-                exit
-            }
-            total += power_law(pf, ps, f, s)
-            pf = f; ps = s; pg = g
-        }
-        END {
-            if (bad || !done) { printf "edge_noise: stage %s has no whole spectrum or no -3 dB point\n", stage > "/dev/stderr"; exit 1 }
-            if (g0 < 2) { printf "edge_noise: stage %s has a gain of %.2f, so it is not at its switching point\n", stage, g0 > "/dev/stderr"; exit 1 }
-            printf "%s %.4g %.4e %.4e\n", stage, g0, band, sqrt(total)
-        }' "$stage.noise" || exit 1
+            $1 == "gain" { gain = $3 } $1 == "bandwidth_ghz" { band = $3 } $1 == "noise_mv" { noise = $3 }
+            END {
+                if (gain == "" || band == "" || noise == "") exit 1
+                printf "%s %s %.5e %.5e\n", stage, gain, band * 1e9, noise * 1e-3
+            }' "$stage.figures" || fail "stage $stage: measure-noise printed no whole set of figures"
     done
 }
 
@@ -359,7 +343,7 @@ awk '{ t[$1] = $4 } END { exit !(t["xtdc.xs8.x"] < t["xtdc.clk"] && t["xtdc.xs7.
     echo "tdc7 clock_b xtdc.clkb"
     paste -d ' ' <(awk '{ print "divider", $1 }' divider.stages) <(awk '{ print $1 }' divider.slopes)
 } > terms.txt
-integrate $(awk '{ print $1 }' divider.stages tdc.stages) > stages.txt || exit 1
+integrate $(awk '{ print $1 }' divider.stages tdc.stages) > stages.txt
 cat divider.slopes.txt tdc.slopes.txt > slopes.txt
 
 awk '
