@@ -1323,7 +1323,9 @@ frequency, a garbled row and a missing file, which must fail.
        the characterisation's gain run
 
 Results (``signoff sim signoff/goujon.toml model``, schematic, one run a
-corner). CPU is the user and system time of the four ngspice runs:
+corner). CPU is the user and system time of the four ngspice runs. A second
+tt run, after measure-noise took over the integration from the script, gave
+the same figures in 15.4 s:
 
 .. list-table::
    :header-rows: 1
