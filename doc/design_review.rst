@@ -57,9 +57,12 @@ in signoff/pending.
      - S
      - A TDC step of at most 10 ps at ss, and jitter taken from the model's
        edge stream.
-     - tdc bench (tdc.step_ps at every corner), and the model's
-       quantisation_jitter_ps from its edge stream; the jitter row waits for
-       the phase-noise estimate.
+     - tdc bench (tdc.step_ps at every corner, 8.25 ps at ss), and the
+       model's jitter from its edge stream. In the sign-off run of commit
+       08e99d8 the ss jitter with every noise source on is 2.64 ps (an
+       estimate, N = 16) against 2.40 ps noiseless, so the noise whitens
+       the quantisation little; each source alone gives 2.42 to 2.66 ps
+       (doc/phase_noise.png, design notes, "Noise in the model").
    * - R6
      - Damping 1 peaks 1.25 dB and two cycles of latency add more; whole-code
        calibration pulses err by 13 % and never trip cal_fail high.

@@ -31,49 +31,60 @@ and tracks with a proportional-integral filter.
 
 ## Results
 
-Every figure below comes from the sign-off run (`signoff run
-signoff/goujon.toml`, which CI ends with) on the schematic: no layout is
-drawn on this kit. The loop rows are noiseless runs, so none of them is a
-random-jitter figure. Rows not met yet, and every part not built yet, are
-listed in [signoff/pending](signoff/pending).
+Every figure below comes from the sign-off run of commit 08e99d8 (`signoff run
+signoff/goujon.toml`, which CI ends with, on a clean clone) on the schematic:
+no layout is drawn on this kit. Random jitter and phase noise are estimates
+from device noise and impulse sensitivities, made by the model from tables
+the model bench measures; the loop rows are noiseless transistor runs, so
+none of them is a random-jitter figure. Rows not met yet, and every part not
+built yet, are listed in [signoff/pending](signoff/pending).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | DCO lowest frequency, band 0 fine 0 (GHz) | 1.959 | 1.437 | 2.555 | at most 3.0 | dco bench |
 | DCO highest frequency, band 31 fine 63 (GHz) | 6.239 | 4.205 | 9.230 | at least 4.0 | dco bench |
-| Least overlap of adjacent bands (%) | 43.9 | 50.7 | 32.5 | at least 25 | dco bench |
-| Least fine range of a band (%) | 10.89 | 10.82 | 10.92 | at least 10.5 | dco bench |
-| Fine step, least / most, bands 0 and 31 (%) | 0.150 / 0.184 | 0.148 / 0.186 | 0.142 / 0.186 | 0.13 to 0.19 | dco bench |
+| Least overlap of adjacent bands (%) | 43.9 | 50.8 | 32.5 | at least 25 | dco bench |
+| Least fine range of a band (%) | 10.90 | 10.82 | 10.93 | at least 10.5 | dco bench |
+| Fine step, least / most, bands 0 and 31 (%) | 0.147 / 0.186 | 0.149 / 0.186 | 0.148 / 0.185 | 0.13 to 0.19 | dco bench |
 | Prescaler and counter miscounts, -40 / 25 / 125 C | 0 | 0 | 0 | 0 | prescaler bench |
 | Prescaler headroom over the fastest band (%) | 25 | 25 | 25 | at least 0 | prescaler bench (25 is the sweep's top) |
 | TDC step (ps) | 5.14 | 8.25 | 3.75 | at most 10 | tdc bench |
 | TDC offset, no mismatch (ps) | 1.40 | -3.17 | -0.09 | | tdc bench |
 | TDC code, divider 1 ns early / late | 16 / 0 | 16 / 0 | 16 / 0 | 16 / 0 | tdc bench |
-| TDC offset over 25 mismatch seeds, worst magnitude (ps) | 2.68 | 3.54 | 2.41 | at most 15 | tdc_mismatch bench (signoff sim at each corner, not yet in a sign-off run) |
+| TDC offset over 25 mismatch seeds, worst magnitude (ps) | 2.64 | 4.05 | 2.70 | at most 15 | tdc_mismatch bench |
+| DCO fine code over 25 mismatch seeds: backsteps, largest step (%) | 0, 0.273 | 0, 0.266 | 0, 0.282 | 0, at most 0.30 | dco_mismatch bench |
 | Lock time from reset, worst ratio and phase (us) | 3.214 | 3.662 | 3.346 | at most 5 | model bench |
 | Bandwidth after calibration, least / most (MHz) | 5.10 / 5.62 | 5.50 / 6.07 | 5.23 / 5.52 | 4 to 8 | model bench |
 | Peaking after calibration, worst (dB) | 1.31 | 1.16 | 1.29 | at most 2 | model bench |
+| Random jitter, 10 kHz to 100 MHz, worst ratio (ps, estimate) | 1.91 | 2.64 | 2.01 | at most 5 | model bench |
 | Quantisation jitter, noiseless, 10 kHz to 100 MHz (ps) | 1.80 | 2.40 | 2.00 | | model bench |
+| DCO free-running L(f) at 1 / 10 MHz (dBc/Hz, estimate) | -100.9 / -122.8 | -98.2 / -119.4 | -102.9 / -125.3 | | model bench |
+| DCO flicker corner (kHz, estimate) | 628 | 348 | 905 | | model bench |
+| Edge noise, refbuf / TDC / divider (fs rms, estimate) | 120 / 537 / 393 | 159 / 834 / 601 | 89 / 347 / 257 | | model bench |
 | Lock wander on transistors, last 32 of 36 cycles (ps) | 19.57 | 23.70 | 29.13 (settling run) | at most 50 | loop bench |
+| Reference spur at 250 MHz (dBc) | -53.77 | -51.94 | -52.27 (settling run) | at most -35 | loop bench |
+| Model against transistors after a phase step, rms (% of the step) | 16.54 | 7.96 | 11.74 (settling run) | at most 20 | loop bench |
 | Analog power in lock (mW) | 4.679 | 2.857 | 7.680 (eight-cycle run) | at most 32 (tt) | loop bench |
 | Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL, run once); two drift cases on the fast description are listed misses in tests/misses.txt |
 
 The model figures come from the C++ loop model running the Verilated logic
 against tables that the model bench characterises on transistors at each
-corner. The loop figures come from one transistor run at tt and ss, warm
-started with the fine code one LSB low and the divider five TDC steps early; at
-ff the wander is from the two-run form's settling run (oscillator and divider
-behavioural) and the power from its eight-cycle transistor run. At half the
-maximum time step (3 ps) the tt run found the next fine code and gain and its
-wander was 26.09 ps, so these figures carry 7 to 15 ps of numerical spread.
-Random jitter, the comparison of the model with the transistors (missed at tt),
-the TDC's mismatch offset and the logic's flow and power stand in the pending
-list. The reference spur (-53.8, -51.9 and -52.3 dBc at tt, ss and ff, the last
-on the settling run's behavioural oscillator) and the comparison (21.75, 10.00
-and 11.74 %) are so far from loop bench runs ahead of the next sign-off run,
-recorded in the design notes. How each figure was made, and every failure met
-on the way, is in [doc/notes.rst](doc/notes.rst); the plan's review and the
-cases found since are in [doc/design_review.rst](doc/design_review.rst).
+corner, with the DCO's frequency noise from charge kicks and .noise at the
+cycle's bias points and the other blocks' edge noise from .noise at their
+switching points. The jitter is the worst ratio's 400 us locked run with every
+source on; quantisation of the TDC and of the fine code dominates it, and its
+phase noise by source is [doc/phase_noise.png](doc/phase_noise.png). The loop
+figures come from one transistor run at tt and ss, warm started with the fine
+code one LSB low and the divider five TDC steps early; at ff the wander, the
+spur and the comparison are from the two-run form's settling run (oscillator
+and divider behavioural) and the power from its eight-cycle transistor run. At
+half the maximum time step (3 ps) the tt run found the next fine code and gain
+and its wander was 26.09 ps, so these figures carry 7 to 15 ps of numerical
+spread. The crossings of the corners are recorded in the design notes; two
+rows missed there, and the doubled-wire study and the CI budget are open in
+the pending list. How each figure was made, and every failure met on the way,
+is in [doc/notes.rst](doc/notes.rst); the plan's review and the cases found
+since are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Use
 
