@@ -3452,6 +3452,57 @@ in the stimulus, so the 0.7 CPU-minutes of that rerun are no saving to count
 on. At the third timing's CPU per iteration the nine runs come to about 12.7
 CPU-minutes (13.4 with that rerun), against 14.1, short of the 9 aimed at.
 
+Fourth timing. ``.ci/run`` of commit 08e99d8, with the dco_mismatch,
+tdc_mismatch, DCO-noise, edge-noise, comparison and settling runs added and
+the cuts above, on a clean clone with an empty HOME, pinned to cores 0 and 1,
+took 173.4 CPU-minutes and 88.8 minutes of wall time and ended
+SIGNOFF OPEN (exit 0). The budget of 100 CPU-minutes is not met, and stands
+in signoff/pending (cpu_budget). The machine ran slower than in the third
+timing: decks that are the same in both runs, with the same time points and
+iterations, took 1.81 to 1.90 times as long at tt and ss (the model bench's
+gain run 41.4 against 22.8 s at tt, its TDC sweep 95.1 against 50.2 s) and
+1.12 to 1.17 times at ff, whose third timing was itself slow. Wall time of
+each run folder in this timing (minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt / ss / ff
+     - Time-out (min)
+   * - dco
+     - 5.8 / 5.5 / 6.0
+     - 30
+   * - prescaler, nine runs
+     - 15.5 in all, 1.3 to 2.7 each
+     - 30
+   * - dco_mismatch
+     - 4.5 / 4.0 / 7.6
+     - 40
+   * - tdc
+     - 3.1 / 2.5 / 2.9
+     - 30
+   * - tdc_mismatch
+     - 6.3 / 6.6 / 7.0
+     - 40
+   * - model
+     - 8.6 / 9.3 / 9.8
+     - 45
+   * - loop
+     - 22.8 / 21.0 / 21.1
+     - 85
+   * - logic
+     - 0.2
+     - 30
+
+Every time-out is at least three times the longest wall time above. The loop
+bench's 22.8 minutes at tt is its slowest so far (13.8 in the third timing),
+from the machine's speed, not the bench: its closed run had the same 26 115
+time points and 108 445 iterations as before and took 1141 s against 713 s.
+Scaled by those ratios to the third timing's speed, the run would come to
+roughly 95 to 108 CPU-minutes, an estimate, so the budget is at best met
+without margin.
+
 Doubled wire loads
 ------------------
 
