@@ -187,67 +187,6 @@ PhaseStep phase_step(const Tables& tables, const LoopOptions& options, int ratio
     return result;
 }
 
-BandTable read_band_table(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw TableError(path + ": cannot open");
-
-    BandTable result;
-    std::map<int, std::pair<double, int>> rows;
-    std::string text;
-    int line = 0;
-    while (std::getline(in, text)) {
-        ++line;
-        std::size_t first = text.find_first_not_of(" \t\r");
-        if (first == std::string::npos || text[first] == '#') continue;
-
-        std::string where = path + ":" + std::to_string(line) + ": ";
-        std::istringstream fields(text);
-        std::vector<double> values;
-        std::string field;
-        while (fields >> field) {
-            char* end = nullptr;
-            double value = std::strtod(field.c_str(), &end);
-            if (end == field.c_str() || *end != '\0' || !std::isfinite(value))
-                throw TableError(where + "not a number: " + field);
-            values.push_back(value);
-        }
-        if (values.size() != 3)
-            throw TableError(where + "expected 3 columns, found " + std::to_string(values.size()));
-        if (std::round(values[0]) != values[0] || values[0] < 0 || values[0] >= band_count)
-            throw TableError(where + "band is not a whole number from 0 to " + std::to_string(band_count - 1));
-        if (std::round(values[1]) != values[1] || values[1] < 0 || values[1] > top_fine)
-            throw TableError(where + "fine code is not a whole number from 0 to " + std::to_string(top_fine));
-        if (!(values[2] > 0)) throw TableError(where + "frequency is not positive");
-        int band = int(values[0]);
-        if (result.band < 0) result.band = band;
-        if (band != result.band)
-            throw TableError(where + "band " + std::to_string(band) + " in a table of band " +
-                             std::to_string(result.band));
-        auto added = rows.emplace(int(values[1]), std::make_pair(values[2], line));
-        if (!added.second)
-            throw TableError(where + "fine " + std::to_string(int(values[1])) + " already given on line " +
-                             std::to_string(added.first->second.second));
-    }
-    if (in.bad()) throw TableError(path + ": read error");
-    if (rows.empty()) throw TableError(path + ": no data");
-    if (!rows.count(0) || !rows.count(top_fine)) throw TableError(path + ": no row for fine 0 or fine 63");
-
-    double low = rows[0].first;
-    double high = rows[top_fine].first;
-    if (high <= low) throw TableError(path + ": fine 63 is not faster than fine 0");
-    std::array<double, fine_count> shape{};
-    for (auto point = rows.begin(); std::next(point) != rows.end(); ++point) {
-        auto after = std::next(point);
-        int c0 = point->first, c1 = after->first;
-        double f0 = point->second.first, f1 = after->second.first;
-        for (int c = c0; c <= c1; ++c) shape[c] = (f0 + (f1 - f0) * double(c - c0) / double(c1 - c0) - low) / (high - low);
-    }
-    result.table.low.fill(low);
-    result.table.high.fill(high);
-    result.table.swept[result.band] = shape;
-    return result;
-}
-
 LongRun long_run(Session& session, double length) {
     Loop& loop = session.loop;
     long cycles = long(std::ceil(length / loop.reference().period()));

@@ -92,16 +92,6 @@ struct PhaseStep {
 PhaseStep phase_step(const Tables& tables, const LoopOptions& options, int ratio, const Codes& codes,
                      double lead, long cycles, int last, std::FILE* trace = nullptr, int hold_band = -1);
 
-// A DCO table of one band, rows "band fine frequency_hz" with fine 0 and 63
-// among them, shaped as read_dco_table shapes a swept band. Every band of the
-// table returned reads that band, so it serves only a run held in the band.
-struct BandTable {
-    int band = -1;
-    DcoTable table;
-};
-
-BandTable read_band_table(const std::string& path);
-
 // the reference, divider and output edges of `length` seconds
 LongRun long_run(Session& session, double length);
 

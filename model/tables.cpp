@@ -108,6 +108,20 @@ std::map<std::string, double> read_entries(const std::string& path, const std::v
     return values;
 }
 
+// s(c) of one band from codes run in increasing order, linear in code between them
+std::array<double, fine_count> shape(const std::vector<std::pair<int, double>>& points, double low, double high) {
+    std::array<double, fine_count> result{};
+    for (std::size_t i = 0; i + 1 < points.size(); ++i) {
+        auto [c0, f0] = points[i];
+        auto [c1, f1] = points[i + 1];
+        for (int c = c0; c <= c1; ++c) {
+            double f = f0 + (f1 - f0) * double(c - c0) / double(c1 - c0);
+            result[c] = (f - low) / (high - low);
+        }
+    }
+    return result;
+}
+
 }  // namespace
 
 double DcoTable::shape(int band, int fine) const {
@@ -163,23 +177,40 @@ DcoTable read_dco_table(const std::string& path) {
     for (const auto& [code, run] : runs)
         if (sweeps.count(code.first)) sweeps[code.first].emplace_back(code.second, run.first);
 
-    for (auto& [band, points] : sweeps) {
-        double low = table.low[band];
-        double range = table.high[band] - low;
-        std::array<double, fine_count> shape{};
-        for (std::size_t i = 0; i + 1 < points.size(); ++i) {
-            auto [c0, f0] = points[i];
-            auto [c1, f1] = points[i + 1];
-            for (int c = c0; c <= c1; ++c) {
-                double f = f0 + (f1 - f0) * double(c - c0) / double(c1 - c0);
-                shape[c] = (f - low) / range;
-            }
-        }
-        table.swept[band] = shape;
-    }
+    for (const auto& [band, points] : sweeps) table.swept[band] = shape(points, table.low[band], table.high[band]);
     if (table.swept.size() < 3 || !table.swept.count(0) || !table.swept.count(band_count - 1))
         throw TableError(path + ": the fine code must be swept in at least three bands, 0 and 31 among them");
     return table;
+}
+
+BandTable read_band_table(const std::string& path) {
+    BandTable result;
+    std::map<int, std::pair<double, int>> rows;
+    for (const auto& row : read_rows(path, 3)) {
+        int band = whole(path, row.line, row.values[0], 0, band_count - 1, "band");
+        int fine = whole(path, row.line, row.values[1], 0, top_fine, "fine code");
+        double frequency = row.values[2];
+        if (frequency <= 0) throw TableError(place(path, row.line) + "frequency is not positive");
+        if (result.band < 0) result.band = band;
+        if (band != result.band)
+            throw TableError(place(path, row.line) + "band " + std::to_string(band) + " in a table of band " +
+                             std::to_string(result.band));
+        auto added = rows.emplace(fine, std::make_pair(frequency, row.line));
+        if (!added.second)
+            throw TableError(place(path, row.line) + "fine " + std::to_string(fine) + " already given on line " +
+                             std::to_string(added.first->second.second));
+    }
+    if (!rows.count(0) || !rows.count(top_fine)) throw TableError(path + ": no row for fine 0 or fine 63");
+
+    double low = rows[0].first;
+    double high = rows[top_fine].first;
+    if (high <= low) throw TableError(path + ": fine 63 is not faster than fine 0");
+    std::vector<std::pair<int, double>> points;
+    for (const auto& [fine, row] : rows) points.emplace_back(fine, row.first);
+    result.table.low.fill(low);
+    result.table.high.fill(high);
+    result.table.swept[result.band] = shape(points, low, high);
+    return result;
 }
 
 TdcTable read_tdc_table(const std::string& path) {

@@ -62,12 +62,21 @@ struct EdgeNoiseTable {
     double divider;    // every edge of div_clk
 };
 
+// A DCO table of one band, rows "band fine frequency_hz" with fine 0 and 63
+// among them, shaped as read_dco_table shapes a swept band. Every band of the
+// table returned reads that band, so it serves only a run held in the band.
+struct BandTable {
+    int band = -1;
+    DcoTable table;
+};
+
 struct NoiseTables {
     DcoNoiseTable dco;
     EdgeNoiseTable edges;
 };
 
 DcoTable read_dco_table(const std::string& path);
+BandTable read_band_table(const std::string& path);
 TdcTable read_tdc_table(const std::string& path);
 DividerTable read_divider_table(const std::string& path);
 Tables read_tables(const std::string& folder);
