@@ -56,13 +56,14 @@ xbuffer vdd 0 ring clk div dco_buffer
 cload clk 0 {10f*passive_scale} $ next stage
 cdiv div 0 {0.6f*passive_scale} $ prescaler clock input, which isolated by the buffer barely moves the ring
 
-* Trap with a step of at most an 80th of the slowest period of a run and a 48th of its fastest:
-* then the steps of adjacent codes agree with a 2 ps reference within a few per cent of a step
-* (development runs), and none of the runs stops on a time step too small, which a 64th did once
-* at ff. Periods are taken at the ring's own nodes, whose slow edges interpolate well; the
-* buffer's sharp edge at 8 ps a point scattered them by 0.1 %. rshunt gives the rail nodes of the
-* off fine weights a dc path: without it the operating point failed at ff, and the runs after it
-* then ignored their code sources. It adds about 20 nA to the stopped current.
+* Trap with a step of at most a 48th of a run's fastest period: then the steps of adjacent codes
+* agree with a 2 ps reference within a few per cent of a step (development runs). No run steps wider
+* than an 80th of band 0's period, the band 0 sweep's own step, because a 64th of it stopped that
+* sweep once at ff on a time step too small. Periods are taken at the ring's own nodes, whose slow
+* edges interpolate well; the buffer's sharp edge at 8 ps a point scattered them by 0.1 %. rshunt
+* gives the rail nodes of the off fine weights a dc path: without it the operating point failed at
+* ff, and the runs after it then ignored their code sources. It adds about 20 nA to the stopped
+* current.
 .options method=trap rshunt=1e10 acct
 .control
 option numdgt=7
@@ -87,28 +88,39 @@ set best_power = 0
 set best_freq = 0
 set failures = 0
 
-* Runs: 0 a start-up at band 0 fine 0; 1 to 4 the band ends in groups of eight bands, fine 0 and
-* 63 in turn; 5 and 6 every fine code in bands 0 and 31. A code is measured once it has settled,
-* twice its edge and a share of the run's slowest period after its change: half, so that every
-* stage has switched under the new code, or a quarter in band 0, whose periods settle within 150 ps
-* (0.3 of a period) at tt and ss. Runs 0 to 5 then take one period between rising mid-rail
-* crossings of the first ring node to rise (out, a or b, a third of a period apart): falling
-* crossings scatter band 0's periods by 2 to 4 % of a fine step rms, rising ones by 0.1 to 0.5 %.
-* In band 31 a rising period scatters by 1.5 %, so run 6 takes the mean of one period at each
-* rising and falling crossing that comes within half a period after the settling (three or four
-* of them, 0.7 %). A code is held for twice its edge and span times the run's slowest period: the
-* settling, the wait for the first or last crossing, the period and a tenth to spare.
+* Runs: 0 a start-up at band 0 fine 0; 1 to 4 the ends of bands 1 to 30 in groups of eight bands
+* (seven in runs 1 and 4), fine 0 and 63 in turn; 5 and 6 every fine code in bands 0 and 31, which
+* also give those bands' ends. A code is measured once it has settled, twice its edge and a share of
+* the run's slowest period after its change. Periods settle within 150 ps at tt (0.3 of a period in
+* band 0, 0.85 in band 31) and 140 ps in band 0 at ss, so the share is a fifth in band 0, a quarter
+* in runs 1 to 3 and half in run 4 and band 31, at least 150 ps at tt. Runs 0 to 5 then take one
+* period between rising mid-rail crossings of the first ring node to rise (out, a or b, a third of a
+* period apart): falling crossings scatter band 0's periods by 2 to 4 % of a fine step rms, rising
+* ones by 0.1 to 0.5 %. In band 31 a rising period scatters by 1.5 %, so run 6 takes the mean of one
+* period at each rising and falling crossing that comes within half a period after the settling
+* (three or four of them, 0.7 %). A code is held for twice its edge and span times the run's slowest
+* period: the settling, the wait for the first or last crossing, the period and a tenth to spare.
 foreach run 0 1 2 3 4 5 6
   set count = 64
+  set offset = 0
   if $run lt 5
     set count = 16
+  end
+  if $run eq 1
+    set count = 14
+    set offset = 1
+  end
+  if $run eq 4
+    set count = 14
   end
   if $run eq 0
     set count = 1
   end
 
   * step, hold and start from the periods measured so far; a group of band ends is predicted
-  * from the trend of the group before it, the first from the start-up period
+  * from the trend of the group before it, the first from the start-up period. Band 31 comes from
+  * the trend of bands 24 to 30, which puts its period about 1 % long, so its step keeps 3 % in
+  * hand.
   if $run eq 0
     let step = 4e-12
     let hold = 1.5e-9
@@ -123,10 +135,10 @@ foreach run 0 1 2 3 4 5 6
     if $run lt 5
       let ratio = ($group_last / $group_first)^(1 / 7)
       let first = $group_last * ratio
-      let last = $group_last * ratio^8
+      let last = $group_last * ratio^($count / 2)
       let step = 0.9 * last * $group_last63 / $group_last / 48
-      if step gt first / 80
-        let step = first / 80
+      if step gt $period_00 / 80
+        let step = $period_00 / 80
       end
     end
   end
@@ -135,26 +147,29 @@ foreach run 0 1 2 3 4 5 6
       let slowest = first
     end
   end
-  if $run gt 4
-    set slow = $period_00
-    set fast = $period_0063
-    if $run eq 6
-      set slow = $period_3100
-      set fast = $period_3163
+  if $run eq 5
+    let slowest = $period_00
+    let step = slowest / 80
+  end
+  if $run eq 6
+    let ratio = ($group_last / $group_first)^(1 / 6)
+    let slowest = $group_last * ratio
+    let step = 0.97 * slowest * $group_last63 / $group_last / 48
+    if step gt $period_00 / 80
+      let step = $period_00 / 80
     end
-    let step = $fast / 48
-    if step gt $slow / 80
-      let step = $slow / 80
-    end
-    let slowest = $slow
   end
   set directions = ( rise )
   set averaged = 0
-  set settling = 0.5
-  set span = 2
+  set settling = 0.25
+  set span = 1.75
+  if $run eq 4
+    set settling = 0.5
+    set span = 2
+  end
   if $run eq 5
-    set settling = 0.25
-    set span = 1.75
+    set settling = 0.2
+    set span = 1.7
   end
   if $run eq 6
     set directions = ( rise fall )
@@ -187,7 +202,7 @@ foreach run 0 1 2 3 4 5 6
         alterparam f{$k}per = $&per
       end
       foreach k 0 1 2
-        let td = start + 2^($k + 1) * hold
+        let td = start + (2^($k + 1) - 2 * $offset) * hold
         let pw = 2^($k + 1) * hold - 40e-12
         let per = 2^($k + 2) * hold
         alterparam b{$k}hi = $level
@@ -284,7 +299,7 @@ foreach run 0 1 2 3 4 5 6
     let band = 0
     let fine = i
     if $run lt 5
-      let band = ($run - 1) * 8 + floor(i / 2)
+      let band = ($run - 1) * 8 + $offset + floor(i / 2)
       let fine = 63 * (i - 2 * floor(i / 2))
     end
     if $run eq 0
@@ -318,40 +333,20 @@ foreach run 0 1 2 3 4 5 6
         let period = sum / found
       end
       let freq = 1e-9 / period
-      let swept = 0
-      if $run lt 5
-        if band eq 0
-          let swept = 1
-        end
-        if band eq 31
-          let swept = 1
-        end
-      end
       if $run gt 0
-        if swept eq 0
-          echo "$&band $&fine $&freq" >> dco_table.txt
-        end
+        echo "$&band $&fine $&freq" >> dco_table.txt
+      end
+      if $run eq 0
+        set period_00 = "$&period"
       end
       if $run lt 5
         if fine eq 0
-          if band eq 0
-            set period_00 = "$&period"
-          end
-          if band eq 31
-            set period_3100 = "$&period"
-          end
           if band - 8 * floor(band / 8) eq 0
             set group_first = "$&period"
           end
           set group_last = "$&period"
         end
         if fine eq 63
-          if band eq 0
-            set period_0063 = "$&period"
-          end
-          if band eq 31
-            set period_3163 = "$&period"
-          end
           set group_last63 = "$&period"
         end
       end
