@@ -531,18 +531,19 @@ again.
 
 Bench. ``benches/dco.sp`` steps the codes inside seven transients from pulse
 sources behind 2 kohm: a start-up at band 0 fine 0 for the first period, the
-band ends in four groups of eight bands (fine 0 and 63 in turn), and every fine
-code in bands 0 and 31. A code is measured once twice its 40 ps edge and a
-share of the run's slowest period have passed since its change, a quarter in
-band 0 and half elsewhere. A band end or a band 0 code is then one period
-between rising crossings of the first ring node to rise (out, a or b), and a
-band 31 code the mean of one period at each rising and falling crossing of the
-three nodes within the next half period. Each transient's step is the smaller
-of an 80th of its slowest period and a 48th of its fastest, and its hold comes
-from the periods already measured. Against a 2 ps reference, trap at a 64th of
-the period gave steps within 1.3 % of a step rms and 3.3 % at most from one
-period, and an 80th within 0.8 % and 1.2 % (development runs, band 0, tt); gear
-needed an 85th for the same.
+ends of bands 1 to 30 in four groups (fine 0 and 63 in turn), and every fine
+code in bands 0 and 31, which also gives those two bands' ends. A code is
+measured once twice its 40 ps edge and a share of the run's slowest period
+have passed since its change: a fifth in band 0, a quarter in the first three
+groups of band ends and half in the last group and in band 31. A band end or a
+band 0 code is then one period between rising crossings of the first ring node
+to rise (out, a or b), and a band 31 code the mean of one period at each rising
+and falling crossing of the three nodes within the next half period. Each
+transient's step is a 48th of its fastest period, but never more than an 80th
+of band 0's period, and its hold comes from the periods already measured.
+Against a 2 ps reference, trap at a 64th of the period gave steps within 1.3 %
+of a step rms and 3.3 % at most from one period, and an 80th within 0.8 % and
+1.2 % (development runs, band 0, tt); gear needed an 85th for the same.
 Two measurements were dropped for noise: periods at the buffer output, whose
 sharp edges interpolate badly at 8 ps a point (0.1 % scatter), and a state
 machine clocked by the dco itself, whose events each period scattered periods
@@ -3502,6 +3503,111 @@ time points and 108 445 iterations as before and took 1141 s against 713 s.
 Scaled by those ratios to the third timing's speed, the run would come to
 roughly 95 to 108 CPU-minutes, an estimate, so the budget is at best met
 without margin.
+
+dco bench. The fourth timing's 5.8, 5.5 and 6.0 minutes at tt, ss and ff
+were cut in three ways. The band-end runs cover bands 1 to 30, because the
+sweeps of bands 0 and 31 already give those bands' ends, and band 31's
+period for its sweep is predicted from the trend of bands 24 to 30. Every run
+steps at a 48th of its fastest period, never wider than an 80th of band 0's
+period, so band 31's sweep runs at 3.27 ps in place of 2.22 ps at tt (an 80th
+of its slowest period). The settling after a code change is shorter wherever
+150 ps still pass at tt: a quarter of the run's slowest period in place of
+half for bands 1 to 23, held 1.75 periods in place of 2, and a fifth in place
+of a quarter in band 0, held 1.7 periods in place of 1.75.
+
+Newton iterations of ``signoff sim signoff/goujon.toml dco --corner C``
+(schematic), before (commit 663c832 at tt, the previous cut's runs at ss and
+ff) and after (commit b5c9884):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt before
+     - tt after
+     - ss after
+     - ff after
+   * - start-up
+     - 2 093
+     - 2 093
+     - 1 992
+     - 2 184
+   * - band ends
+     - 45 195
+     - 37 550
+     - 34 829
+     - 40 767
+   * - band 0 sweep
+     - 38 921
+     - 38 402
+     - 38 272
+     - 42 598
+   * - band 31 sweep
+     - 44 813
+     - 35 093
+     - 31 755
+     - 38 321
+   * - all runs (time points)
+     - 131 022 (39 992)
+     - 113 138 (33 624)
+     - 106 848 (33 126)
+     - 123 870 (35 769)
+   * - analysis time (s)
+     - 350
+     - 313
+     - 270
+     - 343
+
+A second tt run of the committed deck gave the same counts and table in 233 s
+on a quieter machine. Before the cut, ss took 125 958 iterations and ff
+144 006, so the cut is 14 %, 15 % and 14 %. At the fourth timing's CPU per
+iteration (2.66, 2.62 and 2.50 ms) the bench comes to 5.0, 4.7 and 5.2
+CPU-minutes at tt, ss and ff, and at 11 us a device and iteration on its 228
+devices to 4.7, 4.5 and 5.2. The aim of 4.5 a corner is met only at ss and only
+by the second estimate. A third of what remains is the band 0 sweep, which
+stays at an 80th of its period because a 64th once stopped it at ff. A
+development run at tt with that sweep at a 64th took it from 38 921 to 33 622
+iterations and moved its steps by 2.3 % of a step rms and 7.5 % at most. Looser
+Newton tolerances (abstol = 1e-10, vntol = 1e-5) saved 6 % of band 31's sweep
+and trtol = 14 saved 2 %, and neither was kept. Merged runs were not tried:
+each run's start-up is two of its slowest periods, about 3 % of the time
+points, and runs at different steps cannot share one transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, before / after
+     - tt
+     - ss
+     - ff
+   * - band 0 fine 0, band 31 fine 63 (GHz)
+     - 1.9588, 6.2387 / 1.9588, 6.2343
+     - 1.4366, 4.2046 / 1.4366, 4.2019
+     - 2.5547, 9.2302 / 2.5548, 9.2237
+   * - least overlap (%)
+     - 43.90 / 44.29
+     - 50.77 / 51.14
+     - 32.47 / 32.86
+   * - fine range, least and most (%)
+     - 10.895, 11.486 / 10.882, 11.496
+     - 10.824, 11.509 / 10.823, 11.518
+     - 10.925, 11.432 / 10.912, 11.439
+   * - fine step, least and most (%)
+     - 0.1472, 0.1863 / 0.1449, 0.1853
+     - 0.1493, 0.1856 / 0.1376, 0.1857
+     - 0.1484, 0.1851 / 0.1443, 0.1849
+
+Every dco row stays met at the three corners. Against the former bench at tt
+the steps moved by 2.3 % of a step rms and 6.3 % at most in band 0, where only
+the settling and the hold changed, and by 3.4 % and 11.4 % in band 31. The
+former cut moved them by 2.3 % and 2.0 % rms and by 10 % at most (dco and
+prescaler cuts above), so band 0 moved as much as then and band 31 somewhat
+more. The largest step at tt fell from 0.1863 to 0.1853 % and is still band 0's
+step from code 3 to 4, so it moved away from the row's 0.19 %. The least step
+at ss fell from 0.1493 to 0.1376 %, from a single code of band 31 (58) that
+read fast: the steps into and out of it are 0.1655 and 0.1376 %, and the next
+is 0.1590 %. Band 31's frequencies read 0.06 to 0.07 % low at the wider step,
+which moves the highest frequency by 0.003 to 0.007 GHz.
 
 Doubled wire loads
 ------------------
