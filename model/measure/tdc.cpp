@@ -42,6 +42,12 @@ double worst_clk_to_q(const std::string& path) {
     return worst;
 }
 
+std::string reading(const Sample& sample) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%d at %.2f ps", sample.code, sample.offset_ps);
+    return text;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -71,8 +77,10 @@ int main(int argc, char** argv) {
 
         std::stable_sort(sweep.begin(), sweep.end(),
                          [](const Sample& a, const Sample& b) { return a.offset_ps < b.offset_ps; });
-        if (sweep.front().code != bits || sweep.back().code != 0)
-            throw std::runtime_error("sweep does not run from code 16 to code 0");
+        if (sweep.front().code != bits)
+            throw std::runtime_error("sweep starts at code " + reading(sweep.front()) + ", not code 16");
+        if (sweep.back().code != 0)
+            throw std::runtime_error("sweep ends at code " + reading(sweep.back()) + ", not code 0");
 
         // a later divider edge must never raise the code
         int monotonic_errors = 0;
