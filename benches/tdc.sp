@@ -5,7 +5,7 @@ tdc bench: divider offset swept across the line, then 1 ns early and 1 ns late
 .param ref_delay=1.5n
 .param sweep_start=-60p
 .param sweep_step=5p
-.param sweep_cycles=1
+.param sweep_cycles=21
 .param div_edge=30p
 
 vsupply vdd 0 {vdd}
@@ -58,37 +58,51 @@ cq15 q15 0 {0.59f*passive_scale}
 set num_threads=1
 option numdgt=7
 
-* line delay from a short first run, so that the sweep covers the line at every corner
-* in steps of 0.9 of a code, with a step and 4 ps to spare at each end
-let first_start = -60p
+* A short first run reads the code and the line's stage delay with the divider edge near
+* coincidence. The sweep then runs from a stage before code 16 to a stage past code 0 in 21 points
+* 0.9 of a stage apart, wherever the samplers' setup puts the codes at a corner or wire load.
+let first_start = 20p
 alterparam sweep_start = $&first_start
 reset
-save vdd ref div xtdc.t0 xtdc.t15
-tran 1p 4n 0 50p
+save vdd ref div xtdc.t0 xtdc.t15 xtdc.clk xtdc.s0 xtdc.s1 xtdc.s2 xtdc.s3 xtdc.s4 xtdc.s5 xtdc.s6 xtdc.s7 xtdc.s8 xtdc.s9 xtdc.s10 xtdc.s11 xtdc.s12 xtdc.s13 xtdc.s14 xtdc.s15
+tran 1p 2.2n 0 50p
 let half = v(vdd)[0] / 2
 meas tran tref when v(ref)=$&half rise=1 > /dev/null
 meas tran tdiv when v(div)=$&half rise=1 > /dev/null
 meas tran tfirst when v(xtdc.t0)=$&half fall=1 > /dev/null
 meas tran tlast when v(xtdc.t15)=$&half rise=1 > /dev/null
+meas tran tclk when v(xtdc.clk)=$&half rise=1 > /dev/null
 rusage trantime tranpoints traniter
 let stage = (tlast - tfirst) / 15
+
+* samplers' code 200 ps after their clock, odd samplers inverted as the latches take them
+let at = tclk + 200p
+let first_code = 0
+let even = 1
+foreach name xtdc.s0 xtdc.s1 xtdc.s2 xtdc.s3 xtdc.s4 xtdc.s5 xtdc.s6 xtdc.s7 xtdc.s8 xtdc.s9 xtdc.s10 xtdc.s11 xtdc.s12 xtdc.s13 xtdc.s14 xtdc.s15
+  meas tran level find v($name) at=$&at > /dev/null
+  let first_code = first_code + even * (level gt half) + (1 - even) * (level lt half)
+  let even = 1 - even
+end
+
+let sweep_start = first_start - (17 - first_code) * stage
 let sweep_step = 0.9 * stage
-let span = 15 * stage + 2 * sweep_step + 8p
-let cycles = ceil(span / sweep_step) + 1
-let sweep_start = first_start - (tdiv - tref) - span / 2
-let stop = 1.5n + (cycles + 2) * 4n + 0.3n
+let offset_ps = (tdiv - tref) * 1e12
+let stage_ps = stage * 1e12
+let clk_ps = (tclk - tref) * 1e12
+echo "first run: code $&first_code at $&offset_ps ps, line stage $&stage_ps ps, clk $&clk_ps ps after ref"
 alterparam sweep_start = $&sweep_start
 alterparam sweep_step = $&sweep_step
-alterparam sweep_cycles = $&cycles
-set sweep_cycles = $&cycles
-set sweep_stop = $&stop
 reset
 
-* the sweep, then the two saturated cycles
+* the sweep, then the two saturated cycles, to 300 ps past the last edge read
 save vdd ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+let cycles = 21
+let stop = 1.5n + (cycles + 2) * 4n + 0.3n
+set sweep_stop = $&stop
 tran 1p $sweep_stop 0 50p
 
-let cycles = $sweep_cycles
+let cycles = 21
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] * 0.1
 let high = v(vdd)[0] * 0.9

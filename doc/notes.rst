@@ -1153,7 +1153,8 @@ ref rises, the latch output changes only after ref falls and holds through
 the logic's rising edge, as a falling-edge flop would, at half a flop's
 devices. The TDC has 402 devices and refbuf 4.
 
-TDC bench (``signoff sim signoff/goujon.toml tdc``, schematic):
+TDC bench (``signoff sim signoff/goujon.toml tdc --corner C``, schematic,
+one run a corner of the bench described below):
 
 .. list-table::
    :header-rows: 1
@@ -1168,32 +1169,44 @@ TDC bench (``signoff sim signoff/goujon.toml tdc``, schematic):
      - ref rise / fall (ps)
      - CPU (s)
    * - tt
-     - 5.14
-     - 1.40
+     - 5.47
+     - -2.44
      - 16
      - 0
      - 0
      - 31.5
      - 12.5 / 11.2
-     - 95
+     - 197
    * - ss
-     - 8.25
-     - -3.17
+     - 7.81
+     - 0.92
      - 16
      - 0
      - 0
      - 47.4
-     - 20.7 / 17.1
-     - 84
+     - 20.7 / 17.0
+     - 188
    * - ff
-     - 3.75
-     - -0.09
+     - 3.76
+     - -0.11
      - 16
      - 0
      - 0
      - 21.5
      - 8.0 / 7.7
-     - 107
+     - 228
+
+The bench's first run, 2.2 ns long, puts the divider edge near coincidence,
+reads the samplers' code 200 ps after their clock and takes the line's stage
+delay from its first and last taps. The sweep then moves the divider edge
+through 21 reference cycles 0.9 of a stage apart, from a stage before the end
+of code 16 that this code implies to a stage past the start of code 0. Two
+cycles follow with the divider 1 ns early and 1 ns late. The sweep places
+each transition to within half its step, so the step is read to within 0.06
+of a stage and the offset to within 0.45 of a stage (0.3 and 2.4 ps at tt),
+and a sweep that lands elsewhere can move them by twice that. The CPU times
+come from the shared machine beside other simulations, where the former bench
+took 1.8 to 2.3 times its CPU time of earlier entries (CPU budget).
 
 The four crossings (ss at -40 C, ff at 125 C and 0.665 V, passive_scale 0.8
 at ss and 1.2 at ff) also read 16 and 0 at 1 ns with no bubble; this is a
@@ -1235,6 +1248,19 @@ low before evaluation ended and broke every sampler).
 chgtol is larger than the charge of a femtofarad node, so edges were stepped
 over; at ff and -40 C floating nodes also broke the operating point. Fix:
 chgtol = 1e-17 and rshunt = 1e10, which passed 18 of 18 stress runs.
+
+At ss with doubled wire loads (wire_scale = 2) the sweep began at code 15
+and measure-tdc failed. Cause: the sweep was centred on the edges' coincidence
+from the line's stage delay alone, with a step and 4 ps to spare at each end.
+The samplers' setup, slower on the doubled wires, moved code 8 to -10 ps and
+the end of code 16 to between -99 and -92 ps, before the sweep's first point
+at -92 ps. At ss with nominal loads that sweep had read code 16 at its first
+point only. Fix: the first run's code places the sweep, as above (``signoff
+sim signoff/goujon.toml tdc --corner ss --at wire_scale=2``, schematic).
+Taking the end of the clock replica as the sampling instant, with no code
+read, put the codes 12 to 15 ps later than they fell in that run and was
+dropped. measure-tdc now names the end of the sweep that misses and the code
+read there.
 
 Open: code widths alternate at ss (10.5 and 4.5 ps) because the rising and
 falling taps' sampling skew is +3.8 ps at ss, +1.2 ps at tt and -0.6 ps at ff,
@@ -3503,6 +3529,42 @@ Scaled by those ratios to the third timing's speed, the run would come to
 roughly 95 to 108 CPU-minutes, an estimate, so the budget is at best met
 without margin.
 
+tdc. The bench's first run now ends at 2.2 ns in place of 4 ns, and its sweep
+takes 21 cycles at every corner, where a span of 15 stages, two sweep steps
+and 8 ps gave 22, 21 and 22 at tt, ss and ff (TDC bench). Both runs of the
+deck, with its 408 transistors, before and after (``signoff sim
+signoff/goujon.toml tdc --corner C``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time points
+     - Newton iterations
+     - CPU (s)
+   * - tt
+     - 13 336 / 12 295
+     - 40 523 / 37 327 (-7.9 %)
+     - 221 / 197
+   * - ss
+     - 11 448 / 11 186
+     - 34 464 / 33 679 (-2.3 %)
+     - 147 / 188
+   * - ff
+     - 14 593 / 13 491
+     - 44 761 / 41 387 (-7.5 %)
+     - 188 / 228
+
+At 10 to 12 us a device and iteration the cut is worth about 14, 4 and 15
+CPU-seconds at tt, ss and ff. The CPU times ran the other way at ss and ff,
+because the later runs shared the machine with more simulations, so the
+iterations are the measure. Every tdc row stayed met. The step moved by +0.33,
+-0.44 and +0.01 ps and the offset by -3.84, +4.09 and -0.02 ps at tt, ss and
+ff, and at each corner the two sweeps' brackets of the first, middle and last
+transitions overlap, so both readings fit the same line within the sweep's
+resolution of 0.9 of a stage a transition. Clock to q and the ref edges moved
+by 0.03 ps at most.
+
 Doubled wire loads
 ------------------
 
@@ -3547,15 +3609,59 @@ Trial. The tdc bench ran at tt and ss, nominal and doubled (doc/wire_study.rst,
 commit 5c0a7d3), 2.4 to 3.3 CPU-minutes a run. At tt the doubled loads took the
 TDC step from 5.14 to 6.73 ps (its margin to 10 ps from 4.86 to 3.27 ps), the
 offset from 1.40 to -3.19 ps and the clock-to-q from 31.5 to 38.2 ps, and
-every other tdc row held. At ss the doubled run failed, since measure-tdc
-found no code 16 at the sweep's early end: the sweep read code 15 at its first
-point (-92 ps) and code 0 from 68 ps on. The sweep is centred on the edges'
-coincidence with a step and 4 ps to spare at each end, and here the line's
-codes moved beyond that. Its codes 14 to 1 spanned 132 ps, about 10.2 ps a
-code against the 10 ps of tdc_step, and the rise of 31 % seen at tt would take
-the nominal 8.25 ps at ss to about 10.8 ps. Both are estimates from the one
-run, not the bench's figure, and the row is open until the bench's sweep
-covers the doubled line.
+every other tdc row held. At ss the doubled run failed, because the sweep
+began after code 16 ended (TDC bench). With the sweep placed by its first
+run's code, the bench ran again at tt and ss, nominal and doubled
+(``signoff sim signoff/goujon.toml tdc --corner C`` and the same with ``--at
+wire_scale=2``, schematic). These runs were outside the study, whose table
+still holds the trial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, doubled
+     - ss
+     - ss, doubled
+   * - Step (ps), at most 10
+     - 5.47
+     - 6.74
+     - 7.81
+     - 10.70
+   * - Offset (ps)
+     - -2.44
+     - -4.41
+     - 0.92
+     - -8.92
+   * - Code 1 ns early / late
+     - 16 / 0
+     - 16 / 0
+     - 16 / 0
+     - 16 / 0
+   * - Monotonic errors, bubbles
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Clock to q (ps)
+     - 31.5
+     - 38.2
+     - 47.4
+     - 59.4
+   * - ref rise / fall (ps)
+     - 12.5 / 11.2
+     - 12.8 / 11.5
+     - 20.7 / 17.0
+     - 21.2 / 17.6
+
+tdc_step is missed at ss with doubled loads, at 10.70 ps against the
+specification's 10 ps. The brackets of the sweep's first and last
+transitions put the step between 10.07 and 11.33 ps, so the miss is the
+line's and not the sweep's resolution. Every other tdc row is met at both
+corners with doubled loads. The doubled runs took 38 995 and 34 702 Newton
+iterations at tt and ss (193 and 183 CPU-seconds). ff was not run with
+doubled loads.
 
 The whole-run path (``signoff run --only spec,goals`` on the configuration and
 its generated copy, with goals) has been run only on a throwaway configuration
