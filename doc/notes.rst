@@ -1210,7 +1210,8 @@ took 1.8 to 2.3 times its CPU time of earlier entries (CPU budget).
 
 The four crossings (ss at -40 C, ff at 125 C and 0.665 V, passive_scale 0.8
 at ss and 1.2 at ff) also read 16 and 0 at 1 ns with no bubble; this is a
-single run of the TDC bench, not of every block. A hold check at ss and 125 C
+single run of the TDC bench, not of every block, with the former sweep, which
+was centred on the edges' coincidence. They were not rerun with this one. A hold check at ss and 125 C
 kept the sampler's low input node within 11 mV over the 1.85 ns clock-high
 phase (it drifted by 100 mV without its keeper) and the outputs within 6 mV
 over the 2 ns ref-low phase.
