@@ -11,7 +11,7 @@ netlist=${SIGNOFF_NETLIST:?}
 measure=$(pwd)/build/bin/measure-tdc_mismatch
 [ -x "$measure" ] || { echo "tdc_mismatch: $measure is missing, run make measures" >&2; exit 1; }
 cd "$dir"
-rm -f search.txt stages.txt completed.txt failures.txt finished.txt tdc_mismatch_*
+rm -f search.txt stages.txt completed.txt delta.txt failures.txt finished.txt tdc_mismatch_*
 printf '%s\n' "set num_threads=1" "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 started=$(date +%s)
 
@@ -24,9 +24,17 @@ seeds=(1103 2207 3301 4409 5503 6607 7703 8803 9901 10007 11113 12211 13309 1440
 period=1e-9
 ref_delay=0.5e-9
 resolution=2.1
-first_step=2
+
+# A step of the pulse's delay moves the lead by up to 8 % more (ff), so steps of 1.9 ps keep two
+# cycles on either side of a crossing within the resolution.
+first_step=1.9
 max_cycles=12
 max_reruns=3
+
+# The nominal run places its first divider edge as if the lead came out 19.5 ps short of the
+# programmed one (refbuf's delay less the divider's), between the 22.3, 19.2 and 17.4 ps of the
+# nominal runs at ss, tt and ff. Every seed starts from the nominal run's own figure.
+first_delta=-19.5
 
 # every device of the refbuf and tdc instances, by its flattened name
 awk '
@@ -63,7 +71,7 @@ offsets() {
 # the open latches, which hold what the samplers took. The code is read ahead of the edge
 # because the pulse after it has to be placed from it; the tdc bench reads the same latch
 # 50 ps after the edge. A code of 8 or more moves the next lead later, a code under 8 earlier,
-# by 2, 2, 2, 4, 8 ps and so on, but never past the middle of the leads already found on
+# by 1.9, 1.9, 1.9, 3.8, 7.6 ps and so on, but never past the middle of the leads already found on
 # either side, until the leads around the crossing are within the resolution. A code 3 or more
 # from the crossing jumps by the measured line stages instead.
 read -r -d '' search <<'EOF' || true
@@ -130,6 +138,12 @@ while searching
   echo "$&seed $&lead $&code $&word" >> search.txt
   let cycles = cycles + 1
   let delta = lead - program
+
+  * a transient's first cycle comes out 0.14 to 0.31 ps later against its program than the
+  * cycles after it (ff, tt, ss)
+  if cycle eq 1
+    let delta = delta - 0.25
+  end
 
   * the leads around the last crossing below 8
   if code ge 8
@@ -199,13 +213,36 @@ if failed eq 0
 end
 EOF
 
+# A seed's refbuf moves its reference edge, and so the lead of its first cycle, by up to 2 ps (tt).
+# The first cycle is placed with a fit of that shift, over the seeds done so far, to the offsets of
+# Nn1 and Np2, which carry the rising edge.
+read -r -d '' guess <<'EOF' || true
+let delta = start_delta
+if fitted ge 3
+  let det = sum_nn * sum_pp - sum_np * sum_np
+  let delta = start_delta + ((sum_ny * sum_pp - sum_py * sum_np) * rise_n + (sum_py * sum_nn - sum_ny * sum_np) * rise_p) / det
+end
+EOF
+
+read -r -d '' learn <<'EOF' || true
+if failed eq 0
+  let moved = delta - start_delta
+  let sum_nn = sum_nn + rise_n * rise_n
+  let sum_np = sum_np + rise_n * rise_p
+  let sum_pp = sum_pp + rise_p * rise_p
+  let sum_ny = sum_ny + rise_n * moved
+  let sum_py = sum_py + rise_p * moved
+  let fitted = fitted + 1
+end
+EOF
+
 # A deck for the chips given (0 is the nominal run, the others seeds), starting from the mean
 # of the thresholds found so far, given as their count and sum. The tdc bench's circuit:
 # reference from a 50 ohm source through refbuf, the counters' output stage as the divider, the
 # logic's loads on ref and the code.
 deck() {
-    local found=$1 total=$2 chip
-    shift 2
+    local found=$1 total=$2 start=$3 move=$4 tolerance=$5 chip lines
+    shift 5
     cat <<EOF
 tdc mismatch search
 .include $header
@@ -233,8 +270,8 @@ EOF
     for bit in $(seq 0 15); do echo "cq$bit q$bit 0 {0.59f*passive_scale}"; done
     cat <<EOF
 
-* the tdc bench's settings
-.options method=trap chgtol=1e-17 trtol=3 rshunt=1e10 acct
+* the tdc bench's settings, but for trtol in the first run
+.options method=trap chgtol=1e-17 trtol=$tolerance rshunt=1e10 acct
 .control
 set num_threads=1
 option numdgt=7
@@ -251,16 +288,31 @@ let resolution = $resolution
 let first_step = $first_step
 let max_cycles = $max_cycles
 let cycle = 0
-let delta = 0
+let start_delta = $start
 let found = $found
 let total = $total
-let centre = $(awk -v n="$found" -v t="$total" 'BEGIN { print (n > 0 ? t / n : 0) }')
+let centre = $(awk -v n="$found" -v t="$total" -v m="$move" 'BEGIN { print (n > 0 ? t / n : 0) + m }')
 let failed = 0
+let fitted = 0
+let sum_nn = 0
+let sum_np = 0
+let sum_pp = 0
+let sum_ny = 0
+let sum_py = 0
 EOF
     for chip in "$@"; do
         printf '\n* chip %s\nif failed eq 0\nlet seed = %s\n' "$chip" "$chip"
-        [ "$chip" = 0 ] || offsets "$chip"
-        printf '%s\nend\n' "$search"
+        if [ "$chip" = 0 ]; then
+            printf 'let delta = start_delta\n%s\n' "$search"
+            printf 'let start_delta = delta\necho "$&delta" > delta.txt\n'
+        else
+            lines=$(offsets "$chip")
+            printf '%s\n' "$lines"
+            awk '$2 == "@n.xrefbuf.nn1[delvtrand]" { print "let rise_n =", $4 }
+                 $2 == "@n.xrefbuf.np2[delvtrand]" { print "let rise_p =", $4 }' <<< "$lines"
+            printf '%s\n%s\n%s\n' "$guess" "$search" "$learn"
+        fi
+        printf 'end\n'
     done
     cat <<EOF
 
@@ -276,14 +328,21 @@ EOF
 # One run normally does the whole list. A search cycle that lands within a small fraction of a
 # ps of a sampler's threshold leaves that sampler metastable for tens of ps, and the solver can
 # stop there ("timestep too small"). The run then starts again in a new transient from the chip
-# it stopped in, whose cycles are dropped, and a fourth stop fails the bench.
+# it stopped in, whose cycles are dropped, and a fourth stop fails the bench. That chip's first
+# lead is moved by 0.5 ps a rerun, since the same start would repeat the same stop.
+# The first run uses ngspice's default trtol of 7, which saved 27 to 28 % of a cycle's iterations
+# against the tdc bench's 3 and moved the nominal threshold by 0.14 ps at most, but stops about
+# six times as often. A rerun goes back to 3.
 chips=(0 "${seeds[@]}")
 reruns=0
 times > cpu.txt
 while true; do
     read -r found total < <(awk '{ n++; t += $2 } END { printf "%d %.4f\n", n, t }' completed.txt 2>/dev/null || echo "0 0")
+    start=$(cat delta.txt 2>/dev/null || echo "$first_delta")
     rm -f failures.txt finished.txt
-    deck "$found" "$total" "${chips[@]}" > tdc_mismatch_$reruns.sp
+    tolerance=7
+    [ "$reruns" -eq 0 ] || tolerance=3
+    deck "$found" "$total" "$start" "$(awk -v r=$reruns 'BEGIN { print 0.5 * r }')" "$tolerance" "${chips[@]}" > tdc_mismatch_$reruns.sp
     if ! ngspice -b tdc_mismatch_$reruns.sp > tdc_mismatch_$reruns.log 2>&1; then
         echo "tdc_mismatch: ngspice failed, see $dir/tdc_mismatch_$reruns.log" >&2
         exit 1
