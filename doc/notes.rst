@@ -1266,20 +1266,37 @@ Each search cycle stops 250 ps before the next reference edge, reads the code
 from the retiming latches, which are open then and hold what the samplers
 took, and moves the next divider pulse with alter. The tdc bench reads the
 same latches 50 ps after the edge, which a search cannot wait for. A code of 8
-or more moves the next lead later and a code under 8 earlier, by 2, 2, 2, 4,
-8 ps and so on but never past the middle of the leads already found on either
-side. A code 3 or more from the crossing jumps by the line's measured stage
-delay. A search ends when the two leads around the crossing are within 2.1 ps
-and fails the bench after 12 cycles. Each seed starts from the mean of the
-offsets found before it.
+or more moves the next lead later and a code under 8 earlier, by 1.9, 1.9,
+1.9, 3.8, 7.6 ps and so on but never past the middle of the leads already
+found on either side. A code 3 or more from the crossing jumps by the line's
+measured stage delay. A search ends when the two leads around the crossing
+are within 2.1 ps and fails the bench after 12 cycles. Each seed starts from
+the mean of the offsets found before it. A step of the pulse's delay moves
+the lead by up to 8 % more at ff, where steps of 2 ps left two seeds with
+brackets of 2.16 ps and a third cycle, hence 1.9 ps.
 
-The table below was made with steps of 1 ps and a 1.1 ps end. The coarser
-search was chosen for the CPU budget: at tt it kept 57 search cycles in place
-of 76 and 74 457 Newton iterations in place of 106 271, and gave a worst
-offset of 2.64 ps (seed 5503) against 2.68 ps (seed 15511), a mean of -0.37
-against -0.31 ps and a sigma of 1.16 against 1.21 ps, with the widest bracket
-at 2.03 ps (``signoff sim`` at tt, schematic). Against the 15 ps row a
-bracket of 2 ps moves the figure by at most 1 ps.
+A cycle's lead is set through the divider pulse's delay, and the lead that
+comes out is about 19.5 ps less (22.3, 19.2 and 17.4 ps in the nominal runs
+at ss, tt and ff). The nominal run starts from 19.5 ps and every cycle
+corrects the difference from the one before it. A transient's first cycle
+comes out 0.14 to 0.31 ps later against its delay than the cycles after it,
+so 0.25 ps is taken off the difference it gives. A seed's refbuf moves its
+reference edge by up to 2 ps against the nominal run (0.8 ps rms at tt), which
+the seed's first cycle cannot know from the cycles before it. From the fourth
+seed on, the first cycle takes that shift from a least-squares fit, over the
+seeds done so far in the run, to the offsets of Nn1 and Np2, the two devices
+that carry the rising edge. Fitted afterwards over the 25 seeds at tt, the
+fit left 0.18 ps rms.
+
+The search first ended at 1.1 ps with steps of 1 ps. A coarser search, with
+steps of 2 ps and a 2.1 ps end, was chosen for the CPU budget: at tt it kept
+57 search cycles in place of 76 and 74 457 Newton iterations in place of
+106 271, and gave a worst offset of 2.64 ps (seed 5503) against 2.68 ps (seed
+15511), a mean of -0.37 against -0.31 ps and a sigma of 1.16 against
+1.21 ps, with the widest bracket at 2.03 ps (``signoff sim`` at tt,
+schematic). Against the 15 ps row a bracket of 2 ps moves the figure by at
+most 1 ps. The cuts of the CPU budget came after that (CPU budget,
+"tdc_mismatch"), and the table below is of the bench they left.
 
 The reference runs at 1 GHz in place of 250 MHz, which removes about 8 % of a
 cycle's Newton iterations. Searches to 0.1 ps without offsets put the
@@ -1289,7 +1306,7 @@ bench's figure is the middle of a bracket 3.5 to 6.9 ps wide, so the two
 figures differ by up to 3.5 ps.
 
 Results (``signoff sim signoff/goujon.toml tdc_mismatch --corner C``,
-schematic, one run a corner):
+schematic, one run a corner; the tdc bench's row is from its own runs):
 
 .. list-table::
    :header-rows: 1
@@ -1299,45 +1316,45 @@ schematic, one run a corner):
      - ss
      - ff
    * - Worst offset magnitude (ps), row at most 15
-     - 2.68
-     - 3.54
-     - 2.41
+     - 3.50
+     - 3.72
+     - 2.67
    * - Worst seed and its offset (ps)
-     - 15511, -2.68
-     - 15511, -3.54
-     - 14407, -2.41
+     - 15511, -3.50
+     - 7703, 3.72
+     - 5503, -2.67
    * - Mean and sigma over the seeds (ps)
-     - -0.31, 1.21
-     - 0.20, 1.84
-     - -1.02, 0.80
+     - -0.32, 1.38
+     - 0.16, 1.88
+     - -1.01, 0.85
    * - Nominal offset and its bracket (ps)
-     - -0.85, -1.35 to -0.34
-     - 0.36, -0.15 to 0.88
-     - -1.04, -1.54 to -0.54
+     - -0.76, -1.68 to 0.17
+     - -0.03, -0.99 to 0.92
+     - -0.70, -1.58 to 0.19
    * - tdc bench offset and its bracket (ps)
      - 1.40, -1.02 to 3.81
      - -3.17, -6.62 to 0.28
      - -0.09, -1.85 to 1.67
    * - Widest bracket at the end of a search (ps)
-     - 1.04
-     - 1.03
-     - 1.03
+     - 1.99
+     - 1.97
+     - 2.02
    * - Delay between adjacent taps 5 to 10, least and most (ps)
-     - 4.44, 6.47
-     - 6.14, 9.41
-     - 3.27, 4.71
+     - 4.45, 6.48
+     - 6.14, 9.42
+     - 3.27, 4.72
    * - Search cycles kept, reruns
-     - 76, 1
-     - 96, 0
-     - 70, 0
-   * - Newton iterations
-     - 106 271
-     - 111 336
-     - 102 367
+     - 56, 0
+     - 61, 1
+     - 53, 0
+   * - Time points and Newton iterations, all runs
+     - 15 910, 53 432
+     - 20 964, 69 649
+     - 16 276, 54 897
    * - CPU and wall time (s)
-     - 386, 387
-     - 448, 448
-     - 499, 500
+     - 268, 269
+     - 355, 356
+     - 302, 314
 
 No sampled word held a bubble. The search resolves one transition a seed, so
 it gives no code width. Widths near the middle would need the transitions to 9
@@ -1355,20 +1372,19 @@ of every threshold, so it meets such cycles far more often than the tdc
 bench's sweep. Fix: the bench starts again from the chip that stopped, in a
 new transient whose first cycle measures the lead afresh, and drops that
 chip's earlier cycles; a fourth stop fails the bench. The rerun at tt went
-through, and ss and ff did not stop.
+through, and ss and ff did not stop. Since the chips' first leads came from
+the run's own figures, a rerun from the same start stopped at the same point
+three times (seed 15511, development run at tt). The first lead of the chip a
+rerun starts from is therefore moved by 0.5 ps a rerun. The first run uses
+trtol = 7 (CPU budget, "tdc_mismatch"), which stops more often, and a rerun
+goes back to the tdc bench's trtol = 3.
 
-CPU. A search cycle costs 1 200 to 1 500 Newton iterations on 408 devices,
-and about 90 % of its time points fall in the two bursts of about 150 ps after
-the rising and the falling edges, which chgtol = 1e-17 steps at about 1 ps.
-The seeds' spread sets the number of cycles, 2.6 to 2.9 a seed at tt and ff
-and 3.6 at ss. The runs above took 3.6 to 4.9 ms an iteration, 6.4 to 8.3
-minutes a corner, on a machine that carried four to six other simulations. A
-second tt run of the committed bench gave the same figures, the same rerun and
-the same iterations in 494 s. The
-tdc bench ran 1.95 to 2.1 times slower that day than in its entry above, and
-at that entry's rate a corner would take about 3.1 to 4.3 minutes. That is
-near the plan's 4 CPU-minutes for a mismatch bench, and CI has no room left
-for it (CPU budget, below). A coarser resolution would save cycles at the cost
+CPU. A search cycle costs about 950 Newton iterations on 408 devices at tt,
+and about 90 % of them fall in the two bursts of about 200 ps after the
+rising and the falling edges, which chgtol = 1e-17 steps at about 1 ps. A
+seed takes at least two cycles, one on each side of its threshold, and the
+seeds' spread sets how many take a third. The cuts and their counts are under
+CPU budget, "tdc_mismatch". A coarser resolution would save cycles at the cost
 of the offset's precision.
 
 Characterisation
@@ -3502,6 +3518,88 @@ time points and 108 445 iterations as before and took 1141 s against 713 s.
 Scaled by those ratios to the third timing's speed, the run would come to
 roughly 95 to 108 CPU-minutes, an estimate, so the budget is at best met
 without margin.
+
+tdc_mismatch. The bench ran 57 search cycles at tt, with 23 661 time points
+and 74 457 Newton iterations on 408 devices in 372 CPU-seconds (``signoff
+sim`` at tt, schematic, beside five to six other simulations), and took 6.3,
+6.6 and 7.0 minutes at tt, ss and ff in the fourth timing. Two changes cut it.
+
+- The first run of a corner integrates with trtol = 7, ngspice's default, in
+  place of the tdc bench's 3. Searches of the nominal threshold to about
+  0.02 ps, nine cycles each, took 28, 27 and 28 % fewer iterations at tt, ss
+  and ff and moved the threshold by -0.05, -0.14 and +0.03 ps (development
+  runs). A search cycle then costs about 950 iterations at tt, 47 % of them in
+  the 200 ps after the rising reference edge and 42 % in the 200 ps after the
+  falling one. trtol = 7 stopped on a time step too small three times in about
+  310 search cycles of these runs, against once in about 400 at trtol = 3, so
+  a rerun goes back to 3 (TDC mismatch, "Numerical stop").
+- Each chip's first lead is placed from the nominal run's lead offset and the
+  fitted refbuf shift (TDC mismatch). At tt, 21 of the 25 seeds then took two
+  cycles. The other four lay about 2 to 3 ps from the mean of the seeds
+  before them.
+
+Tried and dropped (development runs, tt): trtol = 10, reltol = 2e-3 and
+chgtol = 1e-16 each stopped the nine-cycle search of the nominal threshold.
+Gear integration at trtol = 7 took 42 % more iterations than trap, itl4 =
+30 saved none, and itl4 = 50 did not avoid a stop at ss. A 2 GHz reference
+saved 5 % and moved the threshold by 0.12 ps. A 120 ps divider pulse, whose
+falling edge then runs during the rising edge's burst, cost 23 % more a
+cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``signoff sim``, schematic
+     - tt before
+     - tt
+     - ss
+     - ff
+   * - Search cycles kept, reruns
+     - 57, 0
+     - 56, 0
+     - 61, 1
+     - 53, 0
+   * - Time points, all runs
+     - 23 661
+     - 15 910
+     - 20 964
+     - 16 276
+   * - Newton iterations, all runs
+     - 74 457
+     - 53 432
+     - 69 649
+     - 54 897
+   * - CPU (s)
+     - 372
+     - 268
+     - 355
+     - 302
+   * - Worst offset (ps) and seed
+     - -2.64, 5503
+     - -3.50, 15511
+     - 3.72, 7703
+     - -2.67, 5503
+
+At ss the first run stopped in its ninth chip (seed 8803) and the rerun
+finished at trtol = 3. The seeds' wider spread there (1.88 ps sigma against
+1.38 at tt) gave seven seeds a third or fourth cycle, so ss took 5.9 minutes.
+ss and ff before the cut were not run here. The machine carried five to six
+other simulations and ran at 12.3 to 13.5 us a device and iteration, so the CPU
+times above are upper bounds.
+
+At tt the 25 seeds' offsets moved by 0.78 ps rms and by 1.48 ps at most
+(seed 23201), as the middles of two brackets up to 2.1 ps wide can. Every
+seed's new bracket overlaps its old one. Taken together the two runs put
+seed 15511 between -3.24 and -2.56 ps and seed 5503 between -3.14 and
+-1.64 ps, so the worst magnitude lies between 2.56 and 3.24 ps, which the
+figures 2.64 and 3.50 each give to within their 1.05 ps. The fourth timing's
+ss and ff figures were 4.05 and 2.70 ps. At the fourth timing's 5.1 ms an
+iteration (74 457 in 6.3 minutes at tt), the tt and ff runs come to 4.5 and
+4.6 CPU-minutes and ss to 5.9. At 10 to 12 us a device and iteration they
+come to 3.6 to 4.4, 3.7 to 4.5 and 4.7 to 5.7. The plan's 4 CPU-minutes a
+corner is therefore reached at tt and ff only at the machine's faster rate,
+and not at ss, whose seeds need more cycles and whose stops end in the more
+costly trtol = 3.
 
 Doubled wire loads
 ------------------
