@@ -103,9 +103,11 @@ pace() {
 
 # DCO range: band 0 at fine 0 and band 31 at fine 63, loaded by dco_buffer and
 # the prescaler, with the dco bench's tolerance and step. The ring's period
-# settles within its first cycle, so the runs stop after a few periods: band 0
-# after the prescaler's first output (1.51 ns at most, ss and 125 C) and two
-# periods at ss and 125 C, band 31 after two of its periods. The prescaler's
+# settles within its first cycle, so the runs stop after a few periods: band 31
+# after two of its periods, and band 0, whose period is 3.3 to 3.5 times band
+# 31's, after 12 band 31 periods or 2.6 ns, whichever is shorter. That covers
+# the prescaler's first output (2.0 to 2.3 band 0 periods, 1.51 ns at most, at
+# ss and 125 C) and two periods after the second clock edge. The prescaler's
 # delay and the fall time of its clock at band 0 set the pacing of the decks
 # that follow. The supply ramps up and the runs start with uic, with the
 # ring stopped: at ss and -40 C the operating point with every code low failed
@@ -128,10 +130,11 @@ xprescaler vdd 0 div 0 prescaled prescaler45
 cprescaled prescaled 0 {1.2f*passive_scale}
 .options method=trap rshunt=1e10
 .control
-foreach code 0 1
+set band0_stop = 2.6n
+foreach code 1 0
   alter vselect dc = \$code
   if \$code = 0
-    tran 2p 2.6n 0 3p uic
+    tran 2p \$band0_stop 0 3p uic
   else
     tran 2p 0.9n 0 3p uic
   end
@@ -164,14 +167,22 @@ foreach code 0 1
       let fall = (fall_end - fall_start) * 1e12
     end
     set delay = "\$&delay \$&fall"
+  else
+    set fastest = "\$&frequency"
+    if frequency > 0
+      let stop = 12 / (frequency * 1e9)
+      if stop < 2.6e-9
+        set band0_stop = "\$&stop"
+      end
+    end
   end
   rusage totiter traniter tranpoints trantime
-  if \$code = 0
+  if \$code = 1
     destroy
   end
 end
 echo "f_low_ghz f_high_ghz" > range.txt
-echo "\$slowest \$&frequency" >> range.txt
+echo "\$slowest \$fastest" >> range.txt
 echo "\$delay" > delay.txt
 .endc
 .end
@@ -290,9 +301,11 @@ simulate moduli
 # prescaler's first edge, after which its edges come every 4 input cycles at
 # N = 12: each run releases the counters one cycle after that edge, so the count
 # starts at the next, and each change falls 1.5 input cycles into its division,
-# after the edge and before mc is sampled. The slow run goes to the slowest band
-# just after the first edge, so that every division it counts is at that band
-# alone, and is released at the same phase, so the pass serves both runs.
+# after the edge and before mc is sampled. The slow run is released as the fast
+# one, so the pass serves both, and goes to the slowest band just after the
+# input edge before the first counted one, so that every division it counts is
+# at that band alone. Both runs stop three prescaler delays after the last
+# counted prescaler edge, which leaves the counters' output time to rise.
 read -r fast slow < <(awk -v top="$top" -v low="$low" 'BEGIN { printf "%.6e %.6e\n", 1.25e9 * top, 1e9 * low }')
 ratios="12 13 14 15 16"
 ratio_vector="let ratios = vector(5)"
@@ -442,10 +455,11 @@ while k < 5
   let k = k + 1
 end
 let release_phase = first_phase + 1
-let switch_phase = floor(first_phase - 0.4) + 1.4
+let crossing_phase = floor(first_phase - 0.4) + 0.25
+let switch_phase = crossing_phase + 3.15
 let switch_time = switch_phase / fast
 let fast_release = release_phase / fast
-let slow_release = switch_time + (release_phase - switch_phase) / slow
+let slow_release = fast_release
 set switch_phase = "\$&switch_phase"
 set switch_time = "\$&switch_time"
 set fast_release = "\$&fast_release"
@@ -459,8 +473,10 @@ $(for k in 0 1 2 3; do
     echo "let change = slow_changes[$k]"
     echo "set slow_change_$k = \"\$&change\""
 done)
-let fast_stop = (bounds[5] + 1) / fast
-let slow_stop = switch_time + (bounds[5] + 0.6 - switch_phase) / slow
+let edge_delay = (first_phase - crossing_phase) / fast
+let allowance = edge_delay + 3 * $delay * 1e-12
+let fast_stop = (crossing_phase + 74) / fast + allowance
+let slow_stop = switch_time + (crossing_phase + 74 - switch_phase) / slow + allowance
 set fast_stop = "\$&fast_stop"
 set slow_stop = "\$&slow_stop"
 
