@@ -14,8 +14,13 @@ rm -f counts.txt range.txt delay.txt figures.txt
 started=$(date +%s.%N)
 
 # The 100 pS shunt on every node gives floating stack nodes a path at -40 C,
-# where the operating point is singular without it.
-options="method=trap reltol=1e-4 rshunt=1e10"
+# where the operating point is singular without it. The prescaler-alone deck
+# runs at ngspice's default reltol, since at 1e-4 the wire capacitors'
+# truncation check rejected 9 % of its points, which its uniform step already
+# bounds. The counting deck keeps 1e-4: at 1e-3 its fast run stopped on a time
+# step too small at ff and 25 C, at either step.
+options="method=trap rshunt=1e10"
+counting_options="method=trap reltol=1e-4 rshunt=1e10"
 
 # each deck's CPU, from the shell's count of its children
 simulate() {
@@ -433,7 +438,7 @@ Ntdcp line out vdd vdd pmos_lvt l=20n nfin=1
 Ntdcn line out 0 0 nmos_lvt l=20n nfin=1
 cwline line 0 {0.15f*passive_scale*wire_scale}
 ccount out 0 {1f*passive_scale}
-.options $options
+.options $counting_options
 .control
 let fast = $fast
 let slow = $slow
