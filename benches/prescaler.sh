@@ -10,7 +10,8 @@ root=$(pwd)
 measure=$root/build/bin/measure-prescaler
 [ -x "$measure" ] || { echo "prescaler.sh: $measure is missing, run make measures" >&2; exit 1; }
 cd "$dir"
-rm -f counts.txt range.txt delay.txt figures.txt
+rm -f counts.txt range.txt delay.txt figures.txt counts_fast.txt counts_slow.txt figures_fast.txt \
+    done_fast.txt done_slow.txt
 started=$(date +%s.%N)
 
 # The 100 pS shunt on every node gives floating stack nodes a path at -40 C,
@@ -320,16 +321,16 @@ for r in $ratios; do
     k=$((k + 1))
 done
 
-# Counts of one run into counts.txt: each output edge belongs to the last
+# Counts of one run into counts_RUN.txt: each output edge belongs to the last
 # prescaler edge before it, and the count starts at the first prescaler edge
 # after the release. Vectors belong to the plot of their run, so they are made
 # again here.
 count_divisions() {
     local delay_block=""
-    if [ "${2:-}" = delay ]; then
+    if [ "${3:-}" = delay ]; then
         delay_block='  if j = 1
     let delay = (now - times[i]) * 1e12
-    echo "counter_delay_ps = $&delay" >> figures.txt
+    echo "counter_delay_ps = $&delay" >> figures_'$2'.txt
   end'
     fi
     cat <<CONTROL
@@ -380,7 +381,7 @@ while j < outputs
   end
   if j < 5
     let expected = ratios[j]
-    echo "\$&frequency \$&expected \$&expected \$&count" >> counts.txt
+    echo "\$&frequency \$&expected \$&expected \$&count" >> counts_$2.txt
   end
 $delay_block
   let last = i
@@ -391,11 +392,53 @@ end
 while j < 5
   let expected = ratios[j]
   let frequency = run_rate / 1e9
-  echo "\$&frequency \$&expected \$&expected 0" >> counts.txt
+  echo "\$&frequency \$&expected \$&expected 0" >> counts_$2.txt
   let j = j + 1
 end
 rusage totiter traniter tranpoints trantime
 CONTROL
+}
+
+# One counting run, which leaves done_RUN.txt if it reached its end.
+run_block() {
+    if [ "$1" = fast ]; then
+        cat <<CONTROL
+* fast run
+alterparam release = \$fast_release
+alterparam c2 = \$fast_change_0
+alterparam c3 = \$fast_change_1
+alterparam c4 = \$fast_change_2
+alterparam c5 = \$fast_change_3
+reset
+tran 2p \$fast_stop 0 $step
+CONTROL
+    else
+        cat <<CONTROL
+* slow run
+alterparam pacing = 1
+alterparam switch_phase = \$switch_phase
+alterparam switch_time = \$switch_time
+alterparam release = \$slow_release
+alterparam c2 = \$slow_change_0
+alterparam c3 = \$slow_change_1
+alterparam c4 = \$slow_change_2
+alterparam c5 = \$slow_change_3
+reset
+tran 2p \$slow_stop 0 $quiet_step
+CONTROL
+    fi
+    cat <<CONTROL
+let reached = time[length(time) - 1]
+let target = \$${1}_stop
+if reached > 0.999999 * target
+  echo "reached" > done_$1.txt
+end
+CONTROL
+    if [ "$1" = fast ]; then
+        count_divisions "$fast" fast delay
+    else
+        count_divisions "$slow" slow
+    fi
 }
 
 ratios_deck() {
@@ -485,52 +528,42 @@ let slow_stop = switch_time + (crossing_phase + 74 - switch_phase) / slow + allo
 set fast_stop = "\$&fast_stop"
 set slow_stop = "\$&slow_stop"
 
-* fast run
-alterparam release = \$fast_release
-alterparam c2 = \$fast_change_0
-alterparam c3 = \$fast_change_1
-alterparam c4 = \$fast_change_2
-alterparam c5 = \$fast_change_3
-reset
-tran 2p \$fast_stop 0 $step
-$(count_divisions "$fast" delay)
-
-* slow run
-alterparam pacing = 1
-alterparam switch_phase = \$switch_phase
-alterparam switch_time = \$switch_time
-alterparam release = \$slow_release
-alterparam c2 = \$slow_change_0
-alterparam c3 = \$slow_change_1
-alterparam c4 = \$slow_change_2
-alterparam c5 = \$slow_change_3
-reset
-tran 2p \$slow_stop 0 $quiet_step
-$(count_divisions "$slow")
+$(for run in "$@"; do run_block "$run"; echo; done)
 .endc
 .end
 EOF
 }
-ratios_deck
+ratios_deck fast slow
 # A counting run can stop on a time step too small at one step and not at
 # another: the slow run at ff and -40 C at 10.4 and 9.5 ps but not at 11.5 ps,
 # the fast run at ff and 125 C at 4.675 ps but not at 3.7, 4.2 or 5.1 ps. That
-# is numerical, so the deck is then run once more with both steps 1.1 times as
-# long. The first run's log is kept as ratios_first.log and ratios_reruns
-# counts the reruns.
-cp counts.txt counts_moduli.txt
-cp figures.txt figures_moduli.txt
+# is numerical, so a run that stopped is run once more with its step 1.1 times
+# as long, and a run that reached its end keeps its counts. The first log is
+# kept as ratios_first.log and ratios_reruns counts the reruns.
 if ( simulate ratios ); then
     echo "ratios_reruns = 0" >> figures.txt
 else
     mv ratios.log ratios_first.log
-    cp counts_moduli.txt counts.txt
-    cp figures_moduli.txt figures.txt
+    stopped=()
+    for run in fast slow; do
+        if [ ! -f "done_$run.txt" ]; then
+            stopped+=("$run")
+            rm -f "counts_$run.txt" "figures_$run.txt"
+        fi
+    done
+    [ ${#stopped[@]} -gt 0 ] || { echo "prescaler.sh: ratios failed with both runs at their end, see $dir/ratios_first.log" >&2; exit 1; }
     read -r step quiet_step < <(awk -v h="${step%p}" -v q="${quiet_step%p}" 'BEGIN { printf "%.3fp %.3fp\n", 1.1 * h, 1.1 * q }')
-    echo "prescaler.sh: the ratios run stopped; once more at steps of $step and $quiet_step" >&2
-    ratios_deck
+    echo "prescaler.sh: the ${stopped[*]} counting run stopped; once more at steps of $step and $quiet_step" >&2
+    ratios_deck "${stopped[@]}"
     simulate ratios
     echo "ratios_reruns = 1" >> figures.txt
+fi
+for run in fast slow; do
+    [ -f "done_$run.txt" ] || { echo "prescaler.sh: the $run counting run did not reach its end, see $dir/ratios.log" >&2; exit 1; }
+done
+cat counts_fast.txt counts_slow.txt >> counts.txt
+if [ -f figures_fast.txt ]; then
+    cat figures_fast.txt >> figures.txt
 fi
 
 "$measure" counts.txt range.txt
