@@ -954,7 +954,9 @@ counters, the ratio changing each division as the register block would change
 it: N = 12 to 16 at 1.25 times the top of the fastest band, then N = 12 to 16
 again at the slowest band at fine 0 (2.7 GHz if that band starts higher). The
 slowest band's divisions by 4 and by 5 are those of N = 12 and 16 and of
-N = 15, which use one modulus alone.
+N = 15, which use one modulus alone. Each counting run stops three prescaler
+delays after its last counted prescaler edge, which leaves the counters'
+output time to rise.
 
 headroom_pct is the top of the sweep, 1.25 times the top of the fastest band,
 so its 25 % is a lower bound and not a failure point. modulus_reach_ghz is
@@ -964,13 +966,12 @@ fall nearer its top, not because a failure moved. No ratio is counted between
 the slowest band and 1.25 times the top, and nothing below 4 GHz or 0.8 times
 the top except the slowest band itself.
 
-Prescaler bench (``signoff sim signoff/goujon.toml prescaler --corner C -j 2``,
-schematic), each run at one corner and temperature. In every run all five
-ratios were counted at the same two frequencies, to 0.1 MHz, given as low and
-high. CPU is the user and system time of the bench script and its children.
-The former bench was rerun by hand with the same corner headers and cells, two
-runs at a time, for its CPU and wall time; both sets ran beside four to six
-other simulations on the machine.
+Prescaler bench (``signoff sim signoff/goujon.toml prescaler --corner C --at
+temp=-40,25,125 -j 1``, schematic), each run at one corner and temperature.
+The runs at ss and ff at 25 C used the bench of the commit before this
+paragraph's, which differs only in running the whole counting deck again after
+a stop, and neither stopped. In every run all five ratios were counted at the
+same two frequencies, to 0.1 MHz, given as low and high.
 
 .. list-table::
    :header-rows: 1
@@ -981,91 +982,81 @@ other simulations on the machine.
      - Headroom (%)
      - Ratios counted, low / high (GHz)
      - Modulus reach (GHz)
-     - CPU before / after (s)
-     - Wall before / after (s)
+     - Counter delay (ps)
    * - tt
      - -40
      - 0
-     - 25.0
-     - 2.252 / 8.683
-     - 16.47
-     - 101.3 / 116.7
-     - 105.0 / 117.3
+     - 25
+     - 2.186 / 8.592
+     - 16.291
+     - 32.312
    * - tt
      - 25
      - 0
-     - 25.0
-     - 1.945 / 7.922
-     - 15.01
-     - 109.1 / 100.1
-     - 113.4 / 100.5
+     - 25
+     - 1.96 / 7.795
+     - 14.767
+     - 34.914
    * - tt
      - 125
      - 0
-     - 25.0
-     - 1.647 / 7.283
-     - 13.80
-     - 123.5 / 103.8
-     - 125.3 / 106.6
+     - 25
+     - 1.751 / 7.121
+     - 13.483
+     - 37.775
    * - ss
      - -40
      - 0
-     - 25.0
-     - 1.847 / 6.539
-     - 12.40
-     - 110.0 / 119.8
-     - 110.0 / 120.2
+     - 25
+     - 1.8 / 6.292
+     - 11.921
+     - 44.245
    * - ss
      - 25
      - 0
-     - 25.0
-     - 1.587 / 5.963
-     - 11.30
-     - 106.4 / 117.1
-     - 106.4 / 117.3
+     - 25
+     - 1.608 / 5.706
+     - 10.803
+     - 48.02
    * - ss
      - 125
      - 0
-     - 25.0
-     - 1.349 / 5.533
-     - 10.48
-     - 135.8 / 104.7
-     - 136.3 / 104.8
+     - 25
+     - 1.437 / 5.257
+     - 9.948
+     - 51.999
    * - ff
      - -40
      - 0
-     - 25.0
-     - 2.634 / 11.302
-     - 21.44
-     - 96.8 / 103.5
-     - 97.2 / 103.7
+     - 25
+     - 2.556 / 11.517
+     - 21.871
+     - 24.39
    * - ff
      - 25
      - 0
-     - 25.0
-     - 2.290 / 10.322
-     - 19.57
-     - 91.6 / 90.2
-     - 91.9 / 90.4
+     - 25
+     - 2.308 / 10.46
+     - 19.843
+     - 26.285
    * - ff
      - 125
      - 0
-     - 25.0
-     - 1.935 / 9.418
-     - 17.84
-     - 98.8 / 96.3
-     - 99.0 / 96.7
+     - 25
+     - 2.07 / 9.487
+     - 17.983
+     - 28.46
 
 The low frequencies are the slowest band at fine 0 of each run, and the high
-ones 1.25 times its fastest band at fine 63, which reached 4.43 GHz at ss and
-125 C and 9.04 GHz at ff and -40 C. The prescaler
-draws 29 uW at 4 GHz at tt (limit 150 uW).
+ones 1.25 times its fastest band at fine 63, which reached 4.21 GHz at ss and
+125 C and 9.21 GHz at ff and -40 C. The prescaler draws 29 uW at 4 GHz at tt
+and 25 C (limit 150 uW).
 
-Cost. The three temperatures together took 321, 342 and 290 s of CPU at tt, ss
-and ff, against 334, 352 and 287 s for the former bench: the budget of 3.5
-CPU-minutes a corner was not met in these runs. The former bench's runs were
-recorded earlier at 55 to 78 s each; under the load of these runs it took 92
-to 136 s. Because a run's CPU time moved by up to 15 % between repeats under
+Cost of this bench's first version, against the bench before it. The three
+temperatures together took 321, 342 and 290 s of CPU at tt, ss and ff, against
+334, 352 and 287 s for the former bench: the budget of 3.5 CPU-minutes a
+corner was not met in those runs. The former bench's runs were recorded
+earlier at 55 to 78 s each; under the load of those runs it took 92 to 136 s. Because a run's CPU time moved by up to 15 % between repeats under
 this load, the work is also compared as transistors times Newton iterations,
 summed over the decks (ngspice's rusage): 29.0, 31.8 and 27.4 million a
 corner, against 31.4, 36.3 and 29.0 million for the former bench, 5 to 12 %
@@ -1134,6 +1125,24 @@ first log kept as ratios_first.log); a second stop fails the bench. ``signoff
 sim signoff/goujon.toml prescaler --corner ff --at temp=-40,125`` then counted
 every ratio with no miscount, each after one rerun. The other seven runs
 needed none.
+
+Reach lost at ff, -40 C and passives at 1.2. Symptom: in the crossings' run of
+commit 8bb792f and again in ``signoff sim signoff/goujon.toml prescaler
+--corner ff --at temp=-40 --at passive_scale=1.2``, headroom_pct read -70.7 %
+and reach_ghz the slowest band's 2.491 GHz, while every ratio was counted right
+from 2.491 to 8.509 GHz. Cause: the bench, not the circuit. The fast counting
+run stopped at a fixed phase, one input cycle after the boundary of its last
+division, at 7.05098 ns for 10.637 GHz. The last output edge (N = 16) came
+28.7 ps after its prescaler edge, at 7.05103 ns, so that division was written
+as never ended, a count of 0. It lay above the top of the range, which kept
+prescaler_count at 0, but the reach fell to the next frequency counted below
+it, the slowest band. How much of that cycle was left for the counters
+depended on where the buffer's and prescaler's delays fell within it, and at
+94 ps a cycle with the passives' extra load nothing was left. Fix: each
+counting run stops three prescaler delays after its last counted prescaler
+edge, whose time follows from the first pass. The same run then read 25 %
+(reach 10.637 GHz, the top of the sweep) with every ratio right at 2.492 and
+10.637 GHz, and the nine runs below counted no error.
 
 Not covered by the bench: a mismatch run and the counters' power. The crossing
 at ff, 125 C and 0.665 V counted no error with the former bench and was not
@@ -3503,6 +3512,102 @@ Scaled by those ratios to the third timing's speed, the run would come to
 roughly 95 to 108 CPU-minutes, an estimate, so the budget is at best met
 without margin.
 
+prescaler. The nine runs are compared by their work, devices times Newton
+iterations summed over the decks with their operating points (ngspice's
+rusage): 291 devices in the range deck, 142 in the prescaler-alone deck and 182
+in the counting deck. On the shared machine their CPU time ranged from 8.5 to
+12.9 s per million device-iterations. The cuts kept:
+
+- The range deck runs band 31 first and stops band 0 after 12 band 31 periods
+  or 2.6 ns, whichever is shorter, about 3.5 band 0 periods. This saves most
+  at ff (1.41 ns at -40 C) and nothing at ss and 125 C.
+- The prescaler-alone deck runs at ngspice's default reltol of 1e-3 in place
+  of 1e-4. Its step is the uniform h, and at 1e-4 the wire capacitors'
+  truncation check rejected 9 % of its points (161 of 1750 at ff, -40 C and
+  passives at 1.2).
+- The slow counting run switches to the slowest band just after the input
+  edge before its first counted one, in place of just after the first pass's
+  edge, which takes two slowest-band cycles off about 76.
+- A counting run that stops on a time step too small is run again alone. The
+  run that reached its end keeps its counts, where the whole deck was run
+  again before. The fast run at ff and 125 C stops at 6.334 ns at its first
+  step in both versions, and the slow run at ff and -40 C stopped at 22.38 ns
+  in this one.
+
+Work and CPU of ``signoff sim signoff/goujon.toml prescaler --corner C --at
+temp=-40,25,125 -j 1`` (schematic), before (commit 663c832) and after (the
+runs of the table under Prescaler and counters):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Work (million device-iterations)
+     - CPU (s)
+   * - tt, -40 C
+     - 9.67 / 9.23
+     - 82.2 / 117.2
+   * - tt, 25 C
+     - 9.63 / 9.25
+     - 100.7 / 117.1
+   * - tt, 125 C
+     - 9.09 / 8.76
+     - 95.1 / 106.9
+   * - ss, -40 C
+     - 10.61 / 10.40
+     - 119.4 / 114.1
+   * - ss, 25 C
+     - 10.32 / 10.17
+     - 111.4 / 116.3
+   * - ss, 125 C
+     - 9.68 / 9.53
+     - 108.5 / 114.2
+   * - ff, -40 C
+     - 9.34 / 12.85
+     - 93 / 165.3
+   * - ff, 25 C
+     - 9.27 / 8.63
+     - 97.7 / 97
+   * - ff, 125 C
+     - 15.48 / 10.49
+     - 161.9 / 117.5
+   * - nine runs
+     - 93.08 / 89.32
+     - 970 / 1066
+
+The work fell by 4.0 %. At the fourth timing's 15.5 minutes for the nine
+runs that is about 14.9 minutes, far short of the 10.5 aimed at. The slow run
+at ff and -40 C stopped by chance in this version and not in the former, at a
+cost of about 4 million device-iterations; without that stop the work would
+have fallen by about 8 %. At ff, -40 C and passives at 1.2 the work fell from
+9.68 to 9.09 million (6.1 %). Every run counted every ratio with no miscount
+and read a headroom of 25 % before and after. dco_low_ghz moved by at most
+0.0001 GHz, and dco_high_ghz and counter_delay_ps not at all. With the looser reltol the
+prescaler-alone figures moved by at most 0.30 ps in delay_ps (1.4 %, ff and
+25 C), 0.08 ps in buffer_delay_ps, 0.3 % in power and 0.008 GHz in
+modulus_reach_ghz. These are a tenth of the deck's step, and of the size of the
+bench's own spread, such as the 0.19 ps by which the counters' delay moved
+between steps 1.1 times apart (dco and prescaler cuts). The CPU seconds rose
+although the work fell, because the later runs met a heavier load.
+
+Two further cuts were tried and dropped. reltol 1e-3 in the counting deck,
+with the slow run at trtol 0.7 to keep its truncation check, took 2.4 to 4.5 %
+off the work of the tt and ss runs (21 % off the fast run at ff, -40 C and
+passives at 1.2, with no rejected points), but the fast run at ff and 25 C
+stopped at 5.748 ns at both of its steps. A rising-edge window kept long
+only while the prescaler's output moved, through an RC lag on that output, raised the slow run's iterations by 14 % at ff, -40 C and
+passives at 1.2, because the pacing then depends on a node of the circuit.
+
+The slow run is about half of the work that remains, and its pacing windows
+set its points. In the slow run at ff, -40 C and passives at 1.2, 69 %
+of the points lay in the windows at a median step of 0.91 h. Fast edges (over
+10 mV/ps on any node) ended within 56 ps of a rising input crossing except in
+the cycles where the prescaler's output rises or falls (up to 99 ps), and
+within 51 ps of a falling crossing except in two cycles (78 ps), against
+windows that end 125 and 75 ps after. Windows kept long only in the cycles
+where the prescaler's output is due would save an estimated 6 % of the slow
+run; this was not tried.
+
 Doubled wire loads
 ------------------
 
@@ -3617,8 +3722,8 @@ both were cut later (CPU budget).
 Every row of the dco, tdc and tdc_mismatch benches is met at every crossing.
 The TDC step lies between the corners' (4.22 to 7.17 ps), the mismatch offset
 is at most 6.75 ps (ss at -40 C) and the least fine step is 0.1404 % (ss at
--40 C). The prescaler counts every ratio at every crossing. Two rows are
-missed, and neither is repaired yet:
+-40 C). The prescaler counts every ratio at every crossing. Two rows were
+missed in these runs:
 
 - dco_mismatch_backsteps, 3 at ss and -40 C. Seeds 9901, 12211 and 21011
   read steps of -6.9, -15.2 and -2.5 % between fine codes 28 and 29 of band
@@ -3630,7 +3735,12 @@ missed, and neither is repaired yet:
 - prescaler_reach, -70.7 % at ff with passives at 1.2. The reach search
   returned the slowest band's 2.491 GHz, the lowest frequency it tries, while
   the same run counted every ratio over 2.491 to 8.509 GHz with no miscount
-  and printed a modulus_reach_ghz of 20.2. The cause was not analysed.
+  and printed a modulus_reach_ghz of 20.2. The bench had stopped its fast
+  counting run 0.05 ps before the last division's output edge (Prescaler and
+  counters, "Reach lost at ff, -40 C and passives at 1.2"). With the repaired
+  bench, ``signoff sim signoff/goujon.toml prescaler --corner ff --at
+  temp=-40 --at passive_scale=1.2`` read 25 % with no miscount. The other
+  crossings were not rerun with it.
 
 .. begin generated by studies/crossings.py (make crossings)
 
