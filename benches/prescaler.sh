@@ -10,12 +10,18 @@ root=$(pwd)
 measure=$root/build/bin/measure-prescaler
 [ -x "$measure" ] || { echo "prescaler.sh: $measure is missing, run make measures" >&2; exit 1; }
 cd "$dir"
-rm -f counts.txt range.txt delay.txt figures.txt
+rm -f counts.txt range.txt delay.txt figures.txt counts_fast.txt counts_slow.txt figures_fast.txt \
+    done_fast.txt done_slow.txt
 started=$(date +%s.%N)
 
 # The 100 pS shunt on every node gives floating stack nodes a path at -40 C,
-# where the operating point is singular without it.
-options="method=trap reltol=1e-4 rshunt=1e10"
+# where the operating point is singular without it. The prescaler-alone deck
+# runs at ngspice's default reltol, since at 1e-4 the wire capacitors'
+# truncation check rejected 9 % of its points, which its uniform step already
+# bounds. The counting deck keeps 1e-4: at 1e-3 its fast run stopped on a time
+# step too small at ff and 25 C, at either step.
+options="method=trap rshunt=1e10"
+counting_options="method=trap reltol=1e-4 rshunt=1e10"
 
 # each deck's CPU, from the shell's count of its children
 simulate() {
@@ -103,9 +109,11 @@ pace() {
 
 # DCO range: band 0 at fine 0 and band 31 at fine 63, loaded by dco_buffer and
 # the prescaler, with the dco bench's tolerance and step. The ring's period
-# settles within its first cycle, so the runs stop after a few periods: band 0
-# after the prescaler's first output (1.51 ns at most, ss and 125 C) and two
-# periods at ss and 125 C, band 31 after two of its periods. The prescaler's
+# settles within its first cycle, so the runs stop after a few periods: band 31
+# after two of its periods, and band 0, whose period is 3.3 to 3.5 times band
+# 31's, after 12 band 31 periods or 2.6 ns, whichever is shorter. That covers
+# the prescaler's first output (2.0 to 2.3 band 0 periods, 1.51 ns at most, at
+# ss and 125 C) and two periods after the second clock edge. The prescaler's
 # delay and the fall time of its clock at band 0 set the pacing of the decks
 # that follow. The supply ramps up and the runs start with uic, with the
 # ring stopped: at ss and -40 C the operating point with every code low failed
@@ -128,10 +136,11 @@ xprescaler vdd 0 div 0 prescaled prescaler45
 cprescaled prescaled 0 {1.2f*passive_scale}
 .options method=trap rshunt=1e10
 .control
-foreach code 0 1
+set band0_stop = 2.6n
+foreach code 1 0
   alter vselect dc = \$code
   if \$code = 0
-    tran 2p 2.6n 0 3p uic
+    tran 2p \$band0_stop 0 3p uic
   else
     tran 2p 0.9n 0 3p uic
   end
@@ -164,14 +173,22 @@ foreach code 0 1
       let fall = (fall_end - fall_start) * 1e12
     end
     set delay = "\$&delay \$&fall"
+  else
+    set fastest = "\$&frequency"
+    if frequency > 0
+      let stop = 12 / (frequency * 1e9)
+      if stop < 2.6e-9
+        set band0_stop = "\$&stop"
+      end
+    end
   end
   rusage totiter traniter tranpoints trantime
-  if \$code = 0
+  if \$code = 1
     destroy
   end
 end
 echo "f_low_ghz f_high_ghz" > range.txt
-echo "\$slowest \$&frequency" >> range.txt
+echo "\$slowest \$fastest" >> range.txt
 echo "\$delay" > delay.txt
 .endc
 .end
@@ -290,9 +307,11 @@ simulate moduli
 # prescaler's first edge, after which its edges come every 4 input cycles at
 # N = 12: each run releases the counters one cycle after that edge, so the count
 # starts at the next, and each change falls 1.5 input cycles into its division,
-# after the edge and before mc is sampled. The slow run goes to the slowest band
-# just after the first edge, so that every division it counts is at that band
-# alone, and is released at the same phase, so the pass serves both runs.
+# after the edge and before mc is sampled. The slow run is released as the fast
+# one, so the pass serves both, and goes to the slowest band just after the
+# input edge before the first counted one, so that every division it counts is
+# at that band alone. Both runs stop three prescaler delays after the last
+# counted prescaler edge, which leaves the counters' output time to rise.
 read -r fast slow < <(awk -v top="$top" -v low="$low" 'BEGIN { printf "%.6e %.6e\n", 1.25e9 * top, 1e9 * low }')
 ratios="12 13 14 15 16"
 ratio_vector="let ratios = vector(5)"
@@ -302,16 +321,16 @@ for r in $ratios; do
     k=$((k + 1))
 done
 
-# Counts of one run into counts.txt: each output edge belongs to the last
+# Counts of one run into counts_RUN.txt: each output edge belongs to the last
 # prescaler edge before it, and the count starts at the first prescaler edge
 # after the release. Vectors belong to the plot of their run, so they are made
 # again here.
 count_divisions() {
     local delay_block=""
-    if [ "${2:-}" = delay ]; then
+    if [ "${3:-}" = delay ]; then
         delay_block='  if j = 1
     let delay = (now - times[i]) * 1e12
-    echo "counter_delay_ps = $&delay" >> figures.txt
+    echo "counter_delay_ps = $&delay" >> figures_'$2'.txt
   end'
     fi
     cat <<CONTROL
@@ -362,7 +381,7 @@ while j < outputs
   end
   if j < 5
     let expected = ratios[j]
-    echo "\$&frequency \$&expected \$&expected \$&count" >> counts.txt
+    echo "\$&frequency \$&expected \$&expected \$&count" >> counts_$2.txt
   end
 $delay_block
   let last = i
@@ -373,11 +392,53 @@ end
 while j < 5
   let expected = ratios[j]
   let frequency = run_rate / 1e9
-  echo "\$&frequency \$&expected \$&expected 0" >> counts.txt
+  echo "\$&frequency \$&expected \$&expected 0" >> counts_$2.txt
   let j = j + 1
 end
 rusage totiter traniter tranpoints trantime
 CONTROL
+}
+
+# One counting run, which leaves done_RUN.txt if it reached its end.
+run_block() {
+    if [ "$1" = fast ]; then
+        cat <<CONTROL
+* fast run
+alterparam release = \$fast_release
+alterparam c2 = \$fast_change_0
+alterparam c3 = \$fast_change_1
+alterparam c4 = \$fast_change_2
+alterparam c5 = \$fast_change_3
+reset
+tran 2p \$fast_stop 0 $step
+CONTROL
+    else
+        cat <<CONTROL
+* slow run
+alterparam pacing = 1
+alterparam switch_phase = \$switch_phase
+alterparam switch_time = \$switch_time
+alterparam release = \$slow_release
+alterparam c2 = \$slow_change_0
+alterparam c3 = \$slow_change_1
+alterparam c4 = \$slow_change_2
+alterparam c5 = \$slow_change_3
+reset
+tran 2p \$slow_stop 0 $quiet_step
+CONTROL
+    fi
+    cat <<CONTROL
+let reached = time[length(time) - 1]
+let target = \$${1}_stop
+if reached > 0.999999 * target
+  echo "reached" > done_$1.txt
+end
+CONTROL
+    if [ "$1" = fast ]; then
+        count_divisions "$fast" fast delay
+    else
+        count_divisions "$slow" slow
+    fi
 }
 
 ratios_deck() {
@@ -420,7 +481,7 @@ Ntdcp line out vdd vdd pmos_lvt l=20n nfin=1
 Ntdcn line out 0 0 nmos_lvt l=20n nfin=1
 cwline line 0 {0.15f*passive_scale*wire_scale}
 ccount out 0 {1f*passive_scale}
-.options $options
+.options $counting_options
 .control
 let fast = $fast
 let slow = $slow
@@ -442,10 +503,11 @@ while k < 5
   let k = k + 1
 end
 let release_phase = first_phase + 1
-let switch_phase = floor(first_phase - 0.4) + 1.4
+let crossing_phase = floor(first_phase - 0.4) + 0.25
+let switch_phase = crossing_phase + 3.15
 let switch_time = switch_phase / fast
 let fast_release = release_phase / fast
-let slow_release = switch_time + (release_phase - switch_phase) / slow
+let slow_release = fast_release
 set switch_phase = "\$&switch_phase"
 set switch_time = "\$&switch_time"
 set fast_release = "\$&fast_release"
@@ -459,57 +521,49 @@ $(for k in 0 1 2 3; do
     echo "let change = slow_changes[$k]"
     echo "set slow_change_$k = \"\$&change\""
 done)
-let fast_stop = (bounds[5] + 1) / fast
-let slow_stop = switch_time + (bounds[5] + 0.6 - switch_phase) / slow
+let edge_delay = (first_phase - crossing_phase) / fast
+let allowance = edge_delay + 3 * $delay * 1e-12
+let fast_stop = (crossing_phase + 74) / fast + allowance
+let slow_stop = switch_time + (crossing_phase + 74 - switch_phase) / slow + allowance
 set fast_stop = "\$&fast_stop"
 set slow_stop = "\$&slow_stop"
 
-* fast run
-alterparam release = \$fast_release
-alterparam c2 = \$fast_change_0
-alterparam c3 = \$fast_change_1
-alterparam c4 = \$fast_change_2
-alterparam c5 = \$fast_change_3
-reset
-tran 2p \$fast_stop 0 $step
-$(count_divisions "$fast" delay)
-
-* slow run
-alterparam pacing = 1
-alterparam switch_phase = \$switch_phase
-alterparam switch_time = \$switch_time
-alterparam release = \$slow_release
-alterparam c2 = \$slow_change_0
-alterparam c3 = \$slow_change_1
-alterparam c4 = \$slow_change_2
-alterparam c5 = \$slow_change_3
-reset
-tran 2p \$slow_stop 0 $quiet_step
-$(count_divisions "$slow")
+$(for run in "$@"; do run_block "$run"; echo; done)
 .endc
 .end
 EOF
 }
-ratios_deck
+ratios_deck fast slow
 # A counting run can stop on a time step too small at one step and not at
 # another: the slow run at ff and -40 C at 10.4 and 9.5 ps but not at 11.5 ps,
 # the fast run at ff and 125 C at 4.675 ps but not at 3.7, 4.2 or 5.1 ps. That
-# is numerical, so the deck is then run once more with both steps 1.1 times as
-# long. The first run's log is kept as ratios_first.log and ratios_reruns
-# counts the reruns.
-cp counts.txt counts_moduli.txt
-cp figures.txt figures_moduli.txt
+# is numerical, so a run that stopped is run once more with its step 1.1 times
+# as long, and a run that reached its end keeps its counts. The first log is
+# kept as ratios_first.log and ratios_reruns counts the reruns.
 if ( simulate ratios ); then
     echo "ratios_reruns = 0" >> figures.txt
 else
     mv ratios.log ratios_first.log
-    cp counts_moduli.txt counts.txt
-    cp figures_moduli.txt figures.txt
+    stopped=()
+    for run in fast slow; do
+        if [ ! -f "done_$run.txt" ]; then
+            stopped+=("$run")
+            rm -f "counts_$run.txt" "figures_$run.txt"
+        fi
+    done
+    [ ${#stopped[@]} -gt 0 ] || { echo "prescaler.sh: ratios failed with both runs at their end, see $dir/ratios_first.log" >&2; exit 1; }
     read -r step quiet_step < <(awk -v h="${step%p}" -v q="${quiet_step%p}" 'BEGIN { printf "%.3fp %.3fp\n", 1.1 * h, 1.1 * q }')
-    echo "prescaler.sh: the ratios run stopped; once more at steps of $step and $quiet_step" >&2
-    ratios_deck
+    echo "prescaler.sh: the ${stopped[*]} counting run stopped; once more at steps of $step and $quiet_step" >&2
+    ratios_deck "${stopped[@]}"
     simulate ratios
     echo "ratios_reruns = 1" >> figures.txt
+fi
+for run in fast slow; do
+    [ -f "done_$run.txt" ] || { echo "prescaler.sh: the $run counting run did not reach its end, see $dir/ratios.log" >&2; exit 1; }
+done
+cat counts_fast.txt counts_slow.txt >> counts.txt
+if [ -f figures_fast.txt ]; then
+    cat figures_fast.txt >> figures.txt
 fi
 
 "$measure" counts.txt range.txt
