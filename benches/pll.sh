@@ -274,8 +274,8 @@ gain_and_divider() {
 
 # The TDC: one cycle at coincidence gives the line's delays and where its code
 # stands, then the divider's pulse, played back from the gain run, is swept across
-# the reference in steps of 2.3 stages, which brackets every tap's edge and, as the
-# step is no whole number of stages, spreads the taps' margins through each stage
+# the reference in eight cycles, which bracket every tap's edge and spread the taps'
+# margins through each stage
 divider_shape() {
     awk -v half="$half" -v rise="$divider_rise" -v pulse="$divider_pulse" '
     $1 >= rise - 30e-12 && $1 <= rise + 40e-12 { printf "rise %.6e %.6e\n", $1 - rise, $14 }
@@ -323,12 +323,19 @@ tdc_transfer() {
         return
     fi
     local leads
+    # Only a cycle whose lead lies among the taps' edges brackets a threshold,
+    # so two cycles 9.6 stages either side of the taps' middle make the end taps
+    # read both codes, and six between them, 7/3 stages apart, bracket the
+    # thresholds: taps of one edge direction lie two stages apart, so the six
+    # place their margins a third of a stage apart.
     leads=$(awk '
         $1 == "lead" { lead = $2 } $1 == "code" { code = $2 } $1 == "tap" { d[$2] = $3 }
         END {
             stage = (d[15] - d[0]) / 15
-            from = lead + (0 - code - 1) * stage; to = lead + (16 - code + 1) * stage
-            for (x = from; x <= to + 1.15 * stage; x += 2.3 * stage) printf "%.6e ", x
+            middle = lead + (8.2 - code) * stage
+            printf "%.6e ", middle - 9.6 * stage
+            for (j = 0; j < 6; j++) printf "%.6e ", middle + (j - 2.5) * 7 / 3 * stage
+            printf "%.6e ", middle + 9.6 * stage
         }' tdc_calibration.txt)
     tdc_stimulus "$leads"
     local stop
@@ -362,15 +369,37 @@ if [ "$mode" != loop ]; then
     # the model's tables
     printf '%s\n' "# ratio delay_s pulse_s, at the band and fine code nearest N = 14" \
         "$ratio $divider_delay $divider_pulse" > divider_table.txt
+
+    # Fine 0 is run in every band, fine 63 in bands 0, 8, 16, 24 and 31, and the
+    # carries 15 to 16, 31 to 32 and 47 to 48 in bands 0, 16 and 31, where the
+    # shape departs most from a straight line, all in one-band steps so that
+    # every code is measured in its second cycle. Another band's fine 63 is its
+    # fine 0 times the fine range f63 / f0, linear in band between the bands run
+    # at fine 63. At tt that came within 0.03 % of the measured fine 63 of every
+    # band, a sixth of a fine step (design notes, "CPU budget").
     sweep=()
-    for ((b = 0; b < 32; b++)); do sweep+=("$b 0" "$b 63"); done
-    for b in 31 16 0; do
-        for c in 1 2 3 4 7 8 12 15 16 24 31 32 40 47 48 56 62; do sweep+=("$b $c"); done
+    for ((b = 0; b < 32; b++)); do
+        sweep+=("$b 0")
+        case $b in 0 | 16 | 31) for c in 15 16 31 32 47 48; do sweep+=("$b $c"); done ;; esac
+        case $b in 0 | 8 | 16 | 24 | 31) sweep+=("$b 63") ;; esac
     done
     measure_codes dco_sweep "${sweep[@]}"
     {
         echo "# band fine frequency_hz at clk_out, under the divider's load (N = 14)"
-        sort -n -k1,1 -k2,2 dco_sweep.txt | awk '{ print $1, $2, $3 }'
+        echo "# fine 63 of bands other than 0, 8, 16, 24 and 31 is interpolated, not run"
+        awk '
+        { f[$1, $2] = $3; print $1, $2, $3 }
+        END {
+            for (b = 0; b < 32; b++) {
+                if (!((b, 0) in f)) { print "pll: no fine 0 in band " b " of the DCO table" > "/dev/stderr"; exit 1 }
+                if ((b, 63) in f) continue
+                for (low = b; !((low, 63) in f); low--) ;
+                for (high = b; !((high, 63) in f); high++) ;
+                w = (b - low) / (high - low)
+                range = (1 - w) * f[low, 63] / f[low, 0] + w * f[high, 63] / f[high, 0]
+                printf "%d 63 %.8e\n", b, f[b, 0] * range
+            }
+        }' dco_sweep.txt | sort -n -k1,1 -k2,2
     } > dco_table.txt
     report_characterisation
     echo "characterisation_cpu_s = $(cpu .)"

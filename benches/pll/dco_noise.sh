@@ -10,10 +10,10 @@ dco_noise_fail() {
 dco_noise() {
     # Kicks of 10 fC (about 1 % of a node's charge swing) move the edges by up to
     # 2 ps, linearly to within the numerical scatter from 5 to 20 fC. The ring
-    # settles within half a cycle of a kick, so a kick a cycle and 1/24 apart
-    # leaves three to four settled crossings for each and steps the phase by 1/24;
-    # the nodes take turns, eight phases each.
-    local kicks=24 charge=10e-15 sigma=6e-12 settle=0.5 points=16 f_low=1e6
+    # settles within half a cycle of a kick, so a kick a cycle and 1/21 apart
+    # leaves three to four settled crossings for each and steps the phase by 1/21;
+    # the nodes take turns, seven phases each.
+    local kicks=21 charge=10e-15 sigma=6e-12 settle=0.5 points=12 f_low=1e6
     local ring_period stop period f0 k scale
 
     # codes and divider as in the stepped runs
@@ -63,7 +63,7 @@ dco_noise() {
 
     # Bias points: the unkicked run's node voltages at even phases of one cycle
     # after a clk_out rising edge, and each node's sensitivity there as the
-    # mean and first three harmonics of its eight kicks. Straight lines between
+    # mean and first three harmonics of its seven kicks. Straight lines between
     # the kicks read the cycle mean of its square about 9 % low against 15 kicks a
     # node; the harmonics come within 3 %.
     awk -v half="$half" -v points=$points -v period="$period" -v pi=3.14159265358979 -v from="$(awk -v k=$((kicks / 2)) 'NR == k + 1 { print $2 }' dco_kicks.txt)" '
