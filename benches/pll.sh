@@ -274,8 +274,8 @@ gain_and_divider() {
 
 # The TDC: one cycle at coincidence gives the line's delays and where its code
 # stands, then the divider's pulse, played back from the gain run, is swept across
-# the reference in eight cycles, which bracket every tap's edge and spread the taps'
-# margins through each stage
+# the reference in steps of 2.3 stages, which brackets every tap's edge and, as the
+# step is no whole number of stages, spreads the taps' margins through each stage
 divider_shape() {
     awk -v half="$half" -v rise="$divider_rise" -v pulse="$divider_pulse" '
     $1 >= rise - 30e-12 && $1 <= rise + 40e-12 { printf "rise %.6e %.6e\n", $1 - rise, $14 }
@@ -323,19 +323,12 @@ tdc_transfer() {
         return
     fi
     local leads
-    # Only a cycle whose lead lies among the taps' edges brackets a threshold,
-    # so two cycles 9.6 stages either side of the taps' middle make the end taps
-    # read both codes, and six between them, 7/3 stages apart, bracket the
-    # thresholds: taps of one edge direction lie two stages apart, so the six
-    # place their margins a third of a stage apart.
     leads=$(awk '
         $1 == "lead" { lead = $2 } $1 == "code" { code = $2 } $1 == "tap" { d[$2] = $3 }
         END {
             stage = (d[15] - d[0]) / 15
-            middle = lead + (8.2 - code) * stage
-            printf "%.6e ", middle - 9.6 * stage
-            for (j = 0; j < 6; j++) printf "%.6e ", middle + (j - 2.5) * 7 / 3 * stage
-            printf "%.6e ", middle + 9.6 * stage
+            from = lead + (0 - code - 1) * stage; to = lead + (16 - code + 1) * stage
+            for (x = from; x <= to + 1.15 * stage; x += 2.3 * stage) printf "%.6e ", x
         }' tdc_calibration.txt)
     tdc_stimulus "$leads"
     local stop

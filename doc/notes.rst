@@ -1422,8 +1422,9 @@ runs.
        stands, then nine cycles sweep the divider's pulse across the reference
        in steps of 2.3 line stages (benches/pll/tdc.sp).
    * - DCO table (model bench only)
-     - Every band at fine 0 and 63, and fine codes 1 to 4, 7, 8, 12, 15, 16,
-       24, 31, 32, 40, 47, 48, 56 and 62 in bands 31, 16 and 0, in one run.
+     - Every band at fine 0, bands 0, 8, 16, 24 and 31 at fine 63, and fine
+       codes 15, 16, 31, 32, 47 and 48 in bands 0, 16 and 31, in one run. The
+       other bands' fine 63 is interpolated (CPU budget, "model cuts").
 
 The TDC transfer plays back the divider's own pulse: the div_clk samples of
 the gain run around its rising and falling edges become a PWL source, high
@@ -1575,16 +1576,16 @@ L(f) = f0^2 S_y(f) / (2 f^2).
 
 Impulse sensitivity. Two transients of the dco with the dco_buffer, the 10 fF
 output load and the divider at N = 14, loaded as in the stepped DCO runs but
-with the codes held by DC sources (benches/pll/dco_isf.sp), run 28 ring
-cycles at the loop's solver settings and maximum step. One carries 24 charge
+with the codes held by DC sources (benches/pll/dco_isf.sp), run 25 ring
+cycles at the loop's solver settings and maximum step. One carries 21 charge
 kicks of 10 fC into a, b and out in turn, Gaussian current pulses
 (sigma = 6 ps, 10 ps wide at half height) from B sources; the other has
 the same sources at zero charge, so both runs take the same time steps up to
 the first kick, where the script checks that their crossings agree to
 1e-17 s. The charge a kick delivers is its trapezoidal sum over the run's own
 time points, as the solver integrates it, and it is within 0.01 % of 10 fC at
-every corner run. The kicks are 1 + 1/24 ring cycles apart, which steps the
-phase by 1/24 of a cycle and gives each node eight phases. The ring settles
+every corner run. The kicks are 1 + 1/21 ring cycles apart, which steps the
+phase by 1/21 of a cycle and gives each node seven phases. The ring settles
 within half a cycle of a kick, and every later edge then moves by the same
 time, so a kick's shift is the mean change of the ring nodes' mid-rail
 crossings, in both directions, from half a cycle after it to the next kick
@@ -1599,10 +1600,10 @@ pull-down and footed fine array, and out drives the buffer. Their ISFs differ
 (at tt, 15 kicks a node: peaks of +99 and -107 s/C at a, +79 and -113 at b,
 +82 and -107 at out, cycle means -5.1, -15.8 and -13.9 s/C), so every node is
 kicked and none stands in for another. Each node's ISF at a bias point is the
-mean and first three harmonics of its eight kicks.
+mean and first three harmonics of its seven kicks.
 
 Device noise. benches/pll/dco_noise.sp holds a, b and out with voltage
-sources at the unkicked run's voltages at 16 even phases of one cycle, so
+sources at the unkicked run's voltages at 12 even phases of one cycle, so
 that every stage sees its own input and output there and the short-circuit
 noise current of each device flows into the holding sources. The deck holds
 the dco and the dco_buffer, whose input is on out; the prescaler and counters
@@ -3502,6 +3503,192 @@ time points and 108 445 iterations as before and took 1141 s against 713 s.
 Scaled by those ratios to the third timing's speed, the run would come to
 roughly 95 to 108 CPU-minutes, an estimate, so the budget is at best met
 without margin.
+
+model cuts. The model bench's DCO table and DCO noise runs were cut. The code
+searches, the gain run and the TDC calibration, which the loop bench shares,
+are as they were, and so is the TDC sweep (below).
+
+- The DCO table ran 115 codes: both ends of every band and 17 fine codes in
+  bands 0, 16 and 31. It now runs 55: fine 0 in every band, fine 63 in bands
+  0, 8, 16, 24 and 31, and fine 15, 16, 31, 32, 47 and 48 in bands 0, 16 and
+  31, all in steps of one band, so no code needs a third cycle. Another band's
+  fine 63 is its fine 0 times the fine range f63 / f0, linear in band between
+  the bands run at fine 63. The range falls smoothly from 11.49 % in band 0 to
+  10.86 % in band 31 at tt, and the interpolation came within 0.027 % of the
+  baseline's measured fine 63 in every band, a sixth of a fine step. At the
+  fine codes no longer run, the baseline's shape lies within 0.25 of a step of
+  the straight lines that the model draws between the codes kept (band 31,
+  fine 40). The tt baseline's table cut to fine 16, 32 and 48 alone gave
+  bw_min 5.31 against 5.10 MHz in goujon-model, just beyond the spread below,
+  because straight lines between them hide the carry steps that set the least
+  bandwidth, so the three carries are run.
+- The impulse-sensitivity runs take 21 kicks in place of 24, seven a node, and
+  25 ring cycles in place of 28. The noise deck takes 12 bias points in place
+  of 16, which the development runs found within 1 % (DCO phase noise).
+
+The TDC sweep was tried with eight cycles, two 9.6 stages either side of the
+taps' middle so that the end taps read both codes and six between them 7/3
+stages apart, since only a cycle whose lead lies among the taps' edges
+brackets a threshold. It saved about 10 % of the sweep's iterations at every
+corner and kept the bracket (1.81 against 1.68 ps at tt), but the thresholds
+moved within their brackets, and the model's figures follow them: at ss the
+offset went from -0.45 to -1.75 ps, peaking from 1.16 to 0.89 dB and rj from
+2.64 to 1.85 ps. Moving one direction's taps by half the ss bracket (1.2 ps)
+in the baseline's TDC table gives rj from 2.53 to 2.88 ps, so the model's
+noise figures at ss are uncertain by that much from the TDC table alone. The
+sweep was left at nine cycles, and the TDC table is the baseline's at every
+corner.
+
+Counts of ``signoff sim signoff/goujon.toml model --corner C`` (schematic),
+the baseline at commit 663c832 and the cut. Device-iterations are the
+iterations times the deck's devices (394 in the DCO runs, 406 in the TDC runs,
+226 in the noise deck). CPU is that of the same runs on the shared machine,
+which moved with its load. The unchanged runs are given once, with the
+baseline's CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt)
+     - Time points
+     - Iterations
+     - CPU (s)
+   * - dco_sweep
+     - 13 389 / 6588
+     - 51 541 / 25 394
+     - 243.2 / 116.9
+   * - dco_isf_0 and dco_isf_1
+     - 2718 / 2434
+     - 10 947 / 9799
+     - 47.7 / 42.2
+   * - dco_noise (.noise)
+     -
+     - 2853 / 2181
+     - 9.5 / 5.7
+   * - searches, gain, TDC calibration and sweep (unchanged)
+     - 10 137
+     - 35 367
+     - 178.2
+   * - all ngspice runs of the characterisation
+     - 26 244 / 19 159
+     - 100 708 / 72 741
+     - 478.6 / 343.0
+   * - device-iterations (millions)
+     -
+     - 39.4 / 28.5 (-27.7 %)
+     -
+
+Edge noise (13.5 s) and ``goujon-model figures`` (24.9 s) are unchanged.
+Scaled by the device-iterations, the fourth timing's 8.6 minutes at tt become
+about 6.4.
+
+At ss the cut run (with the eight-cycle TDC sweep tried above) took the DCO
+table from 18 407 to 9046 time points and from 64 890 to 31 851 iterations.
+Its impulse-sensitivity and noise runs were not kept; at the tt ratios they
+come to about 9300 and 2250 iterations against 10 394 and 2947. That is about
+30.1 million device-iterations against 43.7 (-31 %), or about 6.6 of the
+fourth timing's 9.3 minutes. goujon-model on the ss baseline's tables with
+its DCO table cut in the same way (its own rows, fine 63 interpolated) gives
+lock_time 3.662 us, bw_min 5.44 and bw_max 6.00 MHz, peaking 1.19 dB and
+rj 2.64 ps, against 3.662, 5.50, 6.07, 1.16 and 2.64 in the baseline. That is
+a check of the table cut alone, not a run of the cut bench at ss.
+
+At ff, baseline and cut (the cut's TDC sweep given as the baseline's):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (ff)
+     - Time points
+     - Iterations
+     - CPU (s)
+   * - dco_sweep
+     - 14 918 / 7340
+     - 57 041 / 28 211
+     - 268.6 / 138.9
+   * - dco_isf_0 and dco_isf_1
+     - 4054 / 3626
+     - 15 357 / 13 748
+     - 84.2 / 58.9
+   * - dco_noise (.noise)
+     -
+     - 2794 / 2179
+     - 11.1 / 6.2
+   * - searches, gain, TDC calibration and sweep (unchanged)
+     - 12 782
+     - 43 658
+     - 235.0
+   * - device-iterations (millions)
+     -
+     - 46.6 / 34.5 (-26.0 %)
+     -
+
+Scaled by the device-iterations, the fourth timing's 9.8 minutes at ff become
+about 7.4, so the 6.5 aimed at is met at tt (6.4) but not at ss (about 6.6)
+or ff. At ff the figures went from 3.346 to 3.294 us, 5.235 to 5.278 and
+5.523 to 5.575 MHz, 1.293 to 1.282 dB and rj 2.008 to 2.047 ps, within the tt
+spread above. The flicker FM moved most among the noise figures: h_-1 rose
+5.1 % at ff (3.96e-12 to 4.16e-12, h0 by 0.2 %), about what eight kicks a
+node against 15 gave in the development runs.
+
+The committed bench was not run as a whole at any corner. Its tt and ff
+figures are goujon-model's on the cut runs' DCO and noise tables and the
+baseline runs' TDC tables, which the committed bench writes unchanged, since
+its TDC sweep and everything before it are the baseline's.
+
+The model's figures follow the tables in detail well below a fine step or a
+TDC threshold bracket, so their spread was measured with goujon-model alone
+on the tt baseline's tables: seven copies of the DCO table with every
+frequency scattered by 2 % of a fine step rms (3.2e-5, about the dco bench's
+own scatter), and four of the TDC table with the taps of one or both edge
+directions moved by half the threshold bracket (0.85 ps). The cut's figures
+are those of goujon-model on the cut run's DCO and noise tables with the
+baseline's TDC table, which the cut bench writes unchanged (model, from the
+schematic tables):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt)
+     - Baseline
+     - Cut
+     - DCO table scattered
+     - TDC thresholds moved
+   * - lock_time_us
+     - 3.214
+     - 3.446
+     - 3.330 to 3.470
+     - 3.214 to 3.222
+   * - bw_min_mhz
+     - 5.099
+     - 5.106
+     - 4.825 to 5.268
+     - 4.954 to 5.182
+   * - bw_max_mhz
+     - 5.620
+     - 5.655
+     - 5.417 to 5.669
+     - 5.518 to 5.716
+   * - peaking_db
+     - 1.310
+     - 1.319
+     - 1.320 to 1.348
+     - 1.198 to 1.348
+   * - rj_ps (estimate)
+     - 1.908
+     - 1.912
+     - 1.805 to 1.933
+     - 1.882 to 1.916
+   * - quantisation_jitter_ps (noiseless)
+     - 1.797
+     - 1.807
+     - 1.711 to 1.868
+     - 1.780 to 1.843
+
+Every figure stays within the DCO table's spread. The lock time moved most,
+by 0.23 us, about as far as two of the seven scattered copies moved it. The DCO noise
+estimate moved by under 2 % (h0 8.15e-18 to 8.12e-18 /Hz, h_-1 5.11e-12 to
+5.03e-12) and the scatter of the kicks' shifts from 4.7 to 3.8 %.
 
 Doubled wire loads
 ------------------
