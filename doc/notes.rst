@@ -3531,9 +3531,10 @@ taps' middle so that the end taps read both codes and six between them 7/3
 stages apart, since only a cycle whose lead lies among the taps' edges
 brackets a threshold. It saved about 10 % of the sweep's iterations at every
 corner and kept the bracket (1.81 against 1.68 ps at tt), but the thresholds
-moved within their brackets, and the model's figures follow them: at ss the
-offset went from -0.45 to -1.75 ps, peaking from 1.16 to 0.89 dB and rj from
-2.64 to 1.85 ps. Moving one direction's taps by half the ss bracket (1.2 ps)
+moved within their brackets, and the model's figures follow them: at ss,
+with the cut DCO table, which alone leaves them about as they were (below),
+the offset went from -0.45 to -1.75 ps, peaking from 1.16 to 0.89 dB and rj
+from 2.64 to 1.85 ps. Moving one direction's taps by half the ss bracket (1.2 ps)
 in the baseline's TDC table gives rj from 2.53 to 2.88 ps, so the model's
 noise figures at ss are uncertain by that much from the TDC table alone. The
 sweep was left at nine cycles, and the TDC table is the baseline's at every
@@ -3631,10 +3632,11 @@ spread above. The flicker FM moved most among the noise figures: h_-1 rose
 5.1 % at ff (3.96e-12 to 4.16e-12, h0 by 0.2 %), about what eight kicks a
 node against 15 gave in the development runs.
 
-The committed bench was not run as a whole at any corner. Its tt and ff
-figures are goujon-model's on the cut runs' DCO and noise tables and the
-baseline runs' TDC tables, which the committed bench writes unchanged, since
-its TDC sweep and everything before it are the baseline's.
+The tt and ff figures of the cut are goujon-model's on the cut runs' DCO and
+noise tables and the baseline runs' TDC tables, which the cut bench writes
+unchanged. The committed bench, run whole at tt, gave the same five row
+figures to the last digit, with the baseline's TDC sweep counts. It was not
+run whole at ss or ff.
 
 The model's figures follow the tables in detail well below a fine step or a
 TDC threshold bracket, so their spread was measured with goujon-model alone
