@@ -8,10 +8,11 @@ netlist=${SIGNOFF_NETLIST:?}
 corner=${SIGNOFF_CORNER:?}
 vdd=${SIGNOFF_VDD:?}
 periods=$root/benches/pll/dco_periods.awk
+states=$root/benches/code_states.awk
 misses=$root/tests/misses.txt
 config=$root/signoff/goujon.toml
 
-for file in "$header" "$netlist" "$periods" "$misses" "$config"; do
+for file in "$header" "$netlist" "$periods" "$states" "$misses" "$config"; do
     [ -f "$file" ] || { echo "dco_mismatch: $file is missing" >&2; exit 1; }
 done
 
@@ -91,27 +92,12 @@ wrdata $name.wave v(clk_out) v(band0) v(band1) v(band2) v(band3) v(band4) v(fine
 EOF
 }
 
-# State file of the code machine, one state a ring cycle. The ring edge that ends
-# the last measured cycle enters a state that raises done, which stops the run.
-code_states() {
-    awk '
-    function state(band, fine, done, next_state,    bits, k) {
-        bits = ""
-        for (k = 0; k < 5; k++) bits = bits " " int(band / 2 ^ k) % 2 "s"
-        for (k = 0; k < 6; k++) bits = bits " " int(fine / 2 ^ k) % 2 "s"
-        printf "%d%s %ds 0 -> %d\n%d%s %ds 1 -> %d\n", n, bits, done, next_state, n, bits, done, next_state
-        n++
-    }
-    NF == 4 { for (k = 0; k < $3; k++) state($1, $2, 0, n + 1); band = $1; fine = $2 }
-    END { state(band, fine, 1, n) }' "$1"
-}
-
 # One run through a list of entries ("band fine cycles measured"), frequencies to
 # NAME.txt. The run is long enough for every cycle at 1.25 GHz and stops on done,
 # which it must reach.
 dco_run() {
     local name=$1 cells=$2 times stop
-    code_states "$name.entries" > "$name.states"
+    awk -f "$states" "$name.entries" > "$name.states"
     stop=$(awk '{ n += $3 } END { printf "%.4e", (n + 3) * 0.8e-9 }' "$name.entries")
     deck "$name" "$cells" "$stop"
     times=$( { TIMEFORMAT='%U %S'; time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2>&1 ) || {
