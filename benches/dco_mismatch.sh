@@ -52,15 +52,19 @@ printf '%s\n' "set num_threads=1" "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/
 
 # the dco and its buffer, codes stepped at the ring's rising edges as in the loop
 # bench's DCO runs; the prescaler and counters are left out for their 96 devices,
-# and the prescaler's clock input stands as 0.6 fF, as in the dco bench
+# and the prescaler's clock input stands as 0.6 fF, as in the dco bench.
+# The ring starts stopped at full supply (a and out high, b low). Powered up from
+# 0 V it idled near half supply and crossed it up to twice before running, each
+# crossing a cycle to the code machine. Because out starts high, the bridge and
+# dco_periods.awk both take t = 0 as its first rising edge.
 deck() {
     local name=$1 cells=$2 stop=$3
     cat > "$name.sp" <<EOF
 dco mismatch run $name
 .include $header
 .include $cells
-vsupply vdd 0 pwl(0 0 50p {vdd})
-venable enable 0 pwl(0 0 60p 0 80p {vdd})
+vsupply vdd 0 {vdd}
+venable enable 0 pwl(0 0 10p 0 30p {vdd})
 Xdco vdd 0 enable band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 ring dco
 Xbuffer vdd 0 ring clk_out div dco_buffer
 Cout clk_out 0 {10f*passive_scale}
@@ -79,6 +83,7 @@ Adrive [d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_done] [fine0 fine1 fin
 + input_load=1f clk_load=1f reset_load=1f
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
 .model band_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=60p t_fall=60p
+.ic v(xdco.a)=$vdd v(xdco.b)=0 v(ring)=$vdd
 .options method=trap rshunt=1e10 chgtol=1e-13 acct
 .control
 save v(clk_out) v(ring) v(div) v(done) v(band0) v(band1) v(band2) v(band3) v(band4) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5)
@@ -118,9 +123,11 @@ dco_run() {
 }
 
 # Entries of a code list ("band fine" a line), each measured in its second cycle
-# after a change, and the first in its third. A band change of up to four codes still
-# reads up to 0.009 % low in its second cycle at ff, which the fine step above it
-# takes up; a larger jump takes a third cycle (design notes, DCO mismatch).
+# after a change. The first code's first state ends at t = 0 and its second at the
+# ring's first edge, so it is measured in the ring's first full cycle. A band change
+# of up to four codes still reads up to 0.009 % low in its second cycle at ff, which
+# the fine step above it takes up; a larger jump takes a third cycle (design notes,
+# DCO mismatch).
 entries() {
     awk 'NR == 1 { print $1, $2, 3, 1; band = $1; next }
          { d = $1 - band; print $1, $2, (d * d > 16 ? 3 : 2), 1; band = $1 }' "$1"
