@@ -124,12 +124,13 @@ dco_run() {
 
 # Entries of a code list ("band fine" a line), each measured in its second cycle
 # after a change. The first code's first state ends at t = 0 and its second at the
-# ring's first edge, so it is measured in the ring's first full cycle. A band change
-# of up to four codes still reads up to 0.009 % low in its second cycle at ff, which
-# the fine step above it takes up; a larger jump takes a third cycle (design notes,
-# DCO mismatch).
+# ring's first edge, and it is measured in the ring's second full cycle, because at
+# ss the first ran 0.05 % slow (design notes, DCO mismatch, "Start-up crossings"). A
+# band change of up to four codes still reads up to 0.009 % low in its second cycle at
+# ff, which the fine step above it takes up; a larger jump takes a third cycle (design
+# notes, DCO mismatch).
 entries() {
-    awk 'NR == 1 { print $1, $2, 3, 1; band = $1; next }
+    awk 'NR == 1 { print $1, $2, 4, 1; band = $1; next }
          { d = $1 - band; print $1, $2, (d * d > 16 ? 3 : 2), 1; band = $1 }' "$1"
 }
 
