@@ -770,18 +770,20 @@ one. The N = 14 pairs begin at the codes the loop bench finds. The lock codes
      - 13: 23-24
      - 15: 22-23
 
-Codes of a seed. Each seed runs once through its codes in ascending band
-order: every lock pair, the fine carry 31-32 in the lock band whose pair lies
-nearest it, and one band step, at the carry next to a lock band that flips
-the most band bits, taken at that lock band's fine code. That gives 11 codes
-at tt (the N = 16 pair is 31-32, band step 15-16 at fine 28), 12 at ss (31 to
-33 in band 31, 27-28 at fine 40) and 13 at ff (31-32 in band 10, 15-16 at fine
-23). A code machine clocked by the ring's rising edges holds each code for two
-cycles and the period is taken in the second (Carry glitch); the first code
-holds three. The buffer drives 10 fF and 0.6 fF for the prescaler's clock
+Codes of a seed. Each seed runs once through its codes in ascending band order:
+every lock pair, the fine carry 31-32 in the lock band whose pair lies nearest
+it, and one band step, at the carry next to a lock band that flips the most
+band bits, taken at that lock band's fine code. That gives 11 codes at tt (the
+N = 16 pair is 31-32, band step 15-16 at fine 28), 12 at ss (31 to 33 in band
+31, 27-28 at fine 40) and 13 at ff (31-32 in band 10, 15-16 at fine 23). A code
+machine clocked by the ring's rising edges holds each code for two cycles and
+the period is taken in the second (Carry glitch). The first code holds four
+states, of which the first ends at t = 0 and the second at the ring's first
+rising edge, and its period is that of the ring's second full cycle (Start-up
+crossings, below). The buffer drives 10 fF and 0.6 fF for the prescaler's clock
 input, and the prescaler and counters are left out for their 96 devices, so a
-run has 226. The solver is that of the loop bench's DCO runs (trap,
-rshunt = 1e10, chgtol = 1e-13) at their 6 ps step at tt and ss and 4 ps at ff.
+run has 226. The solver is that of the loop bench's DCO runs (trap, rshunt =
+1e10, chgtol = 1e-13) at their 6 ps step at tt and ss and 4 ps at ff.
 
 Accuracy. After a band change of one to four codes the second cycle was still
 0.006 to 0.009 % from its settled value, low after a step up, and the third
@@ -808,57 +810,63 @@ standard error that says where its steps lie. No seed missed at any corner,
 so none is listed.
 
 Figures (``signoff sim signoff/goujon.toml dco_mismatch --corner C``,
-schematic, two runs a corner with the same figures):
+schematic), before the start-up fix (commit 663c832, two runs a corner with the
+same figures) and after it (commit 5f49de0, one run a corner, beside five to
+seven other simulations):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, commit 663c832 / 5f49de0
      - tt
      - ss
      - ff
    * - fine_backsteps
-     - 0
-     - 0
-     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
    * - fine_lsb_max_pct (seed, band, codes)
-     - 0.2729 (1103, 23, 31-32)
-     - 0.2658 (1103, 31, 31-32)
-     - 0.2819 (3301, 10, 31-32)
+     - 0.2729 (1103, 23, 31-32) / 0.2731 (3301, 23, 31-32)
+     - 0.2658 (1103, 31, 31-32) / 0.2794 (1103, 31, 31-32)
+     - 0.2819 (3301, 10, 31-32) / 0.2807 (3301, 10, 31-32)
    * - Largest step of a seed, least of the 25 (%)
-     - 0.1768
-     - 0.1715
-     - 0.1781
+     - 0.1768 / 0.1764
+     - 0.1715 / 0.1699
+     - 0.1781 / 0.1780
    * - Seeds whose largest step is 31-32
-     - 12
-     - 10
-     - 13
+     - 12 / 12
+     - 10 / 13
+     - 13 / 13
    * - 31-32: mean, sigma (%)
-     - 0.175, 0.064
-     - 0.166, 0.062
-     - 0.179, 0.061
+     - 0.175, 0.064 / 0.174, 0.062
+     - 0.166, 0.062 / 0.172, 0.064
+     - 0.179, 0.061 / 0.178, 0.061
    * - fine_lsb_min_pct (seed, band, codes)
-     - 0.0666 (11113, 23, 31-32)
-     - 0.0682 (11113, 31, 31-32)
-     - 0.0721 (8803, 10, 31-32)
+     - 0.0666 (11113, 23, 31-32) / 0.0655 (16603, 23, 31-32)
+     - 0.0682 (11113, 31, 31-32) / 0.0401 (11113, 31, 31-32)
+     - 0.0721 (8803, 10, 31-32) / 0.0720 (8803, 10, 31-32)
    * - band_step_min_pct (seed, carry)
-     - 1.651 (17707, 15-16)
-     - 3.496 (13309, 27-28)
-     - 1.803 (17707, 15-16)
+     - 1.651 (17707, 15-16) / 1.650 (17707, 15-16)
+     - 3.496 (13309, 27-28) / 3.501 (13309, 27-28)
+     - 1.803 (17707, 15-16) / 1.803 (17707, 15-16)
    * - Newton iterations
-     - 113 348
-     - 108 837
-     - 183 999
+     - 113 348 / 118 764
+     - 108 837 / 113 720
+     - 183 999 / 191 754
    * - CPU, user and system time of the ngspice runs (s)
-     - 259.0
-     - 251.8, 226.7
-     - 484.1, 484.6
+     - 259.0 / 313.8
+     - 251.8, 226.7 / 300.9
+     - 484.1, 484.6 / 558.0
    * - Wall time (min)
-     - 4.4
-     - 4.2, 3.8
-     - 8.2, 8.2
+     - 4.4 / 5.6
+     - 4.2, 3.8 / 5.2
+     - 8.2, 8.2 / 9.9
 
-The largest step stays under 0.30 % at every corner, by 0.018 % at ff. With
+The largest step stays under 0.30 % at every corner, by 0.019 % at ff after
+the fix. The lock codes are unchanged. At ff the first pair (4: 38-39) read
+0.021 % higher on average than in the ring's first full cycle (commit d17616f,
+whose other ff steps moved by 0.001 % rms). Which of the two cycles is settled
+at ff was not run, so that pair is open by about 0.02 % at ff. With
 the 31-32 step normal at a sigma of 0.062 %, 0.30 % lies about two sigma
 above its mean, so about one seed in forty would miss at a corner (an
 estimate from 25 seeds a corner, not a run).
@@ -872,7 +880,9 @@ take about 2.6, 2.5 and 4.2 minutes. ff costs more for its 4 ps step (about
 40 % more iterations a nanosecond) and its two extra codes. The first tt run,
 with one more state after the last code, took 117 456 iterations and 284.4 s.
 Each code costs two ring cycles, about 0.6 ns at 3 to 4 GHz, so the content
-sets the cost: the lock pairs alone are 10 of the 11 to 13 codes.
+sets the cost: the lock pairs alone are 10 of the 11 to 13 codes. These
+counts are those of commit 663c832. The start-up fix (below) adds a cycle to
+each run, and the counts since are under CPU budget, "dco_mismatch".
 
 Unit counts. The fine array's units were chosen with the first form of the
 run, a make target at tt only: each of the 25 seeds, drawn with awk's own
@@ -927,6 +937,84 @@ Mismatch offsets ignored. The first mismatch run appended delvtrand after each
 device's size comment, where ngspice ignores it, so every seed simulated the
 nominal dco; that is why its two seeds showed the same steps. The offsets now
 go ahead of the comment.
+
+Start-up crossings. At ss and -40 C (``signoff sim signoff/goujon.toml
+dco_mismatch --corner ss --at temp=-40``, schematic, commit 663c832) seeds
+9901, 12211 and 21011 read steps of -6.9, -15.2 and -2.5 % between fine codes
+28 and 29 of band 19, the run's first pair, and 16 of the 25 seeds had their
+largest step there. Over the other 22 seeds that pair averaged 0.210 %, against
+0.160 to 0.167 % for the other pairs. The waveforms of seed 12211 showed a
+fault of the bench, not of the dco. The supply rose from 0 V in 50 ps with the
+enable low, and the ring's heavily loaded nodes lagged it and sat near half
+supply until the enable rose at 60 to 80 ps. The ring node crossed half supply
+upwards at 66 and 156 ps before the ring had run, and the code machine took
+both crossings for cycles. The first code's measured cycle therefore ran from
+156 ps to the ring's first true rising edge at 433 ps, 278 ps against a settled
+328.3 ps, and read 18 % fast. A seed with one such crossing measured the ring's
+first true cycle instead, which in seed 12211 was 328.49 ps, 0.06 % slow, and
+its first step read high by about that much. From its first true edge on, that
+seed's periods were settled to within 0.003 %, so at that crossing the dco
+itself starts cleanly.
+
+Fix: every run starts with the supply at its full value and the ring stopped, a
+and out at the supply and b at 0 V (``.ic``), and the enable rises at 10 to 30
+ps (commit d17616f). The ring node first crosses half supply at the ring's
+first rising edge, about one period later. An operating point in place of the
+``.ic`` gave the same periods but cost 1 433 Newton iterations of gmin stepping
+a run. With the first code held for eight to ten cycles (development runs), the
+ring's first full cycle was within 0.003 % of the following ones at ss and -40
+C (seed 12211) but 0.052 and 0.055 % slow at ss and 125 C (seeds 1103 and
+3301), where the second was 0.018 and 0.020 % slow and the periods settled over
+about five cycles. Measured in the first full cycle, the first pair at ss read
+0.205 % on average against 0.159 to 0.172 % for the other pairs, so the first
+code is now measured in the ring's second full cycle (commit 5f49de0). The
+first pair at ss then read 0.182 % on average with a sigma of 0.009 % (0.179
+and 0.026 % before the fix), still about 0.015 % above the other pairs, as the
+second cycle's 0.02 % suggests. The crossing before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ss at -40 C
+     - commit 663c832
+     - commit 5f49de0
+   * - fine_backsteps
+     - 3 (9901, 12211, 21011, all at 19: 28-29)
+     - 0
+   * - fine_lsb_max_pct (seed, band, codes)
+     - 0.2870 (25411, 19, 28-29)
+     - 0.2831 (3301, 27, 31-32)
+   * - fine_lsb_min_pct (seed, band, codes)
+     - -15.2431 (12211, 19, 28-29)
+     - 0.0512 (11113, 27, 31-32)
+   * - band_step_min_pct (seed, carry)
+     - 1.615 (16603, 23-24)
+     - 1.616 (16603, 23-24)
+   * - 19: 28-29, mean of the seeds (%)
+     - 0.210 (22 seeds)
+     - 0.168
+   * - 31-32: mean, sigma (%)
+     - 0.167, 0.068
+     - 0.170, 0.068
+   * - Time points, Newton iterations
+     - 28 865, 109 149
+     - 30 444, 115 058
+   * - CPU of the ngspice runs (s)
+     - 299.8
+     - 322.2
+
+Both rows are met at that crossing, fine_lsb_max by 0.017 %, and the lock codes
+are those of before, the band ends within 0.004 %. Between the first two
+commits, which changed only how each run starts, the steps other than the first
+pair moved by 0.004 to 0.007 % rms and at most 0.023 % at that crossing, and
+27: 31-32 by 0.011 % rms and at most 0.028 %. That is the bench's numerical
+spread: a step is one period against the next, 0.17 % of about 300 ps, and a
+shift of the time grid moves a single period by tens of femtoseconds. The 31-32
+carry, measured in the second cycle after six drivers switch (Carry glitch),
+moves the most. At tt the same change moved seed 3301's 23: 31-32 from 0.2721
+to 0.2910 %, and at ss seed 3301's 31: 31-32 from 0.2621 to 0.2929 %, so a
+largest step within a few hundredths of a percent of the 0.30 % limit is not a
+clear pass or miss.
 
 Prescaler and counters
 ----------------------
@@ -3503,6 +3591,72 @@ Scaled by those ratios to the third timing's speed, the run would come to
 roughly 95 to 108 CPU-minutes, an estimate, so the budget is at best met
 without margin.
 
+dco_mismatch. A seed's run holds 11 to 13 codes for two ring cycles each and
+the first for four, about 24 to 28 periods of 250 to 350 ps. At the 6 ps step
+of tt and ss that is about 48 time points a cycle at 3.7 to 3.8 Newton
+iterations a point, 4 300 to 4 500 iterations a seed. ff costs 1.6 times as
+much (7 214 iterations for seed 1103 against 4 460 at tt), because it has two
+more codes (27 cycles against 23) and its 4 ps step takes 1.7 times the points
+a cycle. No cut was kept. 3.5 CPU-minutes a corner at 226 devices and about 11
+us a device and iteration allow about 85 000 iterations, 25 % fewer than at tt
+and 54 % fewer than at ff, and after the start-up fix the bench took 5.0 to 5.4
+CPU-minutes at tt and ss and 9.3 at ff in the runs below. Counts and CPU of
+each corner's 26 runs (``signoff sim signoff/goujon.toml dco_mismatch --corner
+C``, one run each beside five to seven other simulations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time points, commit 663c832 / 5f49de0
+     - Newton iterations
+     - CPU (s)
+   * - tt
+     - 29 548 / 31 015
+     - 113 348 / 118 764
+     - 254.3 / 313.8
+   * - ss
+     - 31 224 / 32 586
+     - 108 837 / 113 720
+     - 283.7 / 300.9
+   * - ff
+     - 50 596 / 52 770
+     - 183 999 / 191 754
+     - 527.8 / 558.0
+   * - ss at -40 C
+     - 28 865 / 30 444
+     - 109 149 / 115 058
+     - 299.8 / 322.2
+
+The fix of the start-up adds a cycle to each run, 4 to 5 % of the iterations. These cuts were
+tried and dropped (development runs of one seed unless stated):
+
+- An 8 ps step at ss with trtol 7 saved 14 % of a seed's iterations. Over the
+  25 seeds at ss and -40 C it moved the 31-32 step of band 27 by 0.016 % rms
+  and up to 0.044 %, and band 31's ends by up to 0.21 %, which moved four of
+  the five lock pairs.
+- At ff, 6 ps with trtol 7 (``set xtrtol=7``, which overrides the trtol of 1
+  that ngspice sets when XSPICE devices are present) saved 26 % on seed 1103,
+  but seed 3301 stopped on a time step too small at 7.46 ns. 6 ps with trtol 1
+  saved 15 % and moved seed 1103's band step 15-16 by 0.08 %.
+- vntol = 1e-4 with abstol = 1e-9 saved 10 to 11 % and moved single steps by
+  up to 0.0125 % at ss and -40 C and 0.0095 % at ff. Its full run at tt was
+  stopped to make room for the start-up runs, so it was not judged over the 25
+  seeds.
+- reltol = 2e-3 saved 3 %, and gear with maxord = 2 took 13 % more.
+
+The codes are fixed by the rows, and each needs a cycle to settle and one to be
+measured (Carry glitch), so only the points and iterations of a cycle are left.
+The settings that cut them moved the steps by more than the bench's own spread
+at that corner, but for vntol and abstol at ss and -40 C, where one seed's
+steps moved by no more than the spread and the saving is a tenth. The spread
+shows in the first part of the start-up fix (commit d17616f against 663c832),
+which changed only how each run starts: the steps other than the first pair
+moved by 0.002 to 0.006 % rms (at most 0.019 %) at tt, 0.009 to 0.019 % rms (at
+most 0.050 %) at ss, 0.001 % rms (at most 0.003 %) at ff and 0.004 to 0.011 %
+rms (at most 0.028 %) at ss and -40 C, the 31-32 carries the most. The 3.5
+CPU-minutes a corner stay open for this bench.
+
 Doubled wire loads
 ------------------
 
@@ -3617,16 +3771,17 @@ both were cut later (CPU budget).
 Every row of the dco, tdc and tdc_mismatch benches is met at every crossing.
 The TDC step lies between the corners' (4.22 to 7.17 ps), the mismatch offset
 is at most 6.75 ps (ss at -40 C) and the least fine step is 0.1404 % (ss at
--40 C). The prescaler counts every ratio at every crossing. Two rows are
-missed, and neither is repaired yet:
+-40 C). The prescaler counts every ratio at every crossing. Two rows were
+missed:
 
 - dco_mismatch_backsteps, 3 at ss and -40 C. Seeds 9901, 12211 and 21011
   read steps of -6.9, -15.2 and -2.5 % between fine codes 28 and 29 of band
-  19, the run's first pair of codes, where a fine step is 0.15 to 0.19 %. A
-  step of that size is no fine-code step. It is most likely the ring's
-  start-up, which at 0.665 V and -40 C has not settled within the three cycles
-  the bench gives its first code. This was not run further, so it stays a
-  reading of the bench at that crossing, not a finding about the dco.
+  19, the run's first pair of codes, where a fine step is 0.15 to 0.19 %. The
+  bench took crossings of the ring's power-up for cycles of the first code,
+  and the dco was not at fault (DCO mismatch, "Start-up crossings"). After
+  the repair the crossing reads no backstep and a largest step of 0.2831 %
+  (``signoff sim`` of that bench alone, commit 5f49de0). The table below is
+  still that of commit 8bb792f.
 - prescaler_reach, -70.7 % at ff with passives at 1.2. The reach search
   returned the slowest band's 2.491 GHz, the lowest frequency it tries, while
   the same run counted every ratio over 2.491 to 8.509 GHz with no miscount
