@@ -3628,8 +3628,8 @@ C``, one run each beside five to seven other simulations):
      - 109 149 / 115 058
      - 299.8 / 322.2
 
-The fix of the start-up adds a cycle to each run, 4 to 5 % of the iterations. These cuts were
-tried and dropped (development runs of one seed unless stated):
+The fix of the start-up adds a cycle to each run, 4 to 5 % of the iterations.
+These cuts were tried and dropped (development runs of one seed unless stated):
 
 - An 8 ps step at ss with trtol 7 saved 14 % of a seed's iterations. Over the
   25 seeds at ss and -40 C it moved the 31-32 step of band 27 by 0.016 % rms
