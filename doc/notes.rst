@@ -4381,11 +4381,11 @@ missed in these runs:
 
 - dco_mismatch_backsteps, 3 at ss and -40 C. Seeds 9901, 12211 and 21011
   read steps of -6.9, -15.2 and -2.5 % between fine codes 28 and 29 of band
-  19, the run's first pair of codes, where a fine step is 0.15 to 0.19 %. A
-  step of that size is no fine-code step. It is most likely the ring's
-  start-up, which at 0.665 V and -40 C has not settled within the three cycles
-  the bench gives its first code. This was not run further, so it stays a
-  reading of the bench at that crossing, not a finding about the dco.
+  19, the run's first pair of codes, where a fine step is 0.15 to 0.19 %. The
+  bench took crossings of the ring's power-up for cycles of the first code,
+  and the dco was not at fault (DCO mismatch, "Start-up crossings"). After
+  the repair the crossing reads no backstep and a largest step of 0.2831 %
+  (``signoff sim`` of that bench alone, commit 5f49de0).
 - prescaler_reach, -70.7 % at ff with passives at 1.2. The reach search
   returned the slowest band's 2.491 GHz, the lowest frequency it tries, while
   the same run counted every ratio over 2.491 to 8.509 GHz with no miscount
