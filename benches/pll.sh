@@ -490,14 +490,15 @@ increasing() {
 
 # One closed-loop form: a start run with no step finds where the first compared
 # divider edge falls; the divider is released after edge 8 and counts about one
-# reference cycle, so the start ends 2 ns after edge 9, and up to there it is the
-# closed run itself. The closed run then moves the reference from the edge
-# nearest that divider edge on, so that the edge arrives STEPS TDC steps early,
-# and runs CYCLES reference cycles after the release. Figures go to NAME.txt and
-# each compared divider edge's offset to NAME.offsets; the last measured cycles
-# run from window_from to window_to. A fourth argument, clk, writes clk_out to
-# clk.txt and NAME.clk, and events writes the behavioural oscillator's output
-# (d_dco) there instead, at its event times.
+# reference cycle, so the start ends at that edge (2 ns after edge 9 with the
+# behavioural divider), and up to there it is the closed run itself. The closed
+# run then moves the reference from the edge nearest that divider edge on, so
+# that the edge arrives STEPS TDC steps early, and runs CYCLES reference cycles
+# after the release. Figures go to NAME.txt and each compared divider edge's
+# offset to NAME.offsets; the last measured cycles run from window_from to
+# window_to. A fourth argument, clk, writes clk_out to clk.txt and NAME.clk, and
+# events writes the behavioural oscillator's output (d_dco) there instead, at
+# its event times.
 closed_loop() {
     local name=$1 steps=$2 cycles=$3 save="" write="" last
     case ${4:-} in
@@ -508,9 +509,14 @@ closed_loop() {
     local phase_error start_stop release compared_from start_offset first_compared step_edge delta stop power_from edges
     phase_error=$(awk -v s="$tdc_step" -v n="$steps" 'BEGIN { printf "%.4e", -n * s }')
 
+    # the transistor counters are held in reset until the release, so their
+    # first rising edge after edge 8 is the first compared one
     stimulus 0 1000 12
     start_stop=$(awk -v t="$(edge_time 9)" 'BEGIN { printf "%.4e", t + 2e-9 }')
-    simulate "${name}_start" "$decks/closed.sp" -e "s|@TSTOP@|$start_stop|" -e "s|@POWER_FROM@|$(edge_time 9)|" -e "s|@SAVE@||" -e "s|@WRITE@||"
+    local first_edge_stop=""
+    [ "$form" = transistor ] && first_edge_stop="stop when time gt $(edge_time 8) when v(div_clk) gt $half"
+    simulate "${name}_start" "$decks/closed.sp" -e "s|@TSTOP@|$start_stop|" -e "s|@POWER_FROM@|$(edge_time 8)|" \
+        -e "s|@POWER_TO@|$(edge_time 9)|" -e "s|@STOP@|$first_edge_stop|" -e "s|@SAVE@||" -e "s|@WRITE@||"
     release=$(awk '$1 == "release_s" { print $2 }' release.txt)
     compared_from=$(awk -v r="$release" -v p=$period 'BEGIN { printf "%.4e", r + p / 2 }')
     increasing wave.txt
@@ -533,7 +539,8 @@ closed_loop() {
     stop=$(awk -v r="$release" -v n="$cycles" -v p=$period 'BEGIN { printf "%.4e", r + n * p + p / 4 }')
     power_from=$(awk -v s="$stop" -v n=$last -v p=$period 'BEGIN { printf "%.4e", s - n * p }')
     stimulus "$delta" "$step_edge" $((step_edge + cycles + 2))
-    simulate "$name" "$decks/closed.sp" -e "s|@TSTOP@|$stop|" -e "s|@POWER_FROM@|$power_from|" -e "s|@SAVE@|$save|" -e "s|@WRITE@|$write|"
+    simulate "$name" "$decks/closed.sp" -e "s|@TSTOP@|$stop|" -e "s|@POWER_FROM@|$power_from|" -e "s|@POWER_TO@|$stop|" \
+        -e "s|@STOP@||" -e "s|@SAVE@|$save|" -e "s|@WRITE@|$write|"
     increasing wave.txt
     "$measure" wave.txt "$half" $last "$compared_from" "$name.offsets" > "$name.txt"
     edges=$(awk '$1 == "divider_edges" { print $3 }' "$name.txt")

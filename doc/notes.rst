@@ -1881,11 +1881,13 @@ stops the bench. The registers are written on a 0.5 ns reference while the
 DCO is stopped (RATIO, BAND, FINE with the found code one LSB low, GAIN, then
 CTRL = enable and warm start); from edge 7, where the warm start enables the
 DCO one reference cycle before it releases the divider, the reference runs at
-250 MHz. A start run, identical to the closed run up to the release, ends
-2 ns after edge 9 and gives where the first compared divider edge falls
-(0.7 to 0.8 ns after edge 9). The closed run moves the reference from that
-edge on so that the divider edge arrives five TDC steps early, and runs 36
-reference cycles after the release. measure-wander takes the peak-to-peak
+250 MHz. A start run, identical to the closed run up to the release, gives
+where the first compared divider edge falls (0.4 to 0.8 ns after edge 9). On
+transistors it stops at the divider's first rising edge after edge 8, which is
+that edge because the counters are held in reset until the release. With the
+behavioural divider, which runs from the start, it ends 2 ns after edge 9.
+The closed run moves the reference from that edge on so that the divider edge
+arrives five TDC steps early, and runs 36 reference cycles after the release. measure-wander takes the peak-to-peak
 reference-to-divider offset over the last 32 cycles; the analog power is the
 supply's over the same cycles. The decks use trap, rshunt = 1e10,
 chgtol = 1e-13 and a 6 ps maximum step (4 ps at ff), which the
@@ -3502,6 +3504,50 @@ time points and 108 445 iterations as before and took 1141 s against 713 s.
 Scaled by those ratios to the third timing's speed, the run would come to
 roughly 95 to 108 CPU-minutes, an estimate, so the budget is at best met
 without margin.
+
+Loop bench. Before the cut, the bench's ngspice runs took 1416.5 CPU-seconds
+at tt on this machine (``signoff sim signoff/goujon.toml loop --corner tt``,
+schematic, commit 663c832). The closed run took 1189.2 s (26 115 time points,
+108 445 iterations), its start run 111.4 s (2 496 and 9 858 on the same deck)
+and the search, gain, TDC, model_codes and settling_dco runs 116.0 s. The
+closed run is held by its maximum step, 26 115 points for its 153 ns at 6 ps,
+at 4.15 iterations a point. Its length is what the 32 measured cycles, the
+comparison's 33 edges and the spur window need, so the bench cannot lose a
+quarter without a larger step or fewer cycles, which the figures rule out.
+
+The cut: the transistor start run stops on the divider's first rising edge
+after edge 8 (12.52 ns at tt) in place of running to 2 ns after edge 9
+(14.0 ns). That took it from 2 496 points and 9 858 iterations to 2 249 and
+8 818 (86.8 s against 111.4 s). The 1 040 iterations saved are about 11 s at
+the closed deck's 11 ms an iteration, under 1 % of the bench. The start run
+gives the same first compared edge to the last digit, so the closed run and
+every figure are those of the run before: lock_wander 19.57 ps, first and
+final offsets -25.90 and 5.37 ps, 4.679 mW, step_error_pct 16.54 % and
+spur_dbc -53.77 dBc, from the same 26 115 points and 108 445 iterations. The
+whole run took 1332.5 CPU-seconds against 1416.5, most of the difference from
+the machine's load (the unchanged closed run took 1121.8 s against 1189.2 s).
+ss and ff were not run with the cut.
+
+Two more cuts were tried at tt and dropped:
+
+- The step placed in the closed run itself, which would have saved the start
+  run, about 8 % of the bench at tt and ss. ngspice stopped the run at the DCO
+  edge that clocks the first compared divider edge (``stop when`` on the input
+  of the counters' output flop, the input of the prescaler's first flop and
+  clk_out), and a pulse train in series with the reference was altered there
+  to start where the divider edge, predicted from that DCO edge and the gain
+  run's divider delay, would arrive five TDC steps early. The altered pulse's
+  first corners are no breakpoints of the source, so the run stopped on them
+  too. A three-cycle run put the first compared edge at -26.55 ps against the
+  aimed -26.83 ps (-25.90 ps from the start run). The whole run stopped with a
+  time step too small at 78.50 ns, 4.2 ps into a falling reference edge, after
+  13 476 time points and 537 s. The cause was not found. With chgtol = 1e-13
+  transistor runs have stopped the same way at ff (Closed loop, "Cost of the
+  transistor loop"), so a changed stimulus can stop a closed run that passed
+  before.
+- reltol = 2e-3 in the gain run cut its iterations by only 2 % (8 012 to
+  7 840) and moved its frequencies by 3 to 8 ppm, where the model comparison
+  moves by up to nine points for 10 ppm (Model against transistors).
 
 Doubled wire loads
 ------------------
