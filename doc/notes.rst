@@ -3515,8 +3515,8 @@ at 4.15 iterations a point. Its length is what the 32 measured cycles, the
 comparison's 33 edges and the spur window need, so the bench cannot lose a
 quarter without a larger step or fewer cycles, which the figures rule out.
 
-The cut: the transistor start run stops on the divider's first rising edge
-after edge 8 (12.52 ns at tt) in place of running to 2 ns after edge 9
+The cut stops the transistor start run on the divider's first rising edge
+after edge 8 (12.52 ns at tt) in place of running it to 2 ns after edge 9
 (14.0 ns). That took it from 2 496 points and 9 858 iterations to 2 249 and
 8 818 (86.8 s against 111.4 s). The 1 040 iterations saved are about 11 s at
 the closed deck's 11 ms an iteration, under 1 % of the bench. The start run
@@ -3526,7 +3526,12 @@ final offsets -25.90 and 5.37 ps, 4.679 mW, step_error_pct 16.54 % and
 spur_dbc -53.77 dBc, from the same 26 115 points and 108 445 iterations. The
 whole run took 1332.5 CPU-seconds against 1416.5, most of the difference from
 the machine's load (the unchanged closed run took 1121.8 s against 1189.2 s).
-ss and ff were not run with the cut.
+At ff (the same command with ``--corner ff``) the lock run's start run
+stopped at its first compared edge, 12.45 ns, after 4 167 points and 15 124
+iterations, and the settling run's start run, on the behavioural divider,
+ran to 14.0 ns as before. The settling run's figures are those of commit
+cb42c89 to the last digit (lock_wander 29.13 ps, step_error_pct 11.74 %,
+spur_dbc -52.27 dBc). ss was not run with the cut.
 
 Two more cuts were tried at tt and dropped:
 
