@@ -3531,7 +3531,9 @@ stopped at its first compared edge, 12.45 ns, after 4 167 points and 15 124
 iterations, and the settling run's start run, on the behavioural divider,
 ran to 14.0 ns as before. The settling run's figures are those of commit
 cb42c89 to the last digit (lock_wander 29.13 ps, step_error_pct 11.74 %,
-spur_dbc -52.27 dBc). ss was not run with the cut.
+spur_dbc -52.27 dBc), and so are the lock run's (7.680 mW, 8 divider edges,
+first correction down, fine step 5.913 MHz, +0.58 %). The ff run's ngspice
+runs took 1475.8 CPU-seconds. ss was not run with the cut.
 
 Two more cuts were tried at tt and dropped:
 
