@@ -114,20 +114,9 @@ entry_list() {
     done
 }
 
-# state file of the code machine; two more states let the last cycle's clk_out
-# edge pass before the run stops on `done`
-code_states() {
-    awk '
-    function state(band, fine, done, next_state,    bits, k) {
-        bits = ""
-        for (k = 0; k < 5; k++) bits = bits " " int(band / 2 ^ k) % 2 "s"
-        for (k = 0; k < 6; k++) bits = bits " " int(fine / 2 ^ k) % 2 "s"
-        printf "%d%s %ds 0 -> %d\n%d%s %ds 1 -> %d\n", n, bits, done, next_state, n, bits, done, next_state
-        n++
-    }
-    NF == 4 { for (k = 0; k < $3; k++) state($1, $2, 0, n + 1); band = $1; fine = $2 }
-    END { state(band, fine, 0, n + 1); state(band, fine, 1, n) }' "$1"
-}
+# state file of the code machine; one more state of the last code lets the last
+# cycle's clk_out edge pass before the run stops on `done`
+code_states() { awk -v hold=1 -f "$root/benches/code_states.awk" "$1"; }
 
 # divider controls of a DCO run: N = 14, and the counters held in reset until
 # the given time (0 for never)
