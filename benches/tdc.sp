@@ -65,7 +65,7 @@ let first_start = 20p
 alterparam sweep_start = $&first_start
 reset
 save vdd ref div xtdc.t0 xtdc.t15 xtdc.clk xtdc.s0 xtdc.s1 xtdc.s2 xtdc.s3 xtdc.s4 xtdc.s5 xtdc.s6 xtdc.s7 xtdc.s8 xtdc.s9 xtdc.s10 xtdc.s11 xtdc.s12 xtdc.s13 xtdc.s14 xtdc.s15
-tran 1p 2.2n 0 50p
+tran 1p 2.2n 0 20p
 let half = v(vdd)[0] / 2
 meas tran tref when v(ref)=$&half rise=1 > /dev/null
 meas tran tdiv when v(div)=$&half rise=1 > /dev/null

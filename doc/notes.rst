@@ -1307,9 +1307,8 @@ come from the shared machine beside other simulations, where the former bench
 took 1.8 to 2.3 times its CPU time of earlier entries (CPU budget).
 
 The four crossings (ss at -40 C, ff at 125 C and 0.665 V, passive_scale 0.8
-at ss and 1.2 at ff) also read 16 and 0 at 1 ns with no bubble; this is a
-single run of the TDC bench, not of every block, with the former sweep, which
-was centred on the edges' coincidence. They were not rerun with this one. A hold check at ss and 125 C
+at ss and 1.2 at ff) also read 16 and 0 at 1 ns with no bubble (Crossings). A
+hold check at ss and 125 C
 kept the sampler's low input node within 11 mV over the 1.85 ns clock-high
 phase (it drifted by 100 mV without its keeper) and the outputs within 6 mV
 over the 2 ns ref-low phase.
@@ -1360,6 +1359,19 @@ Taking the end of the clock replica as the sampling instant, with no code
 read, put the codes 12 to 15 ps later than they fell in that run and was
 dropped. measure-tdc now names the end of the sweep that misses and the code
 read there.
+
+At ff with -40 C and passives at 1.2 (a crossing) the first run stopped at
+1.636 ns with "timestep too small, trouble with node refin", 86 ps after the
+reference edge, and the bench gave no figure. The run kept the sweep's 50 ps
+maximum step; why ngspice could not recover at that edge was not found. Fix:
+the first run steps at 20 ps at most, a few hundred more points. The crossing then read a step of 4.49 ps and an offset of
+-0.48 ps with every tdc row met, and tt, ss and ff gave the same figures as
+with 50 ps (5.47, 7.81 and 3.76 ps; offsets -2.44, 0.93 and -0.11 ps), from
+``signoff sim signoff/goujon.toml tdc --corner C`` with and without the
+crossing's ``--at`` settings (schematic, development runs of commit b20b64a
+with the change). Moving the first run's divider edge from 20 to 25 ps also
+passed that crossing, at 4.23 ps, and was not kept, because it only moves the
+run off the failing path.
 
 Open: code widths alternate at ss (10.5 and 4.5 ps) because the rising and
 falling taps' sampling skew is +3.8 ps at ss, +1.2 ps at tt and -0.6 ps at ff,
