@@ -1307,9 +1307,8 @@ come from the shared machine beside other simulations, where the former bench
 took 1.8 to 2.3 times its CPU time of earlier entries (CPU budget).
 
 The four crossings (ss at -40 C, ff at 125 C and 0.665 V, passive_scale 0.8
-at ss and 1.2 at ff) also read 16 and 0 at 1 ns with no bubble; this is a
-single run of the TDC bench, not of every block, with the former sweep, which
-was centred on the edges' coincidence. They were not rerun with this one. A hold check at ss and 125 C
+at ss and 1.2 at ff) also read 16 and 0 at 1 ns with no bubble (Crossings). A
+hold check at ss and 125 C
 kept the sampler's low input node within 11 mV over the 1.85 ns clock-high
 phase (it drifted by 100 mV without its keeper) and the outputs within 6 mV
 over the 2 ns ref-low phase.
@@ -1360,6 +1359,19 @@ Taking the end of the clock replica as the sampling instant, with no code
 read, put the codes 12 to 15 ps later than they fell in that run and was
 dropped. measure-tdc now names the end of the sweep that misses and the code
 read there.
+
+At ff with -40 C and passives at 1.2 (a crossing) the first run stopped at
+1.636 ns with "timestep too small, trouble with node refin", 86 ps after the
+reference edge, and the bench gave no figure. The run kept the sweep's 50 ps
+maximum step; why ngspice could not recover at that edge was not found. Fix:
+the first run steps at 20 ps at most, a few hundred more points. The crossing then read a step of 4.49 ps and an offset of
+-0.48 ps with every tdc row met, and tt, ss and ff gave the same figures as
+with 50 ps (5.47, 7.81 and 3.76 ps; offsets -2.44, 0.93 and -0.11 ps), from
+``signoff sim signoff/goujon.toml tdc --corner C`` with and without the
+crossing's ``--at`` settings (schematic, development runs of commit b20b64a
+with the change). Moving the first run's divider edge from 20 to 25 ps also
+passed that crossing, at 4.23 ps, and was not kept, because it only moves the
+run off the failing path.
 
 Open: code widths alternate at ss (10.5 and 4.5 ps) because the rising and
 falling taps' sampling skew is +3.8 ps at ss, +1.2 ps at tt and -0.6 ps at ff,
@@ -4418,36 +4430,37 @@ benches and crossings, for example ``make crossings STUDY_ARGS="--bench tdc
 --crossing ss_cold"``, and ``--from-runs`` writes the table again from the
 recorded runs in build/studies/crossings/.
 
-The four crossings ran once each, with every block bench of commit 8bb792f
-(dco, prescaler, dco_mismatch, tdc and tdc_mismatch), at signoff's -j 3 beside
-other simulations, 27 to 35 CPU-minutes a crossing (below). The runs name that
-commit "with uncommitted changes": the changes were the run's own two log files,
-untracked in the run's working tree. The dco bench then still held its codes
-as long as in the third timing, and the tdc_mismatch search ended at 1.1 ps;
-both were cut later (CPU budget).
+The four crossings ran first with the block benches of commit 8bb792f and
+missed two rows, both from the benches: dco_mismatch_backsteps, 3 at ss and
+-40 C, where the bench took crossings of the ring's power-up for cycles of its
+first code (DCO mismatch, "Start-up crossings"), and prescaler_reach, -70.7 %
+at ff with passives at 1.2, where the bench stopped its fast counting run
+0.05 ps before the last division's output edge (Prescaler and counters, "Reach
+lost at ff, -40 C and passives at 1.2"). Both benches were repaired.
 
-Every row of the dco, tdc and tdc_mismatch benches is met at every crossing.
-The TDC step lies between the corners' (4.22 to 7.17 ps), the mismatch offset
-is at most 6.75 ps (ss at -40 C) and the least fine step is 0.1404 % (ss at
--40 C). The prescaler counts every ratio at every crossing. Two rows were
-missed in these runs:
+The table below is the second round, every block bench of commit b20b64a, at
+signoff's -j 2 beside the wire-load study's -j 6, 20 to 26 CPU-minutes a
+crossing. Both former misses are met: no backstep at ss and -40 C, and 25 %
+of headroom at ff with passives at 1.2. Three rows are not:
 
-- dco_mismatch_backsteps, 3 at ss and -40 C. Seeds 9901, 12211 and 21011
-  read steps of -6.9, -15.2 and -2.5 % between fine codes 28 and 29 of band
-  19, the run's first pair of codes, where a fine step is 0.15 to 0.19 %. The
-  bench took crossings of the ring's power-up for cycles of the first code,
-  and the dco was not at fault (DCO mismatch, "Start-up crossings"). After
-  the repair the crossing reads no backstep and a largest step of 0.2831 %
-  (``signoff sim`` of that bench alone, commit 5f49de0).
-- prescaler_reach, -70.7 % at ff with passives at 1.2. The reach search
-  returned the slowest band's 2.491 GHz, the lowest frequency it tries, while
-  the same run counted every ratio over 2.491 to 8.509 GHz with no miscount
-  and printed a modulus_reach_ghz of 20.2. The bench had stopped its fast
-  counting run 0.05 ps before the last division's output edge (Prescaler and
-  counters, "Reach lost at ff, -40 C and passives at 1.2"). With the repaired
-  bench, ``signoff sim signoff/goujon.toml prescaler --corner ff --at
-  temp=-40 --at passive_scale=1.2`` read 25 % with no miscount. The other
-  crossings were not rerun with it.
+- tdc, every row at ff with -40 C and passives at 1.2: the bench's first run
+  stopped with a time step too small, so it gave no figure. With the first
+  run stepped at 20 ps at most (TDC bench), the crossing reads a step of
+  4.49 ps, an offset of -0.48 ps, codes 16 and 0 at 1 ns, no monotonic error
+  and no bubble (``signoff sim`` of that bench alone).
+- dco_fine_lsb_max, 0.1907 % at ff with 125 C and 0.665 V, against 0.19 %. It
+  is one step of band 31, fine 7 to 8, where the steps either side read
+  0.164 % and the band's first 14 steps 0.173 % on average, so code 7 reads
+  low or code 8 high by about 5 % of a step. The bench reads a step to about 3 % of a step rms and 11 % at most
+  in band 31 (CPU budget, dco bench), so the row's margin at this crossing lies
+  within the bench's spread. The first round read 0.1834 % there, at band 31's
+  former step.
+- dco_mismatch_fine_lsb_max, 0.3013 % at ss with passives at 0.8, against
+  0.30 %. It is seed 3301's major carry (fine 31 to 32) in band 23, a step the
+  bench reads to about 0.02 %; the first round read 0.2807 %, before the
+  bench's first code moved to its second full cycle.
+
+Both dco rows stand in signoff/pending with their figures.
 
 .. begin generated by studies/crossings.py (make crossings)
 
@@ -4464,28 +4477,28 @@ prescaler, dco_mismatch, tdc, tdc_mismatch), one run a crossing:
      - CPU (min)
      - Exit status
    * - ss at -40 C
-     - signoff sim signoff/goujon.toml dco prescaler dco_mismatch tdc tdc_mismatch --corner ss --at temp=-40 -j 3 --out build/studies/crossings/ss_cold
-     - 8bb792fc87c4 with uncommitted changes
-     - 2026-12-21 13:21 UTC, 2026-12-21 13:35 UTC
-     - 34.7
-     - 1, see the run's log
+     - signoff sim signoff/goujon.toml dco prescaler dco_mismatch tdc tdc_mismatch --corner ss --at temp=-40 -j 2 --out build/studies/crossings/ss_cold
+     - b20b64a5146f
+     - 2026-12-21 18:08 UTC, 2026-12-21 18:22 UTC
+     - 24.1
+     - 0
    * - ff at 125 C and 0.665 V
-     - signoff sim signoff/goujon.toml dco prescaler dco_mismatch tdc tdc_mismatch --corner ff --at temp=125 --at vdd=0.665 -j 3 --out build/studies/crossings/ff_hot_low
-     - 8bb792fc87c4 with uncommitted changes
-     - 2026-12-21 13:35 UTC, 2026-12-21 13:45 UTC
-     - 27.4
-     - 0
+     - signoff sim signoff/goujon.toml dco prescaler dco_mismatch tdc tdc_mismatch --corner ff --at temp=125 --at vdd=0.665 -j 2 --out build/studies/crossings/ff_hot_low
+     - b20b64a5146f
+     - 2026-12-21 18:22 UTC, 2026-12-21 18:36 UTC
+     - 22.5
+     - 1, see the run's log
    * - ss with passives at 0.8
-     - signoff sim signoff/goujon.toml dco prescaler dco_mismatch tdc tdc_mismatch --corner ss --at temp=125 --at passive_scale=0.8 -j 3 --out build/studies/crossings/ss_passives
-     - 8bb792fc87c4 with uncommitted changes
-     - 2026-12-21 13:45 UTC, 2026-12-21 13:55 UTC
-     - 28.1
-     - 0
+     - signoff sim signoff/goujon.toml dco prescaler dco_mismatch tdc tdc_mismatch --corner ss --at temp=125 --at passive_scale=0.8 -j 2 --out build/studies/crossings/ss_passives
+     - b20b64a5146f
+     - 2026-12-21 18:36 UTC, 2026-12-21 18:47 UTC
+     - 19.6
+     - 1, see the run's log
    * - ff with passives at 1.2
-     - signoff sim signoff/goujon.toml dco prescaler dco_mismatch tdc tdc_mismatch --corner ff --at temp=-40 --at passive_scale=1.2 -j 3 --out build/studies/crossings/ff_passives
-     - 8bb792fc87c4 with uncommitted changes
-     - 2026-12-21 13:55 UTC, 2026-12-21 14:09 UTC
-     - 34.4
+     - signoff sim signoff/goujon.toml dco prescaler dco_mismatch tdc tdc_mismatch --corner ff --at temp=-40 --at passive_scale=1.2 -j 2 --out build/studies/crossings/ff_passives
+     - b20b64a5146f
+     - 2026-12-21 18:47 UTC, 2026-12-21 19:02 UTC
+     - 25.6
      - 1, see the run's log
 
 Each figure is the worst value of its run, on the schematic. A row that is not
@@ -4506,19 +4519,19 @@ signoff's reason in its place.
      - 1.799
      - 1.893
      - 1.487
-     - 2.49
+     - 2.491
    * - dco_high
      - at least 4 GHz
-     - 5.032
-     - 6.692
-     - 4.611
-     - 8.521
+     - 5.028
+     - 6.687
+     - 4.608
+     - 8.515
    * - dco_overlap
      - at least 25 %
-     - 54.17
-     - 34.6
-     - 47.19
-     - 36.49
+     - 54.55
+     - 34.97
+     - 47.63
+     - 36.9
    * - prescaler_count
      - at most 0
      - 0
@@ -4530,72 +4543,72 @@ signoff's reason in its place.
      - 25
      - 25
      - 25
-     - -70.7, missed
+     - 25
    * - tdc_offset
      - at most 15 ps
-     - 6.75
-     - 5.03
-     - 5.64
-     - 2.09
+     - 6.78
+     - 5.39
+     - 5.54
+     - 2.08
    * - dco_fine_range
      - at least 10.5 %
-     - 10.92
-     - 10.89
+     - 10.91
+     - 10.88
      - 11.02
-     - 10.76
+     - 10.74
    * - dco_fine_lsb_max
      - at most 0.19 %
-     - 0.1841
-     - 0.1834
-     - 0.1856
-     - 0.1844
+     - 0.1867
+     - 0.1907, missed
+     - 0.1871
+     - 0.1881
    * - dco_fine_lsb_min
      - at least 0.13 %
-     - 0.1404
-     - 0.1501
-     - 0.1506
-     - 0.1491
+     - 0.1395
+     - 0.1454
+     - 0.1463
+     - 0.1341
    * - dco_mismatch_backsteps
      - at most 0
-     - 3, missed
+     - 0
      - 0
      - 0
      - 0
    * - dco_mismatch_fine_lsb_max
      - at most 0.3 %
-     - 0.287
-     - 0.2835
-     - 0.2807
-     - 0.2772
+     - 0.2831
+     - 0.2883
+     - 0.3013, missed
+     - 0.2768
    * - tdc_step
      - at most 10 ps
      - 6.41
-     - 5.3
-     - 7.17
-     - 4.22
+     - 5.03
+     - 6.79
+     - not measured: 1 of 1 runs gave no value: at ff passive_scale=1.2 temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.63564e-09, timestep = 6.25e-23: trouble with node "refin", tran simulation(s) aborted
    * - tdc_monotonic
      - at most 0
      - 0
      - 0
      - 0
-     - 0
+     - not measured: 1 of 1 runs gave no value: at ff passive_scale=1.2 temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.63564e-09, timestep = 6.25e-23: trouble with node "refin", tran simulation(s) aborted
    * - tdc_bubbles
      - at most 0
      - 0
      - 0
      - 0
-     - 0
+     - not measured: 1 of 1 runs gave no value: at ff passive_scale=1.2 temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.63564e-09, timestep = 6.25e-23: trouble with node "refin", tran simulation(s) aborted
    * - tdc_early_code
      - at least 16
      - 16
      - 16
      - 16
-     - 16
+     - not measured: 1 of 1 runs gave no value: at ff passive_scale=1.2 temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.63564e-09, timestep = 6.25e-23: trouble with node "refin", tran simulation(s) aborted
    * - tdc_late_code
      - at most 0
      - 0
      - 0
      - 0
-     - 0
+     - not measured: 1 of 1 runs gave no value: at ff passive_scale=1.2 temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.63564e-09, timestep = 6.25e-23: trouble with node "refin", tran simulation(s) aborted
 
 .. end generated
