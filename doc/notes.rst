@@ -4331,8 +4331,7 @@ every other tdc row held. At ss the doubled run failed, because the sweep
 began after code 16 ended (TDC bench). With the sweep placed by its first
 run's code, the bench ran again at tt and ss, nominal and doubled
 (``signoff sim signoff/goujon.toml tdc --corner C`` and the same with ``--at
-wire_scale=2``, schematic). These runs were outside the study, whose table
-still holds the trial.
+wire_scale=2``, schematic), outside the study.
 
 .. list-table::
    :header-rows: 1
@@ -4381,12 +4380,20 @@ corners with doubled loads. The doubled runs took 38 995 and 34 702 Newton
 iterations at tt and ss (193 and 183 CPU-seconds). ff was not run with
 doubled loads.
 
-The whole-run path (``signoff run --only spec,goals`` on the configuration and
-its generated copy, with goals) has been run only on a throwaway configuration
-of two corners whose one command bench prints a figure from
-SIGNOFF_WIRE_SCALE and fails at ss with doubled loads: signoff accepted the
-copy, and the table showed the failure in every row and goal of the doubled
-run. No bench of the project has run that way yet.
+Whole study. ``make wire-study STUDY_JOBS=6`` ran both signoff runs on commit
+b20b64a, 18:08 to 19:27 UTC on 2026-12-21, beside the crossings' runs at -j 2:
+176.1 CPU-minutes with wire_scale = 1 and 171.0 with 2 (doc/wire_study.rst,
+with a summary in the datasheet, "Wire loads"). With doubled loads every row
+of the dco's range, the prescaler, tdc_mismatch and the model is met at every
+corner. Missed: dco_fine_lsb_max at every corner (0.2236, 0.2376 and 0.2167 %
+at tt, ss and ff, all at band 31's carries), dco_fine_lsb_min at ss (0.1292 %),
+dco_mismatch_fine_lsb_max at tt and ss (0.3044 and 0.3496 %) and tdc_step at
+ss (10.70 ps, as in the tdc runs above). The loop rows are unmeasured, because
+the loop bench exited at ff: its eight-cycle lock run held fine codes 35 and
+34 for fewer than three cycles each, so the fine step under load was not
+measured. Its other figures, printed before the exit, meet their rows at
+every corner (datasheet, "Wire loads"). None of the misses is repaired, and
+they stand in signoff/pending (wire_load_misses).
 
 Crossings
 ---------
