@@ -4066,7 +4066,17 @@ fourth timing's 9.3 minutes. goujon-model on the ss baseline's tables with
 its DCO table cut in the same way (its own rows, fine 63 interpolated) gives
 lock_time 3.662 us, bw_min 5.44 and bw_max 6.00 MHz, peaking 1.19 dB and
 rj 2.64 ps, against 3.662, 5.50, 6.07, 1.16 and 2.64 in the baseline. That is
-a check of the table cut alone, not a run of the cut bench at ss.
+a check of the table cut alone, not a run of the cut bench at ss. The whole
+cut bench at ss first ran in the wire-load study's nominal run (commit
+b20b64a): lock_time 3.654 us, bw_min 5.467 and bw_max 5.678 MHz, peaking
+1.178 dB and rj 1.851 ps, with a noiseless quantisation jitter at N = 14 of
+1.724 ps against 2.40 ps in the fourth timing. Its TDC table is the baseline's
+to within 0.01 ps, so the move comes with the DCO table as the cut sweep
+measures it, which the check above, on the baseline's own rows, did not
+reproduce. The ss figures fall to the same 1.85 ps as with the eight-cycle
+TDC sweep, so the noiseless limit cycle at ss takes one of two patterns with
+small changes of either table. This was not analysed further. Every model row
+stays met.
 
 At ff, baseline and cut (the cut's TDC sweep given as the baseline's):
 
