@@ -31,7 +31,7 @@ and tracks with a proportional-integral filter.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 08e99d8 (`signoff run
+Every figure below comes from the sign-off run of commit @CICOMMIT@ (`signoff run
 signoff/goujon.toml`, which CI ends with, on a clean clone) on the schematic:
 no layout is drawn on this kit. Random jitter and phase noise are estimates
 from device noise and impulse sensitivities, made by the model from tables
@@ -42,24 +42,24 @@ built yet, are listed in [signoff/pending](signoff/pending).
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | DCO lowest frequency, band 0 fine 0 (GHz) | 1.959 | 1.437 | 2.555 | at most 3.0 | dco bench |
-| DCO highest frequency, band 31 fine 63 (GHz) | 6.239 | 4.205 | 9.230 | at least 4.0 | dco bench |
-| Least overlap of adjacent bands (%) | 43.9 | 50.8 | 32.5 | at least 25 | dco bench |
-| Least fine range of a band (%) | 10.90 | 10.82 | 10.93 | at least 10.5 | dco bench |
-| Fine step, least / most, bands 0 and 31 (%) | 0.147 / 0.186 | 0.149 / 0.186 | 0.148 / 0.185 | 0.13 to 0.19 | dco bench |
+| DCO highest frequency, band 31 fine 63 (GHz) | 6.234 | 4.202 | 9.224 | at least 4.0 | dco bench |
+| Least overlap of adjacent bands (%) | 44.3 | 51.1 | 32.9 | at least 25 | dco bench |
+| Least fine range of a band (%) | 10.88 | 10.82 | 10.91 | at least 10.5 | dco bench |
+| Fine step, least / most, bands 0 and 31 (%) | 0.145 / 0.185 | 0.138 / 0.186 | 0.144 / 0.185 | 0.13 to 0.19 | dco bench |
 | Prescaler and counter miscounts, -40 / 25 / 125 C | 0 | 0 | 0 | 0 | prescaler bench |
 | Prescaler headroom over the fastest band (%) | 25 | 25 | 25 | at least 0 | prescaler bench (25 is the sweep's top) |
-| TDC step (ps) | 5.14 | 8.25 | 3.75 | at most 10 | tdc bench |
-| TDC offset, no mismatch (ps) | 1.40 | -3.17 | -0.09 | | tdc bench |
+| TDC step (ps) | 5.47 | 7.81 | 3.76 | at most 10 | tdc bench |
+| TDC offset, no mismatch (ps) | -2.44 | 0.92 | -0.11 | | tdc bench |
 | TDC code, divider 1 ns early / late | 16 / 0 | 16 / 0 | 16 / 0 | 16 / 0 | tdc bench |
-| TDC offset over 25 mismatch seeds, worst magnitude (ps) | 2.64 | 4.05 | 2.70 | at most 15 | tdc_mismatch bench |
-| DCO fine code over 25 mismatch seeds: backsteps, largest step (%) | 0, 0.273 | 0, 0.266 | 0, 0.282 | 0, at most 0.30 | dco_mismatch bench |
-| Lock time from reset, worst ratio and phase (us) | 3.214 | 3.662 | 3.346 | at most 5 | model bench |
-| Bandwidth after calibration, least / most (MHz) | 5.10 / 5.62 | 5.50 / 6.07 | 5.23 / 5.52 | 4 to 8 | model bench |
-| Peaking after calibration, worst (dB) | 1.31 | 1.16 | 1.29 | at most 2 | model bench |
-| Random jitter, 10 kHz to 100 MHz, worst ratio (ps, estimate) | 1.91 | 2.64 | 2.01 | at most 5 | model bench |
-| Quantisation jitter, noiseless, 10 kHz to 100 MHz (ps) | 1.80 | 2.40 | 2.00 | | model bench |
-| DCO free-running L(f) at 1 / 10 MHz (dBc/Hz, estimate) | -100.9 / -122.8 | -98.2 / -119.4 | -102.9 / -125.3 | | model bench |
-| DCO flicker corner (kHz, estimate) | 628 | 348 | 905 | | model bench |
+| TDC offset over 25 mismatch seeds, worst magnitude (ps) | 3.50 | 3.72 | 2.67 | at most 15 | tdc_mismatch bench |
+| DCO fine code over 25 mismatch seeds: backsteps, largest step (%) | 0, 0.273 | 0, 0.279 | 0, 0.281 | 0, at most 0.30 | dco_mismatch bench |
+| Lock time from reset, worst ratio and phase (us) | 3.446 | 3.654 | 3.294 | at most 5 | model bench |
+| Bandwidth after calibration, least / most (MHz) | 5.11 / 5.65 | 5.47 / 5.68 | 5.28 / 5.58 | 4 to 8 | model bench |
+| Peaking after calibration, worst (dB) | 1.32 | 1.18 | 1.28 | at most 2 | model bench |
+| Random jitter, 10 kHz to 100 MHz, worst ratio (ps, estimate) | 1.91 | 1.85 | 2.05 | at most 5 | model bench |
+| Quantisation jitter, noiseless, 10 kHz to 100 MHz (ps) | 1.81 | 1.72 | 2.00 | | model bench |
+| DCO free-running L(f) at 1 / 10 MHz (dBc/Hz, estimate) | -100.9 / -122.8 | -98.4 / -119.5 | -102.8 / -125.3 | | model bench |
+| DCO flicker corner (kHz, estimate) | 620 | 345 | 949 | | model bench |
 | Edge noise, refbuf / TDC / divider (fs rms, estimate) | 120 / 537 / 393 | 159 / 834 / 601 | 89 / 347 / 257 | | model bench |
 | Lock wander on transistors, last 32 of 36 cycles (ps) | 19.57 | 23.70 | 29.13 (settling run) | at most 50 | loop bench |
 | Reference spur at 250 MHz (dBc) | -53.77 | -51.94 | -52.27 (settling run) | at most -35 | loop bench |
@@ -80,11 +80,14 @@ spur and the comparison are from the two-run form's settling run (oscillator
 and divider behavioural) and the power from its eight-cycle transistor run. At
 half the maximum time step (3 ps) the tt run found the next fine code and gain
 and its wander was 26.09 ps, so these figures carry 7 to 15 ps of numerical
-spread. The crossings of the corners are recorded in the design notes; two
-rows missed there, and the doubled-wire study and the CI budget are open in
-the pending list. How each figure was made, and every failure met on the way,
-is in [doc/notes.rst](doc/notes.rst); the plan's review and the cases found
-since are in [doc/design_review.rst](doc/design_review.rst).
+spread. At the crossings of the corners two fine-step rows miss by about a
+bench's spread (design notes, "Crossings"). With the wire loads doubled, the
+fine step at the carries, the mismatch row and the TDC step at ss are missed
+([doc/datasheet.rst](doc/datasheet.rst), "Wire loads"). These, and the CI's
+CPU budget, are open in the pending list. How each figure was made, and every
+failure met on the way, is in [doc/notes.rst](doc/notes.rst); the plan's
+review and the cases found since are in
+[doc/design_review.rst](doc/design_review.rst).
 
 ## Use
 
@@ -134,4 +137,4 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | tests/ | test cases, their generators and the list of known misses |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | studies/ | the scripts of the wire-load study and the crossings |
-| doc/ | design notes, the design review and the phase-noise plot with its script |
+| doc/ | the datasheet, the wire-load table, design notes, the design review and the phase-noise plot with its script |
