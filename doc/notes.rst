@@ -4293,6 +4293,74 @@ Two more cuts were tried at tt and dropped:
   7 840) and moved its frequencies by 3 to 8 ppm, where the model comparison
   moves by up to nine points for 10 ppm (Model against transistors).
 
+Fifth timing. ``.ci/run`` of commit ab6e85f, with every cut above, on a
+clean clone with an empty HOME, pinned to cores 0 and 1, took 140.0
+CPU-minutes (8349.5 s user, 52.5 s system) and 72.4 minutes of wall time, and
+ended SIGNOFF OPEN (exit 0). Nothing else ran on the machine. Its figures are
+those of the wire-load study's nominal run of commit b20b64a, the TDC offset
+at ss aside (0.93 against 0.92 ps). Wall time of each run folder (minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt / ss / ff
+     - Fourth timing
+     - Time-out (min)
+   * - dco
+     - 5.0 / 4.7 / 5.0
+     - 5.8 / 5.5 / 6.0
+     - 30
+   * - prescaler, nine runs
+     - 15.7 in all, 1.3 to 2.3 each
+     - 15.5 in all
+     - 30
+   * - dco_mismatch
+     - 2.8 / 2.7 / 4.5
+     - 4.5 / 4.0 / 7.6
+     - 40
+   * - tdc
+     - 1.5 / 1.4 / 1.7
+     - 3.1 / 2.5 / 2.9
+     - 30
+   * - tdc_mismatch
+     - 4.7 / 6.0 / 4.8
+     - 6.3 / 6.6 / 7.0
+     - 40
+   * - model
+     - 6.1 / 6.2 / 7.8
+     - 8.6 / 9.3 / 9.8
+     - 45
+   * - loop
+     - 22.6 / 20.2 / 14.1
+     - 22.8 / 21.0 / 21.1
+     - 85
+   * - logic
+     - 0.1
+     - 0.2
+     - 30
+
+Every time-out is at least three times the longest wall time above (the loop
+at tt, 22.6 minutes against 85). The folder times start at a run's first file,
+so they leave out a few seconds of each run's start.
+
+The budget of 100 CPU-minutes is not met on this machine, after three recorded
+attempts: the cuts before the third timing (99.5 CPU-minutes on the machine of
+that timing), the dco, prescaler and tdc_mismatch cuts before the fourth
+(173.4 on this machine), and the cuts of every bench above (140.0). Unchanged
+decks ran 1.8 to 1.9 times slower in the fourth timing than in the third, and
+the tdc bench of commit 663c832 took 3.0 minutes at tt before these cuts with
+nothing else running, as in the fourth timing (3.1) against 2.1 in the third,
+so this machine runs the same work about 1.4 to 1.9 times slower. Scaled by
+1.4, the fifth timing
+would come to about 100 CPU-minutes on the machine of the third timing, an
+estimate. The transistor loop is 57 of the 140 minutes. Its closed run is held
+by the 6 ps maximum step over the 153 ns that the 32 measured cycles, the
+comparison and the spur window need (Loop bench, above), and the plan's own
+shares, about 20 CPU-minutes a corner for the loop and 4 a corner for each of
+six characterisation and mismatch benches, add up to 132 on the machine where
+it is timed. The row stands in signoff/pending (cpu_budget) with this figure.
+
 Doubled wire loads
 ------------------
 

@@ -31,7 +31,7 @@ and tracks with a proportional-integral filter.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit @CICOMMIT@ (`signoff run
+Every figure below comes from the sign-off run of commit ab6e85f (`signoff run
 signoff/goujon.toml`, which CI ends with, on a clean clone) on the schematic:
 no layout is drawn on this kit. Random jitter and phase noise are estimates
 from device noise and impulse sensitivities, made by the model from tables
@@ -49,7 +49,7 @@ built yet, are listed in [signoff/pending](signoff/pending).
 | Prescaler and counter miscounts, -40 / 25 / 125 C | 0 | 0 | 0 | 0 | prescaler bench |
 | Prescaler headroom over the fastest band (%) | 25 | 25 | 25 | at least 0 | prescaler bench (25 is the sweep's top) |
 | TDC step (ps) | 5.47 | 7.81 | 3.76 | at most 10 | tdc bench |
-| TDC offset, no mismatch (ps) | -2.44 | 0.92 | -0.11 | | tdc bench |
+| TDC offset, no mismatch (ps) | -2.44 | 0.93 | -0.11 | | tdc bench |
 | TDC code, divider 1 ns early / late | 16 / 0 | 16 / 0 | 16 / 0 | 16 / 0 | tdc bench |
 | TDC offset over 25 mismatch seeds, worst magnitude (ps) | 3.50 | 3.72 | 2.67 | at most 15 | tdc_mismatch bench |
 | DCO fine code over 25 mismatch seeds: backsteps, largest step (%) | 0, 0.273 | 0, 0.279 | 0, 0.281 | 0, at most 0.30 | dco_mismatch bench |
