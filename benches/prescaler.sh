@@ -401,40 +401,25 @@ CONTROL
 
 # One counting run, which leaves done_RUN.txt if it reached its end.
 run_block() {
-    if [ "$1" = fast ]; then
-        cat <<CONTROL
-* fast run
-alterparam release = \$fast_release
-alterparam c2 = \$fast_change_0
-alterparam c3 = \$fast_change_1
-alterparam c4 = \$fast_change_2
-alterparam c5 = \$fast_change_3
-reset
-tran 2p \$fast_stop 0 $step
-CONTROL
-    else
-        cat <<CONTROL
-* slow run
-alterparam pacing = 1
-alterparam switch_phase = \$switch_phase
-alterparam switch_time = \$switch_time
-alterparam release = \$slow_release
-alterparam c2 = \$slow_change_0
-alterparam c3 = \$slow_change_1
-alterparam c4 = \$slow_change_2
-alterparam c5 = \$slow_change_3
-reset
-tran 2p \$slow_stop 0 $quiet_step
-CONTROL
+    local run=$1 run_step=$step
+    echo "* $run run"
+    if [ "$run" = slow ]; then
+        printf '%s\n' "alterparam pacing = 1" "alterparam switch_phase = \$switch_phase" \
+            "alterparam switch_time = \$switch_time"
+        run_step=$quiet_step
     fi
+    echo "alterparam release = \$${run}_release"
+    for k in 0 1 2 3; do echo "alterparam c$((k + 2)) = \$${run}_change_$k"; done
+    echo "reset"
+    echo "tran 2p \$${run}_stop 0 $run_step"
     cat <<CONTROL
 let reached = time[length(time) - 1]
-let target = \$${1}_stop
+let target = \$${run}_stop
 if reached > 0.999999 * target
-  echo "reached" > done_$1.txt
+  echo "reached" > done_$run.txt
 end
 CONTROL
-    if [ "$1" = fast ]; then
+    if [ "$run" = fast ]; then
         count_divisions "$fast" fast delay
     else
         count_divisions "$slow" slow
