@@ -61,17 +61,30 @@ cd "$run"
 printf '%s\n' "set num_threads=1" "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 : > cost.txt
 
+# the transistor top feeds each block from its own source, vsupply_BLOCK, and
+# the other forms every block from vsupply
+blocks="refbuf tdc dco dco_buffer prescaler45 counters"
+supplies() {
+    local block list=supply
+    if [ "$form" = transistor ]; then
+        for block in $blocks; do list="$list supply_$block"; done
+    fi
+    echo "$list"
+}
+
 # a deck is its body's title, the corner, the cells, the analog top when the body
 # uses it, and the body; the run's CPU, time points and iterations go to cost.txt
 simulate() {
-    local name=$1 body=$2 times
+    local name=$1 body=$2 times list
     shift 2
+    list=$(supplies)
     {
         head -n 1 "$body"
         cat "$header" "$netlist"
         if grep -q '@ANALOG@' "$body"; then echo ".include $root/analog/goujon_analog.sp"; fi
         tail -n +2 "$body" | sed -e "s|@VVP@|$vvp|" -e "s|@ANALOG@|$decks/analog_$form.sp|" \
-            -e "s|@OPTIONS@|$solver|" -e "s|@MAXSTEP@|$max_step|" "$@"
+            -e "s|@OPTIONS@|$solver|" -e "s|@MAXSTEP@|$max_step|" -e "s|@SUPPLIES@|$list|" \
+            -e "s|@SUPPLY_BRANCHES@|$(printf 'v%s#branch ' $list)|" "$@"
     } > "$name.sp"
     times=$( { TIMEFORMAT='%U %S %R'; time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2>&1 ) || {
         echo "pll: ngspice failed on $name, see $run/$name.log" >&2
@@ -564,7 +577,8 @@ closed_loop() {
     [ -n "$write" ] && cp clk.txt "$name.clk"
     window_from=$power_from
     window_to=$stop
-    awk '$1 == "analog_power_mw" { printf "analog_power_mw = %.3f\n", $2 }' power.txt >> "$name.txt"
+    awk '$1 == "analog_power_mw" { printf "analog_power_mw = %.3f\n", $2 }
+        $1 ~ /^supply_/ { printf "power_%s_mw = %.4f\n", substr($1, 8), $2 }' power.txt >> "$name.txt"
 }
 
 # Codes the step's first corrections pass through, below and above those of
@@ -750,7 +764,7 @@ else
     form=transistor
     solver="method=trap rshunt=1e10"
     closed_loop lock 2 8 clk
-    grep '^analog_power_mw' lock.txt
+    grep -E '^(analog_power_mw|power_.*_mw) ' lock.txt
     awk -v half="$half" -v start=$fine_start -v table="$(awk -v a="$f_low" -v b="$f_centre" 'BEGIN { print b - a }')" '
     function code(    c, k) { c = 0; for (k = 0; k < 6; k++) if ($(2 + k) > half) c += 2 ^ k; return c }
     FNR == NR {

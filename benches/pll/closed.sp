@@ -52,7 +52,7 @@ Aout [d_band0 d_band1 d_band2 d_band3 d_band4 d_fine0 d_fine1 d_fine2 d_fine3 d_
 
 .options @OPTIONS@ acct
 .control
-save v(vdd) v(ref_clk) v(div_clk) v(div_rst) v(dco_en) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) vsupply#branch @SAVE@
+save v(vdd) v(ref_clk) v(div_clk) v(div_rst) v(dco_en) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) @SUPPLY_BRANCHES@ @SAVE@
 @STOP@
 tran 1p @TSTOP@ 0 @MAXSTEP@ uic
 rusage all
@@ -62,9 +62,15 @@ set wr_singlescale
 wrdata wave.txt v(ref_clk) v(div_clk)
 wrdata codes.txt v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(dco_en)
 @WRITE@
-meas tran supply_current avg i(vsupply) from=@POWER_FROM@ to=@POWER_TO@
-let power_mw = -supply_current * rail * 1000
-echo "analog_power_mw $&power_mw" > power.txt
+let power_mw = 0
+echo "# supply power_mw" > power.txt
+foreach supply @SUPPLIES@
+  meas tran supply_current avg i(v$supply) from=@POWER_FROM@ to=@POWER_TO@
+  let supply_mw = -supply_current * rail * 1000
+  let power_mw = power_mw + supply_mw
+  echo "$supply $&supply_mw" >> power.txt
+end
+echo "analog_power_mw $&power_mw" >> power.txt
 meas tran release_s when v(div_rst)=$&half fall=1
 echo "release_s $&release_s" > release.txt
 .endc
