@@ -10,7 +10,7 @@ corner_ss := SS 0.665 125 1.2
 corner_ff := FF 0.735 -40 0.8
 
 .PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic reset-test cosim-smoke test loop loop-fine-held model test-model dco-mismatch loop-half-step \
-  wire-study crossings dco-settling
+  wire-study crossings dco-settling plots datasheet-tables
 
 all: measures rtl model
 
@@ -189,3 +189,39 @@ dco-settling: build/corners/tt.spice build/spiceinit
 	! grep -iE '^error|timestep too small|aborted' build/dco_settling/run.log
 	awk -f tb/dco_settling.awk build/dco_settling/settling.txt > build/dco_settling/windows.txt
 	cat build/dco_settling/windows.txt
+
+# The datasheet's plots and tables of figures, from a sign-off run's folder, for example
+# make plots datasheet-tables DATASHEET_RUN=build/signoff/goujon DATASHEET_RUN_NAME="sign-off run of commit e1aee02"
+# POWER_RUN and POWER_RUN_NAME give the power by block from another loop run at tt, where
+# DATASHEET_RUN has none. matplotlib goes into build/venv, since nothing else needs it.
+DATASHEET_RUN ?= build/signoff/goujon
+DATASHEET_RUN_NAME ?= $(error give DATASHEET_RUN_NAME, the run that made $(DATASHEET_RUN))
+POWER_RUN ?=
+POWER_RUN_NAME ?=
+PLOT_PYTHON := build/venv/bin/python
+RUN_MODEL := $(DATASHEET_RUN)/spec/model
+
+build/venv/ready:
+	python3 -m venv build/venv
+	build/venv/bin/pip install matplotlib numpy
+	touch $@
+
+plots: build/venv/ready build/bin/goujon-model
+	@mkdir -p build/plots
+	$(PLOT_PYTHON) doc/plots/tuning_curves.py $(RUN_MODEL) doc/tuning_curves.png \
+	  --title "goujon DCO tuning curves under the divider's load (model bench tables, schematic, $(DATASHEET_RUN_NAME))"
+	phase=$$(awk '$$1 == "lock_time_worst_phase_ns" { print $$3 }' $(RUN_MODEL)/ss/model_figures.txt); \
+	  [ -n "$$phase" ] || { echo "plots: no lock_time_worst_phase_ns in $(RUN_MODEL)/ss/model_figures.txt" >&2; exit 1; }; \
+	  build/bin/goujon-model cold-start --ratio 16 --tables $(RUN_MODEL)/ss --phase $${phase}e-9 \
+	    --trace build/plots/cold_start.txt > build/plots/cold_start_summary.txt && \
+	  $(PLOT_PYTHON) doc/plots/lock_transient.py build/plots/cold_start.txt build/plots/cold_start_summary.txt \
+	    doc/lock_transient.png --title "goujon cold start at N = 16, ss, phase $$phase ns (loop model, $(DATASHEET_RUN_NAME))"
+	ratio=$$(awk '$$1 == "rj_worst_ratio" { print $$3 }' $(RUN_MODEL)/ss/model_figures.txt); \
+	  [ -n "$$ratio" ] || { echo "plots: no rj_worst_ratio in $(RUN_MODEL)/ss/model_figures.txt" >&2; exit 1; }; \
+	  $(PLOT_PYTHON) doc/plots/phase_noise.py $(RUN_MODEL)/ss/model/phase_noise.txt doc/phase_noise.png \
+	    --title "goujon phase noise by source, ss, N = $$ratio (model, $(DATASHEET_RUN_NAME); estimate)"
+
+datasheet-tables:
+	python3 doc/plots/tables.py $(DATASHEET_RUN) --name "$(DATASHEET_RUN_NAME)" \
+	  $(if $(POWER_RUN),--power $(POWER_RUN) --power-name "$(POWER_RUN_NAME)")
+	python3 doc/plots/area.py analog > doc/tables/area.rst
