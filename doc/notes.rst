@@ -2043,8 +2043,9 @@ behavioural divider, which runs from the start, it ends 2 ns after edge 9.
 The closed run moves the reference from that edge on so that the divider edge
 arrives five TDC steps early, and runs 36 reference cycles after the release. measure-wander takes the peak-to-peak
 reference-to-divider offset over the last 32 cycles; the analog power is the
-supply's over the same cycles. The decks use trap, rshunt = 1e10,
-chgtol = 1e-13 and a 6 ps maximum step (4 ps at ff), which the
+sum of the blocks' supplies over the same cycles (Power by block, below). The
+decks use trap, rshunt = 1e10, chgtol = 1e-13 and a 6 ps maximum step (4 ps
+at ff), which the
 characterisation's DCO runs share. The supply ramps up in the first 50 ps and
 the runs start with uic (DCO, "Operating point at -40 C").
 
@@ -2162,6 +2163,64 @@ Every corner meets the specification's -35 dBc at 250 MHz. The closed and
 settling runs took the same time points and iterations as in the third CI
 timing (26115 and 108445 at tt, 26108 and 101421 at ss, 39120 and 90431 for
 the ff settling run), so writing the clock costs only its file.
+
+Power by block
+~~~~~~~~~~~~~~
+
+goujon_analog has one supply pin a block (vdd_refbuf, vdd_tdc, vdd_dco,
+vdd_dco_buffer, vdd_prescaler45, vdd_counters), and the transistor top of the
+loop deck (benches/pll/analog_transistor.sp) feeds each from its own source,
+vsupply_BLOCK, with the same 50 ps ramp to the corner's supply as vsupply.
+Nothing else stands between the blocks. closed.sp measures every source
+listed for the deck's form over the window of lock_wander and adds them up,
+so analog_power_mw stays the sum, and the loop bench prints power_BLOCK_mw
+beside it for the transistor runs (the closed run, and the lock run of the
+two-run form). The behavioural forms keep one source.
+
+Loop bench at tt, commit 74185a2, schematic (``signoff sim
+signoff/goujon.toml loop --corner tt --out build/signoff/loop_tt``), in lock
+at N = 14 over the last 32 reference cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+   * - refbuf
+     - 0.0011
+   * - tdc
+     - 0.0080
+   * - dco
+     - 4.6120
+   * - dco_buffer
+     - 0.0271
+   * - prescaler45
+     - 0.0285
+   * - counters
+     - 0.0019
+   * - analog_power_mw, the sum
+     - 4.679
+
+The total is the figure of the sign-off run of commit e1aee02 (4.67866 mW
+from ngspice in both). The run took 87.5 s of CPU (user and system) and
+87.2 s of wall time on an 8-core AMD EPYC machine, of which the closed
+run's ngspice took 67.9 s of CPU.
+
+Figures moved by the split. Symptom: against the sign-off run of commit
+e1aee02, lock_wander read 19.56 against 19.57 ps, first_offset -25.91 against
+-25.90 ps, spur_dbc -53.771 against -53.766 dBc, the 125 and 62.5 MHz
+sidebands -48.443 and -47.318 against -48.449 and -47.321 dBc, and the closed
+run took 26117 time points and 108946 iterations against 26115 and 108445
+(the start run 8870 against 8818 iterations). Every figure of the
+characterisation and step_error_pct (16.54 %) came out the same. Cause: the
+deck is deterministic, since the e1aee02 run's own closed.sp, run again here
+with its stimulus, gave 26115 points, 108445 iterations and 4.67866 mW
+exactly. The split adds six branch currents to the solution, and ngspice's
+Newton test holds each source's current to its own relative tolerance, so
+the small blocks' currents most likely cost the extra iterations and moved
+the trajectory slightly. That cause was not tested further. Fix: none. The
+wander moved by about a thousandth of the loop runs' numerical spread (7 to
+15 ps, "Closed loop" above).
 
 Cost of the transistor loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -3317,8 +3376,9 @@ by several dB, while 1 MHz averages about 140. The quantisation column comes
 from the noiseless long runs, so the noise runs keep their length.
 
 doc/phase_noise.png is drawn from phase_noise.txt by doc/plots/phase_noise.py,
-which needs matplotlib and is not run by CI. The committed picture is the tt
-run below, with test values.
+which needs matplotlib and is not run by CI. ``make plots`` draws it, with
+the datasheet's other plots, from a sign-off run's folder, and the committed
+picture is the ss run of the sign-off run of commit e1aee02 (N = 14).
 
 Results with test values. These are typed-in values, not a characterisation:
 h0 = 2e-19 /Hz and ``h_-1`` = 1e-13, which give a free-running L(1 MHz) of
