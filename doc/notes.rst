@@ -2206,16 +2206,29 @@ from ngspice in both). The run took 87.5 s of CPU (user and system) and
 87.2 s of wall time on an 8-core AMD EPYC machine, of which the closed
 run's ngspice took 67.9 s of CPU.
 
+The same bench at ff (commit d49830a, whose benches are those of 74185a2,
+``--corner ff --out build/signoff/loop_ff``, 92.4 s of CPU and 96.9 s of wall
+time) checked the two-run form. Its eight-cycle lock
+run on transistors read 0.0012 mW for refbuf, 0.0082 for tdc, 7.5953 for
+dco, 0.0275 for dco_buffer, 0.0456 for prescaler45 and 0.0021 for counters,
+7.680 mW in all as in the e1aee02 run. The settling run, which keeps one
+source, gave every figure of the e1aee02 run from the same 39120 time
+points.
+
 Figures moved by the split. Symptom: against the sign-off run of commit
 e1aee02, lock_wander read 19.56 against 19.57 ps, first_offset -25.91 against
 -25.90 ps, spur_dbc -53.771 against -53.766 dBc, the 125 and 62.5 MHz
 sidebands -48.443 and -47.318 against -48.449 and -47.321 dBc, and the closed
 run took 26117 time points and 108946 iterations against 26115 and 108445
 (the start run 8870 against 8818 iterations). Every figure of the
-characterisation and step_error_pct (16.54 %) came out the same. Cause: the
-deck is deterministic, since the e1aee02 run's own closed.sp, run again here
-with its stimulus, gave 26115 points, 108445 iterations and 4.67866 mW
-exactly. The split adds six branch currents to the solution, and ngspice's
+characterisation and step_error_pct (16.54 %) came out the same. At ff the
+lock run took 53681 iterations against 53347 from the same 14096 time points,
+and its fine step under load read 5.9372 against 5.9126 MHz (1.00 against
+0.58 % from the table's), with the same first correction (down) and 8
+divider edges. That figure is read from the few clk_out periods of two codes,
+so it moved the most. Cause: the deck is deterministic, since the e1aee02
+run's own closed.sp, run again here with its stimulus, gave 26115 points,
+108445 iterations and 4.67866 mW exactly. The split adds six branch currents to the solution, and ngspice's
 Newton test holds each source's current to its own relative tolerance, so
 the small blocks' currents most likely cost the extra iterations and moved
 the trajectory slightly. That cause was not tested further. Fix: none. The
