@@ -382,8 +382,8 @@ layout" the logic's OpenROAD flow. The loop bench runs the whole loop on
 transistors at tt and ss. At ff its lock, spur and comparison figures come
 from a settling run with the oscillator and divider behavioural (fitted to
 the transistor blocks at ff) and its power from an eight-cycle run on
-transistors, as the specification allows for a long run (design notes,
-"Closed loop"). Each margin is the distance of the worst figure from the
+transistors, because the whole transistor run at ff does not fit the CPU
+budget of CI (design notes, "Closed loop"). Each margin is the distance of the worst figure from the
 limit, in the row's unit. A figure marked "not yet measured" comes from a
 part not built yet.
 
