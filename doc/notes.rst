@@ -1716,14 +1716,14 @@ DCO phase noise
 ---------------
 
 The model bench estimates the DCO's frequency noise at the codes it found for
-N = 14 and writes it to dco_noise_table.txt as S_y(f) = h0 + h_-1 / f,
+N = 14 and writes it to dco_noise_table.txt as S_y(f) = h0 + h\_-1 / f,
 one-sided, in fractional frequency (benches/pll/dco_noise.sh, which
 ``benches/pll.sh model`` runs after the gain run). ngspice has no periodic
 noise analysis and its devices are silent in a transient, so the figure is an
 estimate from the ring's impulse sensitivity function (ISF) and the devices'
 noise at bias points of its cycle, in the cyclostationary form: h0 is the
 cycle mean of the squared ISF times each source's white noise, summed over
-the sources, and h_-1 is the sum over devices of the squared cycle mean of the
+the sources, and h\_-1 is the sum over devices of the squared cycle mean of the
 ISF times the square root of the device's 1/f coefficient. The phase noise is
 L(f) = f0^2 S_y(f) / (2 f^2).
 
@@ -1797,12 +1797,12 @@ first four with triangular kicks 4 ps wide):
      - 0.021 ps rms, 0.051 ps at most (3.1 %); the ring runs 0.11 % faster at
        3 ps
    * - eight kicks a node against 15
-     - h0 within 0.5 %, h_-1 within 6 %; straight lines between the kicks in
+     - h0 within 0.5 %, h\_-1 within 6 %; straight lines between the kicks in
        place of the harmonics read h0 9 % low
    * - 12 and 24 bias points against 16
-     - h0 and h_-1 within 1 %
+     - h0 and h\_-1 within 1 %
    * - Gaussian kicks against triangular ones 4 ps wide
-     - ISF within 3.9 % rms, h0 3.5 % and h_-1 3 % lower (the Gaussian takes
+     - ISF within 3.9 % rms, h0 3.5 % and h\_-1 3 % lower (the Gaussian takes
        0.4 % off the first harmonic)
    * - kick size: 20 fC against 10 fC, Gaussian, at tt, ss and ff
      - ISF within 3.8, 3.8 and 5.4 % rms, within the 10 fC runs' scatter
@@ -1852,11 +1852,11 @@ two transients have 394 devices, the noise deck 226.
      - 8.15e-18
      - 1.82e-17
      - 4.38e-18
-   * - h_-1, flicker FM
+   * - h\_-1, flicker FM
      - 5.11e-12
      - 6.34e-12
      - 3.96e-12
-   * - Flicker corner h_-1 / h0 (kHz)
+   * - Flicker corner h\_-1 / h0 (kHz)
      - 628
      - 348
      - 905
@@ -1880,7 +1880,7 @@ two transients have 394 devices, the noise deck 226.
 
 The kit's BSIM-CMG cards set no noise parameter, so the 1/f noise is the
 model's default. At every corner the six ring transistors give 96 to 97 % of
-h_-1, each pmos 1.4 to 3.1 times as much as the nmos of its stage. The
+h\_-1, each pmos 1.4 to 3.1 times as much as the nmos of its stage. The
 estimate is well inside the architecture's budget: a first-order high-pass at
 the model's least closed-loop bandwidth leaves 0.24 to 0.40 ps rms of this
 noise from 10 kHz to 100 MHz, against the 2.0 ps that the jitter budget gives
@@ -2527,7 +2527,7 @@ row would fail on either count. That run used the plan's 8 ps TDC step for
 the start offset.
 
 Model against transistors
-------------------------
+-------------------------
 
 The loop bench runs the model on the closed run's own warm start and compares
 the two edge by edge (loop.step_error_pct). ``goujon-model phase-step`` takes
@@ -4185,7 +4185,7 @@ Scaled by the device-iterations, the fourth timing's 9.8 minutes at ff become
 about 7.4, so the 6.5 aimed at is met at tt (6.4) but not at ss (about 6.6)
 or ff. At ff the figures went from 3.346 to 3.294 us, 5.235 to 5.278 and
 5.523 to 5.575 MHz, 1.293 to 1.282 dB and rj 2.008 to 2.047 ps, within the tt
-spread above. The flicker FM moved most among the noise figures: h_-1 rose
+spread above. The flicker FM moved most among the noise figures: h\_-1 rose
 5.1 % at ff (3.96e-12 to 4.16e-12, h0 by 0.2 %), about what eight kicks a
 node against 15 gave in the development runs.
 
@@ -4246,7 +4246,7 @@ schematic tables):
 
 Every figure stays within the DCO table's spread. The lock time moved most,
 by 0.23 us, about as far as two of the seven scattered copies moved it. The DCO noise
-estimate moved by under 2 % (h0 8.15e-18 to 8.12e-18 /Hz, h_-1 5.11e-12 to
+estimate moved by under 2 % (h0 8.15e-18 to 8.12e-18 /Hz, h\_-1 5.11e-12 to
 5.03e-12) and the scatter of the kicks' shifts from 4.7 to 3.8 %.
 
 dco_mismatch. A seed's run holds 11 to 13 codes for two ring cycles each and
