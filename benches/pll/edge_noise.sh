@@ -88,10 +88,30 @@ slope_measures() {
     }' "$slopes"
 }
 
+ngspice_times() {
+    local times
+    times=$( { TIMEFORMAT='%U %S'; time ngspice -b "$1.sp" > "$1.log" 2>&1; } 2>&1 )
+    local status=$?
+    echo "$times"
+    return $status
+}
+
+# A deck whose operating point source stepping misses runs once more with gmin
+# stepping, and both runs are counted; a file that the deck appends to is
+# emptied first. The TDC's edge deck missed it at ff with small changes to the
+# TDC or the DCO (design notes, "Planted faults").
 simulate() {
-    local name=$1 times
-    times=$( { TIMEFORMAT='%U %S'; time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2>&1 ) ||
-        fail "ngspice failed on $name, see $PWD/$name.log"
+    local name=$1 appended=${2:-} times first
+    if ! times=$(ngspice_times "$name"); then
+        grep -q 'source stepping failed' "$name.log" && grep -q ' gminsteps=0 ' "$name.sp" ||
+            fail "ngspice failed on $name, see $PWD/$name.log"
+        first=$times
+        mv "$name.log" "$name.source_stepping.log"
+        sed -i 's/ gminsteps=0 / /' "$name.sp"
+        if [ -n "$appended" ]; then : > "$appended"; fi
+        times=$(ngspice_times "$name") || fail "ngspice failed on $name with gmin stepping too, see $PWD/$name.log"
+        times=$(awk -v a="$first" -v b="$times" 'BEGIN { split(a, x, " "); split(b, y, " "); print x[1] + y[1], x[2] + y[2] }')
+    fi
     if grep -qiE '^error|timestep too small|aborted|failed|no such vector|cannot open|could not be' "$name.log"; then
         grep -iE '^error|timestep too small|aborted|failed|no such vector|cannot open|could not be' "$name.log" | head -5 >&2
         fail "$name did not run through, see $PWD/$name.log"
@@ -143,7 +163,7 @@ edge_deck() {
         echo ".endc"
         echo ".end"
     } > "${name}_edge.sp"
-    simulate "${name}_edge"
+    simulate "${name}_edge" "$name.slopes.txt"
     awk 'NF != 4 || $3 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ || ($2 == "rise") != ($3 > 0) { bad = 1 } END { exit bad || NR == 0 }' \
         "$name.slopes.txt" || fail "$name: a slope is missing or has the wrong sign, see $PWD/$name.slopes.txt"
     [ "$(wc -l < "$name.slopes.txt")" -eq "$(wc -l < "$name.slopes")" ] || fail "$name: not every slope was measured"
