@@ -4697,3 +4697,154 @@ signoff's reason in its place.
      - not measured: 1 of 1 runs gave no value: at ff passive_scale=1.2 temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.63564e-09, timestep = 6.25e-23: trouble with node "refin", tran simulation(s) aborted
 
 .. end generated
+
+Planted faults
+--------------
+
+Three [[fault]] entries in signoff/goujon.toml plant a slip in a copy of the
+project, rerun the benches of one row at every corner of that row and
+require that row to fail by its figure. Each patch is in tests/faults/ and
+begins by saying that it is a deliberate test bug. The runs below were made
+in copies of commit e1aee02 with the patch applied (``patch -p1``) and
+``make all`` run, from the copy's root, on an AMD EPYC machine shared with
+other simulations. CPU times are user and system time of the whole
+``signoff sim`` command. The clean figures are those of the sign-off run of
+e1aee02. Every figure is from the schematic or from the model on the
+schematic's tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Slip
+     - Row
+     - Clean
+     - Faulted
+     - Run (CPU, wall)
+   * - fault_circuit_model
+     - tdc_stage drawn at 52 nm instead of 20 nm
+     - bandwidth_low (model), at ss
+     - 5.467 MHz
+     - 1.973 MHz, peaking 2.449 dB
+     - ``signoff sim signoff/goujon.toml model --corner ss --out build/signoff/fault_circuit_model`` (43.7 s, 43.0 s)
+   * - fault_circuit_block
+     - sampler keeper Nk1 left out
+     - tdc_bubbles, at ss
+     - 0
+     - 3
+     - ``signoff sim signoff/goujon.toml tdc --corner ss --out build/signoff/fault_circuit_block`` (12.9 s, 12.2 s)
+   * - fault_logic
+     - top rail judged with the bottom rail's comparison
+     - logic_bench
+     - 0
+     - 3
+     - ``signoff sim signoff/goujon.toml logic --out build/signoff/fault_logic`` (7.4 s, 7.0 s)
+
+TDC stage at 52 nm (fault_circuit_model). The line's inverter is drawn at
+the length of the DCO's fine units, as happens when device lines are copied
+from one cell to another with their length. The replica of the sampler clock
+uses the same stage, so the code stays centred, and of the tdc bench's rows
+only tdc_step fails (at ss and tt). The tdc bench reads a step of 16.03,
+10.39 and 7.54 ps at ss, tt and ff (7.81, 5.47 and 3.76 clean). In the model
+bench at ss the loop gain falls to G = 0.410 (0.840 clean), under the 0.36
+times nominal below which the gain calibration keeps GAIN = 32, so every
+ratio locks with GAIN = 32 (47 to 50 clean) at 1.97 to 2.06 MHz. tt (G =
+0.610) and ff (0.871) calibrate and meet the row.
+
+Sampler keeper left out (fault_circuit_block). Without Nk1 the precharged
+node y of a sampler that did not evaluate is held high by its own charge
+alone for the 2 ns of clk high, and a designer can judge so short a hold
+safe without a keeper. At ss (125 C) the tdc bench reads three sampled words
+that are not a thermometer code (1535, 383 and 5, where the clean run reads
+1023, 255 and 1), and a step of 8.72 ps. tt and ff read no bubble.
+
+Top rail judged as the bottom rail (fault_logic). ``rail_reaches`` in
+rtl/band_search.sv is written as the bottom rail's test, a count under the
+target, for both end bands. A target that band 31 reaches within its fine
+range is then refused with band_fail, and one above band 31 passes the
+search and is refused only when acquisition times out at the rail. The
+logic bench fails band_kept_inside_top_rail, band_fail_top_lost_in_acquire
+and drift_beyond_top_band, and reset_unknowns stays 0. ``make all`` in the
+copy took 33.7 CPU-s.
+
+Slips that were tried and not kept:
+
+- The band bank's largest capacitor with one of its three units left out
+  (Ns4out), the first choice for the model row. In the model bench at ff
+  band 0 rose from 2.555 to 3.104 GHz at fine 0, above N = 12's 3.0 GHz, and
+  bands 0 to 15 ran faster than band 16 from band 10 on. The bench's own band
+  and fine searches ran through, but the model found no lock at N = 12 and
+  exited non-zero, which is a crash and no catch (39.2 CPU-s, 39.2 s wall).
+  Model runs on the e1aee02 tables, with the frequency of every band whose
+  bit was cleared scaled as 1 / (C + C_par) for a part of band 4's, band 3's
+  or band 2's capacitance taken away (C_par fitted to bands 0 and 31), read a
+  lock_time of 4.33 us at most wherever every ratio still locked. That scaling
+  underestimates the slip, since it put band 0 at ff 0.34 GHz higher where the
+  bench read 0.55 GHz.
+- The band search without its neighbour comparison. The logic bench passed
+  85 of 87 cases with its two listed misses, because acquisition steps the
+  band when the fine code stays at a rail, so the bench does not see this
+  slip.
+- The TDC stage at 40 nm: 12.67 ps at ss, G = 0.517, which the calibration
+  still corrects (bandwidth_low 5.373 MHz). In RVT devices: 10.18 ps at ss.
+  With its wire load written as 1.5 fF: 32.07 ps at ss and 19.61 ps at tt,
+  where G = 0.327 and the model lost lock in a warm start, a crash.
+- The DCO's fine units at 20 nm: a fine range of 15.4 % at ff, too little to
+  take G past the calibration's upper limit.
+
+The TDC edge deck's operating point at ff. The model bench at ff stopped in
+benches/pll/edge_noise.sh with "ngspice failed on tdc_edge" in the copy with
+the 52 nm stage, and again in the copy with the fine units at 20 nm, whose
+TDC is the clean one. The log read "source stepping failed" and "Transient
+op failed, timestep too small" with the node voltages at nan. Cause: the
+deck's options (noopiter, gminsteps=0) leave source stepping as the only way
+to the operating point, and at ff it failed on both copies while it
+converges on the clean tree. In the second copy the deck differs from the
+clean one only in the divider edge that it plays back, which comes from the
+DCO's gain run. With gmin stepping the first copy's deck converged in 1443
+iterations. Fix: a deck whose source stepping fails is run once more with
+gmin stepping, both runs are counted in its cost, and a file that the deck
+appends to is emptied first. The faulted copy then ran through at ff
+(tdc_edge 4.40 CPU-s, model bench 53.1 CPU-s, bandwidth_low 5.269 MHz). On
+the clean tree no deck needed the second run, and the clean run of every
+spec row below gave exactly the e1aee02 figures at every corner.
+
+``signoff run signoff/goujon.toml --only faults -j 2`` caught all three:
+fault_circuit_block by tdc_bubbles (3 at ss, 0 at tt and ff),
+fault_circuit_model by bandwidth_low (1.973 MHz at ss, 5.338 and 5.269 MHz
+at tt and ff) and fault_logic by logic_bench (3). The run took 978.5 CPU-s
+(946.7 user, 31.8 system) and 841 s of wall time. Most of it was a clean run
+of every spec row, which the faults check made with the spec check left out
+of the run (faults/clean-spec in the run's folder). A whole sign-off was not
+run, so whether the faults check reuses the spec check's figures there is
+not known.
+
+A fault's ``fails`` names a row, and the spec check's items are rows, never
+corners, so each circuit fault reruns its bench at tt, ss and ff, and the
+logic fault its bench once. The faulted runs of that sign-off run cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Bench
+     - CPU at tt, ss, ff (s)
+     - Whole entry
+   * - fault_circuit_model
+     - model
+     - 41, 42, 51 (ngspice and model)
+     - about 2.2 CPU-minutes
+   * - fault_circuit_block
+     - tdc
+     - 11.5, 10.3, 12.5 (ngspice analysis)
+     - about 0.6 CPU-minutes
+   * - fault_logic
+     - logic
+     - 6 s of wall time (the whole bench, once)
+     - about 0.6 CPU-minutes with ``make model`` (26 CPU-s)
+
+In the e1aee02 sign-off run the clean benches cost 121, 125 and 145 CPU-s
+at tt, ss and ff (model, ngspice and model) and 65, 51 and 65 s (tdc, ngspice
+analysis), their ngspice runs about 3.7 times as long as here. At that run's
+timing the three entries come to about 10 CPU-minutes, 6.5 of them the model
+fault's.
