@@ -109,6 +109,19 @@ module tb_band_search;
           band_ratio * (real'(band) - b) + fine_ratio * (32.0 - f) < -0.05)
         check(1'b0, $sformatf("band %0d leaves more than 5 %% for band %.2f fine %.1f", band, b, f));
     end
+    // bands 6.5 % apart, the DCO's largest coarse step, and a target 1.3 %
+    // under a band, which counts that band fast by one edge from most phases:
+    // the neighbour comparison must keep it, since the band below misses by 5 %
+    band_ratio = 0.065;
+    for (int t = 0; t < 12; t++) begin
+      phase = 0.083 * t;
+      b = real'(3 + 2 * t) - 0.2;
+      search(b, 32.0, cycles);
+      check(done && !fail && int'(band) == 3 + 2 * t,
+            $sformatf("search for 1.3 %% under band %0d from phase %.3f gives %0d", 3 + 2 * t, phase, band));
+    end
+    band_ratio = 0.04;
+    phase = 0.0;
     $display("longest search %0d cycles", worst);
     check(worst <= 576, $sformatf("search takes %0d cycles", worst));
 
