@@ -4857,7 +4857,11 @@ Slips that were tried and not kept:
 - The band search without its neighbour comparison. The logic bench passed
   85 of 87 cases with its two listed misses, because acquisition steps the
   band when the fine code stays at a rail, so the bench does not see this
-  slip.
+  slip. Nor did the band search's own testbench (tb/tb_band_search.sv), whose
+  checks allowed a band either side of the nearest. It now also searches for
+  targets 1.3 % under twelve bands 6.5 % apart, from twelve phases, and
+  requires the band itself: the clean logic passes all twelve, and with the
+  comparison removed (in a copy, ``make test-logic``'s bench) nine fail.
 - The TDC stage at 40 nm: 12.67 ps at ss, G = 0.517, which the calibration
   still corrects (bandwidth_low 5.373 MHz). In RVT devices: 10.18 ps at ss.
   With its wire load written as 1.5 fF: 32.07 ps at ss and 19.61 ps at tt,
