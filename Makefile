@@ -10,7 +10,7 @@ corner_ss := SS 0.665 125 1.2
 corner_ff := FF 0.735 -40 0.8
 
 .PHONY: all tables clean measures test-measures rtl test-logic lint-logic synth-logic reset-test cosim-smoke test loop loop-fine-held model test-model dco-mismatch loop-half-step \
-  wire-study crossings dco-settling
+  wire-study crossings dco-settling flow
 
 all: measures rtl model
 
@@ -92,6 +92,11 @@ synth-logic:
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top goujon_logic; \
 	  synth -top goujon_logic -flatten; select -assert-none t:\$$_DLATCH* t:\$$dlatch*; \
 	  tee -o build/rtl/synth_stat.txt stat"
+
+# the logic through the kit's OpenROAD flow, then its sign-off timing and power,
+# into build/flow; the flow bench runs the same script. FLOW_CORES sets its threads
+flow: model
+	flow/run.sh build/flow
 
 # loop model: the Verilated logic and the event-driven simulator around it
 VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)

@@ -1,7 +1,10 @@
 #pragma once
 
+#include "vcd.hpp"
+
 #include <cstdint>
 #include <memory>
+#include <vector>
 
 class VerilatedContext;
 class Vgoujon_logic;
@@ -43,9 +46,20 @@ public:
 
     Outputs outputs() const;
 
+    // every port after every evaluation, at the time `clock` points to, s;
+    // a null writer stops
+    void dump_to(VcdWriter* writer, const double* clock);
+
 private:
+    void sample();
+
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vgoujon_logic> top_;
+    VcdWriter* writer_ = nullptr;
+    const double* clock_ = nullptr;
 };
+
+// the ports of goujon_logic, named and ordered as the VCD writes them
+std::vector<Signal> logic_ports();
 
 }  // namespace goujon

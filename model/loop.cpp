@@ -38,6 +38,23 @@ void Loop::schedule(double time, Kind kind, int first, int second) {
 void Loop::cycle() {
     cycle_done_ = false;
     while (!cycle_done_) step();
+    if (writer_ && dump_left_ > 0 && --dump_left_ == 0) {
+        writer_->finish(time_);
+        logic_.dump_to(nullptr, nullptr);
+        writer_ = nullptr;
+    }
+}
+
+void Loop::dump_ports(VcdWriter* writer) {
+    writer_ = writer;
+    dump_left_ = 0;
+    logic_.dump_to(writer, &time_);
+}
+
+void Loop::end_dump_after(long cycles) {
+    if (!writer_) throw std::logic_error("no port dump to end");
+    if (cycles < 1) throw std::invalid_argument("a port dump must end at least one cycle on");
+    dump_left_ = cycles;
 }
 
 void Loop::run(long cycles) {

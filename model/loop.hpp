@@ -37,6 +37,11 @@ public:
     int read(int address) { return logic_.read(address); }
     void set_reset(bool active) { logic_.set_reset(active); }
 
+    // the logic's ports into `writer` from now on, until the falling edge of
+    // ref_clk that ends the cycle `cycles` after a call of end_dump_after
+    void dump_ports(VcdWriter* writer);
+    void end_dump_after(long cycles);
+
     double time() const { return time_; }
     double last_rise() const { return last_rise_; }
     double last_divider_rise() const { return last_divider_rise_; }
@@ -92,6 +97,8 @@ private:
     double tdc_noise_ = 0;
     std::uint16_t sampled_ = 0;
     std::uint16_t word_ = 0;
+    VcdWriter* writer_ = nullptr;
+    long dump_left_ = 0;
 };
 
 }  // namespace goujon

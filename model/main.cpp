@@ -61,7 +61,11 @@ const char* usage =
     "                                         reference phase modulation sweep; with --out,\n"
     "                                         each tone's edge streams\n"
     "  long-run --ratio N --out DIR [--start cold|warm|stored] [--length S]\n"
-    "                                         a locked run, its edge streams and its jitter\n"
+    "           [--vcd FILE [--vcd-cycles C]]\n"
+    "                                         a locked run, its edge streams and its jitter;\n"
+    "                                         --vcd writes the logic's ports from reset to\n"
+    "                                         the end of the run's first C cycles (default\n"
+    "                                         1000), and vcd_window_ps gives those cycles\n"
     "  frequency --band B --fine F            the DCO's frequency from the tables\n"
     "  tdc --lead S --width S                 the TDC's code for one divider pulse\n"
     "options of every run:\n"
@@ -572,21 +576,37 @@ int run(const std::string& command, const Arguments& arguments) {
         std::string start = arguments.text("start", "cold");
         double length = arguments.number("length", 400e-6);
         std::string out = arguments.text("out");
+        std::string vcd = arguments.text("vcd", "");
+        long vcd_cycles = arguments.whole("vcd-cycles", 1000);
         arguments.check_all_used();
         std::filesystem::create_directories(out);
 
         Session session(tables, options);
         session.trace_to(trace_file.get());
+        std::unique_ptr<VcdWriter> writer;
+        if (!vcd.empty()) {
+            long run_cycles = long(std::ceil(length / options.reference.period));
+            if (vcd_cycles < 1 || vcd_cycles > run_cycles)
+                throw UsageError("--vcd-cycles must lie from 1 to the run's length in cycles");
+            writer = std::make_unique<VcdWriter>(vcd, "goujon_logic", logic_ports());
+            session.loop.dump_ports(writer.get());
+        }
         begin(session, start, ratio, options, cycles);
         print(session.record, session);
         session.run(256);
         session.restart_record();
+        long long window_start = writer ? writer->at_ps(session.loop.time()) : 0;
+        if (writer) session.loop.end_dump_after(vcd_cycles);
         LongRun run = long_run(session, length);
         run.write(out, "model, N = " + std::to_string(ratio) + ", " + start + " start");
         print("long_run_cycles", double(run.cycles));
         print("long_run_cpu_s", run.cpu_seconds);
         print("locked_after_run", int(session.loop.outputs().locked));
         print("lost_after_lock", int(session.record.lost_after_lock));
+        if (writer) {
+            print("vcd_cycles", int(vcd_cycles));
+            std::printf("vcd_window_ps = %lld %lld\n", window_start, writer->end_ps());
+        }
         // with every noise input at zero the figure is quantisation alone
         std::vector<double> edges = measure::read_edges(out + "/output.txt");
         bool noiseless = options.reference.noise == 0 && options.tdc.noise == 0 && options.divider.noise == 0 &&
