@@ -22,15 +22,17 @@ done
 [ -f "${FLOW_HOME:-}/Makefile" ] || fail "FLOW_HOME does not hold OpenROAD-flow-scripts"
 mkdir -p "$run" && run=$(cd "$run" && pwd) || fail "cannot make $run"
 
-# every run starts from nothing
-rm -rf "$run/orfs" "$run/activity" "$run"/*.log
+# every run starts from nothing; signoff's own files in the folder are kept
+rm -rf "$run/orfs" "$run/activity" "$run/logs"
+logs=$run/logs
+mkdir -p "$logs"
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run/orfs"
       NUM_CORES="$cores")
 results=$run/orfs/results/asap7/goujon_logic/base
 reports=$run/orfs/reports/asap7/goujon_logic/base
 
 # synthesis to the final stage
-"${orfs[@]}" > "$run/orfs.log" 2>&1 || fail "the flow stopped, see $run/orfs.log"
+"${orfs[@]}" > "$logs/orfs.log" 2>&1 || fail "the flow stopped, see $logs/orfs.log"
 for file in 6_final.v 6_final.spef 6_final.odb 6_final.gds; do
     [ -s "$results/$file" ] || fail "the flow wrote no $file"
 done
@@ -61,23 +63,23 @@ worst() {
 
 # sign-off timing
 for corner in slow fast; do
-    FLOW_LIBERTY=${!corner} sta -no_splash -exit "$root/flow/timing.tcl" > "$run/timing_$corner.log" 2>&1 ||
-        fail "OpenSTA failed at the $corner corner, see $run/timing_$corner.log"
-    declare "setup_$corner=$(worst "$run/timing_$corner.log" max)"
-    declare "hold_$corner=$(worst "$run/timing_$corner.log" min)"
+    FLOW_LIBERTY=${!corner} sta -no_splash -exit "$root/flow/timing.tcl" > "$logs/timing_$corner.log" 2>&1 ||
+        fail "OpenSTA failed at the $corner corner, see $logs/timing_$corner.log"
+    declare "setup_$corner=$(worst "$logs/timing_$corner.log" max)"
+    declare "hold_$corner=$(worst "$logs/timing_$corner.log" min)"
 done
 
 # Activity: the model's locked run at N = 14 on the logic bench's synthetic tt
 # tables, its ports from reset on, then every pin of the routed netlist over
 # 2000 locked cycles from a zero-delay replay that must give the model's outputs.
-make -s -C "$root" model > "$run/model.log" 2>&1 || fail "make model failed, see $run/model.log"
+make -s -C "$root" model > "$logs/model.log" 2>&1 || fail "make model failed, see $logs/model.log"
 activity=$run/activity
 mkdir -p "$activity"
 "$root/build/bin/goujon-model" long-run --tables "$root/tests/cases/logic/tt" --ratio 14 --length 120e-6 \
-    --out "$activity" --vcd "$activity/ports.vcd" --vcd-cycles 2000 > "$run/long_run.log" 2>&1 ||
-    fail "the model's long run failed, see $run/long_run.log"
-grep -q '^locked_after_run = 1$' "$run/long_run.log" || fail "the model's long run ended unlocked"
-read -r from to < <(sed -n 's/^vcd_window_ps = \([0-9]*\) \([0-9]*\)$/\1 \2/p' "$run/long_run.log")
+    --out "$activity" --vcd "$activity/ports.vcd" --vcd-cycles 2000 > "$logs/long_run.log" 2>&1 ||
+    fail "the model's long run failed, see $logs/long_run.log"
+grep -q '^locked_after_run = 1$' "$logs/long_run.log" || fail "the model's long run ended unlocked"
+read -r from to < <(sed -n 's/^vcd_window_ps = \([0-9]*\) \([0-9]*\)$/\1 \2/p' "$logs/long_run.log")
 [ -n "${to:-}" ] || fail "the model gave no activity window"
 
 awk -f "$root/flow/vcd_table.awk" "$activity/ports.vcd" > "$activity/stimulus.txt" ||
@@ -86,27 +88,27 @@ read_cells=""
 for library in $typical; do
     read_cells="$read_cells read_liberty -ignore_miss_func $library;"
 done
-yosys -q -p "$read_cells write_verilog -noattr $activity/cells.v" > "$run/cells.log" 2>&1 ||
-    fail "yosys could not model the cells, see $run/cells.log"
+yosys -q -p "$read_cells write_verilog -noattr $activity/cells.v" > "$logs/cells.log" 2>&1 ||
+    fail "yosys could not model the cells, see $logs/cells.log"
 iverilog -g2012 -s replay -o "$activity/replay.vvp" "$root/flow/replay.v" "$results/6_final.v" \
-    "$activity/cells.v" > "$run/replay.log" 2>&1 || fail "the replay did not compile, see $run/replay.log"
+    "$activity/cells.v" > "$logs/replay.log" 2>&1 || fail "the replay did not compile, see $logs/replay.log"
 vvp -n "$activity/replay.vvp" +stimulus="$activity/stimulus.txt" +vcd="$activity/pins.vcd" \
-    +from="$from" +to="$to" >> "$run/replay.log" 2>&1 || fail "the replay failed, see $run/replay.log"
-grep -q '^replay_mismatches = 0$' "$run/replay.log" ||
-    fail "the routed netlist's outputs differ from the model's, see $run/replay.log"
+    +from="$from" +to="$to" >> "$logs/replay.log" 2>&1 || fail "the replay failed, see $logs/replay.log"
+grep -q '^replay_mismatches = 0$' "$logs/replay.log" ||
+    fail "the routed netlist's outputs differ from the model's, see $logs/replay.log"
 
 # power at tt
 FLOW_LIBERTY=$typical FLOW_VCD=$activity/pins.vcd sta -no_splash -exit "$root/flow/power.tcl" \
-    > "$run/power.log" 2>&1 || fail "OpenSTA's power run failed, see $run/power.log"
-power=$(awk '$1 == "Total" && NF == 6 { print $5 }' "$run/power.log")
-[ "$(printf '%s\n' "$power" | grep -c .)" = 1 ] || fail "no total power in $run/power.log"
+    > "$logs/power.log" 2>&1 || fail "OpenSTA's power run failed, see $logs/power.log"
+power=$(awk '$1 == "Total" && NF == 6 { print $5 }' "$logs/power.log")
+[ "$(printf '%s\n' "$power" | grep -c .)" = 1 ] || fail "no total power in $logs/power.log"
 
 # cell area and count, physical-only cells aside
-openroad -no_init -no_splash -exit "$root/flow/area.tcl" > "$run/area.log" 2>&1 ||
-    fail "openroad could not count the cells, see $run/area.log"
-area=$(sed -n 's/^cell_area_um2 = \([0-9.]*\)$/\1/p' "$run/area.log")
-cells=$(sed -n 's/^cell_count = \([0-9]*\)$/\1/p' "$run/area.log")
-[ -n "$area" ] && [ -n "$cells" ] || fail "no cell area or count in $run/area.log"
+openroad -no_init -no_splash -exit "$root/flow/area.tcl" > "$logs/area.log" 2>&1 ||
+    fail "openroad could not count the cells, see $logs/area.log"
+area=$(sed -n 's/^cell_area_um2 = \([0-9.]*\)$/\1/p' "$logs/area.log")
+cells=$(sed -n 's/^cell_count = \([0-9]*\)$/\1/p' "$logs/area.log")
+[ -n "$area" ] && [ -n "$cells" ] || fail "no cell area or count in $logs/area.log"
 
 printf 'flow: setup slack %s / %s ps and hold slack %s / %s ps at the slow / fast corner\n' \
     "$setup_slow" "$setup_fast" "$hold_slow" "$hold_fast" >&2

@@ -33,7 +33,8 @@ and tracks with a proportional-integral filter.
 
 Every figure below comes from the sign-off run of commit ab6e85f (`signoff run
 signoff/goujon.toml`, which CI ends with, on a clean clone) on the schematic:
-no layout is drawn on this kit. Random jitter and phase noise are estimates
+no analog layout is drawn on this kit. The logic's routed layout and its
+timing and power come from the flow bench (design notes, "Logic flow"). Random jitter and phase noise are estimates
 from device noise and impulse sensitivities, made by the model from tables
 the model bench measures; the loop rows are noiseless transistor runs, so
 none of them is a random-jitter figure. Rows not met yet, and every part not
@@ -106,7 +107,9 @@ model bench leaves in its run folder. Its `figures` command also needs the DCO
 and edge noise tables there, and writes the phase noise by source, which
 `doc/plots/phase_noise.py` draws (it needs matplotlib, which nothing else
 uses). `make tables` writes the sizing tables,
-`make synth-logic` synthesises the logic with Yosys, `make dco-mismatch` runs
+`make synth-logic` synthesises the logic with Yosys, `make flow` runs it
+through the kit's OpenROAD flow and its sign-off timing and power into
+build/flow (the flow bench's script, flow/run.sh), `make dco-mismatch` runs
 the dco's mismatch bench at one corner (`CORNER=tt` unless given) and
 `make loop-half-step` the tt loop at half its time step. Two studies run outside CI:
 `make wire-study` reruns every bench with doubled wire loads into
@@ -117,7 +120,8 @@ of the corners into doc/notes.rst.
 
 The project needs ngspice 45 with its XSPICE code models and d_cosim, the
 ASAP7 kit under `$PDK_ROOT` (BSIM-CMG compiled for OSDI), Icarus Verilog 13,
-Verilator 5, Yosys, g++ with C++17, GNU make, and `signoff`, the project's
+Verilator 5, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts under
+`$FLOW_HOME`, g++ with C++17, GNU make, and `signoff`, the project's
 sign-off tool. `signoff run signoff/goujon.toml` runs every bench at the tt,
 ss and ff corners and judges each figure against the specification's limits
 in signoff/goujon.limits.toml. Only a run that ends in SIGNOFF PASS is signed
