@@ -3,7 +3,8 @@ Design notes
 
 Each entry gives the symptom, its cause, the fix and the run that showed it.
 Figures come from schematic simulations in ngspice 45 with the ASAP7 BSIM-CMG
-models unless an entry says otherwise; nothing here is extracted from a layout.
+models unless an entry says otherwise. No analog block is extracted from a
+layout, and the logic's timing and power come from its routed layout (Logic flow).
 CPU times are ngspice's own analysis times on the development machine, which
 carried other simulations at the same time, so they are upper bounds.
 
@@ -430,6 +431,317 @@ position. The target lay at most 1.85 % below the middle of the band search
 kept, and up to 2.96 % (18 codes) above it, with the target just short of
 fine 50, where one count read high keeps the lower band. Lock times stayed
 under 2.95 us on the logic before the calibration repair.
+
+Logic flow
+----------
+
+The logic (goujon_logic and the modules under it) is laid out by the PDK's
+stock OpenROAD-flow-scripts (ORFS) in ASAP7 LVT cells. flow/run.sh runs the
+flow from synthesis to the final stage in its run folder (WORK_HOME), then
+OpenSTA on the routed netlist with the parasitics that the final stage
+extracts. ``make flow`` runs it into build/flow, and the flow bench, a command
+bench with no corners, into its own run folder, from nothing each time. It
+prints setup_slack_ns and hold_slack_ns (the worse of the slow and fast
+corners), route_violations, logic_power_mw, and cell_area_um2 and cell_count
+for the datasheet. It exits non-zero when a stage fails, when the detailed
+router's log and report disagree, or when a figure can't be read. The flow's
+own ``make lvs`` fails as installed and is not used: cdl.tcl reads a
+CDL_FILE that the asap7 platform does not set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (flow/config.mk)
+     - Value
+     - Reason
+   * - ASAP7_USE_VT, SYNTH_HDL_FRONTEND
+     - LVT, slang
+     - the logic's cells, and the RTL is SystemVerilog
+   * - CORNER
+     - WC
+     - synthesis maps against the slow libraries, where the flow's default
+       is the fast ones
+   * - CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES
+     - slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES)
+     - repair at both corners, since the stock flow repairs one
+   * - ABC_AREA, ABC_CLOCK_PERIOD_IN_PS
+     - 1, 4000
+     - area mapping gave the smaller netlist and, before layout, the better
+       worst slack at the slow corner (-2069 against -2114 ps)
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 40 %, 0.55
+     - room for the padding below, which brings the cells to 45 % of the
+       core
+   * - CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT
+     - 1, 1
+     - pin access, run once in global and once in detailed routing, took 13 s
+       each instead of 95 to 116 s
+   * - HOLD_SLACK_MARGIN
+     - 20 ps
+     - the flow's parasitics and its two-corner session differ from
+       sign-off's
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, flow/post_cts.tcl
+     - port budgets count from the built tree, so the SDC is read again with
+       ::clock_tree_built set before setup repair (at most 100 iterations),
+       hold repair and detailed placement
+   * - REMOVE_ABC_BUFFERS, SKIP_LAST_GASP
+     - 1, 1
+     - no setup repair in the floorplan and no last-gasp pass (below, "Setup
+       repair without gain")
+   * - SKIP_INCREMENTAL_REPAIR, POST_GLOBAL_ROUTE_TCL
+     - 1, flow/post_grt.tcl
+     - the stock repair after global routing, hold only
+   * - OR_SEED
+     - 1
+     - a fixed seed for the detailed router
+   * - PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES
+     - empty
+     - no drop analysis in the final stage
+   * - NUM_CORES (FLOW_CORES of flow/run.sh)
+     - 2
+     - the least CPU time of the settings that finish in about 10 minutes
+       (table below)
+
+The SDC, flow/goujon_logic.sdc, is read by the flow and by sign-off alike.
+Its port budgets count from the mean arrival of ref_clk at the registers
+(``at_mean_arrival`` of the sign-off tool's sdc.tcl), which is the clock
+port before the tree is built and a register's clock pin after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock or port
+     - Constraint
+     - Reason
+   * - ref_clk
+     - 4000 ps, 25 ps edges
+     - refbuf's edges into the logic are under 25 ps
+   * - div_clk
+     - 1300 ps, 25 ps edges
+     - the DCO's highest frequency, 9.224 GHz at ff (dco bench, clean
+       sign-off run of commit e1aee02), over N = 12, since band search runs
+       the DCO over its whole range
+   * - tdc_q[15:0]
+     - input delay on the falling edge of ref_clk, from the clock port,
+       47.41 ps max and 12.11 ps min
+     - the TDC's retiming flops (design review, R8), clocked from refbuf
+       ahead of the logic's tree, with the tdc bench's clock-to-q in the same
+       run (worst 31.50 / 47.41 / 21.45 ps and least 17.85 / 27.22 /
+       12.11 ps at tt / ss / ff)
+   * - bus_write, bus_address, bus_data, read_data
+     - 40 % of the period in and out, min 0
+     - a register master in the chip's ref_clk domain, with no hold credit
+       for its clock-to-q
+   * - rst_n
+     - 20 % of the period, min 0
+     - released by the chip's synchroniser flop on ref_clk
+   * - band, fine, dco_en, div_rst, ratio_p, ratio_s, locked
+     - 50 % of the period, min 0, 5 fF
+     - a code must settle within half a reference cycle, which costs at most
+       4 degrees of phase at the loop's 5.5 MHz bandwidth, and each load is
+       2 fF of code input at the dco (architecture) or the counters and 3 fF
+       for about 20 um of wire
+   * - every input but the clocks
+     - driven by BUFx2_ASAP7_75t_L
+     - a kit buffer stands in for the flops outside
+   * - Gray register into ref_clk
+     - set_max_delay -ignore_clock_latency 1300 ps, no hold check
+     - one div_clk period bounds the skew between the bits that the two-flop
+       synchronisers sample. OpenSTA rejects -datapath_only ("not a known
+       keyword or flag"), and -ignore_clock_latency is its form of it
+   * - rst_n to the div_clk counter
+     - false path
+     - in reset the sequencer holds dco_en low and div_rst high, so div_clk
+       is still when rst_n is released
+   * - every cell and net
+     - derate 0.95 early, 1.05 late
+     - the specification's 5 %
+
+Sign-off timing runs in OpenSTA (``sta``) on 6_final.v and 6_final.spef, in
+one session for the slow corner (the WC libraries, SS at 0.63 V and 100 C)
+and one for the fast (BC, FF at 0.77 V and 25 C). Each reads the SDC after
+the parasitics and the parasitics again after it, because a load set later
+is timed only then. check_setup reports nothing. The flow's own final report,
+in its two-corner session, reads the same worst setup slack as sign-off's
+slow corner.
+
+Figures of the routed layout, from ``signoff sim signoff/goujon.toml flow``
+of commit a279a42 (ORFS with OpenROAD 26Q2 and OpenSTA 3.1.0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Row
+   * - Worst setup slack (ps)
+     - -1893.60
+     - -82.97
+     - logic_setup, missed (below)
+   * - Worst hold slack (ps)
+     - 39.38
+     - 22.91
+     - logic_hold, met
+   * - Routing violations
+     - 0
+     -
+     - logic_route, met
+   * - Power at tt (mW)
+     - 0.402
+     -
+     - power_logic, met
+   * - Cells, cell area
+     - 9286, 968.29 um2
+     -
+     -
+   * - Die
+     - 48.74 by 48.74 um
+     -
+     -
+
+The cell count and area leave out fill, decap and tap cells, which have no
+signal pin. 453 of the cells are tie-high cells on the flops' unused set and
+reset pins. doc/logic_layout.png is this run's routed layout, metals M1 to
+M6, drawn from its 6_final.gds by doc/plots/logic_layout.py under
+$PYTHON_EXE.
+
+Power. The model's ``long-run`` takes ``--vcd FILE --vcd-cycles C``: it
+writes the logic's ports from reset to the end of the locked run's first C
+cycles, and prints the window of those cycles (vcd_window_ps). The bench runs
+it at N = 14 on tests/cases/logic/tt, the logic bench's synthetic tt
+description, with 2000 cycles, 4.098 to 12.098 us after reset (lock at
+3.06 us and 256 cycles of settling). Read directly by OpenSTA, the ports
+annotate 56 of the routed netlist's 28,638 pins and OpenSTA propagates the
+rest (below, "Activity from the ports"). The bench therefore replays the
+routed netlist in zero delay (flow/replay.v in Icarus, with cell models that
+Yosys writes from the tt Liberty into the run folder) from the model's port
+trace. It compares every output with the model's before each change of the
+inputs, 11,597 comparisons from reset through lock and the window with no
+mismatch, and dumps every pin over the window. That annotates all 28,638
+pins, so OpenSTA propagates nothing, and the power at tt is 0.402 mW: 0.155
+sequential, 0.078 combinational and 0.169 in the clock trees, 0.010 of it
+leakage. For power, div_clk is given the locked 4 ns period, since OpenSTA
+takes a clock's activity from its SDC period. A zero-delay replay counts no
+glitches, so the combinational part is a lower bound. With the loop bench's
+4.679 mW of analog power at tt (clean sign-off run of commit e1aee02), the
+total is about 5.08 mW, against the specification's 32 mW and the stretch
+row's 16 mW.
+
+CPU. The bench's time on this machine (AMD EPYC, 8 cores, shared with other
+jobs), with the same figures from each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - NUM_CORES
+     - CPU, user + system (s)
+     - Wall (min)
+     - Detailed routing, CPU (s) / wall (min)
+   * - 1
+     - 916 (882 + 34)
+     - 15.3
+     - 629 / 10.5
+   * - 2
+     - 981 (945 + 36)
+     - 9.9
+     - 634 / 5.5
+   * - 4
+     - 994
+     - 7.5
+     - 630 / 3.0
+
+The runs at 1 and 2 cores stopped at the model's long run (below, "Record of
+the long run"). The rest of the bench ran again on their layouts, and its
+time is the second term. Detailed routing is two thirds of the CPU time. Its
+first two iterations take about 4.5 CPU-minutes each however the cells are
+spread: 10.1 minutes in all at 35 % utilisation, 10.5 padded at 40 %, 11.1 at
+50 %. The recorded run, at two cores, took 1118 CPU-seconds and 11.2 minutes
+of wall time beside other jobs, and the bench's time-out is 40 minutes. The
+flow bench and the layout fault's run together add 29 to 31 CPU-minutes to
+``.ci/run``, whose CPU time at commit e1aee02 was 54.5 CPU-minutes on this
+machine: 1.53 to 1.57 times that, against a budget of 1.5.
+
+Layout fault. tests/faults/route_iterations.patch stops the detailed router
+after its first iteration (DETAILED_ROUTE_END_ITERATION = 0), a cut a
+designer might make to shorten the flow. The SDC and the timing scripts are
+untouched, so the slack rows still judge the real interface, and logic_route
+counts the violations in the router's report. Applied to a copy of commit
+08da6da in build/faults/route_iterations, ``signoff sim signoff/goujon.toml
+flow`` read 1248 routing violations (logic_route missed), hold 22.2 ps
+(met) and setup -1906.5 ps (missed, as in the clean run), in 758
+CPU-seconds and 8.4 minutes of wall time beside the clean bench. With
+DETAILED_ROUTE_END_ITERATION = 1 the router ran two iterations and left 138
+violations in 9.4 CPU-minutes, against 4.6 for one.
+
+Setup at the slow corner. Symptom: the worst setup slack is -1893.60 ps at
+the slow corner and -82.97 ps at the fast one, on the paths from tdc_q into
+loop_filter's fine, integrator and residue registers. Before layout, on the
+flow's Yosys netlist with ideal clocks, it was -2069 ps at the slow corner,
+-876 ps at tt and -214 ps at the fast corner. Cause: tdc_q comes from the
+TDC's retiming flops on the falling edge of ref (design review, R8), and the
+logic takes it on the next rising edge through the whole loop filter: the
+ones count, the extended error, three products of coefficient, gain and
+error, the integrator's sum and clamp, and the delta-sigma's sum and clamps.
+That is about 4 ns at the slow corner and 2.8 ns at tt, in half a period.
+Booth multipliers and Kogge-Stone adders in Yosys gained 140 ps (-1929 ps),
+and the flow's setup repair 40 to 85 ps. Fix: none in the flow, since the
+budget is the interface's. The path needs a register between tdc_q and the
+filter's arithmetic, or the filter split over two cycles, and either adds a
+latency that the loop's gains were not set for, so it is a change to the
+logic and the model. logic_setup stays in signoff/pending with its figure.
+Run: the recorded flow bench, and OpenSTA on its 1_2_yosys.v.
+
+Setup repair without gain. Symptom: the floorplan's setup repair ran for
+100 s of wall time at two threads (227 CPU-seconds, 64 of them system time),
+and the repair after the tree ran over 1000 iterations at -1831 ps before
+the run was stopped. Cause: the tdc_q paths above, which no sizing or
+buffering can meet, and each pass works on them until it stops for lack of
+progress. Fix: the floorplan's pass is skipped (REMOVE_ABC_BUFFERS), the one
+after the tree is held to 100 iterations (the slack moved from -1957 to
+-1920 ps in the first 300, about 20 CPU-seconds a hundred), and the one
+after global routing, which took 34 s to win 50 ps, repairs hold only. Run:
+the first two flows in build/try (flow1 stopped, run1 completed).
+
+Reset release. Symptom: before layout, with rst_n on 40 % of the period like
+the register port, its recovery checks at the falling-edge synchroniser
+flops (fall_meta) missed by 509 ps and its set_max_delay into the div_clk
+counter by 1209 ps. Cause: a falling-edge flop leaves rst_n half a period
+less its 40 %, and the 1600 ps input delay counts inside the 1300 ps bound.
+Fix: rst_n takes 20 % of the period, the budget of a synchroniser flop and
+its wire, and its release into the counter is a false path, since div_clk is
+still in reset. After layout the recovery slack is over 1.0 ns at both
+corners. Run: OpenSTA on the first synthesis in build/try.
+
+Activity from the ports. Symptom: with the model's port trace over the same
+window read directly, OpenSTA annotated 56 pins, and the recorded run's
+layout read 8.14 mW, 97 % of it combinational. Cause: OpenSTA propagates
+transition densities through the loop filter's adders, and on run1's layout
+they reached 3e10 to 8e10 a second on the adders' nets, far above any rate
+at which the 250 MHz logic can switch. Fix: the zero-delay replay above, which gives 0.402 mW. Run:
+OpenSTA on the recorded run's layout with the port trace cut to the window.
+
+Replay at time 0. Symptom: the first replay compared band 10000 and fine
+100000 from the netlist with 00101 and 001010 from the model at 4000 ps, and
+matched everywhere after. Cause: the Verilated flops start from their seeded
+random values and take the asynchronous reset only at the first edge of
+ref_clk, while the cell models reset as rst_n goes low at time 0. Fix: the
+model's outputs at time 0 are not compared. Run: the replay of run1's layout
+in build/try.
+
+Record of the long run. Symptom: the bench's runs at 1 and 2 cores stopped
+after the flow with "record spans 9.99997e-05 s, shorter than 1/10000 Hz".
+Cause: a long run of 100 us records 3 ps less than that, and the model's
+jitter measurement needs 1/(10 kHz). Fix: the bench's long run is 120 us.
+Run: build/try/c1 and c2.
+
+Signoff's own log. Symptom: the first ``signoff sim`` of the bench ended in
+FileNotFoundError on command.log in its run folder, after the script had
+printed its figures. Cause: the script cleared every *.log in the run folder,
+signoff's own among them. Fix: the script's logs go to logs/ in the run
+folder, and only orfs/, activity/ and logs/ are cleared. Run: the first
+``signoff sim signoff/goujon.toml flow`` and the layout fault's first run.
 
 DCO
 ---
