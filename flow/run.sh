@@ -1,9 +1,6 @@
 #!/usr/bin/env bash
-# The logic through the kit's stock OpenROAD flow, then OpenSTA on the routed
-# result: slack at the slow and fast corners, each in its own session, and
-# power at tt with the activity of the loop model's locked run at N = 14.
-# Usage: flow/run.sh [RUN_FOLDER], by default $SIGNOFF_DIR; FLOW_CORES sets the
-# flow's threads (default 2). The figures are the only lines "name = value".
+# flow/run.sh [RUN_FOLDER], by default $SIGNOFF_DIR; FLOW_CORES sets the flow's
+# threads (default 2)
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
