@@ -197,12 +197,15 @@ dco-settling: build/corners/tt.spice build/spiceinit
 
 # The datasheet's plots and tables of figures, from a sign-off run's folder, for example
 # make plots datasheet-tables DATASHEET_RUN=build/signoff/goujon DATASHEET_RUN_NAME="sign-off run of commit e1aee02"
-# POWER_RUN and POWER_RUN_NAME give the power by block from another loop run at tt, where
+# POWER_RUN and POWER_RUN_NAME give the power by block from another loop run at tt, and
+# FLOW_RUN and FLOW_RUN_NAME the logic's figures from another flow bench run, where
 # DATASHEET_RUN has none. matplotlib goes into build/venv, since nothing else needs it.
 DATASHEET_RUN ?= build/signoff/goujon
 DATASHEET_RUN_NAME ?= $(error give DATASHEET_RUN_NAME, the run that made $(DATASHEET_RUN))
 POWER_RUN ?=
 POWER_RUN_NAME ?=
+FLOW_RUN ?=
+FLOW_RUN_NAME ?=
 PLOT_PYTHON := build/venv/bin/python
 RUN_MODEL := $(DATASHEET_RUN)/spec/model
 
@@ -228,5 +231,6 @@ plots: build/venv/ready build/bin/goujon-model
 
 datasheet-tables:
 	python3 doc/plots/tables.py $(DATASHEET_RUN) --name "$(DATASHEET_RUN_NAME)" \
-	  $(if $(POWER_RUN),--power $(POWER_RUN) --power-name "$(POWER_RUN_NAME)")
+	  $(if $(POWER_RUN),--power $(POWER_RUN) --power-name "$(POWER_RUN_NAME)") \
+	  $(if $(FLOW_RUN),--flow $(FLOW_RUN) --flow-name "$(FLOW_RUN_NAME)")
 	python3 doc/plots/area.py analog > doc/tables/area.rst

@@ -383,9 +383,13 @@ transistors at tt and ss. At ff its lock, spur and comparison figures come
 from a settling run with the oscillator and divider behavioural (fitted to
 the transistor blocks at ff) and its power from an eight-cycle run on
 transistors, because the whole transistor run at ff does not fit the CPU
-budget of CI (design notes, "Closed loop"). Each margin is the distance of the worst figure from the
-limit, in the row's unit. A figure marked "not yet measured" comes from a
-part not built yet.
+budget of CI (design notes, "Closed loop"). The logic's rows come from the
+flow bench run of commit a279a42 (``signoff sim signoff/goujon.toml flow``,
+routed layout), which times the routed logic at the kit's slow and fast cell
+corners and reads its power at tt: the rows table gives the slack at the
+slow corner under ss and at the fast corner under ff. Each margin is the
+distance of the worst figure from the limit, in the row's unit, and a
+negative margin is a missed row.
 
 The rows of the specification:
 
@@ -407,14 +411,17 @@ reference cycles of the transistor loop run at tt (0.7 V, 25 C), with each
 block on its own supply source. The per-block figures come from the loop
 bench run of commit 74185a2 (``signoff sim signoff/goujon.toml loop --corner
 tt``, schematic), which is commit e1aee02 with the supply split. Its total,
-4.679 mW, is the sign-off run's. The logic's power comes from OpenSTA in the
-flow, which is not built yet.
+4.679 mW, is the sign-off run's. The logic's power, 0.402 mW, comes from
+OpenSTA at tt on the routed logic, with the switching activity of the loop
+model's locked run at N = 14 replayed on the routed netlist (flow bench run of
+commit a279a42; design notes, "Logic flow"). The replay has no delays and
+counts no glitches, so the logic's combinational part is a lower bound.
 
 .. include:: tables/power.rst
 
 The DCO takes almost all of the analog power, because its ring is sized for
 its phase noise and fine range. The E-TSPC prescaler draws 28.5 uW at 3.5 GHz.
-The analog blocks alone use 15 % of the 32 mW row and 29 % of the 16 mW
+The total, 5.081 mW, is 16 % of the 32 mW row and 32 % of the 16 mW
 stretch row.
 
 Jitter
@@ -493,9 +500,11 @@ noise estimate.
 
 .. include:: tables/sidebands.rst
 
-The subharmonic sidebands are not rows of the specification, and no run has
-traced their cause. The 62.5 MHz sideband at ff is the highest, 1.6 dB below
--35 dBc, and comes from the settling run's behavioural oscillator.
+The subharmonic sidebands are not rows of the specification. Their level
+depends on the fine code's repeating pattern in lock, which changes with
+where the target falls between two fine codes, so the figures of one run
+bound no other corner, ratio or temperature. The ff column comes from the
+settling run's behavioural oscillator.
 
 Area
 ----
@@ -515,23 +524,22 @@ be larger.
 The band bank's switches, FinFETs used as capacitors, hold 86490 of the
 DCO's fins.
 
-.. list-table:: The logic, from the flow
-   :header-rows: 1
+The logic's area comes from its routed layout in ASAP7 LVT cells, laid out by
+the kit's OpenROAD flow and timed by OpenSTA at the kit's slow corner (SS
+cells at 0.63 V and 100 C) and fast corner (FF cells at 0.77 V and 0 C) with
+a 5 % derate:
 
-   * - Figure
-     - Value
-   * - Routed cell area (flow.cell_area_um2)
-     - not yet measured
-   * - Worst setup slack, slow and fast corners with 5 % derate (flow.setup_slack_ns)
-     - not yet measured
-   * - Worst hold slack, slow and fast corners with 5 % derate (flow.hold_slack_ns)
-     - not yet measured
-   * - Routing violations (flow.route_violations)
-     - not yet measured
-   * - Power at tt from OpenSTA (flow.logic_power_mw)
-     - not yet measured
-   * - Layout picture (doc/logic_layout.png)
-     - not yet drawn
+.. include:: tables/logic.rst
+
+The routed logic misses logic_setup at both corners. Its worst paths run
+from tdc_q, which the TDC's retiming flops launch on the falling edge of ref,
+through the loop filter's arithmetic into its fine, integrator and residue
+registers, about 4 ns at the slow corner in half a reference period (design
+notes, "Logic flow"). Hold, routing and the logic's power meet their rows.
+The die is 48.74 by 48.74 um. The layout below, metals M1 to M6, is drawn
+from the same run's routed GDS by doc/plots/logic_layout.py.
+
+.. image:: logic_layout.png
 
 Wire loads
 ----------
@@ -601,13 +609,9 @@ Open items
 
 These parts and rows are open, as signoff/pending lists them:
 
-- The logic's OpenROAD flow is not built yet, so its setup and hold slack,
-  its routing violations, its OpenSTA power and its routed area are not
-  measured, and neither are the total power and the stretch power that add
-  the logic's power to the analog blocks'.
-- None of the four planted faults is built yet: two in circuits (one of
-  which must move a row of the model), one in the logic and one in the
-  logic's layout.
+- logic_setup is missed at the kit's slow and fast corners: the routed
+  logic's worst setup slack is -1.894 ns at the slow corner and -0.083 ns at
+  the fast one, on the paths from tdc_q into the loop filter (Area, above).
 - With doubled wire loads the fine step at the carries, the DCO's mismatch
   step and the TDC step at ss miss their rows, and the loop rows are not
   measured (Wire loads, above).

@@ -90,7 +90,7 @@ in signoff/pending.
      - The retiming flops capture on the falling edge of ref, 2 ns from the
        logic's edge.
      - analog/tdc.sp, and the tdc bench's clock-to-q (tdc.clk_to_q_ps) at every
-       corner; the flow's port constraints are not built yet.
+       corner; flow/goujon_logic.sdc takes tdc_q from the falling edge.
    * - R9
      - TSPC nodes in the TDC float about 2 ns and in the counters about
        1.2 ns, long enough to droop at 125 C.
@@ -321,3 +321,10 @@ followed it.
        transistor loop and 4 for each characterisation, and no time-out
        tighter than three times a bench's recorded wall time.
      - The CPU and wall time of .ci/run and of each bench in doc/notes.rst.
+   * - D10
+     - The datasheet drew an ff 62.5 MHz sideband margin from one
+       behavioural run and called the built flow unmeasured.
+     - m
+     - Sidebands tied to the fine code's pattern; flow figures and setup
+       miss entered.
+     - Datasheet: Spurs and sidebands, Area.

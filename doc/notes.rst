@@ -560,7 +560,7 @@ port before the tree is built and a register's clock pin after it.
 
 Sign-off timing runs in OpenSTA (``sta``) on 6_final.v and 6_final.spef, in
 one session for the slow corner (the WC libraries, SS at 0.63 V and 100 C)
-and one for the fast (BC, FF at 0.77 V and 25 C). Each reads the SDC after
+and one for the fast (BC, FF at 0.77 V and 0 C). Each reads the SDC after
 the parasitics and the parasitics again after it, because a load set later
 is timed only then. check_setup reports nothing. The flow's own final report,
 in its two-corner session, reads the same worst setup slack as sign-off's

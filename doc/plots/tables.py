@@ -6,9 +6,13 @@ spec/loop/CORNER/command.log there, and the rows of signoff/goujon.toml and
 the limits it includes:
 
     tables.py RUN --name "sign-off run of commit ..." [--power RUN --power-name "..."]
+              [--flow RUN --flow-name "..."]
 
 The power by block is taken from the loop bench's log at tt in RUN, or in the
 --power folder, which may be a ``signoff sim ... loop --corner tt`` run alone.
+The logic's figures are taken from the flow bench's log, spec/flow/tt/command.log,
+in RUN or in the --flow folder, which may be a ``signoff sim ... flow`` run
+alone; with neither, they are "not yet measured".
 """
 
 import argparse
@@ -33,6 +37,8 @@ JITTER_BUDGET = {"quantisation": "2.9 (TDC) and 1.7 (fine code), and 1.0 of limi
                  "reference": "1.0 with the TDC and divider", "tdc": "", "divider": "", "total": "4.2"}
 LOCK_BUDGET_CYCLES = {"settle": 16, "search": 576, "acquire": 250, "calibrate": 128, "track": 64}
 REFERENCE_PERIOD_US = 0.004
+# the specification's stretch row, which the limits print without a bound
+STRETCH_MW = 16
 
 MADE_BY = {
     "dco": "dco bench, schematic",
@@ -44,8 +50,11 @@ MADE_BY = {
     "loop": "loop bench, transistor loop on the schematic",
     "logic.failures": "logic bench, the Verilated logic in the loop model",
     "logic.reset_unknowns": "logic bench, RTL in Icarus",
-    "flow": "flow, routed layout",
+    "flow": "flow bench, routed layout",
 }
+# the kit's cell corners at which the flow times the logic (design notes, "Logic flow")
+FLOW_CORNERS = "slow is the kit's SS cells at 0.63 V and 100 C and fast its FF cells at 0.77 V and 0 C"
+FLOW_LINE = "flow: setup slack "
 NOTES = {"prescaler_reach": "25 % is the top of the bench's sweep"}
 
 
@@ -69,6 +78,29 @@ def need(figures, name, path):
     if name not in figures:
         fail(f"{path} has no {name}")
     return figures[name]
+
+
+def read_flow(run):
+    """The flow bench's figures, with the slack at each corner in ns, or None without a flow run."""
+    path = os.path.join(run, "spec/flow/tt/command.log")
+    if not os.path.isfile(path):
+        return None
+    figures = read_figures(path)
+    for name in ("setup_slack_ns", "hold_slack_ns", "route_violations", "logic_power_mw", "cell_area_um2",
+                 "cell_count"):
+        need(figures, name, path)
+    with open(path) as log:
+        lines = [line for line in log if line.startswith(FLOW_LINE)]
+    # flow: setup slack SLOW / FAST ps and hold slack SLOW / FAST ps at the slow / fast corner
+    words = lines[0].split() if len(lines) == 1 else []
+    if len(words) != 20 or words[4] != "/" or words[11] != "/":
+        fail(f"{path} has no single line of the slack at each corner")
+    slack = {"setup": (float(words[3]), float(words[5])), "hold": (float(words[10]), float(words[12]))}
+    for kind, (slow, fast) in slack.items():
+        if abs(min(slow, fast) / 1e3 - number(figures[f"{kind}_slack_ns"])) > 0.00006:
+            fail(f"{path}: {kind}_slack_ns is not the worse of {slow} and {fast} ps")
+        figures[f"{kind}_slow_ns"], figures[f"{kind}_fast_ns"] = f"{slow / 1e3:.4f}", f"{fast / 1e3:.4f}"
+    return figures
 
 
 def number(text):
@@ -125,42 +157,67 @@ def corner_cell(entries):
     return shown(entries[0][1])
 
 
-def spec_table(specs, values, two_run_corners, out, run_name):
+def flow_cells(figure, flow):
+    """The three corner cells of a flow row and its figures as (where, value)."""
+    if figure in ("setup_slack_ns", "hold_slack_ns"):
+        kind = figure.split("_")[0]
+        slow, fast = flow[f"{kind}_slow_ns"], flow[f"{kind}_fast_ns"]
+        return ["slow and fast only", f"{slow} (slow)", f"{fast} (fast)"], [("slow", slow), ("fast", fast)]
+    if figure == "route_violations":
+        return [flow[figure], "one layout", "one layout"], [("the layout", flow[figure])]
+    return [flow[figure], "tt only", "tt only"], [("tt", flow[figure])]
+
+
+def flow_made_by(flow_name, figure):
+    made_by = f"{flow_name}, routed layout" if flow_name else MADE_BY["flow"]
+    if figure in ("setup_slack_ns", "hold_slack_ns"):
+        made_by += f"; {FLOW_CORNERS}, with a 5 % derate"
+    return made_by
+
+
+def spec_table(specs, values, two_run_corners, flow, flow_name, out, run_name):
     rows = []
     for spec in specs:
         name, unit = spec["name"], spec.get("unit", "")
-        bench = spec["figure"].split(".")[0]
+        bench, figure = spec["figure"].split(".")
         corners = spec.get("corners", list(CORNERS))
         bound = "max" if "max" in spec else "min"
         limit = spec[bound]
         limit_text = f"{'at most' if bound == 'max' else 'at least'} {limit:g} {unit}".strip()
-        cells, worst, distances = [], None, []
-        for corner in CORNERS:
-            if corner not in corners:
-                cells.append(f"{'tt' if corners == ['tt'] else ', '.join(corners)} only")
-                continue
-            entries = values.get(name, {}).get(corner)
-            if not entries:
-                cells.append(MISSING)
-                continue
-            cells.append(corner_cell(entries))
-            for at, value in entries:
-                distance = (limit - number(value)) if bound == "max" else (number(value) - limit)
-                distances.append(distance)
-                if worst is None or distance < worst[0]:
-                    worst = (distance, corner, at, value)
-        if worst is None:
-            margin = ""
-        elif worst[0] == 0:
-            margin = "0"
+        measured = []  # (where, value)
+        if bench == "flow" and flow is not None:
+            cells, measured = flow_cells(figure, flow)
         else:
-            places = max(decimals(worst[3]), decimals(f"{limit:g}"))
-            if len(set(distances)) == 1 and len(distances) > 1:
-                where = "every corner"
+            cells = []
+            for corner in CORNERS:
+                if corner not in corners:
+                    cells.append(f"{'tt' if corners == ['tt'] else ', '.join(corners)} only")
+                    continue
+                entries = values.get(name, {}).get(corner)
+                if not entries:
+                    cells.append(MISSING)
+                    continue
+                cells.append(corner_cell(entries))
+                measured += [(corner + (" " + at if at else ""), value) for at, value in entries]
+        distances = [(limit - number(value)) if bound == "max" else (number(value) - limit) for _, value in measured]
+        if not measured:
+            margin = ""
+        else:
+            k = distances.index(min(distances))
+            worst, (where, value) = distances[k], measured[k]
+            if worst == 0:
+                margin = "0"
             else:
-                where = worst[1] + (" " + worst[2] if worst[2] else "")
-            margin = shown(f"{worst[0]:.{places}f}") + f" {'dB' if unit == 'dBc' else unit}".rstrip() + f" ({where})"
-        made_by = MADE_BY.get(spec["figure"], MADE_BY.get(bench, bench))
+                places = max(decimals(value), decimals(f"{limit:g}"))
+                if len(set(distances)) == 1 and len(distances) > 1:
+                    where = "every corner"
+                margin = shown(f"{worst:.{places}f}") + f" {'dB' if unit == 'dBc' else unit}".rstrip() + f" ({where})"
+                if worst < 0:
+                    margin += ", missed"
+        if bench == "flow":
+            made_by = flow_made_by(flow_name, figure)
+        else:
+            made_by = MADE_BY.get(spec["figure"], MADE_BY.get(bench, bench))
         two_run = [corner for corner in two_run_corners if corner in corners]
         if bench == "loop" and two_run:
             run = "the eight-cycle transistor run" if spec["figure"].endswith("analog_power_mw") else \
@@ -172,16 +229,49 @@ def spec_table(specs, values, two_run_corners, out, run_name):
     table(rows, ["Row", "Limit", "tt", "ss", "ff", "Margin at the worst corner", "Made by"], out, run_name)
 
 
-def goal_table(goals, out, run_name):
+def row_spec(specs, name):
+    for spec in specs:
+        if spec["name"] == name:
+            return spec
+    fail(f"no row {name} in the limits")
+
+
+def tt_value(name, specs, values, flow):
+    """A row's figure at tt, from the run's values or from the flow, or None."""
+    spec = row_spec(specs, name)
+    bench, figure = spec["figure"].split(".")
+    if bench == "flow":
+        return flow[figure] if flow is not None else None
+    entries = values.get(name, {}).get("tt")
+    if entries and len(entries) > 1:
+        fail(f"{name} has more than one figure at tt")
+    return entries[0][1] if entries else None
+
+
+def goal_table(goals, specs, values, flow, flow_name, out, run_name):
     rows = []
     for goal in goals:
-        limit = f"at most {goal['max']:g} mW" if "max" in goal else "16 mW, printed only (stretch)"
-        rows.append([f"``{goal['figure']}``, {goal['value'].replace('spec.', '')}", limit, MISSING,
-                     "needs power_logic from the flow"])
-    table(rows, ["Goal", "Limit", "tt", "Note"], out, run_name)
+        limit = f"at most {goal['max']:g} mW" if "max" in goal else f"{STRETCH_MW:g} mW, printed only (stretch)"
+        terms = [term.strip() for term in goal["value"].split("+")]
+        if not all(term.startswith("spec.") for term in terms):
+            fail(f"goal {goal['figure']}: {goal['value']} is not a sum of rows")
+        parts = [(term[5:], tt_value(term[5:], specs, values, flow)) for term in terms]
+        if any(value is None for _, value in parts):
+            cell, note = MISSING, "needs " + " and ".join(name for name, value in parts if value is None)
+        else:
+            total = sum(number(value) for _, value in parts)
+            cell = f"{total:.{min(decimals(value) for _, value in parts)}f}"
+            note = " + ".join(f"{value} ({name})" for name, value in parts)
+            if "max" in goal:
+                note += f", {goal['max'] - number(cell):g} mW under the limit"
+            else:
+                note += f", {STRETCH_MW - number(cell):g} mW under the stretch"
+        rows.append([f"``{goal['figure']}``, {goal['value'].replace('spec.', '')}", limit, cell, note])
+    caption = run_name + (f"; power_logic from the {flow_name}" if flow_name else "")
+    table(rows, ["Goal", "Limit", "tt", "Note"], out, caption)
 
 
-def power_table(run, name, out):
+def power_table(run, name, flow, flow_name, out):
     path = os.path.join(run, "spec/loop/tt/command.log")
     figures = read_figures(path)
     rows = []
@@ -194,9 +284,44 @@ def power_table(run, name, out):
     if abs(total - number(analog)) > 0.0005 + 0.00005 * len(BLOCKS):
         fail(f"{path}: the blocks add up to {total:.4f} mW against analog_power_mw {analog}")
     rows.append(["analog blocks, the sum (row power_analog, at most 32)", analog, "7.0"])
-    rows.append(["logic, OpenSTA (row power_logic)", MISSING, POWER_BUDGET["logic"]])
-    rows.append(["total, against 32 mW and the 16 mW stretch", MISSING, POWER_BUDGET["total"]])
+    if flow is None:
+        logic, whole = MISSING, MISSING
+    else:
+        logic = flow["logic_power_mw"]
+        whole = f"{number(analog) + number(logic):.{decimals(analog)}f}"
+    source = f", {flow_name}" if flow_name else ""
+    rows.append([f"logic, OpenSTA at tt{source} (row power_logic)", logic, POWER_BUDGET["logic"]])
+    rows.append(["total, against 32 mW and the 16 mW stretch", whole, POWER_BUDGET["total"]])
     table(rows, ["Block", "Power in lock at tt (mW)", "Budget of the plan (mW)"], out, name)
+
+
+def logic_table(specs, flow, flow_name, out, run_name):
+    def judged(name, values):
+        """The row, its limit and, with a flow run, where it is missed."""
+        spec = row_spec(specs, name)
+        bound = "max" if "max" in spec else "min"
+        text = f"{name}, {'at most' if bound == 'max' else 'at least'} {spec[bound]:g}"
+        if flow is None:
+            return text
+        missed = [where for where, value in values
+                  if (number(value) > spec[bound] if bound == "max" else number(value) < spec[bound])]
+        return f"{text}: " + (f"missed at {' and '.join(missed)}" if missed else "met")
+
+    def figure(name):
+        return flow[name] if flow is not None else MISSING
+
+    rows = [["cells, fill, decap and tap cells aside (flow.cell_count)", figure("cell_count"), ""],
+            ["cell area, um2 (flow.cell_area_um2)", figure("cell_area_um2"), ""]]
+    for kind, row in (("setup", "logic_setup"), ("hold", "logic_hold")):
+        corners = [] if flow is None else [("slow", flow[kind + "_slow_ns"]), ("fast", flow[kind + "_fast_ns"])]
+        value = " / ".join(value for _, value in corners) or MISSING
+        rows.append([f"worst {kind} slack at the slow / fast corner with a 5 % derate, ns "
+                     f"(flow.{kind}_slack_ns, the worse)", value, judged(row, corners)])
+    for name, row, about in (("route_violations", "logic_route", "routing violations"),
+                             ("logic_power_mw", "power_logic", "power at tt from OpenSTA, mW")):
+        values = [] if flow is None else [("tt", flow[name])]
+        rows.append([f"{about} (flow.{name})", figure(name), judged(row, values)])
+    table(rows, ["Figure of the routed logic", "Value", "Row and limit"], out, flow_name or run_name)
 
 
 def jitter_table(run, out, run_name):
@@ -292,10 +417,14 @@ def main():
     parser.add_argument("--name", required=True, help="the run, as the tables name it")
     parser.add_argument("--power", help="a loop run at tt with the power by block, if RUN has none")
     parser.add_argument("--power-name", help="that run, as the tables name it")
+    parser.add_argument("--flow", help="a flow bench run, if RUN has none")
+    parser.add_argument("--flow-name", help="that run, as the tables name it")
     parser.add_argument("--out", default="doc/tables")
     arguments = parser.parse_args()
     if bool(arguments.power) != bool(arguments.power_name):
         fail("--power and --power-name go together")
+    if bool(arguments.flow) != bool(arguments.flow_name):
+        fail("--flow and --flow-name go together")
 
     project = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     specs, targets, goals = spec_rows(project)
@@ -303,11 +432,19 @@ def main():
     two_runs = two_run_corners(arguments.run)
     os.makedirs(arguments.out, exist_ok=True)
     run_name = arguments.name
-    spec_table(specs, values, two_runs, os.path.join(arguments.out, "rows.rst"), run_name)
-    spec_table(targets, values, two_runs, os.path.join(arguments.out, "targets.rst"), run_name)
-    goal_table(goals, os.path.join(arguments.out, "goals.rst"), run_name)
-    power_table(arguments.power or arguments.run, arguments.power_name or arguments.name,
+    if arguments.flow:
+        flow = read_flow(arguments.flow)
+        if flow is None:
+            fail(f"{arguments.flow} holds no flow bench run")
+    else:
+        flow = read_flow(arguments.run)
+    flow_name = arguments.flow_name
+    spec_table(specs, values, two_runs, flow, flow_name, os.path.join(arguments.out, "rows.rst"), run_name)
+    spec_table(targets, values, two_runs, flow, flow_name, os.path.join(arguments.out, "targets.rst"), run_name)
+    goal_table(goals, specs, values, flow, flow_name, os.path.join(arguments.out, "goals.rst"), run_name)
+    power_table(arguments.power or arguments.run, arguments.power_name or arguments.name, flow, flow_name,
                 os.path.join(arguments.out, "power.rst"))
+    logic_table(specs, flow, flow_name, os.path.join(arguments.out, "logic.rst"), run_name)
     jitter_table(arguments.run, os.path.join(arguments.out, "jitter.rst"), run_name)
     lock_table(arguments.run, os.path.join(arguments.out, "lock_time.rst"), run_name)
     modes_table(arguments.run, os.path.join(arguments.out, "modes.rst"), run_name)

@@ -31,10 +31,12 @@ and tracks with a proportional-integral filter.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit ab6e85f (`signoff run
-signoff/goujon.toml`, which CI ends with, on a clean clone) on the schematic:
-no analog layout is drawn on this kit. The logic's routed layout and its
-timing and power come from the flow bench (design notes, "Logic flow"). Random jitter and phase noise are estimates
+Every figure below but the routed logic's comes from the sign-off run of
+commit ab6e85f (`signoff run signoff/goujon.toml`, which CI ends with, on a
+clean clone) on the schematic: no analog layout is drawn on this kit. The
+routed logic's timing, area and power come from the flow bench run of commit
+a279a42 (`signoff sim signoff/goujon.toml flow`; design notes, "Logic flow").
+Random jitter and phase noise are estimates
 from device noise and impulse sensitivities, made by the model from tables
 the model bench measures; the loop rows are noiseless transistor runs, so
 none of them is a random-jitter figure. Rows not met yet, and every part not
@@ -67,6 +69,9 @@ built yet, are listed in [signoff/pending](signoff/pending).
 | Model against transistors after a phase step, rms (% of the step) | 16.54 | 7.96 | 11.74 (settling run) | at most 20 | loop bench |
 | Analog power in lock (mW) | 4.679 | 2.857 | 7.680 (eight-cycle run) | at most 32 (tt) | loop bench |
 | Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL, run once); two drift cases on the fast description are listed misses in tests/misses.txt |
+| Routed logic, worst setup slack at the kit's slow / fast cells (ns) | | -1.894 (slow) | -0.083 (fast) | at least 0: missed | flow bench of commit a279a42, routed layout |
+| Routed logic, worst hold slack at the kit's slow / fast cells (ns) | | 0.039 (slow) | 0.023 (fast) | at least 0 | flow bench of commit a279a42, routed layout |
+| Routed logic: routing violations, cell area (um2), power at tt (mW) | 0, 968.29, 0.402 | | | 0, -, at most 32 | flow bench of commit a279a42, routed layout |
 
 The model figures come from the C++ loop model running the Verilated logic
 against tables that the model bench characterises on transistors at each
@@ -84,8 +89,11 @@ and its wander was 26.09 ps, so these figures carry 7 to 15 ps of numerical
 spread. At the crossings of the corners two fine-step rows miss by about a
 bench's spread (design notes, "Crossings"). With the wire loads doubled, the
 fine step at the carries, the mismatch row and the TDC step at ss are missed
-([doc/datasheet.rst](doc/datasheet.rst), "Wire loads"). These, and the CI's
-CPU budget, are open in the pending list. How each figure was made, and every
+([doc/datasheet.rst](doc/datasheet.rst), "Wire loads"). The routed logic
+misses setup at both of the kit's cell corners, on the paths from the TDC's
+falling-edge retiming flops through the loop filter's arithmetic (design
+notes, "Logic flow"). These, and the CI's CPU budget, are open in the pending
+list. How each figure was made, and every
 failure met on the way, is in [doc/notes.rst](doc/notes.rst); the plan's
 review and the cases found since are in
 [doc/design_review.rst](doc/design_review.rst).
