@@ -615,9 +615,9 @@ These parts and rows are open, as signoff/pending lists them:
 - With doubled wire loads the fine step at the carries, the DCO's mismatch
   step and the TDC step at ss miss their rows, and the loop rows are not
   measured (Wire loads, above).
-- CI's CPU time is over its budget of 100 CPU-minutes on the slowest machine
-  timed: 140.0 CPU-minutes and 72.4 minutes of wall time (design notes, "CPU
-  budget").
+- CI's CPU time is over its budget of 1.5 times that of commit e1aee02 on the
+  same machine: 125.4 CPU-minutes against 54.5, 2.30 times, and 27.6 minutes
+  of wall time on 8 cores (design notes, "CPU budget").
 - At the crossing of ff with 125 C and 0.665 V, the largest fine step read
   0.1907 % against 0.19 %, one step of band 31 within the bench's spread. At
   the crossing of ss with passives at 0.8, the DCO's mismatch step read

@@ -661,7 +661,9 @@ spread: 10.1 minutes in all at 35 % utilisation, 10.5 padded at 40 %, 11.1 at
 of wall time beside other jobs, and the bench's time-out is 40 minutes. The
 flow bench and the layout fault's run together add 29 to 31 CPU-minutes to
 ``.ci/run``, whose CPU time at commit e1aee02 was 54.5 CPU-minutes on this
-machine: 1.53 to 1.57 times that, against a budget of 1.5.
+machine: 1.53 to 1.57 times that, against a budget of 1.5, an estimate
+that left out the faults check's other reruns. The whole ``.ci/run``
+measured 2.30 times (CPU budget, "Sixth timing").
 
 Layout fault. tests/faults/route_iterations.patch stops the detailed router
 after its first iteration (DETAILED_ROUTE_END_ITERATION = 0), a cut a
@@ -3802,9 +3804,10 @@ takes 4.7 s of CPU for model-tests, against 2.3 s before.
 CPU budget
 ----------
 
-CI must finish within 100 CPU-minutes (user and system time of ``.ci/run``
-and everything it starts), and no bench's time-out may be tighter than three
-times its wall time. ``.ci/run`` is timed on a clean clone with an empty HOME
+Up to the fifth timing CI had to finish within 100 CPU-minutes (user and
+system time of ``.ci/run`` and everything it starts); from the sixth its
+budget is 1.5 times the CPU time of commit e1aee02 on the same machine. No
+bench's time-out may be tighter than three times its wall time. ``.ci/run`` is timed on a clean clone with an empty HOME
 under ``/usr/bin/time -v``, pinned to two cores of the development machine
 with ``taskset -c 0,1`` so that signoff runs two benches at a time, as on a
 two-core CI machine. Each bench runs one ngspice thread, so its CPU time and
@@ -4745,6 +4748,91 @@ comparison and the spur window need (Loop bench, above), and the plan's own
 shares, about 20 CPU-minutes a corner for the loop and 4 a corner for each of
 six characterisation and mismatch benches, add up to 132 on the machine where
 it is timed. The row stands in signoff/pending (cpu_budget) with this figure.
+
+Sixth timing. The budget is now relative: the CPU time of ``.ci/run`` at
+most 1.5 times that of commit e1aee02 timed on the same machine, and no
+bench's time-out tighter than three times its wall time. The machine is an
+AMD EPYC (lscpu: family 25, model 1), 8 cores of one thread each, under KVM.
+Each run was on a clean clone with an empty HOME under ``/usr/bin/time -v``,
+not pinned, started with ``env -i`` so that the stock ngspice ran, as in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``.ci/run`` of commit
+     - CPU, user + system (s)
+     - CPU-minutes
+     - Wall (min)
+     - Beside it
+   * - e1aee02
+     - 3272.3 (3245.03 + 27.27)
+     - 54.5
+     - 11.0
+     - nothing
+   * - e1aee02
+     - 3195.4 (3168.85 + 26.56)
+     - 53.3
+     - 12.6
+     - a flow run
+   * - 0247b22
+     - 7524.8 (7263.40 + 261.36)
+     - 125.4
+     - 27.6
+     - nothing
+
+Commit 0247b22 ended SIGNOFF OPEN (exit 0) with logic_setup the only failed
+row and all four faults caught. Its CPU time is 2.30 times the first timing
+of commit e1aee02 (2.35 times the second), against a budget of 1.5, so the
+budget is missed. The work added since commit e1aee02 is the flow bench and
+the faults check, which reruns the model and tdc benches at three corners,
+the logic bench and a whole flow with one router iteration. Wall time of the
+run folders, first to last file written (minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt / ss / ff
+     - Time-out (min)
+   * - dco
+     - 2.7 / 2.3 / 3.3
+     - 30
+   * - prescaler, nine runs
+     - 0.7 to 1.4 each
+     - 30
+   * - dco_mismatch
+     - 2.5 / 2.0 / 3.9
+     - 40
+   * - tdc
+     - 1.4 / 1.3 / 1.5
+     - 30
+   * - tdc_mismatch
+     - 2.0 / 2.8 / 2.1
+     - 40
+   * - model
+     - 3.0 / 3.4 / 3.4
+     - 45
+   * - loop
+     - 10.2 / 9.2 / 10.4
+     - 85
+   * - logic
+     - 0.2
+     - 30
+   * - flow
+     - 13.2
+     - 40
+   * - faults: model, tdc (tt / ss / ff), logic, flow
+     - 2.5 / 2.6 / 3.2, 1.2 / 1.1 / 1.4, 0.1, 8.7
+     - those of the benches
+
+The faults check took 523 s of wall time. Every time-out is at least three
+times the wall time above. The flow's is 3.03 times its 13.2 minutes and has
+no room beyond that. This run's CPU time was not split by bench, so how much
+of it each bench took is not known. The flow bench alone, reproduced at
+commit a279a42 with ``signoff sim signoff/goujon.toml flow`` beside a whole
+sign-off run, took 1156.7 CPU-seconds (1065.28 + 91.41). No cut has been
+tried against this budget, and the row stands in signoff/pending
+(cpu_budget) with this figure.
 
 Doubled wire loads
 ------------------
