@@ -212,8 +212,9 @@ def spec_table(specs, values, two_run_corners, flow, flow_name, out, run_name):
                 if len(set(distances)) == 1 and len(distances) > 1:
                     where = "every corner"
                 margin = shown(f"{worst:.{places}f}") + f" {'dB' if unit == 'dBc' else unit}".rstrip() + f" ({where})"
-                if worst < 0:
-                    margin += ", missed"
+                missed = [where for (where, _), distance in zip(measured, distances) if distance < 0]
+                if missed:
+                    margin += ", missed" + (f" at {' and '.join(missed)}" if len(missed) > 1 else "")
         if bench == "flow":
             made_by = flow_made_by(flow_name, figure)
         else:
