@@ -157,6 +157,18 @@ def corner_cell(entries):
     return shown(entries[0][1])
 
 
+def limit_of(spec):
+    """A row's bound ("max" or "min"), its limit and the limit in words, without the unit."""
+    bound = "max" if "max" in spec else "min"
+    return bound, spec[bound], f"{'at most' if bound == 'max' else 'at least'} {spec[bound]:g}"
+
+
+def distance(spec, value):
+    """How far a figure lies inside the row's limit; negative where it misses."""
+    bound, limit, _ = limit_of(spec)
+    return (limit - number(value)) if bound == "max" else (number(value) - limit)
+
+
 def flow_cells(figure, flow):
     """The three corner cells of a flow row and its figures as (where, value)."""
     if figure in ("setup_slack_ns", "hold_slack_ns"):
@@ -181,9 +193,8 @@ def spec_table(specs, values, two_run_corners, flow, flow_name, out, run_name):
         name, unit = spec["name"], spec.get("unit", "")
         bench, figure = spec["figure"].split(".")
         corners = spec.get("corners", list(CORNERS))
-        bound = "max" if "max" in spec else "min"
-        limit = spec[bound]
-        limit_text = f"{'at most' if bound == 'max' else 'at least'} {limit:g} {unit}".strip()
+        _, limit, words = limit_of(spec)
+        limit_text = f"{words} {unit}".strip()
         measured = []  # (where, value)
         if bench == "flow" and flow is not None:
             cells, measured = flow_cells(figure, flow)
@@ -199,7 +210,7 @@ def spec_table(specs, values, two_run_corners, flow, flow_name, out, run_name):
                     continue
                 cells.append(corner_cell(entries))
                 measured += [(corner + (" " + at if at else ""), value) for at, value in entries]
-        distances = [(limit - number(value)) if bound == "max" else (number(value) - limit) for _, value in measured]
+        distances = [distance(spec, value) for _, value in measured]
         if not measured:
             margin = ""
         else:
@@ -300,12 +311,10 @@ def logic_table(specs, flow, flow_name, out, run_name):
     def judged(name, values):
         """The row, its limit and, with a flow run, where it is missed."""
         spec = row_spec(specs, name)
-        bound = "max" if "max" in spec else "min"
-        text = f"{name}, {'at most' if bound == 'max' else 'at least'} {spec[bound]:g}"
+        text = f"{name}, {limit_of(spec)[2]}"
         if flow is None:
             return text
-        missed = [where for where, value in values
-                  if (number(value) > spec[bound] if bound == "max" else number(value) < spec[bound])]
+        missed = [where for where, value in values if distance(spec, value) < 0]
         return f"{text}: " + (f"missed at {' and '.join(missed)}" if missed else "met")
 
     def figure(name):
